@@ -1,0 +1,62 @@
+#!/usr/bin/env python3
+"""Write an ngspice corner header and the kit's .spiceinit for a hand-run block bench."""
+import os
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+MODELS = KIT / "libs.tech" / "ngspice" / "models"
+
+
+def corner(name):
+    limits = tomllib.loads((ROOT / "signoff" / "lane.limits.toml").read_text())
+    for entry in limits["corner"]:
+        if entry["name"] == name:
+            return entry
+    raise SystemExit(f"unknown corner {name!r}")
+
+
+def header(entry):
+    process = entry["process"]
+    res = entry.get("res", "typ")
+    cap = entry.get("cap", "typ")
+    hbt = entry.get("hbt", "typ")
+    lines = [
+        f"* corner {entry['name']}",
+        f".lib {MODELS}/cornerMOSlv.lib mos_{process}",
+        f".lib {MODELS}/cornerMOShv.lib mos_{process}",
+        f".lib {MODELS}/cornerRES.lib res_{res}",
+        f".lib {MODELS}/cornerCAP.lib cap_{cap}",
+        f".lib {MODELS}/cornerHBT.lib hbt_{hbt}",
+        f".lib {MODELS}/cornerDIO.lib dio_{process}",
+        f".temp {entry['temp']}",
+        f".param vdd={entry['vdd']}",
+    ]
+    lines += [f".param {key}={value}" for key, value in entry.get("params", {}).items()]
+    return "\n".join(lines) + "\n"
+
+
+def write_spiceinit(folder):
+    # The kit's file reads $PDK, which names another kit on this machine, so the path is written out
+    text = (KIT / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    text = text.replace("$PDK_ROOT/$PDK", str(KIT)).replace("$PDK_ROOT/ihp-sg13g2", str(KIT))
+    (Path(folder) / ".spiceinit").write_text(text + "set num_threads=1\n")
+
+
+def write(name, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "corner.spice").write_text(header(corner(name)))
+    write_spiceinit(folder)
+
+
+def main():
+    if len(sys.argv) != 3:
+        raise SystemExit("usage: corner_header.py CORNER RUN_FOLDER")
+    write(sys.argv[1], sys.argv[2])
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,97 @@
+# Leaf cells of tx_slice
+
+Each leaf cell is one file, circuits/NAME.spice, holding `.subckt NAME` with the ports below in this
+order. A private helper subcircuit may sit in the same file if its name starts with `NAME_`. The top
+wiring is circuits/tx_slice.spice. Every device is a kit device: npn13G2 (bn to gnd), sg13_lv or
+sg13_hv MOS with as, ad, ps and pd given, rppd, cap_cmim and the ESD diodes. Each output that leaves a
+cell carries its estimated wire load as a cap_cmim or a kit parasitic capacitor beside the driver,
+named cw_*.
+
+## Supplies and levels
+
+| Name | Meaning |
+|---|---|
+| vcc | 2.5 V CML supply, 2.375 to 2.625 V |
+| vdd | 1.2 V CMOS supply, 1.14 to 1.26 V |
+| gnd | common ground, substrate |
+| U level | CML signal pair at the top of vcc: high within 30 mV of vcc, low 0.25 to 0.35 V below vcc |
+| E level | a U-level signal moved down by one emitter follower (high about vcc minus VBE) |
+| P level | the pre-driver output of a selector: high about vcc - 0.45 V, swing 0.25 to 0.35 V |
+
+A U-level signal drives the upper pair of a two-level stack. An E-level clock or select drives the
+lower pair. Tails are sg13_lv nmos current sources on the shared bias line vbt, except in tail_dac.
+Three-level stacks do not fit in vcc at the slow_cold corner and are not used.
+
+## Bias lines
+
+| Net | Made in | Meaning |
+|---|---|---|
+| iref | bench | 100 µA into bias, through a real source |
+| vbt | bias | gate bias of CML tails: an sg13_lv nmos, L = 0.5 µm, carries 100 µA for each 1 µm of W at VDS of 0.3 V or more |
+| vbd | bias | reference of every tail_dac, scaled to 60% when swing is high |
+
+## Clocks and windows
+
+The bench drives ck0p/ck0n and ck90p/ck90n (4 GHz, high vcc, low vcc - 0.4 V at the source, 50 Ω
+source resistance, 25 ps edges) and the CMOS clocks clk250 and clk1g. At t = 0 the rising edges of
+ck0p, clk1g and clk250 coincide. A UI is 62.5 ps. Phase φk is high from k to k+2 UI, so φ0 = ck0p,
+φ1 = ck90p, φ2 = ck0n and φ3 = ck90n.
+
+Window j is [j, j+1) UI. The window clocks w0 to w3 are E-level and three-valued: wj is at its top
+during window j, one step lower in the two neighbouring windows and two steps lower in the opposite
+one, with steps of 0.25 to 0.3 V. They are made by summing two phase pairs into each of four loads
+(wj sits high when φj and φj+3 are both high) and follow with an emitter follower each. The lower
+stage of a selector or latch_cml is four npn13G2 with a common emitter, one on each window clock, so
+the branch on the highest clock takes the tail.
+
+## Cells
+
+| Cell | Ports, in order | Notes |
+|---|---|---|
+| select_gen | vdd gnd clk250 clk1g sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 ck1b ck1bb | sel k is high from k + 0.5 to k + 1.5 ns after a clk250 rising edge, from clk250 sampled on clk1g falling edges, so no divider runs free. ck1b is clk1g buffered for the 32 mux4_cmos flip-flops, ck1bb its complement |
+| mux4_cmos | vdd gnd d0 d1 d2 d3 sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 ck1b ck1bb q | transmission gates, then a static flip-flop that samples on the ck1b rising edge at k + 1 ns, which closes window k |
+| level_shifter | vcc vdd gnd vbt in outp outn | CMOS in (0 to vdd), U-level pair out. One more instance carries ck1b as c1gp/c1gn |
+| clock_buffer | vcc gnd vbt ck0p ck0n ck90p ck90n c1gp c1gn w0 w1 w2 w3 kp0 kn0 kp90 kn90 f1p0 f1n0 f2p0 f2n0 f1p1 f1n1 f2p1 f2n1 f1p2 f1n2 f2p2 f2n2 f1p3 f1n3 f2p3 f2n3 | w0 to w3 for the eight side selectors and eight latch_cml. kp/kn are E-level 4 GHz clocks for the mux4_cml retiming flip-flops. f1 and f2 of line ℓ are E-level 1 GHz framing selects, taken from c1g and retimed by φℓ-1 in a chain from line 0 to line 3 |
+| mux4_cml | vcc gnd vbt i0p i0n i1p i1n i2p i2n i3p i3n f1p f1n f2p f2n ckp ckn outp outn | reads i0 to i3 in that order, one each 250 ps, and retimes on the rising edge of ckp - ckn, which is φℓ-1 for line ℓ. Output D, U level |
+| latch_cml | vcc gnd vbt dp dn wt wa wb wc qp qn | transparent while wt is the highest window clock, holding otherwise. Line ℓ has wt = wℓ+2 |
+| selector | vcc gnd vbt i0p i0n i1p i1n i2p i2n i3p i3n w0 w1 w2 w3 outp outn | input k is passed in window k. Loads: a common-mode rppd to vcc dropping 0.45 V, then one rppd each side, so the output is at P level. Polarity of a tap is set by swapping p and n at the instance |
+| selector_main | vcc gnd vbt ck0p ck0n ck90p ck90n mi0p mi0n mi1p mi1n mi2p mi2n mi3p mi3n li0p li0n li1p li1n li2p li2n li3p li3n moutp moutn loutp loutn | the main tap's msb (mi, mout) and lsb (li, lout) selectors with their own window-clock buffer, which copies the one in clock_buffer |
+| tap_output | vcc gnd mp mn lp ln padp padn tm tl | msb pair on mp/mn with tail tm, lsb pair on lp/ln with tail tl. Collectors to the pads. Parameter nx sets the device size for the tap's largest current |
+| tail_dac | vcc vdd gnd vbd c0 c1 c2 c3 c4 c5 t0 t1 t2 t3 t4 tm tl | 6-bit code c (CMOS, static), trim t (offset binary, 8 = 0 %). tm sinks 2/3 and tl 1/3 of code × 0.32 mA at full swing; tl is scaled by 1 + (t - 8) %. |
+| output_network | vcc gnd padp padn | 50 Ω rppd loads to vcc, ESD diodes to vcc and gnd, pad capacitance: 200 fF a side in all |
+| bias | vcc vdd gnd iref swing vbt vbd | the reference mirror and the 60 % swing scaling |
+
+## Lines and taps
+
+Symbol 4q + ℓ travels on line ℓ. Line ℓ has an msb and an lsb pair, D (from mux4_cml) and L (from
+latch_cml). The selector input k of each tap is wired to:
+
+| Tap | Input k | Polarity |
+|---|---|---|
+| c(-3) | D k | inverted |
+| c(-2) | D k-1 | true |
+| c(-1) | D k-2 | inverted |
+| c(0) | L k+1 | true |
+| c(1) | L k | inverted |
+
+Indices are modulo 4. D ℓ moves inside window ℓ-1, ideally 31 ps after its start, and L ℓ moves at
+the start of window ℓ+2.
+
+## Loads that each output must drive
+
+| Output | Load |
+|---|---|
+| mux4_cmos q | one level_shifter input, 10 fF of wire |
+| level_shifter out | one mux4_cml input pair, 15 fF of wire a side |
+| mux4_cml out (D) | three selector inputs and one latch_cml input, 30 fF of wire a side |
+| latch_cml out (L) | two selector inputs (selector_main and c(1)), 30 fF of wire a side |
+| selector out | one tap_output pair, 20 fF of wire a side |
+| clock_buffer w (each) | eight selector and eight latch_cml lower-stage bases, 40 fF of wire |
+| clock_buffer kp/kn | eight mux4_cml retiming clock pairs, 40 fF of wire a side |
+
+## Word and bit order
+
+A clk250 period carries 64 symbols, s = 0 to 63 in time order, with msb = d[2s+1] and lsb = d[2s].
+Symbol s leaves in 1 GHz frame k = s div 16, on line ℓ = s mod 4, in the mux4_cml quarter
+q = (s mod 16) div 4. The mux4_cmos of line ℓ, bit b and quarter q takes d[2(16k + 4q + ℓ) + b] on
+its input k.

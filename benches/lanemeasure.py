@@ -1,0 +1,379 @@
+"""Waveform measurements shared by the lane and the block benches."""
+import math
+import numbers
+import re
+from dataclasses import dataclass
+from decimal import Decimal
+from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
+
+PHASE_STEPS = 32
+EYE_STEPS = 64
+
+# A far-end waveform that moves less than this carries no decision. Solver noise on a
+# dead node stays far below it, and any live PAM4 eye is hundreds of times larger.
+FLAT_V = 1e-6
+
+FIGURE_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+LINE_NAME = re.compile(r"([DL])([0-3])(\D.*)?")
+
+
+@dataclass(frozen=True)
+class Alignment:
+    symbols: int
+    symbol_errors: int
+    latency: int
+    phase: float
+    first_time: float
+    aligned_levels: np.ndarray
+    decided: np.ndarray
+
+
+@dataclass(frozen=True)
+class Eye:
+    heights: tuple
+    widths: tuple
+    smallest_height: float
+    smallest_width: float
+
+
+class LineMargin(NamedTuple):
+    margin_ps: float
+    line: str
+
+
+class Peak(NamedTuple):
+    value: float
+    device: str
+
+
+# ngspice wrdata
+
+def read_wrdata(path, names=None):
+    """Read wrdata output (time, value pairs per vector) and return time and a dict of vectors.
+
+    A header line (set wr_vecnames) is checked against names, where "x" also matches "v(x)".
+    Without names the vectors take the header's names, so the header must be there.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+
+    rows = [(number, line.split()) for number, line in
+            enumerate(path.read_text().splitlines(), 1) if line.strip()]
+    header = rows.pop(0)[1] if rows and not _is_number(rows[0][1][0]) else None
+    if names is None:
+        if header is None:
+            raise ValueError(f"{path}: no header line to name the vectors")
+        names = header[1::2]
+    names = list(names)
+    if not names or len(set(names)) != len(names):
+        raise ValueError(f"{path}: vector names {names} must be given, each once")
+    if header is not None:
+        _check_header(path, header, names)
+    if not rows:
+        raise ValueError(f"{path}: no data rows")
+
+    width = len(rows[0][1])
+    for number, fields in rows:
+        if len(fields) != width:
+            raise ValueError(f"{path}:{number}: ragged row, {len(fields)} fields after {width}")
+    if width != 2 * len(names):
+        raise ValueError(f"{path}: {width} columns, expected {2 * len(names)} for {names}")
+
+    data = _numbers(path, rows)
+    time = data[:, 0]
+    if np.any(data[:, 0::2] != time[:, None]):
+        raise ValueError(f"{path}: time columns differ")
+    if np.any(np.diff(time) < 0):
+        raise ValueError(f"{path}: time runs backwards")
+    return time, {name: data[:, 2 * k + 1] for k, name in enumerate(names)}
+
+
+def _is_number(field):
+    try:
+        float(field)
+    except ValueError:
+        return False
+    return True
+
+
+def _numbers(path, rows):
+    try:
+        data = np.array([fields for _, fields in rows], dtype=float)
+    except ValueError:
+        # Search row by row only after the bulk conversion fails, to name the bad field
+        for number, fields in rows:
+            for field in fields:
+                if not _is_number(field):
+                    raise ValueError(f"{path}:{number}: field {field!r} is not a number") from None
+        raise
+
+    bad = np.flatnonzero(~np.all(np.isfinite(data), axis=1))
+    if len(bad):
+        raise ValueError(f"{path}:{rows[bad[0]][0]}: field is not finite")
+    return data
+
+
+def _check_header(path, header, names):
+    written = [field.lower() for field in header[1::2]]
+    wanted = [name.lower() for name in names]
+    if len(header) != 2 * len(names) or any(
+            have not in (want, f"v({want})") for have, want in zip(written, wanted)):
+        raise ValueError(f"{path}: header {header} does not match {names}")
+
+
+# Waveform checks
+
+def _trace(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 2:
+        raise ValueError(f"time {t.shape} and value {v.shape} must be flat, equal and 2 long or more")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("waveform holds NaN or infinite values")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("time must rise strictly")
+    return t, v
+
+
+def _levels(levels):
+    levels = np.asarray(levels)
+    if levels.ndim != 1 or np.any((levels < 0) | (levels > 3) | (levels != np.round(levels))):
+        raise ValueError("PAM4 levels must be a flat list of 0, 1, 2 and 3")
+    levels = levels.astype(int)
+    missing = set(range(4)) - set(levels.tolist())
+    if missing:
+        raise ValueError(f"levels {sorted(missing)} never sent, so no threshold can be placed")
+    return levels
+
+
+def _sample(t, v, times):
+    if times.min() < t[0] or times.max() > t[-1]:
+        raise ValueError(f"samples from {times.min():.4g} s to {times.max():.4g} s fall outside "
+                         f"the waveform ({t[0]:.4g} s to {t[-1]:.4g} s)")
+    return np.interp(times, t, v)
+
+
+# Edges
+
+def crossings(t, v, level=0.0, direction=0):
+    """Return the times where v crosses level: rising (+1), falling (-1) or both (0)."""
+    t, v = _trace(t, v)
+    if direction not in (-1, 0, 1):
+        raise ValueError(f"direction {direction} must be -1, 0 or +1")
+
+    above = v >= level
+    edge = np.flatnonzero(above[1:] != above[:-1])
+    if direction:
+        edge = edge[above[edge + 1] == (direction > 0)]
+
+    t0, t1 = t[edge], t[edge + 1]
+    v0, v1 = v[edge], v[edge + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+# Symbol comparison
+
+def align_and_compare(t, v, ui, levels_sent, start_time, search=range(128)):
+    """Find the latency (symbols) and phase that best match the sent PAM4 levels, then count errors.
+
+    Symbol n is sampled at start_time + (n + latency + phase) * ui, with the phase in UI on
+    a 1/32 grid. Thresholds sit midway between the mean voltages of the sent levels, so an
+    inverted or scrambled waveform shows up as errors. first_time and aligned_levels are
+    ready for eye().
+    """
+    t, v = _trace(t, v)
+    sent = _levels(levels_sent)
+    latencies = sorted(search)
+    if not latencies:
+        raise ValueError("empty latency search")
+
+    first = start_time + latencies[0] * ui
+    last = start_time + (latencies[-1] + len(sent)) * ui
+    if first < t[0] or last > t[-1]:
+        raise ValueError(f"{len(sent)} symbols at latency {latencies[0]} to {latencies[-1]} need "
+                         f"{first:.4g} s to {last:.4g} s, the waveform holds {t[0]:.4g} s to {t[-1]:.4g} s")
+    span = (t >= first) & (t <= last)
+    if np.ptp(v[span]) < FLAT_V:
+        raise ValueError("flat waveform, no decision possible")
+
+    groups = [sent == level for level in range(4)]
+    best = None
+    for latency in latencies:
+        for step in range(PHASE_STEPS):
+            phase = step / PHASE_STEPS
+            samples = _sample(t, v, start_time + (np.arange(len(sent)) + latency + phase) * ui)
+            decided, opening = _decide(samples, groups)
+            errors = int(np.count_nonzero(decided != sent))
+            if best is None or (errors, -opening) < best[0]:
+                best = ((errors, -opening), latency, phase, decided)
+
+    (errors, _), latency, phase, decided = best
+    return Alignment(len(sent), errors, latency, phase, start_time + latency * ui, sent, decided)
+
+
+def _decide(samples, groups):
+    means = np.array([samples[group].mean() for group in groups])
+    thresholds = (means[:-1] + means[1:]) / 2
+    decided = np.count_nonzero(samples[:, None] > thresholds[None, :], axis=1)
+    opening = min(samples[groups[k + 1]].min() - samples[groups[k]].max() for k in range(3))
+    return decided, opening
+
+
+# Eye
+
+def eye(t, v, ui, levels_aligned, t0):
+    """Measure the three PAM4 eyes, symbol n lying in [t0 + n ui, t0 + (n + 1) ui).
+
+    Heights are in V at the best phase of a 1/64 UI grid, widths in UI where the eye stays
+    open around that phase.
+    """
+    t, v = _trace(t, v)
+    levels = _levels(levels_aligned)
+
+    # Sample half a UI beyond each side of the symbol's own UI, keeping its label, so that
+    # an eye centred on the UI edge is measured whole instead of being cut in two.
+    steps = np.arange(-EYE_STEPS // 2, 3 * EYE_STEPS // 2)
+    times = t0 + (np.arange(len(levels))[:, None] + steps[None, :] / EYE_STEPS) * ui
+    samples = _sample(t, v, times)
+
+    heights, widths = [], []
+    for lower in range(3):
+        opening = samples[levels == lower + 1].min(axis=0) - samples[levels == lower].max(axis=0)
+        peak = EYE_STEPS // 2 + int(np.argmax(opening[EYE_STEPS // 2:3 * EYE_STEPS // 2]))
+        heights.append(float(opening[peak]))
+        widths.append(float(_open_width(opening, peak)) / EYE_STEPS)
+    return Eye(tuple(heights), tuple(widths), min(heights), min(widths))
+
+
+def _open_width(opening, peak):
+    if opening[peak] <= 0:
+        return 0.0
+    closed = np.flatnonzero(opening <= 0)
+    before = closed[closed < peak]
+    after = closed[closed > peak]
+
+    start = 0.0
+    if len(before):
+        k = before[-1]
+        start = k + opening[k] / (opening[k] - opening[k + 1])
+    end = len(opening) - 1.0
+    if len(after):
+        k = after[0]
+        end = k - opening[k] / (opening[k] - opening[k - 1])
+    return min(end - start, EYE_STEPS)
+
+
+# Line timing
+
+def line_margin(window_starts, ui, transitions):
+    """Return the smallest margin (ps) of any D or L transition to its allowed region, and its line.
+
+    window_starts lists (time, j) for consecutive windows. D line l may move in window l-1,
+    L line l in windows l+1 and l+2 taken together. Outside them the margin is negative.
+    """
+    starts, ends, numbers = _windows(window_starts, ui)
+    if not transitions:
+        raise ValueError("no line transitions given")
+
+    worst = None
+    for name, times in transitions.items():
+        times = np.asarray(times, dtype=float)
+        lows, highs = _allowed(starts, ends, numbers, name)
+        margins = _margins(times, lows, highs, name)
+        k = int(np.argmin(margins))
+        if worst is None or margins[k] * 1e12 < worst.margin_ps:
+            worst = LineMargin(float(margins[k]) * 1e12, name)
+    return worst
+
+
+def _windows(window_starts, ui):
+    pairs = list(window_starts)
+    if len(pairs) < 2:
+        raise ValueError("window data needs two windows or more")
+    starts = np.array([time for time, _ in pairs], dtype=float)
+    numbers = np.array([number for _, number in pairs])
+    if np.any((numbers < 0) | (numbers > 3)) or np.any(np.diff(numbers) % 4 != 1):
+        raise ValueError("window numbers must run 0, 1, 2, 3 without a gap")
+
+    ends = np.append(starts[1:], starts[-1] + ui)
+    length = ends - starts
+    if np.any(length < ui / 2) or np.any(length > 1.5 * ui):
+        raise ValueError(f"window lengths {length.min():.4g} s to {length.max():.4g} s are far from a UI")
+    return starts, ends, numbers
+
+
+def _allowed(starts, ends, numbers, name):
+    match = LINE_NAME.fullmatch(name)
+    if not match:
+        raise ValueError(f"line name {name!r} must be D or L, a digit 0 to 3 and an optional suffix")
+    kind, line = match[1], int(match[2])
+
+    if kind == "D":
+        first = np.flatnonzero(numbers == (line - 1) % 4)
+        last = first
+    else:
+        first = np.flatnonzero(numbers[:-1] == (line + 1) % 4)
+        last = first + 1
+    if not len(first):
+        raise ValueError(f"{name}: no allowed window in the window data")
+    return starts[first], ends[last]
+
+
+def _margins(times, lows, highs, name):
+    if times.ndim != 1 or not len(times) or not np.all(np.isfinite(times)):
+        raise ValueError(f"{name}: no usable transitions")
+    if times.min() < lows[0] or times.max() > highs[-1]:
+        raise ValueError(f"{name}: transitions outside the window data around its allowed windows")
+
+    k = np.searchsorted(lows, times, side="right") - 1
+    inside = times <= highs[k]
+    depth = np.minimum(times - lows[k], highs[k] - times)
+    following = lows[np.minimum(k + 1, len(lows) - 1)]
+    gap = np.minimum(times - highs[k], following - times)
+    return np.where(inside, depth, -gap)
+
+
+# Device stress
+
+def vce_max(arrays):
+    """Return the largest collector-emitter voltage over the run and the device that has it."""
+    if not arrays:
+        raise ValueError("no devices given")
+    best = None
+    for device, (collector, emitter) in arrays.items():
+        collector = np.asarray(collector, dtype=float)
+        emitter = np.asarray(emitter, dtype=float)
+        if collector.shape != emitter.shape or collector.ndim != 1 or not len(collector):
+            raise ValueError(f"{device}: collector {collector.shape} and emitter {emitter.shape} differ")
+        vce = collector - emitter
+        if not np.all(np.isfinite(vce)):
+            raise ValueError(f"{device}: collector or emitter voltage is not finite")
+        if best is None or vce.max() > best.value:
+            best = Peak(float(vce.max()), device)
+    return best
+
+
+# Figures
+
+def print_figures(figures):
+    """Print one "name = value" line per figure, refusing the lot if any value is missing."""
+    if not figures:
+        raise ValueError("no figures to print")
+    lines = [f"{name} = {_plain(name, value)}" for name, value in figures.items()]
+    print("\n".join(lines))
+
+
+def _plain(name, value):
+    if not FIGURE_NAME.fullmatch(name):
+        raise ValueError(f"figure name {name!r} is not a plain identifier")
+    if value is None or isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise ValueError(f"figure {name} has no numeric value ({value!r})")
+    if isinstance(value, numbers.Integral):
+        return str(int(value))
+    if not math.isfinite(value):
+        raise ValueError(f"figure {name} is {value}")
+    return format(Decimal(repr(float(value))), "f")

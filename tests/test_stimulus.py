@@ -1,0 +1,74 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+from stimulus import gray_symbols, prbs13, word_bits  # noqa: E402
+
+
+def test_prbs13_first_bits_all_ones_seed():
+    # b[n] = b[n-1] ^ b[n-2] ^ b[n-12] ^ b[n-13] with b[-13] .. b[-1] all 1:
+    # b0 = 1^1^1^1 = 0, b1 = 0^1^1^1 = 1, b2 = 1^0^1^1 = 1, b3 = 1^1^1^1 = 0,
+    # b4..b9 follow b[n-1] ^ b[n-2] alone, b10 = 0^1^1^1 = 1, b11 = 1^0^1^1 = 1,
+    # b12 = 1^1^b0^1 = 1, b13 = 1^1^b1^b0 = 1, b14 = 1^1^b2^b1 = 0, b15 = 0^1^b3^b2 = 0
+    expected = [0, 1, 1, 0, 1, 1, 0, 1, 1, 0, 1, 1, 1, 1, 0, 0]
+    assert prbs13(16).tolist() == expected
+
+
+def test_prbs13_seed_order():
+    # only b[-1] set: b0 = 1, b1 = b0 ^ b[-1] = 0, b2 = b1 ^ b0 = 1, b3 = 1, b4 = 0
+    assert prbs13(5, state=1).tolist() == [1, 0, 1, 1, 0]
+
+
+def test_prbs13_period():
+    bits = prbs13(2 * 8191 + 12)
+    assert np.array_equal(bits[8191:], bits[:-8191])
+
+    # every nonzero 13-bit state shows up exactly once in a period
+    windows = {tuple(bits[k:k + 13]) for k in range(8191)}
+    assert len(windows) == 8191
+    assert bits[:8191].sum() == 4096
+
+
+def test_prbs13_bad_seed():
+    with pytest.raises(ValueError):
+        prbs13(10, state=0)
+    with pytest.raises(ValueError):
+        prbs13(10, state=0x2000)
+
+
+def test_gray_map():
+    msb, lsb, level = gray_symbols([0, 0, 0, 1, 1, 1, 1, 0])
+    assert level.tolist() == [0, 1, 2, 3]
+    assert msb.tolist() == [0, 0, 1, 1]
+    assert lsb.tolist() == [0, 1, 0, 1]
+
+
+def test_gray_map_bad_input():
+    with pytest.raises(ValueError):
+        gray_symbols([0, 1, 1])
+    with pytest.raises(ValueError):
+        gray_symbols([0, 2])
+
+
+def test_word_bits_order():
+    msb = np.zeros(128, dtype=int)
+    lsb = np.zeros(128, dtype=int)
+    lsb[0] = 1
+    msb[5] = 1
+    msb[63] = lsb[63] = 1
+    msb[64 + 2] = 1
+
+    d = word_bits(msb, lsb)
+    assert d.shape == (2, 128)
+    assert np.flatnonzero(d[0]).tolist() == [0, 11, 126, 127]
+    assert np.flatnonzero(d[1]).tolist() == [5]
+
+
+def test_word_bits_bad_length():
+    with pytest.raises(ValueError):
+        word_bits(np.zeros(63), np.zeros(63))
+    with pytest.raises(ValueError):
+        word_bits(np.zeros(64), np.zeros(128))

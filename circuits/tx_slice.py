@@ -7,7 +7,10 @@ SIDE_TAPS = ["m3", "m2", "m1", "p1"]
 BITS = {"m": 1, "l": 0}
 
 # Output pair size per tap, for its largest tail current
-TAP_NX = {"m3": 1, "m2": 1, "m1": 2, "0": 5, "p1": 1}
+TAP_NX = {"m3": 1, "m2": 1, "m1": 2, "0": 4, "p1": 1}
+
+# MSB cascode width of each tail DAC (um), for its largest current
+CASCODE_W = {"m3": 40, "m2": 80, "m1": 200, "0": 600, "p1": 60}
 
 # Selector input k of each side tap: (line kind, line offset from k, inverted)
 SIDE_SOURCES = {
@@ -106,7 +109,7 @@ def output_stage():
     for tap in TAPS:
         code = " ".join(f"code_{tap}_{index}" for index in range(6))
         trim = " ".join(f"trim{index}" for index in range(5)) if tap == "0" else "gnd gnd gnd vdd gnd"
-        lines.append(f"xdac{tap} vcc vdd gnd vbd {code} {trim} tm{tap} tl{tap} tail_dac")
+        lines.append(f"xdac{tap} vcc vdd gnd vbd {code} {trim} tm{tap} tl{tap} tail_dac wcas={CASCODE_W[tap]}")
     lines += ["", "* pads, bias",
               "xpads vcc gnd padp padn output_network",
               "xbias vcc vdd gnd iref swing vbt vbd bias"]

@@ -27,7 +27,7 @@ Three-level stacks do not fit in vcc at the slow_cold corner and are not used.
 | Net | Made in | Meaning |
 |---|---|---|
 | iref | bench | 100 µA into bias, through a real source |
-| vbt | bias | gate bias of CML tails: an sg13_lv nmos, L = 0.5 µm, carries 100 µA for each 1 µm of W at VDS of 0.3 V or more |
+| vbt | bias | gate bias of CML tails: an sg13_lv nmos of L = 0.5 µm carries about 100 µA for each 1 µm of W at VDS of 1 V, 90 µA at 0.5 V and 71 to 84 µA at 0.3 V |
 | vbd | bias | reference of every tail_dac, scaled to 60% when swing is high |
 
 ## Clocks and windows
@@ -57,7 +57,7 @@ the branch on the highest clock takes the tail.
 | selector | vcc gnd vbt i0p i0n i1p i1n i2p i2n i3p i3n w0 w1 w2 w3 outp outn | input k is passed in window k. Loads: a common-mode rppd to vcc dropping 0.45 V, then one rppd each side, so the output is at P level. Polarity of a tap is set by swapping p and n at the instance |
 | selector_main | vcc gnd vbt ck0p ck0n ck90p ck90n mi0p mi0n mi1p mi1n mi2p mi2n mi3p mi3n li0p li0n li1p li1n li2p li2n li3p li3n moutp moutn loutp loutn | the main tap's msb (mi, mout) and lsb (li, lout) selectors with their own window-clock buffer, which copies the one in clock_buffer |
 | tap_output | vcc gnd mp mn lp ln padp padn tm tl | msb pair on mp/mn with tail tm, lsb pair on lp/ln with tail tl. Collectors to the pads. Parameter nx sets the device size for the tap's largest current |
-| tail_dac | vcc vdd gnd vbd c0 c1 c2 c3 c4 c5 t0 t1 t2 t3 t4 tm tl | 6-bit code c (CMOS, static), trim t (offset binary, 8 = 0 %). tm sinks 2/3 and tl 1/3 of code × 0.32 mA at full swing; tl is scaled by 1 + (t - 8) %. |
+| tail_dac | vcc vdd gnd vbd c0 c1 c2 c3 c4 c5 t0 t1 t2 t3 t4 tm tl (parameter wcas) | 6-bit code c (CMOS, static), trim t (offset binary, 8 = 0 %). tm sinks 2/3 and tl 1/3 of code × 0.32 mA at full swing; tl is scaled by 1 + (t - 8) %. |
 | output_network | vcc gnd padp padn | 50 Ω rppd loads to vcc, ESD diodes to vcc and gnd, pad capacitance: 200 fF a side in all |
 | bias | vcc vdd gnd iref swing vbt vbd | the reference mirror and the 60 % swing scaling |
 

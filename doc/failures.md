@@ -1,0 +1,67 @@
+# Design failures
+
+Each entry is a failure met while building the lane, with its cause and the fix that went in.
+
+## Lane
+
+**No operating point for the whole lane.** The first lane run failed in the DC solution: dynamic
+and true gmin stepping and source stepping all failed, and the transient then stopped on a
+level-shifter npn13G2 with NaN currents. The lane is full of bistable CML latches and flip-flops
+that have no unique DC state. The bench now starts from zero (uic) and ramps vcc and vdd over
+0.5 ns, with the 4 GHz clock sources referred to the vcc net so that they follow the ramp. The
+first 64-symbol word is pipeline fill and is never compared.
+
+**The lane stayed dead for a whole run.** With the supplies ramped from zero no tail carried current:
+the pads sat at vcc, the window clocks were equal and every D and L line was flat. vbt charged
+2.4 pF of decoupling and 0.5 pF of tail gates from the 100 µA reference alone through a 2 kΩ
+filter, so it reached 0.37 V of its 0.87 V after 10 ns, and the pmos mirror that makes vbd never left
+its zero-current state. The bias had been checked at its operating point only.
+
+**Lane run time.** A first run took 3 minutes for each nanosecond. Device evaluation was 80% of the
+time (about 45 ms an iteration, mostly the PSP models of the CMOS serialiser and the r3_cmc
+resistors), and matrix factoring most of the rest. KLU cut factoring and solving from 24 s to 6 s
+on a 0.5 ns run. KLU is safe here only because the run skips the operating point.
+
+## Output stage, tail DACs and bias
+
+**DAC reference units copied 10 to 15% high.** Weak-inversion units (W = 0.5 µm, L = 2 µm) were too
+sensitive to their drain voltage. They are now W = 0.3 µm, L = 6 µm.
+
+**vbd ran 5 to 11% low.** Its copy in bias sat at a 0.5 V drain against the reference diode's gate
+voltage. It is now cascoded to the reference's own gate voltage by an hv diode over an lv diode.
+
+**The cascode stack starved at slow.** Fed by a resistor from vcc, it left its supply transistor
+0.19 V at vcc = 2.375 V. It is fed from the pmos mirror now, with a 52 kΩ start-up resistor.
+
+**The swing bit's pass device starved.** An hv pass transistor had 0.7 V of gate drive at slow, and
+vbd carried 41 µA instead of 50. lv pass and dump transistors replaced it, because their node stays
+below 0.6 V.
+
+**DAC segments and their reference diode saw different drain voltages.** Steps ran 4 to 6.5% low at
+slow, the 60% swing came out 0.649, and trim spanned only ±7%. The reference diode now sits under a
+copy of the output cascode, which gave 0.610 and ±7.9%.
+
+**A shield cascode too narrow.** At 10 µm it left the reference units' drains at 0.2 V and their
+current 8.6% low at slow_cold. It is 50 µm wide now.
+
+**Pad capacitor mis-sized.** A 12.3 µm square gave 229 fF. It is 10 × 10.05 µm (152 fF), so pad and
+ESD make 200 fF a side at typical.
+
+## Channel model
+
+**The RLGC line could not be fitted.** A line with R rising as the square root of f and a fixed
+capacitance and loss tangent is not causal, and the vector fit left large errors. The skin effect
+now carries its internal reactance (equal to its resistance), and the capacitance falls slowly with
+frequency as a constant loss tangent requires.
+
+**High-frequency pass-through in the fit.** Fitting a constant term gave the channel a flat
+transmission of 0.15 to 1.5 at high frequency, not passive in one case. The fit has no constant
+term, as the real line goes to zero.
+
+**Negative group delay left after the delay was removed.** Taking the lossless delay at 40 GHz as
+the line delay left -2.8 ps in the short channel's remainder, which no stable pole set can fit. The
+delay removed is now the smallest group delay in the band, and the largest fit error fell from 0.03
+to 0.009.
+
+**Loss of the fit to the DC point.** skrf's DC enforcement gave largest errors of 0.13 to 0.31 on the
+short line, so it is off and the DC point is simply part of the fitted data.

@@ -22,6 +22,30 @@ time (about 45 ms an iteration, mostly the PSP models of the CMOS serialiser and
 resistors), and matrix factoring most of the rest. KLU cut factoring and solving from 24 s to 6 s
 on a 0.5 ns run. KLU is safe here only because the run skips the operating point.
 
+## CMOS serialiser and level shifter
+
+**select_gen too slow.** The first version put seven gate stages (about 70 ps each at typical) between
+the clk1g falling edge and sel, which arrived 460 ps late, so window 0 was sampled 170 ps after sel0
+rose and 128 of 320 samples were wrong. The q1/q2 decode now sits ahead of the select flip-flops,
+whose slaves drive sel and selb at equal depth through stronger drivers.
+
+**ck1b and ck1bb 56 ps apart.** The two chains were rebalanced and joined by a cross-coupled pair,
+which brought them within 4 to 8 ps.
+
+**An hv nmos pair cannot switch from vdd.** An 8 µm sg13_hv_nmos needs 1.22 V of VGS for 300 µA at
+slow, which leaves its tail no headroom from vdd = 1.14 V. The level shifter uses an lv switch pair
+under a cascode instead.
+
+**An hv cascode slowed the shifter.** Its source swung 0.35 V between on and off, which left the tail
+0.31 V at slow_cold and the delay at 260 to 370 ps. An npn13G2 cascode, whose emitter moves about
+80 mV, replaced it.
+
+**Cascode base taken from vcc.** The off emitter reached 1.6 V at fast, above the 1.32 V that sg13_lv
+allows, because the base followed vcc. The base now sits at two VBE plus 0.35 V above gnd.
+
+**Gate-drain kick.** The switch's turn-on lifted its drain to 1.5 to 1.6 V at fast. Half-width
+neutralising devices cancel the kick, and the peak is 1.25 V.
+
 ## Output stage, tail DACs and bias
 
 **DAC reference units copied 10 to 15% high.** Weak-inversion units (W = 0.5 µm, L = 2 µm) were too

@@ -27,6 +27,7 @@ PRESETS = {
 }
 TAPS = ["m3", "m2", "m1", "0", "p1"]
 TRIM_ZERO = 8
+CASCODE_W = {"m3": 40, "m2": 80, "m1": 200, "0": 600, "p1": 60}
 
 # Launch to far pad, in symbols: CMOS 4:1, CML 4:1, latch, selector, output and channel
 LATENCY_SEARCH = range(16, 88)
@@ -79,7 +80,7 @@ def data_sources(words, vdd):
 def clock_sources():
     period = 4 * UI
     lines = [
-        "* 4 GHz clocks, 50 ohm source, 25 ps edges, referred to vcc so they follow its ramp",
+        "* 4 GHz clocks, 50 ohm source, 25 ps edges",
         f"vck0p ck0ps vcc PULSE(-0.4 0 0 25p 25p {period / 2 - 25e-12:.4e} {period:.4e})",
         f"vck0n ck0ns vcc PULSE(0 -0.4 0 25p 25p {period / 2 - 25e-12:.4e} {period:.4e})",
         f"vck90p ck90ps vcc PULSE(-0.4 0 {UI:.4e} 25p 25p {period / 2 - 25e-12:.4e} {period:.4e})",
@@ -117,7 +118,7 @@ SAVED_LINES = [f"{kind}{side}{line}{bit}" for kind in ("d", "l") for line in ran
 SAVED_TAILS = [f"{kind}{tap}" for tap in TAPS for kind in ("tm", "tl")]
 
 
-def deck(header, netlist, channel_file, words, vdd, vcc, preset, stop):
+def deck(header, netlist, channel_file, words, vdd, vcc, preset, stop, initial):
     vectors = ["v(farp)", "v(farn)", "v(padp)", "v(padn)"]
     vectors += [f"v(xslice.w{window})" for window in range(4)]
     vectors += [f"v(xslice.{name})" for name in SAVED_LINES]
@@ -130,9 +131,8 @@ def deck(header, netlist, channel_file, words, vdd, vcc, preset, stop):
         f".include {STDCELL}",
         f".include {channel_file}",
         f".param vdd={vdd} vcc={vcc}",
-        "* supplies ramp up from zero because the lane has no reliable DC solution",
-        "vvcc vcc 0 PWL(0 0 0.5n {vcc})",
-        "vvdd vdd 0 PWL(0 0 0.5n {vdd})",
+        "vvcc vcc 0 {vcc}",
+        "vvdd vdd 0 {vdd}",
         "* 100 uA reference from a source with 1 Mohm of output resistance",
         "iref vcc iref 100u",
         "rref vcc iref 1meg",
@@ -144,6 +144,10 @@ def deck(header, netlist, channel_file, words, vdd, vcc, preset, stop):
         "cfarp farp 0 200f",
         "cfarn farn 0 200f",
         "rfar farp farn 100",
+        "* bias network from its own DC solution at this corner",
+    ]
+    text += [f".ic v(xslice.{node})={value:.6g}" for node, value in initial.items()]
+    text += [
         f".tran 1p {stop:.4e} 0 2p uic",
         ".control",
         "set num_threads=1",
@@ -159,8 +163,60 @@ def deck(header, netlist, channel_file, words, vdd, vcc, preset, stop):
     return "\n".join(text) + "\n", vectors
 
 
+def bias_deck(header, netlist, vdd, vcc, preset):
+    """DC solution of bias and the tail DACs, with the lane's codes."""
+    settings = PRESETS[preset]
+    text = [
+        "* ingtapdriver lane, DC solution of the bias network",
+        f".include {header}",
+        f".include {netlist}",
+        f".param vdd={vdd} vcc={vcc}",
+        "vvcc vcc 0 {vcc}",
+        "vvdd vdd 0 {vdd}",
+        "iref vcc iref 100u",
+        "rref vcc iref 1meg",
+        f"xbias vcc vdd 0 iref {'vdd' if settings['swing'] else '0'} vbt vbd bias",
+        "* emitters of the output pairs sit near 1 V",
+        "vtail tail 0 1.0",
+    ]
+    for tap in TAPS:
+        code = settings["codes"][tap]
+        bits = " ".join("vdd" if code >> bit & 1 else "0" for bit in range(6))
+        trim = " ".join("vdd" if TRIM_ZERO >> bit & 1 else "0" for bit in range(5))
+        text.append(f"xdac{tap} vcc vdd 0 vbd {bits} {trim} tail tail tail_dac wcas={CASCODE_W[tap]}")
+    text += [
+        ".option rshunt=1e10",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "print all > bias_op.txt",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(text) + "\n"
+
+
+def bias_initial(folder, header, netlist, vdd, vcc, preset):
+    (folder / "bias.sp").write_text(bias_deck(header, netlist, vdd, vcc, preset))
+    log = (folder / "bias.log").resolve()
+    result = subprocess.run(["ngspice", "-b", "bias.sp", "-o", str(log)], cwd=folder)
+    listing = folder / "bias_op.txt"
+    if result.returncode != 0 or not listing.exists():
+        sys.exit(f"lane: the bias network's DC solution failed, see {log}")
+    voltages = {}
+    for line in listing.read_text().splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            voltages[name.strip()] = float(value)
+    initial = {"vbt": voltages["vbt"], "vbd": voltages["vbd"]}
+    for name, value in voltages.items():
+        if name.startswith(("xbias.", "xdac")) and "#" not in name:
+            initial[name] = value
+    return initial
+
+
 def run_ngspice(folder):
-    log = folder / "ngspice.log"
+    log = (folder / "ngspice.log").resolve()
     result = subprocess.run(["ngspice", "-b", "lane.sp", "-o", str(log)], cwd=folder)
     text = log.read_text(errors="replace") if log.exists() else ""
     if result.returncode != 0 or "simulation(s) aborted" in text or "Error" in text:
@@ -283,7 +339,8 @@ def main():
     start_time = WORD_NS * 1e-9
     compared = np.asarray(levels[64:64 * (args.words - 1)])
     stop = start_time + (LATENCY_SEARCH[-1] + len(compared) + 2) * UI
-    text, _ = deck(header, netlist, channel_file, words, vdd, vcc, args.preset, stop)
+    initial = bias_initial(folder, header, netlist, vdd, vcc, args.preset)
+    text, _ = deck(header, netlist, channel_file, words, vdd, vcc, args.preset, stop, initial)
     (folder / "lane.sp").write_text(text)
     run_ngspice(folder)
     corner = os.environ.get("SIGNOFF_CORNER", args.corner)

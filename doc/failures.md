@@ -5,17 +5,22 @@ Each entry is a failure met while building the lane, with its cause and the fix 
 ## Lane
 
 **No operating point for the whole lane.** The first lane run failed in the DC solution: dynamic
-and true gmin stepping and source stepping all failed, and the transient then stopped on a
+and true gmin stepping and source stepping all failed, and the transient op stopped on a
 level-shifter npn13G2 with NaN currents. The lane is full of bistable CML latches and flip-flops
-that have no unique DC state. The bench now starts from zero (uic) and ramps vcc and vdd over
-0.5 ns, with the 4 GHz clock sources referred to the vcc net so that they follow the ramp. The
-first 64-symbol word is pipeline fill and is never compared.
+with no unique DC state. A 10 GΩ rshunt on every node did not help, with KLU or without.
 
-**The lane stayed dead for a whole run.** With the supplies ramped from zero no tail carried current:
-the pads sat at vcc, the window clocks were equal and every D and L line was flat. vbt charged
-2.4 pF of decoupling and 0.5 pF of tail gates from the 100 µA reference alone through a 2 kΩ
-filter, so it reached 0.37 V of its 0.87 V after 10 ns, and the pmos mirror that makes vbd never left
-its zero-current state. The bias had been checked at its operating point only.
+**The lane stayed dead when started from ramped supplies.** Starting from zero (uic) with vcc and
+vdd ramped over 0.5 ns, no tail carried current for the whole 17.6 ns run: the pads sat at vcc, the
+window clocks were equal and every D and L line was flat. vbt charged 2.4 pF of decoupling and
+0.5 pF of tail gates from the 100 µA reference alone through a 2 kΩ filter, so it reached 0.37 V of
+its 0.86 V after 10 ns. The pmos mirror that makes vbd never left its zero-current state, and vbd
+carries 15.7 pF of tail_dac reference gates (a time constant near 52 ns). A start-up circuit tried
+on the bias cell alone did not settle vbd within 1% in 2 ns, because the loop that senses the long
+reference units has a right-half-plane zero near 125 MHz. The bias cell is unchanged. The lane now
+starts from uic with the supplies at their values and the bias network (bias, the tail DACs and the
+level shifters' cascode bias) at its own DC solution for that corner and preset, taken from a small
+ngspice run of those cells before the lane. Power-up settling of the bias is therefore not simulated
+in the lane, and it stays open.
 
 **Lane run time.** A first run took 3 minutes for each nanosecond. Device evaluation was 80% of the
 time (about 45 ms an iteration, mostly the PSP models of the CMOS serialiser and the r3_cmc

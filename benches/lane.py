@@ -27,7 +27,10 @@ PRESETS = {
 }
 TAPS = ["m3", "m2", "m1", "0", "p1"]
 TRIM_ZERO = 8
-CASCODE_W = {"m3": 40, "m2": 80, "m1": 200, "0": 600, "p1": 60}
+
+# vbd carries the tail DAC references (about 16 pF) and settles within 1% in 250 to 275 ns, so
+# clocks and data start after this
+SETTLE = 300e-9
 
 # Launch to far pad, in symbols: CMOS 4:1, CML 4:1, latch, selector, output and channel
 LATENCY_SEARCH = range(16, 88)
@@ -67,7 +70,7 @@ def data_sources(words, vdd):
         points = [(0.0, 0.0)]
         level = 0.0
         for word, bits in enumerate(words[:, index]):
-            start = word * WORD_NS * 1e-9 + 0.3e-9
+            start = SETTLE + word * WORD_NS * 1e-9 + 0.3e-9
             target = vdd * float(bits)
             if target != level:
                 points += [(start, level), (start + edge, target)]
@@ -79,18 +82,19 @@ def data_sources(words, vdd):
 
 def clock_sources():
     period = 4 * UI
+    late = SETTLE + UI
     lines = [
         "* 4 GHz clocks, 50 ohm source, 25 ps edges",
-        f"vck0p ck0ps vcc PULSE(-0.4 0 0 25p 25p {period / 2 - 25e-12:.4e} {period:.4e})",
-        f"vck0n ck0ns vcc PULSE(0 -0.4 0 25p 25p {period / 2 - 25e-12:.4e} {period:.4e})",
-        f"vck90p ck90ps vcc PULSE(-0.4 0 {UI:.4e} 25p 25p {period / 2 - 25e-12:.4e} {period:.4e})",
-        f"vck90n ck90ns vcc PULSE(0 -0.4 {UI:.4e} 25p 25p {period / 2 - 25e-12:.4e} {period:.4e})",
+        f"vck0p ck0ps vcc PULSE(-0.4 0 {SETTLE:.4e} 25p 25p {period / 2 - 25e-12:.4e} {period:.4e})",
+        f"vck0n ck0ns vcc PULSE(0 -0.4 {SETTLE:.4e} 25p 25p {period / 2 - 25e-12:.4e} {period:.4e})",
+        f"vck90p ck90ps vcc PULSE(-0.4 0 {late:.4e} 25p 25p {period / 2 - 25e-12:.4e} {period:.4e})",
+        f"vck90n ck90ns vcc PULSE(0 -0.4 {late:.4e} 25p 25p {period / 2 - 25e-12:.4e} {period:.4e})",
     ]
     lines += [f"rs{name} {name}s {name} 50" for name in ("ck0p", "ck0n", "ck90p", "ck90n")]
     lines += [
         "* CMOS clocks through kit buffers",
-        "vclk250 clk250s 0 PULSE(0 {vdd} 0 30p 30p 1.97n 4n)",
-        "vclk1g clk1gs 0 PULSE(0 {vdd} 0 30p 30p 0.47n 1n)",
+        f"vclk250 clk250s 0 PULSE(0 {{vdd}} {SETTLE:.4e} 30p 30p 1.97n 4n)",
+        f"vclk1g clk1gs 0 PULSE(0 {{vdd}} {SETTLE:.4e} 30p 30p 0.47n 1n)",
         "xbclk250 clk250 clk250s vdd 0 sg13g2_buf_4",
         "xbclk1g clk1g clk1gs vdd 0 sg13g2_buf_8",
     ]
@@ -118,7 +122,7 @@ SAVED_LINES = [f"{kind}{side}{line}{bit}" for kind in ("d", "l") for line in ran
 SAVED_TAILS = [f"{kind}{tap}" for tap in TAPS for kind in ("tm", "tl")]
 
 
-def deck(header, netlist, channel_file, words, vdd, vcc, preset, stop, initial):
+def deck(header, netlist, channel_file, words, vdd, vcc, preset, stop):
     vectors = ["v(farp)", "v(farn)", "v(padp)", "v(padn)"]
     vectors += [f"v(xslice.w{window})" for window in range(4)]
     vectors += [f"v(xslice.{name})" for name in SAVED_LINES]
@@ -131,8 +135,9 @@ def deck(header, netlist, channel_file, words, vdd, vcc, preset, stop, initial):
         f".include {STDCELL}",
         f".include {channel_file}",
         f".param vdd={vdd} vcc={vcc}",
-        "vvcc vcc 0 {vcc}",
-        "vvdd vdd 0 {vdd}",
+        "* a hard supply step stalls the solver, so the supplies ramp over 100 ps",
+        "vvcc vcc 0 PWL(0 0 100p {vcc})",
+        "vvdd vdd 0 PWL(0 0 100p {vdd})",
         "* 100 uA reference from a source with 1 Mohm of output resistance",
         "iref vcc iref 100u",
         "rref vcc iref 1meg",
@@ -144,11 +149,8 @@ def deck(header, netlist, channel_file, words, vdd, vcc, preset, stop, initial):
         "cfarp farp 0 200f",
         "cfarn farn 0 200f",
         "rfar farp farn 100",
-        "* bias network from its own DC solution at this corner",
-    ]
-    text += [f".ic v(xslice.{node})={value:.6g}" for node, value in initial.items()]
-    text += [
-        f".tran 1p {stop:.4e} 0 2p uic",
+        "* no step limit: the clock and data corners set the steps once they start",
+        f".tran 1p {stop:.4e} {SETTLE:.4e} uic",
         ".control",
         "set num_threads=1",
         "* KLU is safe here because the run starts from uic, with no operating point",
@@ -162,57 +164,6 @@ def deck(header, netlist, channel_file, words, vdd, vcc, preset, stop, initial):
     ]
     return "\n".join(text) + "\n", vectors
 
-
-def bias_deck(header, netlist, vdd, vcc, preset):
-    """DC solution of bias and the tail DACs, with the lane's codes."""
-    settings = PRESETS[preset]
-    text = [
-        "* ingtapdriver lane, DC solution of the bias network",
-        f".include {header}",
-        f".include {netlist}",
-        f".param vdd={vdd} vcc={vcc}",
-        "vvcc vcc 0 {vcc}",
-        "vvdd vdd 0 {vdd}",
-        "iref vcc iref 100u",
-        "rref vcc iref 1meg",
-        f"xbias vcc vdd 0 iref {'vdd' if settings['swing'] else '0'} vbt vbd bias",
-        "* emitters of the output pairs sit near 1 V",
-        "vtail tail 0 1.0",
-    ]
-    for tap in TAPS:
-        code = settings["codes"][tap]
-        bits = " ".join("vdd" if code >> bit & 1 else "0" for bit in range(6))
-        trim = " ".join("vdd" if TRIM_ZERO >> bit & 1 else "0" for bit in range(5))
-        text.append(f"xdac{tap} vcc vdd 0 vbd {bits} {trim} tail tail tail_dac wcas={CASCODE_W[tap]}")
-    text += [
-        ".option rshunt=1e10",
-        ".control",
-        "set num_threads=1",
-        "op",
-        "print all > bias_op.txt",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(text) + "\n"
-
-
-def bias_initial(folder, header, netlist, vdd, vcc, preset):
-    (folder / "bias.sp").write_text(bias_deck(header, netlist, vdd, vcc, preset))
-    log = (folder / "bias.log").resolve()
-    result = subprocess.run(["ngspice", "-b", "bias.sp", "-o", str(log)], cwd=folder)
-    listing = folder / "bias_op.txt"
-    if result.returncode != 0 or not listing.exists():
-        sys.exit(f"lane: the bias network's DC solution failed, see {log}")
-    voltages = {}
-    for line in listing.read_text().splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            voltages[name.strip()] = float(value)
-    initial = {"vbt": voltages["vbt"], "vbd": voltages["vbd"]}
-    for name, value in voltages.items():
-        if name.startswith(("xbias.", "xdac")) and "#" not in name:
-            initial[name] = value
-    return initial
 
 
 def run_ngspice(folder):
@@ -336,11 +287,10 @@ def main():
     channel.write_spice("short", channel_file)
 
     # The first word fills the pipeline and the last one only feeds the compared symbols' ISI
-    start_time = WORD_NS * 1e-9
+    start_time = SETTLE + WORD_NS * 1e-9
     compared = np.asarray(levels[64:64 * (args.words - 1)])
     stop = start_time + (LATENCY_SEARCH[-1] + len(compared) + 2) * UI
-    initial = bias_initial(folder, header, netlist, vdd, vcc, args.preset)
-    text, _ = deck(header, netlist, channel_file, words, vdd, vcc, args.preset, stop, initial)
+    text, _ = deck(header, netlist, channel_file, words, vdd, vcc, args.preset, stop)
     (folder / "lane.sp").write_text(text)
     run_ngspice(folder)
     corner = os.environ.get("SIGNOFF_CORNER", args.corner)

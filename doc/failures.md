@@ -10,17 +10,17 @@ level-shifter npn13G2 with NaN currents. The lane is full of bistable CML latche
 with no unique DC state. A 10 GΩ rshunt on every node did not help, with KLU or without.
 
 **The lane stayed dead when started from ramped supplies.** Starting from zero (uic) with vcc and
-vdd ramped over 0.5 ns, no tail carried current for the whole 17.6 ns run: the pads sat at vcc, the
-window clocks were equal and every D and L line was flat. vbt charged 2.4 pF of decoupling and
-0.5 pF of tail gates from the 100 µA reference alone through a 2 kΩ filter, so it reached 0.37 V of
-its 0.86 V after 10 ns. The pmos mirror that makes vbd never left its zero-current state, and vbd
-carries 15.7 pF of tail_dac reference gates (a time constant near 52 ns). A start-up circuit tried
-on the bias cell alone did not settle vbd within 1% in 2 ns, because the loop that senses the long
-reference units has a right-half-plane zero near 125 MHz. The bias cell is unchanged. The lane now
-starts from uic with the supplies at their values and the bias network (bias, the tail DACs and the
-level shifters' cascode bias) at its own DC solution for that corner and preset, taken from a small
-ngspice run of those cells before the lane. Power-up settling of the bias is therefore not simulated
-in the lane, and it stays open.
+vdd ramped over 0.5 ns and the clocks running at once, no tail carried current for the whole 17.6 ns
+run: the pads sat at vcc, the window clocks were equal and every D and L line was flat. vbt charges
+2.4 pF of decoupling and 0.5 pF of tail gates from the 100 µA reference through a 2 kΩ filter, and
+vbd carries 15.7 pF of tail_dac reference gates fed by about 30 µA, with a time constant near 52 ns
+once it is close. On the bias bench vbt settles within 1% in 78 to 82 ns and vbd in 252 to 273 ns
+(typical and slow_cold). Initial conditions did not help, because ngspice started the internal
+nodes of the kit's capacitors and the PSP devices' charges from zero, and a start-up circuit tried on
+the bias cell alone could not settle vbd within 1% in 2 ns (the loop that senses the long reference
+units has a right-half-plane zero near 125 MHz). The lane now ramps the supplies over 100 ps, holds
+every clock and data source for 300 ns while the bias settles, and saves output only after that.
+Power-up settling in 300 ns is slow for a real part and stays open.
 
 **Lane run time.** A first run took 3 minutes for each nanosecond. Device evaluation was 80% of the
 time (about 45 ms an iteration, mostly the PSP models of the CMOS serialiser and the r3_cmc

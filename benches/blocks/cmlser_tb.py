@@ -40,6 +40,7 @@ def deck(args):
     frames = int(args.stop / FRAME) + 2
     lines = [
         "* clock_buffer and CML 4:1 testbench",
+        "* written by benches/blocks/cmlser_tb.py",
         "* run it in a folder prepared by benches/corner_header.py, it writes cmlser_tb.txt there",
         "",
         ".include corner.spice",

@@ -22,10 +22,47 @@ units has a right-half-plane zero near 125 MHz). The lane now ramps the supplies
 every clock and data source for 300 ns while the bias settles, and saves output only after that.
 Power-up settling in 300 ns is slow for a real part and stays open.
 
+**A 300 ns hold that took hours.** The first run with the bias hold gave no TMAX, and ngspice then
+caps every step at TSTEP (1 ps), so the static 300 ns alone needed 300,000 steps. TMAX is now
+100 ps. In the data phase the clock and data corners limit the steps far below that.
+
 **Lane run time.** A first run took 3 minutes for each nanosecond. Device evaluation was 80% of the
 time (about 45 ms an iteration, mostly the PSP models of the CMOS serialiser and the r3_cmc
 resistors), and matrix factoring most of the rest. KLU cut factoring and solving from 24 s to 6 s
 on a 0.5 ns run. KLU is safe here only because the run skips the operating point.
+
+## CML clocking and 4:1
+
+**D moved only 16 ps into its window.** The first retiming clock path was as fast as the window
+path. A second kp stage and a 0.6 mA output stage put D 28 to 29 ps into the window at typical.
+
+**Single-level pairs saw VCE of 1.75 to 1.79 V.** A pair driven from E level with an idle load at
+vcc sees two VBE. The summing pairs of the window generator are cascoded, and the kp pairs take the
+clock inputs directly.
+
+**The framing chain had about 10 ps of slack at slow.** Its flip-flops run at 0.5 mA instead of
+0.3 mA, which gives 25 ps.
+
+**c1g sampled on the wrong phase.** φ3's edge falls in the middle of the range in which c1g arrives
+(100 to 300 ps after clk1g), so c1g is first sampled on φ1, whose edges lie either side of it,
+and then enters the chain φ3, φ0, φ1, φ2.
+
+**Follower and current-source drains near the limits.** By calculation a follower tail would reach
+1.34 V at vcc 2.625 V and 110 °C, and a cascode-bias source would see 2.3 V. Larger drops above the
+tails and a 1.3 V rppd drop fixed both before simulation (1.28 V simulated).
+
+## Selectors and latch
+
+**Upper data pair in saturation.** U-level bases against P-level collectors forward-bias the
+base-collector junction by about 0.75 V, where fT falls to 7 to 14 GHz. Each upper base sits behind
+a divider with a speed-up capacitor that drops it by about 0.4 V.
+
+**Selector settling at the slow corner.** At 110 °C the selector output settles to 5% only at the
+end of its 62.5 ps window, because the window clocks from the 1 mA followers of clock_buffer turn
+triangular (the hand-over takes 21 ps). A faster stand-in generator gave 38 to 43 ps with the same
+selectors. This is still open.
+
+**Latch low level 351 mV below vcc at slow_cold.** The loads went from 146 to 140 Ω.
 
 ## CMOS serialiser and level shifter
 

@@ -26,6 +26,13 @@ Power-up settling in 300 ns is slow for a real part and stays open.
 caps every step at TSTEP (1 ps), so the static 300 ns alone needed 300,000 steps. TMAX is now
 100 ps. In the data phase the clock and data corners limit the steps far below that.
 
+**The lane stops on an idle tap.** With the bias held for 300 ns, ngspice stops with "timestep too
+small" on the lsb output device of c(1) (xtapp1.xqln), at the first clock edge at typical and in the
+supply ramp at slow. The short preset runs c(1), c(-2) and c(-3) at code 0, so their DACs' cascodes
+are off and the emitter nodes of those output pairs have no DC path, while their bases move with
+the selector outputs. This is still open. The likely fixes are a small keep-alive current in each
+tail DAC or a DC path on the emitter node, and the lane must then be run again at every corner.
+
 **Lane run time.** A first run took 3 minutes for each nanosecond. Device evaluation was 80% of the
 time (about 45 ms an iteration, mostly the PSP models of the CMOS serialiser and the r3_cmc
 resistors), and matrix factoring most of the rest. KLU cut factoring and solving from 24 s to 6 s

@@ -1,0 +1,76 @@
+# ingtapdriver datasheet
+
+ingtapdriver sends 32 Gb/s as 16 GBd PAM4 from a switch ASIC's 256-bit word to a differential pad
+pair. The word arrives at 125 MHz, the RTL 2:1 stage hands 128 bits (64 Gray-coded symbols) to the
+slice at 250 MHz, and the slice serialises them in a static CMOS 4:1 to 1 GHz, a CML 4:1 to 4 GHz
+and quarter-rate selectors that drive a five-tap current-mode FIR into 50 Ω loads. The taps take
+their delayed copies of the data by reading other lines in each window, plus one 4 GHz latch, so
+no tap needs a delay line.
+
+Every figure below names the run that made it and whether it comes from the transistor schematic,
+the model or an extracted layout. Nothing has been laid out yet, so every transistor figure is
+from the schematic with estimated wire loads.
+
+## Presets
+
+Tap weights are shares of the full swing (0.8 Vppd into 100 Ω at 16 mA of tail current). A code
+step is 2% of the full swing. The main tap's code is 50 less the sum of the others, so the total tail
+current and the swing stay fixed while the taps move.
+
+| Preset | Swing | c(-3) | c(-2) | c(-1) | c(0) | c(1) | Codes (c(-3), c(-2), c(-1), c(0), c(1)) |
+|---|---|---|---|---|---|---|---|
+| short | 60% | 0 | 0 | -0.04 | 0.96 | 0 | 0, 0, 2, 48, 0 |
+| long | 100% | 0 | 0.02 | -0.20 | 0.70 | -0.08 | 0, 1, 10, 35, 4 |
+
+Training moves these starting points; the training logic is not built yet.
+
+## Ports of tx_slice
+
+| Port | Direction | Domain | Meaning |
+|---|---|---|---|
+| vcc, vdd, gnd | supply | | 2.5 V CML, 1.2 V CMOS, common ground |
+| d0 to d127 | in | vdd, 250 MHz | 64 symbols a word, d[2s+1] the msb and d[2s] the lsb of symbol s |
+| clk250, clk1g | in | vdd | aligned CMOS clocks |
+| ck0p, ck0n, ck90p, ck90n | in | vcc | 4 GHz differential clocks, the n legs at 180° and 270° |
+| code_m3_0 to code_p1_5 | in | vdd, static | 6-bit tail code of each tap (m3 is c(-3), p1 is c(1)) |
+| trim0 to trim4 | in | vdd, static | main-tap LSB trim, offset binary, 8 is 0% |
+| swing | in | vdd, static | high selects 60% swing (short preset) |
+| iref | in | vcc | 100 µA reference |
+| padp, padn | out | vcc | the differential output |
+
+The trim ladder and comparator ports of the plan are not built yet.
+
+## Electrical characteristics
+
+| Parameter | Value | Conditions | Run | Source |
+|---|---|---|---|---|
+| Symbol rate | 16 GBd PAM4, 32 Gb/s | | | |
+| Full swing | 0.785 to 0.808 Vppd | main tap at code 50, 100 Ω far end, all four corners | benches/blocks/out_tb.spice | schematic |
+| Short preset swing | 0.610 of full (0.617 at slow) | swing bit high | benches/blocks/out_tb.spice | schematic |
+| Level spacing, smallest over largest step | 0.998 or better | static levels, all four corners | benches/blocks/out_tb.spice | schematic |
+| c(0) code step | 1.84 to 2.22% of full swing, monotonic | codes 1 to 50, all four corners | benches/blocks/out_tb.spice | schematic |
+| Trim range | -7.9% to +7.9% (slow: -7.8% to +7.7%) | main-tap LSB tail, 17 codes | benches/blocks/out_tb.spice | schematic |
+| Output rise and fall, 10 to 90% | 29.5 / 27.6 ps (slow 35.3 / 33.1 ps) | at the pads, far end 200 fF and 100 Ω | benches/blocks/out_tb.spice | schematic |
+| Pad capacitance a side | 267 fF (slow 292 fF), of which 200 fF pad and ESD | | benches/blocks/out_tb.spice | schematic |
+| Largest output-stage VCE | 1.33 V | PAM4 pattern, fast corner (limit 1.6 V) | benches/blocks/out_tb.spice | schematic |
+| Bias settling after power-up | vbt 78 to 82 ns, vbd 252 to 273 ns, to 1% | typical and slow_cold | benches/blocks/bias_tb.spice | schematic |
+| Smallest D-line margin to its reading windows | 21.9 ps (fast) to 28.4 ps (slow_cold) | plan budget 12 ps | benches/blocks/cmlser_tb.py | schematic |
+| Pre-driver (selector) output | 0.42 to 0.48 V below vcc, swing 0.28 to 0.32 V | all four corners | benches/blocks/sel_tb.py | schematic |
+| Selector settling to 5% in its 62.5 ps window | 19 to 38 ps, but 62.5 ps at slow | slow misses, see doc/failures.md | benches/blocks/sel_tb.py | schematic |
+
+The whole transistor lane (PRBS13 through pads and the short channel) does not run yet, so the eye,
+symbol-error and energy rows have no figure. Every such row stands in signoff/pending.
+
+## Supply current by block
+
+Currents at typical, from each block's own testbench (schematic). The clock buffer and the CML 4:1
+were not measured on their own, so no total is given here, and the energy per bit waits for the
+power bench.
+
+| Block | vcc | vdd | Run |
+|---|---|---|---|
+| Tails, bias and DAC references, long preset | 17.72 mA | 5 nA | benches/blocks/out_tb.spice |
+| level_shifter (33) | 11.59 mA | 2.99 mA with select_gen and 32 mux4_cmos | benches/blocks/cmos_tb.spice |
+| selector (8) | 8 × 2.33 mA | | benches/blocks/sel_tb.py |
+| selector_main, with its window buffer | 16.4 mA | | benches/blocks/sel_tb.py |
+| latch_cml (8) | 8 × 2.3 mA | | benches/blocks/sel_tb.py |

@@ -21,9 +21,10 @@ preset, full swing).
 ## Results
 
 Figures from the transistor schematic (no layout exists yet), with estimated wire loads. The
-transistor lane is wired and each block passes its own testbench at every corner, but the whole lane
+transistor lane is wired and each block carries its data in order on its own testbench at every
+corner (the selectors' settling misses 5% at slow), but the whole lane
 does not run yet: ngspice stops on the c(1) tap's output device, whose DAC is at code 0 in the short
-preset, before any symbol reaches the pads (signoff run at all four corners, 2026-12-20). So no
+preset, before any symbol reaches the pads (signoff run at all four corners). So no
 PRBS figure exists yet.
 
 | Row of the specification | Limit | Result | Corners | Run | Source |

@@ -23,14 +23,15 @@ preset, full swing).
 Figures from the transistor schematic (no layout exists yet), with estimated wire loads. The
 transistor lane is wired and each block carries its data in order on its own testbench at every
 corner (the selectors' settling misses 5% at slow), but the whole lane
-does not run yet: ngspice stops on the c(1) tap's output device, whose DAC is at code 0 in the short
-preset, before any symbol reaches the pads (signoff run at all four corners). So no
-PRBS figure exists yet.
+does not work yet. At typical, slow and fast, ngspice stops on the c(1) tap's output device, whose
+DAC is at code 0 in the short preset, before any symbol reaches the pads. At slow_cold the lane runs
+and 54 of 128 symbols are wrong (signoff run at all four corners).
 
 | Row of the specification | Limit | Result | Corners | Run | Source |
 |---|---|---|---|---|---|
-| PRBS13 through pads and short channel, symbol errors | 0, at least 127 symbols | not measured, the lane stops before any symbol is sent | all four | `signoff run signoff/lane.toml`, bench lane | schematic |
-| Smallest far-end eye, short preset, slow | ≥ 40 mV, ≥ 0.3 UI | not measured, as above | slow, slow_cold | bench lane | schematic |
+| PRBS13 through pads and short channel, symbol errors | 0, at least 127 symbols | 54 of 128 at slow_cold; typical, slow and fast stop before any symbol is sent | all four | `signoff run signoff/lane.toml`, bench lane | schematic |
+| Smallest far-end eye, short preset, slow | ≥ 40 mV, ≥ 0.3 UI | closed at slow_cold (-0.5 mV, 0 UI, 128 symbols); slow stops as above | slow, slow_cold | bench lane | schematic |
+| Line margin in the whole lane (plan budget 12 ps) | | 21.9 ps (line D1 lsb), largest output VCE 1.14 V | slow_cold | bench lane | schematic |
 | Line margin to the reading windows (plan budget 12 ps) | | 21.9 ps smallest, D lines of all four lines | all four | benches/blocks/cmlser_tb.py (clock_buffer and mux4_cml alone) | schematic |
 | Selectors and latch, symbols in order | | 0 errors in 64 symbols a selector | all four | benches/blocks/sel_tb.py | schematic |
 | CMOS 4:1 and level shifters | | 0 errors in 320 samples | all four | benches/blocks/cmos_tb.spice | schematic |

@@ -58,8 +58,10 @@ The trim ladder and comparator ports of the plan are not built yet.
 | Pre-driver (selector) output | 0.42 to 0.48 V below vcc, swing 0.28 to 0.32 V | all four corners | benches/blocks/sel_tb.py | schematic |
 | Selector settling to 5% in its 62.5 ps window | 19 to 38 ps, but 62.5 ps at slow | slow misses, see doc/failures.md | benches/blocks/sel_tb.py | schematic |
 
-The whole transistor lane (PRBS13 through pads and the short channel) does not run yet, so the eye,
-symbol-error and energy rows have no figure. Every such row stands in signoff/pending.
+The whole transistor lane (PRBS13 through pads and the short channel) does not work yet. At
+slow_cold it runs and 54 of 128 symbols are wrong with the eye closed; at the other corners ngspice
+stops on an idle tap's output device. The eye, symbol-error and energy rows therefore have no passing
+figure, and every such row stands in signoff/pending.
 
 ## Supply current by block
 

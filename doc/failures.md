@@ -30,7 +30,8 @@ caps every step at TSTEP (1 ps), so the static 300 ns alone needed 300,000 steps
 small" on the lsb output device of c(1) (xtapp1.xqln), at the first clock edge at typical and in the
 supply ramp at slow. The short preset runs c(1), c(-2) and c(-3) at code 0, so their DACs' cascodes
 are off and the emitter nodes of those output pairs have no DC path, while their bases move with
-the selector outputs. This is still open. The likely fixes are a small keep-alive current in each
+the selector outputs. At slow_cold the lane runs through, but 54 of 128 symbols are wrong and the eye is closed; that
+cause has not been traced. Both are still open. The likely fixes for the stop are a small keep-alive current in each
 tail DAC or a DC path on the emitter node, and the lane must then be run again at every corner.
 
 **Lane run time.** A first run took 3 minutes for each nanosecond. Device evaluation was 80% of the

@@ -1,7 +1,7 @@
 # Leaf cells of tx_slice
 
 Each leaf cell is one file, circuits/NAME.spice, holding `.subckt NAME` with the ports below in this
-order. A private helper subcircuit may sit in the same file if its name starts with `NAME_`. The top
+order. A private subcircuit may sit in the same file if its name starts with `NAME_`. The top
 wiring is circuits/tx_slice.spice. Every device is a kit device: npn13G2 (bn to gnd), sg13_lv or
 sg13_hv MOS with as, ad, ps and pd given, rppd, cap_cmim and the ESD diodes. Each output that leaves a
 cell carries its estimated wire load as a cap_cmim or a kit parasitic capacitor beside the driver,

@@ -52,3 +52,13 @@ def word_bits(symbols_msb, symbols_lsb):
     d[:, 1::2] = msb.reshape(words, SYMBOLS_PER_WORD)
     d[:, 0::2] = lsb.reshape(words, SYMBOLS_PER_WORD)
     return d
+
+
+def prbs7(count, state=0x7F):
+    """Bits of PRBS7 (x^7 + x^6 + 1), the short pattern of the block testbenches."""
+    bits = []
+    for _ in range(count):
+        new = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | new) & 0x7F
+        bits.append(new)
+    return bits

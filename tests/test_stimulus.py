@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-from stimulus import gray_symbols, prbs13, word_bits  # noqa: E402
+from stimulus import gray_symbols, prbs7, prbs13, word_bits  # noqa: E402
 
 
 def test_prbs13_first_bits_all_ones_seed():
@@ -72,3 +72,11 @@ def test_word_bits_bad_length():
         word_bits(np.zeros(63), np.zeros(63))
     with pytest.raises(ValueError):
         word_bits(np.zeros(64), np.zeros(128))
+
+
+def test_prbs7_first_bits_and_period():
+    bits = prbs7(254)
+    assert bits[:8] == [0, 0, 0, 0, 0, 0, 1, 0]
+    assert bits[:127] == bits[127:254]
+    assert sum(bits[:127]) == 64
+    assert len({tuple(bits[start:start + 7]) for start in range(127)}) == 127

@@ -1,20 +1,16 @@
 #!/usr/bin/env python3
 """Write the clock_buffer and mux4_cml testbench deck (cmlser_tb.spice)."""
 import argparse
+import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from benches.stimulus import prbs7  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 FRAME = 1000e-12
 EDGE = 40e-12
-
-
-def prbs7(count, state=0x7F):
-    bits = []
-    for _ in range(count):
-        new = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | new) & 0x7F
-        bits.append(new)
-    return bits
 
 
 SEQUENCE = prbs7(127)

@@ -12,6 +12,10 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from benches.stimulus import prbs7  # noqa: E402
+
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 DECK = HERE / "sel_tb.spice"
@@ -41,16 +45,6 @@ DATA_OFFSET = -UI + 31e-12
 SETTLE = 0.05
 VCE_MAX = 1.6
 MOS_MAX = 1.32
-
-
-def prbs7(count, seed):
-    state = seed & 0x7F
-    bits = []
-    for _ in range(count):
-        new = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | new) & 0x7F
-        bits.append(new)
-    return bits
 
 
 def streams():

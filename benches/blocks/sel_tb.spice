@@ -198,11 +198,11 @@ it e gnd dc 4.5m
 .ends tb_input_msb
 
 .control
-save v(c1gn) v(c1gp) v(ck0n) v(ck0p) v(ck90n) v(ck90p) v(dn) v(dp) v(en) v(ep) v(f1n0) v(f1n1) v(f1n2) v(f1n3) v(f1p0) v(f1p1) v(f1p2) v(f1p3) v(f2n0) v(f2n1) v(f2n2) v(f2n3) v(f2p0) v(f2p1) v(f2p2) v(f2p3) v(kn0) v(kn90) v(kp0) v(kp90) v(lon) v(lop) v(mon) v(mop) v(qn) v(qp) v(rn) v(rp) v(son) v(sop) v(vbt) v(vcc) v(vccm) v(w0) v(w1) v(w2) v(w3) v(xclock.cascode) v(xclock.cascodetail) v(xclock.e0n) v(xclock.e0p) v(xclock.e90n) v(xclock.e90p) v(xclock.ek0) v(xclock.ek90) v(xclock.ex0) v(xclock.ex90) v(xclock.g1n0) v(xclock.g1n1) v(xclock.g1n2) v(xclock.g1n3) v(xclock.g1p0) v(xclock.g1p1) v(xclock.g1p2) v(xclock.g1p3) v(xclock.g2n0) v(xclock.g2n1) v(xclock.g2n2) v(xclock.g2n3) v(xclock.g2p0) v(xclock.g2p1) v(xclock.g2p2) v(xclock.g2p3) v(xclock.ku0n) v(xclock.ku0p) v(xclock.ku90n) v(xclock.ku90p) v(xclock.kx0n) v(xclock.kx0p) v(xclock.kx90n) v(xclock.kx90p) v(xclock.l0) v(xclock.l1) v(xclock.l2) v(xclock.l3) v(xclock.n0a) v(xclock.n0b) v(xclock.n1a) v(xclock.n1b) v(xclock.n2a) v(xclock.n2b) v(xclock.n3a) v(xclock.n3b) v(xclock.sn) v(xclock.sp) v(xclock.tail0a) v(xclock.tail0b) v(xclock.tail90a) v(xclock.tail90b) v(xclock.tailk0) v(xclock.tailk90) v(xclock.tailx0) v(xclock.tailx90) v(xclock.xe0n.drain) v(xclock.xe0p.drain) v(xclock.xe90n.drain) v(xclock.xe90p.drain) v(xclock.xf1l0.mn) v(xclock.xf1l0.mp) v(xclock.xf1l0.xmaster.hold) v(xclock.xf1l0.xmaster.sample) v(xclock.xf1l0.xmaster.tail) v(xclock.xf1l0.xslave.hold) v(xclock.xf1l0.xslave.sample) v(xclock.xf1l0.xslave.tail) v(xclock.xf1l1.mn) v(xclock.xf1l1.mp) v(xclock.xf1l1.xmaster.hold) v(xclock.xf1l1.xmaster.sample) v(xclock.xf1l1.xmaster.tail) v(xclock.xf1l1.xslave.hold) v(xclock.xf1l1.xslave.sample) v(xclock.xf1l1.xslave.tail) v(xclock.xf1l2.mn) v(xclock.xf1l2.mp) v(xclock.xf1l2.xmaster.hold) v(xclock.xf1l2.xmaster.sample) v(xclock.xf1l2.xmaster.tail) v(xclock.xf1l2.xslave.hold) v(xclock.xf1l2.xslave.sample) v(xclock.xf1l2.xslave.tail) v(xclock.xf1l3.mn) v(xclock.xf1l3.mp) v(xclock.xf1l3.xmaster.hold) v(xclock.xf1l3.xmaster.sample) v(xclock.xf1l3.xmaster.tail) v(xclock.xf1l3.xslave.hold) v(xclock.xf1l3.xslave.sample) v(xclock.xf1l3.xslave.tail) v(xclock.xf1n0.drain) v(xclock.xf1n1.drain) v(xclock.xf1n2.drain) v(xclock.xf1n3.drain) v(xclock.xf1p0.drain) v(xclock.xf1p1.drain) v(xclock.xf1p2.drain) v(xclock.xf1p3.drain) v(xclock.xf2l0.mn) v(xclock.xf2l0.mp) v(xclock.xf2l0.xmaster.hold) v(xclock.xf2l0.xmaster.sample) v(xclock.xf2l0.xmaster.tail) v(xclock.xf2l0.xslave.hold) v(xclock.xf2l0.xslave.sample) v(xclock.xf2l0.xslave.tail) v(xclock.xf2l1.mn) v(xclock.xf2l1.mp) v(xclock.xf2l1.xmaster.hold) v(xclock.xf2l1.xmaster.sample) v(xclock.xf2l1.xmaster.tail) v(xclock.xf2l1.xslave.hold) v(xclock.xf2l1.xslave.sample) v(xclock.xf2l1.xslave.tail) v(xclock.xf2l2.mn) v(xclock.xf2l2.mp) v(xclock.xf2l2.xmaster.hold) v(xclock.xf2l2.xmaster.sample) v(xclock.xf2l2.xmaster.tail) v(xclock.xf2l2.xslave.hold) v(xclock.xf2l2.xslave.sample) v(xclock.xf2l2.xslave.tail) v(xclock.xf2l3.mn) v(xclock.xf2l3.mp) v(xclock.xf2l3.xmaster.hold) v(xclock.xf2l3.xmaster.sample) v(xclock.xf2l3.xmaster.tail) v(xclock.xf2l3.xslave.hold) v(xclock.xf2l3.xslave.sample) v(xclock.xf2l3.xslave.tail) v(xclock.xf2n0.drain) v(xclock.xf2n1.drain) v(xclock.xf2n2.drain) v(xclock.xf2n3.drain) v(xclock.xf2p0.drain) v(xclock.xf2p1.drain) v(xclock.xf2p2.drain) v(xclock.xf2p3.drain) v(xclock.xframe.mn) v(xclock.xframe.mp) v(xclock.xframe.xmaster.hold) v(xclock.xframe.xmaster.sample) v(xclock.xframe.xmaster.tail) v(xclock.xframe.xslave.hold) v(xclock.xframe.xslave.sample) v(xclock.xframe.xslave.tail) v(xclock.xkn0.drain) v(xclock.xkn90.drain) v(xclock.xkp0.drain) v(xclock.xkp90.drain) v(xclock.xw0.drain) v(xclock.xw1.drain) v(xclock.xw2.drain) v(xclock.xw3.drain) v(xlatch.eh) v(xlatch.et) v(xlatch.tail) v(xmain.w0) v(xmain.w1) v(xmain.w2) v(xmain.w3) v(xmain.xlsb.b0n) v(xmain.xlsb.b0p) v(xmain.xlsb.b1n) v(xmain.xlsb.b1p) v(xmain.xlsb.b2n) v(xmain.xlsb.b2p) v(xmain.xlsb.b3n) v(xmain.xlsb.b3p) v(xmain.xlsb.e0) v(xmain.xlsb.e1) v(xmain.xlsb.e2) v(xmain.xlsb.e3) v(xmain.xlsb.tail) v(xmain.xmsb.b0n) v(xmain.xmsb.b0p) v(xmain.xmsb.b1n) v(xmain.xmsb.b1p) v(xmain.xmsb.b2n) v(xmain.xmsb.b2p) v(xmain.xmsb.b3n) v(xmain.xmsb.b3p) v(xmain.xmsb.e0) v(xmain.xmsb.e1) v(xmain.xmsb.e2) v(xmain.xmsb.e3) v(xmain.xmsb.tail) v(xmain.xwindows.cascode) v(xmain.xwindows.cascodetail) v(xmain.xwindows.e0n) v(xmain.xwindows.e0p) v(xmain.xwindows.e90n) v(xmain.xwindows.e90p) v(xmain.xwindows.l0) v(xmain.xwindows.l1) v(xmain.xwindows.l2) v(xmain.xwindows.l3) v(xmain.xwindows.n0a) v(xmain.xwindows.n0b) v(xmain.xwindows.n1a) v(xmain.xwindows.n1b) v(xmain.xwindows.n2a) v(xmain.xwindows.n2b) v(xmain.xwindows.n3a) v(xmain.xwindows.n3b) v(xmain.xwindows.tail0a) v(xmain.xwindows.tail0b) v(xmain.xwindows.tail90a) v(xmain.xwindows.tail90b) v(xmain.xwindows.xe0n.drain) v(xmain.xwindows.xe0p.drain) v(xmain.xwindows.xe90n.drain) v(xmain.xwindows.xe90p.drain) v(xmain.xwindows.xw0.drain) v(xmain.xwindows.xw1.drain) v(xmain.xwindows.xw2.drain) v(xmain.xwindows.xw3.drain) v(xsel.b0n) v(xsel.b0p) v(xsel.b1n) v(xsel.b1p) v(xsel.b2n) v(xsel.b2p) v(xsel.b3n) v(xsel.b3p) v(xsel.e0) v(xsel.e1) v(xsel.e2) v(xsel.e3) v(xsel.tail) v(xweak.eh) v(xweak.et) v(xweak.tail) i(vvccs) i(vvccm) i(vvccl)
+save v(c1gn) v(c1gp) v(ck0n) v(ck0p) v(ck90n) v(ck90p) v(dn) v(dp) v(en) v(ep) v(f1n0) v(f1n1) v(f1n2) v(f1n3) v(f1p0) v(f1p1) v(f1p2) v(f1p3) v(f2n0) v(f2n1) v(f2n2) v(f2n3) v(f2p0) v(f2p1) v(f2p2) v(f2p3) v(kn0) v(kn90) v(kp0) v(kp90) v(lon) v(lop) v(mon) v(mop) v(qn) v(qp) v(rn) v(rp) v(son) v(sop) v(vbt) v(vcc) v(vccm) v(w0) v(w1) v(w2) v(w3) v(xclock.cascode) v(xclock.cascodetail) v(xclock.de0n) v(xclock.de0p) v(xclock.de90n) v(xclock.de90p) v(xclock.dw0) v(xclock.dw1) v(xclock.dw2) v(xclock.dw3) v(xclock.e0n) v(xclock.e0p) v(xclock.e90n) v(xclock.e90p) v(xclock.ek0) v(xclock.ek90) v(xclock.ex0) v(xclock.ex90) v(xclock.g1n0) v(xclock.g1n1) v(xclock.g1n2) v(xclock.g1n3) v(xclock.g1p0) v(xclock.g1p1) v(xclock.g1p2) v(xclock.g1p3) v(xclock.g2n0) v(xclock.g2n1) v(xclock.g2n2) v(xclock.g2n3) v(xclock.g2p0) v(xclock.g2p1) v(xclock.g2p2) v(xclock.g2p3) v(xclock.ku0n) v(xclock.ku0p) v(xclock.ku90n) v(xclock.ku90p) v(xclock.kx0n) v(xclock.kx0p) v(xclock.kx90n) v(xclock.kx90p) v(xclock.l0) v(xclock.l1) v(xclock.l2) v(xclock.l3) v(xclock.n0a) v(xclock.n0b) v(xclock.n1a) v(xclock.n1b) v(xclock.n2a) v(xclock.n2b) v(xclock.n3a) v(xclock.n3b) v(xclock.sn) v(xclock.sp) v(xclock.tail0a) v(xclock.tail0b) v(xclock.tail90a) v(xclock.tail90b) v(xclock.tailk0) v(xclock.tailk90) v(xclock.tailx0) v(xclock.tailx90) v(xclock.xf1l0.mn) v(xclock.xf1l0.mp) v(xclock.xf1l0.xmaster.hold) v(xclock.xf1l0.xmaster.sample) v(xclock.xf1l0.xmaster.tail) v(xclock.xf1l0.xslave.hold) v(xclock.xf1l0.xslave.sample) v(xclock.xf1l0.xslave.tail) v(xclock.xf1l1.mn) v(xclock.xf1l1.mp) v(xclock.xf1l1.xmaster.hold) v(xclock.xf1l1.xmaster.sample) v(xclock.xf1l1.xmaster.tail) v(xclock.xf1l1.xslave.hold) v(xclock.xf1l1.xslave.sample) v(xclock.xf1l1.xslave.tail) v(xclock.xf1l2.mn) v(xclock.xf1l2.mp) v(xclock.xf1l2.xmaster.hold) v(xclock.xf1l2.xmaster.sample) v(xclock.xf1l2.xmaster.tail) v(xclock.xf1l2.xslave.hold) v(xclock.xf1l2.xslave.sample) v(xclock.xf1l2.xslave.tail) v(xclock.xf1l3.mn) v(xclock.xf1l3.mp) v(xclock.xf1l3.xmaster.hold) v(xclock.xf1l3.xmaster.sample) v(xclock.xf1l3.xmaster.tail) v(xclock.xf1l3.xslave.hold) v(xclock.xf1l3.xslave.sample) v(xclock.xf1l3.xslave.tail) v(xclock.xf1n0.drain) v(xclock.xf1n1.drain) v(xclock.xf1n2.drain) v(xclock.xf1n3.drain) v(xclock.xf1p0.drain) v(xclock.xf1p1.drain) v(xclock.xf1p2.drain) v(xclock.xf1p3.drain) v(xclock.xf2l0.mn) v(xclock.xf2l0.mp) v(xclock.xf2l0.xmaster.hold) v(xclock.xf2l0.xmaster.sample) v(xclock.xf2l0.xmaster.tail) v(xclock.xf2l0.xslave.hold) v(xclock.xf2l0.xslave.sample) v(xclock.xf2l0.xslave.tail) v(xclock.xf2l1.mn) v(xclock.xf2l1.mp) v(xclock.xf2l1.xmaster.hold) v(xclock.xf2l1.xmaster.sample) v(xclock.xf2l1.xmaster.tail) v(xclock.xf2l1.xslave.hold) v(xclock.xf2l1.xslave.sample) v(xclock.xf2l1.xslave.tail) v(xclock.xf2l2.mn) v(xclock.xf2l2.mp) v(xclock.xf2l2.xmaster.hold) v(xclock.xf2l2.xmaster.sample) v(xclock.xf2l2.xmaster.tail) v(xclock.xf2l2.xslave.hold) v(xclock.xf2l2.xslave.sample) v(xclock.xf2l2.xslave.tail) v(xclock.xf2l3.mn) v(xclock.xf2l3.mp) v(xclock.xf2l3.xmaster.hold) v(xclock.xf2l3.xmaster.sample) v(xclock.xf2l3.xmaster.tail) v(xclock.xf2l3.xslave.hold) v(xclock.xf2l3.xslave.sample) v(xclock.xf2l3.xslave.tail) v(xclock.xf2n0.drain) v(xclock.xf2n1.drain) v(xclock.xf2n2.drain) v(xclock.xf2n3.drain) v(xclock.xf2p0.drain) v(xclock.xf2p1.drain) v(xclock.xf2p2.drain) v(xclock.xf2p3.drain) v(xclock.xframe.mn) v(xclock.xframe.mp) v(xclock.xframe.xmaster.hold) v(xclock.xframe.xmaster.sample) v(xclock.xframe.xmaster.tail) v(xclock.xframe.xslave.hold) v(xclock.xframe.xslave.sample) v(xclock.xframe.xslave.tail) v(xclock.xkn0.drain) v(xclock.xkn90.drain) v(xclock.xkp0.drain) v(xclock.xkp90.drain) v(xlatch.eh) v(xlatch.et) v(xlatch.tail) v(xmain.w0) v(xmain.w1) v(xmain.w2) v(xmain.w3) v(xmain.xlsb.b0n) v(xmain.xlsb.b0p) v(xmain.xlsb.b1n) v(xmain.xlsb.b1p) v(xmain.xlsb.b2n) v(xmain.xlsb.b2p) v(xmain.xlsb.b3n) v(xmain.xlsb.b3p) v(xmain.xlsb.e0) v(xmain.xlsb.e1) v(xmain.xlsb.e2) v(xmain.xlsb.e3) v(xmain.xlsb.tail) v(xmain.xmsb.b0n) v(xmain.xmsb.b0p) v(xmain.xmsb.b1n) v(xmain.xmsb.b1p) v(xmain.xmsb.b2n) v(xmain.xmsb.b2p) v(xmain.xmsb.b3n) v(xmain.xmsb.b3p) v(xmain.xmsb.e0) v(xmain.xmsb.e1) v(xmain.xmsb.e2) v(xmain.xmsb.e3) v(xmain.xmsb.tail) v(xmain.xwindows.cascode) v(xmain.xwindows.cascodetail) v(xmain.xwindows.e0n) v(xmain.xwindows.e0p) v(xmain.xwindows.e90n) v(xmain.xwindows.e90p) v(xmain.xwindows.l0) v(xmain.xwindows.l1) v(xmain.xwindows.l2) v(xmain.xwindows.l3) v(xmain.xwindows.n0a) v(xmain.xwindows.n0b) v(xmain.xwindows.n1a) v(xmain.xwindows.n1b) v(xmain.xwindows.n2a) v(xmain.xwindows.n2b) v(xmain.xwindows.n3a) v(xmain.xwindows.n3b) v(xmain.xwindows.tail0a) v(xmain.xwindows.tail0b) v(xmain.xwindows.tail90a) v(xmain.xwindows.tail90b) v(xmain.xwindows.xe0n.drain) v(xmain.xwindows.xe0p.drain) v(xmain.xwindows.xe90n.drain) v(xmain.xwindows.xe90p.drain) v(xmain.xwindows.xw0.drain) v(xmain.xwindows.xw1.drain) v(xmain.xwindows.xw2.drain) v(xmain.xwindows.xw3.drain) v(xsel.b0n) v(xsel.b0p) v(xsel.b1n) v(xsel.b1p) v(xsel.b2n) v(xsel.b2p) v(xsel.b3n) v(xsel.b3p) v(xsel.e0) v(xsel.e1) v(xsel.e2) v(xsel.e3) v(xsel.tail) v(xweak.eh) v(xweak.et) v(xweak.tail) i(vvccs) i(vvccm) i(vvccl)
 tran 0.5p 6.5000n 0 1p
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata sel_tb.out v(c1gn) v(c1gp) v(ck0n) v(ck0p) v(ck90n) v(ck90p) v(dn) v(dp) v(en) v(ep) v(f1n0) v(f1n1) v(f1n2) v(f1n3) v(f1p0) v(f1p1) v(f1p2) v(f1p3) v(f2n0) v(f2n1) v(f2n2) v(f2n3) v(f2p0) v(f2p1) v(f2p2) v(f2p3) v(kn0) v(kn90) v(kp0) v(kp90) v(lon) v(lop) v(mon) v(mop) v(qn) v(qp) v(rn) v(rp) v(son) v(sop) v(vbt) v(vcc) v(vccm) v(w0) v(w1) v(w2) v(w3) v(xclock.cascode) v(xclock.cascodetail) v(xclock.e0n) v(xclock.e0p) v(xclock.e90n) v(xclock.e90p) v(xclock.ek0) v(xclock.ek90) v(xclock.ex0) v(xclock.ex90) v(xclock.g1n0) v(xclock.g1n1) v(xclock.g1n2) v(xclock.g1n3) v(xclock.g1p0) v(xclock.g1p1) v(xclock.g1p2) v(xclock.g1p3) v(xclock.g2n0) v(xclock.g2n1) v(xclock.g2n2) v(xclock.g2n3) v(xclock.g2p0) v(xclock.g2p1) v(xclock.g2p2) v(xclock.g2p3) v(xclock.ku0n) v(xclock.ku0p) v(xclock.ku90n) v(xclock.ku90p) v(xclock.kx0n) v(xclock.kx0p) v(xclock.kx90n) v(xclock.kx90p) v(xclock.l0) v(xclock.l1) v(xclock.l2) v(xclock.l3) v(xclock.n0a) v(xclock.n0b) v(xclock.n1a) v(xclock.n1b) v(xclock.n2a) v(xclock.n2b) v(xclock.n3a) v(xclock.n3b) v(xclock.sn) v(xclock.sp) v(xclock.tail0a) v(xclock.tail0b) v(xclock.tail90a) v(xclock.tail90b) v(xclock.tailk0) v(xclock.tailk90) v(xclock.tailx0) v(xclock.tailx90) v(xclock.xe0n.drain) v(xclock.xe0p.drain) v(xclock.xe90n.drain) v(xclock.xe90p.drain) v(xclock.xf1l0.mn) v(xclock.xf1l0.mp) v(xclock.xf1l0.xmaster.hold) v(xclock.xf1l0.xmaster.sample) v(xclock.xf1l0.xmaster.tail) v(xclock.xf1l0.xslave.hold) v(xclock.xf1l0.xslave.sample) v(xclock.xf1l0.xslave.tail) v(xclock.xf1l1.mn) v(xclock.xf1l1.mp) v(xclock.xf1l1.xmaster.hold) v(xclock.xf1l1.xmaster.sample) v(xclock.xf1l1.xmaster.tail) v(xclock.xf1l1.xslave.hold) v(xclock.xf1l1.xslave.sample) v(xclock.xf1l1.xslave.tail) v(xclock.xf1l2.mn) v(xclock.xf1l2.mp) v(xclock.xf1l2.xmaster.hold) v(xclock.xf1l2.xmaster.sample) v(xclock.xf1l2.xmaster.tail) v(xclock.xf1l2.xslave.hold) v(xclock.xf1l2.xslave.sample) v(xclock.xf1l2.xslave.tail) v(xclock.xf1l3.mn) v(xclock.xf1l3.mp) v(xclock.xf1l3.xmaster.hold) v(xclock.xf1l3.xmaster.sample) v(xclock.xf1l3.xmaster.tail) v(xclock.xf1l3.xslave.hold) v(xclock.xf1l3.xslave.sample) v(xclock.xf1l3.xslave.tail) v(xclock.xf1n0.drain) v(xclock.xf1n1.drain) v(xclock.xf1n2.drain) v(xclock.xf1n3.drain) v(xclock.xf1p0.drain) v(xclock.xf1p1.drain) v(xclock.xf1p2.drain) v(xclock.xf1p3.drain) v(xclock.xf2l0.mn) v(xclock.xf2l0.mp) v(xclock.xf2l0.xmaster.hold) v(xclock.xf2l0.xmaster.sample) v(xclock.xf2l0.xmaster.tail) v(xclock.xf2l0.xslave.hold) v(xclock.xf2l0.xslave.sample) v(xclock.xf2l0.xslave.tail) v(xclock.xf2l1.mn) v(xclock.xf2l1.mp) v(xclock.xf2l1.xmaster.hold) v(xclock.xf2l1.xmaster.sample) v(xclock.xf2l1.xmaster.tail) v(xclock.xf2l1.xslave.hold) v(xclock.xf2l1.xslave.sample) v(xclock.xf2l1.xslave.tail) v(xclock.xf2l2.mn) v(xclock.xf2l2.mp) v(xclock.xf2l2.xmaster.hold) v(xclock.xf2l2.xmaster.sample) v(xclock.xf2l2.xmaster.tail) v(xclock.xf2l2.xslave.hold) v(xclock.xf2l2.xslave.sample) v(xclock.xf2l2.xslave.tail) v(xclock.xf2l3.mn) v(xclock.xf2l3.mp) v(xclock.xf2l3.xmaster.hold) v(xclock.xf2l3.xmaster.sample) v(xclock.xf2l3.xmaster.tail) v(xclock.xf2l3.xslave.hold) v(xclock.xf2l3.xslave.sample) v(xclock.xf2l3.xslave.tail) v(xclock.xf2n0.drain) v(xclock.xf2n1.drain) v(xclock.xf2n2.drain) v(xclock.xf2n3.drain) v(xclock.xf2p0.drain) v(xclock.xf2p1.drain) v(xclock.xf2p2.drain) v(xclock.xf2p3.drain) v(xclock.xframe.mn) v(xclock.xframe.mp) v(xclock.xframe.xmaster.hold) v(xclock.xframe.xmaster.sample) v(xclock.xframe.xmaster.tail) v(xclock.xframe.xslave.hold) v(xclock.xframe.xslave.sample) v(xclock.xframe.xslave.tail) v(xclock.xkn0.drain) v(xclock.xkn90.drain) v(xclock.xkp0.drain) v(xclock.xkp90.drain) v(xclock.xw0.drain) v(xclock.xw1.drain) v(xclock.xw2.drain) v(xclock.xw3.drain) v(xlatch.eh) v(xlatch.et) v(xlatch.tail) v(xmain.w0) v(xmain.w1) v(xmain.w2) v(xmain.w3) v(xmain.xlsb.b0n) v(xmain.xlsb.b0p) v(xmain.xlsb.b1n) v(xmain.xlsb.b1p) v(xmain.xlsb.b2n) v(xmain.xlsb.b2p) v(xmain.xlsb.b3n) v(xmain.xlsb.b3p) v(xmain.xlsb.e0) v(xmain.xlsb.e1) v(xmain.xlsb.e2) v(xmain.xlsb.e3) v(xmain.xlsb.tail) v(xmain.xmsb.b0n) v(xmain.xmsb.b0p) v(xmain.xmsb.b1n) v(xmain.xmsb.b1p) v(xmain.xmsb.b2n) v(xmain.xmsb.b2p) v(xmain.xmsb.b3n) v(xmain.xmsb.b3p) v(xmain.xmsb.e0) v(xmain.xmsb.e1) v(xmain.xmsb.e2) v(xmain.xmsb.e3) v(xmain.xmsb.tail) v(xmain.xwindows.cascode) v(xmain.xwindows.cascodetail) v(xmain.xwindows.e0n) v(xmain.xwindows.e0p) v(xmain.xwindows.e90n) v(xmain.xwindows.e90p) v(xmain.xwindows.l0) v(xmain.xwindows.l1) v(xmain.xwindows.l2) v(xmain.xwindows.l3) v(xmain.xwindows.n0a) v(xmain.xwindows.n0b) v(xmain.xwindows.n1a) v(xmain.xwindows.n1b) v(xmain.xwindows.n2a) v(xmain.xwindows.n2b) v(xmain.xwindows.n3a) v(xmain.xwindows.n3b) v(xmain.xwindows.tail0a) v(xmain.xwindows.tail0b) v(xmain.xwindows.tail90a) v(xmain.xwindows.tail90b) v(xmain.xwindows.xe0n.drain) v(xmain.xwindows.xe0p.drain) v(xmain.xwindows.xe90n.drain) v(xmain.xwindows.xe90p.drain) v(xmain.xwindows.xw0.drain) v(xmain.xwindows.xw1.drain) v(xmain.xwindows.xw2.drain) v(xmain.xwindows.xw3.drain) v(xsel.b0n) v(xsel.b0p) v(xsel.b1n) v(xsel.b1p) v(xsel.b2n) v(xsel.b2p) v(xsel.b3n) v(xsel.b3p) v(xsel.e0) v(xsel.e1) v(xsel.e2) v(xsel.e3) v(xsel.tail) v(xweak.eh) v(xweak.et) v(xweak.tail) i(vvccs) i(vvccm) i(vvccl)
+wrdata sel_tb.out v(c1gn) v(c1gp) v(ck0n) v(ck0p) v(ck90n) v(ck90p) v(dn) v(dp) v(en) v(ep) v(f1n0) v(f1n1) v(f1n2) v(f1n3) v(f1p0) v(f1p1) v(f1p2) v(f1p3) v(f2n0) v(f2n1) v(f2n2) v(f2n3) v(f2p0) v(f2p1) v(f2p2) v(f2p3) v(kn0) v(kn90) v(kp0) v(kp90) v(lon) v(lop) v(mon) v(mop) v(qn) v(qp) v(rn) v(rp) v(son) v(sop) v(vbt) v(vcc) v(vccm) v(w0) v(w1) v(w2) v(w3) v(xclock.cascode) v(xclock.cascodetail) v(xclock.de0n) v(xclock.de0p) v(xclock.de90n) v(xclock.de90p) v(xclock.dw0) v(xclock.dw1) v(xclock.dw2) v(xclock.dw3) v(xclock.e0n) v(xclock.e0p) v(xclock.e90n) v(xclock.e90p) v(xclock.ek0) v(xclock.ek90) v(xclock.ex0) v(xclock.ex90) v(xclock.g1n0) v(xclock.g1n1) v(xclock.g1n2) v(xclock.g1n3) v(xclock.g1p0) v(xclock.g1p1) v(xclock.g1p2) v(xclock.g1p3) v(xclock.g2n0) v(xclock.g2n1) v(xclock.g2n2) v(xclock.g2n3) v(xclock.g2p0) v(xclock.g2p1) v(xclock.g2p2) v(xclock.g2p3) v(xclock.ku0n) v(xclock.ku0p) v(xclock.ku90n) v(xclock.ku90p) v(xclock.kx0n) v(xclock.kx0p) v(xclock.kx90n) v(xclock.kx90p) v(xclock.l0) v(xclock.l1) v(xclock.l2) v(xclock.l3) v(xclock.n0a) v(xclock.n0b) v(xclock.n1a) v(xclock.n1b) v(xclock.n2a) v(xclock.n2b) v(xclock.n3a) v(xclock.n3b) v(xclock.sn) v(xclock.sp) v(xclock.tail0a) v(xclock.tail0b) v(xclock.tail90a) v(xclock.tail90b) v(xclock.tailk0) v(xclock.tailk90) v(xclock.tailx0) v(xclock.tailx90) v(xclock.xf1l0.mn) v(xclock.xf1l0.mp) v(xclock.xf1l0.xmaster.hold) v(xclock.xf1l0.xmaster.sample) v(xclock.xf1l0.xmaster.tail) v(xclock.xf1l0.xslave.hold) v(xclock.xf1l0.xslave.sample) v(xclock.xf1l0.xslave.tail) v(xclock.xf1l1.mn) v(xclock.xf1l1.mp) v(xclock.xf1l1.xmaster.hold) v(xclock.xf1l1.xmaster.sample) v(xclock.xf1l1.xmaster.tail) v(xclock.xf1l1.xslave.hold) v(xclock.xf1l1.xslave.sample) v(xclock.xf1l1.xslave.tail) v(xclock.xf1l2.mn) v(xclock.xf1l2.mp) v(xclock.xf1l2.xmaster.hold) v(xclock.xf1l2.xmaster.sample) v(xclock.xf1l2.xmaster.tail) v(xclock.xf1l2.xslave.hold) v(xclock.xf1l2.xslave.sample) v(xclock.xf1l2.xslave.tail) v(xclock.xf1l3.mn) v(xclock.xf1l3.mp) v(xclock.xf1l3.xmaster.hold) v(xclock.xf1l3.xmaster.sample) v(xclock.xf1l3.xmaster.tail) v(xclock.xf1l3.xslave.hold) v(xclock.xf1l3.xslave.sample) v(xclock.xf1l3.xslave.tail) v(xclock.xf1n0.drain) v(xclock.xf1n1.drain) v(xclock.xf1n2.drain) v(xclock.xf1n3.drain) v(xclock.xf1p0.drain) v(xclock.xf1p1.drain) v(xclock.xf1p2.drain) v(xclock.xf1p3.drain) v(xclock.xf2l0.mn) v(xclock.xf2l0.mp) v(xclock.xf2l0.xmaster.hold) v(xclock.xf2l0.xmaster.sample) v(xclock.xf2l0.xmaster.tail) v(xclock.xf2l0.xslave.hold) v(xclock.xf2l0.xslave.sample) v(xclock.xf2l0.xslave.tail) v(xclock.xf2l1.mn) v(xclock.xf2l1.mp) v(xclock.xf2l1.xmaster.hold) v(xclock.xf2l1.xmaster.sample) v(xclock.xf2l1.xmaster.tail) v(xclock.xf2l1.xslave.hold) v(xclock.xf2l1.xslave.sample) v(xclock.xf2l1.xslave.tail) v(xclock.xf2l2.mn) v(xclock.xf2l2.mp) v(xclock.xf2l2.xmaster.hold) v(xclock.xf2l2.xmaster.sample) v(xclock.xf2l2.xmaster.tail) v(xclock.xf2l2.xslave.hold) v(xclock.xf2l2.xslave.sample) v(xclock.xf2l2.xslave.tail) v(xclock.xf2l3.mn) v(xclock.xf2l3.mp) v(xclock.xf2l3.xmaster.hold) v(xclock.xf2l3.xmaster.sample) v(xclock.xf2l3.xmaster.tail) v(xclock.xf2l3.xslave.hold) v(xclock.xf2l3.xslave.sample) v(xclock.xf2l3.xslave.tail) v(xclock.xf2n0.drain) v(xclock.xf2n1.drain) v(xclock.xf2n2.drain) v(xclock.xf2n3.drain) v(xclock.xf2p0.drain) v(xclock.xf2p1.drain) v(xclock.xf2p2.drain) v(xclock.xf2p3.drain) v(xclock.xframe.mn) v(xclock.xframe.mp) v(xclock.xframe.xmaster.hold) v(xclock.xframe.xmaster.sample) v(xclock.xframe.xmaster.tail) v(xclock.xframe.xslave.hold) v(xclock.xframe.xslave.sample) v(xclock.xframe.xslave.tail) v(xclock.xkn0.drain) v(xclock.xkn90.drain) v(xclock.xkp0.drain) v(xclock.xkp90.drain) v(xlatch.eh) v(xlatch.et) v(xlatch.tail) v(xmain.w0) v(xmain.w1) v(xmain.w2) v(xmain.w3) v(xmain.xlsb.b0n) v(xmain.xlsb.b0p) v(xmain.xlsb.b1n) v(xmain.xlsb.b1p) v(xmain.xlsb.b2n) v(xmain.xlsb.b2p) v(xmain.xlsb.b3n) v(xmain.xlsb.b3p) v(xmain.xlsb.e0) v(xmain.xlsb.e1) v(xmain.xlsb.e2) v(xmain.xlsb.e3) v(xmain.xlsb.tail) v(xmain.xmsb.b0n) v(xmain.xmsb.b0p) v(xmain.xmsb.b1n) v(xmain.xmsb.b1p) v(xmain.xmsb.b2n) v(xmain.xmsb.b2p) v(xmain.xmsb.b3n) v(xmain.xmsb.b3p) v(xmain.xmsb.e0) v(xmain.xmsb.e1) v(xmain.xmsb.e2) v(xmain.xmsb.e3) v(xmain.xmsb.tail) v(xmain.xwindows.cascode) v(xmain.xwindows.cascodetail) v(xmain.xwindows.e0n) v(xmain.xwindows.e0p) v(xmain.xwindows.e90n) v(xmain.xwindows.e90p) v(xmain.xwindows.l0) v(xmain.xwindows.l1) v(xmain.xwindows.l2) v(xmain.xwindows.l3) v(xmain.xwindows.n0a) v(xmain.xwindows.n0b) v(xmain.xwindows.n1a) v(xmain.xwindows.n1b) v(xmain.xwindows.n2a) v(xmain.xwindows.n2b) v(xmain.xwindows.n3a) v(xmain.xwindows.n3b) v(xmain.xwindows.tail0a) v(xmain.xwindows.tail0b) v(xmain.xwindows.tail90a) v(xmain.xwindows.tail90b) v(xmain.xwindows.xe0n.drain) v(xmain.xwindows.xe0p.drain) v(xmain.xwindows.xe90n.drain) v(xmain.xwindows.xe90p.drain) v(xmain.xwindows.xw0.drain) v(xmain.xwindows.xw1.drain) v(xmain.xwindows.xw2.drain) v(xmain.xwindows.xw3.drain) v(xsel.b0n) v(xsel.b0p) v(xsel.b1n) v(xsel.b1p) v(xsel.b2n) v(xsel.b2p) v(xsel.b3n) v(xsel.b3p) v(xsel.e0) v(xsel.e1) v(xsel.e2) v(xsel.e3) v(xsel.tail) v(xweak.eh) v(xweak.et) v(xweak.tail) i(vvccs) i(vvccm) i(vvccl)
 .endc
 .end

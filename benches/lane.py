@@ -162,7 +162,7 @@ def deck(header, netlist, channel_file, words, vdd, vcc, preset, stop):
         ".endc",
         ".end",
     ]
-    return "\n".join(text) + "\n", vectors
+    return "\n".join(text) + "\n"
 
 
 
@@ -290,7 +290,7 @@ def main():
     start_time = SETTLE + WORD_NS * 1e-9
     compared = np.asarray(levels[64:64 * (args.words - 1)])
     stop = start_time + (LATENCY_SEARCH[-1] + len(compared) + 2) * UI
-    text, _ = deck(header, netlist, channel_file, words, vdd, vcc, args.preset, stop)
+    text = deck(header, netlist, channel_file, words, vdd, vcc, args.preset, stop)
     (folder / "lane.sp").write_text(text)
     run_ngspice(folder)
     corner = os.environ.get("SIGNOFF_CORNER", args.corner)

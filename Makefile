@@ -2,7 +2,7 @@
 VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv build tables lane test signoff check clean
+.PHONY: all venv build tables lane logic test signoff check clean
 
 all: build
 
@@ -23,6 +23,9 @@ tables: venv
 
 lane: build
 	python3 benches/lane.py --corner typical --plot doc/plots/eye_short_typical.png
+
+logic: venv
+	python3 benches/logic.py
 
 test: venv
 	python3 -m pytest -q tests

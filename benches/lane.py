@@ -2,6 +2,7 @@
 """Transistor lane: PRBS13 from d[] through pads and channel to the far-end bench receiver."""
 import argparse
 import os
+import resource
 import subprocess
 import sys
 import tomllib
@@ -28,12 +29,24 @@ PRESETS = {
 TAPS = ["m3", "m2", "m1", "0", "p1"]
 TRIM_ZERO = 8
 
-# vbd carries the tail DAC references (about 16 pF) and settles within 1% in 250 to 275 ns, so
-# clocks and data start after this
-SETTLE = 300e-9
+# No operating point of the whole lane converges, so the run starts from uic with the supplies
+# ramping and every clock and data source held until the bias has settled. vbd carries the tail
+# DAC references (about 16 pF) and settles within 1% in 242 ns (fast) to 350 ns (slow).
+SETTLE = 360e-9
 
-# Launch to far pad, in symbols: CMOS 4:1, CML 4:1, latch, selector, output and channel
-LATENCY_SEARCH = range(16, 88)
+# Steps of 6 ps or more across a CML latch's regeneration make Newton throw its nodes tens of volts
+# off, and ngspice never recovers from that iterate. A fixed TMAX would also hold the static
+# settling to that step, so from the clocks' start a capacitor on its own 60 GHz sine bounds the
+# truncation-error steps to about 3.3 ps (1.9 ps on average) instead.
+STEP_LIMIT_HZ = 60e9
+
+# Launch to far pad, in symbols: CMOS 4:1, CML 4:1, latch, selector, output and channel.
+# 48 at typical, searched a few symbols either side for the other corners.
+LATENCY_SEARCH = range(44, 53)
+
+# The first half word fills the framing and the pipeline, so 128 symbols are compared from here
+FIRST_COMPARED = 32
+COMPARED = 128
 
 
 def leaf_cells():
@@ -62,7 +75,7 @@ def pwl(times_values):
     return " ".join(f"{time:.4e} {value}" for time, value in times_values)
 
 
-def data_sources(words, vdd):
+def data_sources(words, vdd, settle):
     """One PWL source and one kit buffer per d bit; each word is launched 0.3 ns after its clk250 edge."""
     lines = []
     edge = 30e-12
@@ -70,7 +83,7 @@ def data_sources(words, vdd):
         points = [(0.0, 0.0)]
         level = 0.0
         for word, bits in enumerate(words[:, index]):
-            start = SETTLE + word * WORD_NS * 1e-9 + 0.3e-9
+            start = settle + word * WORD_NS * 1e-9 + 0.3e-9
             target = vdd * float(bits)
             if target != level:
                 points += [(start, level), (start + edge, target)]
@@ -80,53 +93,72 @@ def data_sources(words, vdd):
     return lines
 
 
-def clock_sources():
+def clock_sources(settle):
     period = 4 * UI
-    late = SETTLE + UI
+    late = settle + UI
     lines = [
         "* 4 GHz clocks, 50 ohm source, 25 ps edges",
-        f"vck0p ck0ps vcc PULSE(-0.4 0 {SETTLE:.4e} 25p 25p {period / 2 - 25e-12:.4e} {period:.4e})",
-        f"vck0n ck0ns vcc PULSE(0 -0.4 {SETTLE:.4e} 25p 25p {period / 2 - 25e-12:.4e} {period:.4e})",
+        f"vck0p ck0ps vcc PULSE(-0.4 0 {settle:.4e} 25p 25p {period / 2 - 25e-12:.4e} {period:.4e})",
+        f"vck0n ck0ns vcc PULSE(0 -0.4 {settle:.4e} 25p 25p {period / 2 - 25e-12:.4e} {period:.4e})",
         f"vck90p ck90ps vcc PULSE(-0.4 0 {late:.4e} 25p 25p {period / 2 - 25e-12:.4e} {period:.4e})",
         f"vck90n ck90ns vcc PULSE(0 -0.4 {late:.4e} 25p 25p {period / 2 - 25e-12:.4e} {period:.4e})",
     ]
     lines += [f"rs{name} {name}s {name} 50" for name in ("ck0p", "ck0n", "ck90p", "ck90n")]
     lines += [
         "* CMOS clocks through kit buffers",
-        f"vclk250 clk250s 0 PULSE(0 {{vdd}} {SETTLE:.4e} 30p 30p 1.97n 4n)",
-        f"vclk1g clk1gs 0 PULSE(0 {{vdd}} {SETTLE:.4e} 30p 30p 0.47n 1n)",
+        f"vclk250 clk250s 0 PULSE(0 {{vdd}} {settle:.4e} 30p 30p 1.97n 4n)",
+        f"vclk1g clk1gs 0 PULSE(0 {{vdd}} {settle:.4e} 30p 30p 0.47n 1n)",
         "xbclk250 clk250 clk250s vdd 0 sg13g2_buf_4",
         "xbclk1g clk1g clk1gs vdd 0 sg13g2_buf_8",
     ]
     return lines
 
 
-def slice_instance(preset):
+def static_pins(preset):
+    """Code, trim and swing pins as (net, level) pairs, in tx_slice's port order."""
     settings = PRESETS[preset]
-    ports = ["vcc", "vdd", "0"] + [f"d{index}" for index in range(128)]
-    ports += ["clk250", "clk1g", "ck0p", "ck0n", "ck90p", "ck90n"]
+    pins = []
     for tap in TAPS:
         code = settings["codes"][tap]
-        ports += ["vdd" if code >> bit & 1 else "0" for bit in range(6)]
-    ports += ["vdd" if TRIM_ZERO >> bit & 1 else "0" for bit in range(5)]
-    ports += ["vdd" if settings["swing"] else "0", "iref", "padp", "padn"]
+        pins += [(f"code_{tap}_{bit}", code >> bit & 1) for bit in range(6)]
+    pins += [(f"trim{bit}", TRIM_ZERO >> bit & 1) for bit in range(5)]
+    return pins + [("swing", settings["swing"])]
+
+
+def tie_cells(preset):
+    # Every static pin has its own net and kit tie cell. A pin tied to vdd in the slice's call
+    # would float: ngspice detaches nodes named like a .param past the call's 100th node.
+    lines = ["* static pins through kit tie cells"]
+    for net, level in static_pins(preset):
+        cell = "sg13g2_tiehi" if level else "sg13g2_tielo"
+        lines.append(f"xtie_{net} {net} vdd 0 {cell}")
+    return lines
+
+
+def slice_instance(preset):
+    ports = ["vcc", "vdd", "0"] + [f"d{index}" for index in range(128)]
+    ports += ["clk250", "clk1g", "ck0p", "ck0n", "ck90p", "ck90n"]
+    ports += [net for net, _ in static_pins(preset)]
+    ports += ["iref", "padp", "padn"]
     lines = ["xslice " + " ".join(ports[:3])]
     for start in range(3, len(ports), 16):
         lines.append("+ " + " ".join(ports[start:start + 16]))
     lines[-1] += " tx_slice"
-    return lines
+    return tie_cells(preset) + lines
 
 
 SAVED_LINES = [f"{kind}{side}{line}{bit}" for kind in ("d", "l") for line in range(4)
                for bit in ("m", "l") for side in ("p", "n")]
 SAVED_TAILS = [f"{kind}{tap}" for tap in TAPS for kind in ("tm", "tl")]
+SAVED_PREDRIVERS = ["pp0m", "pn0m", "pp0l", "pn0l"]
 
 
 def deck(header, netlist, channel_file, words, vdd, vcc, preset, stop):
     vectors = ["v(farp)", "v(farn)", "v(padp)", "v(padn)"]
     vectors += [f"v(xslice.w{window})" for window in range(4)]
     vectors += [f"v(xslice.{name})" for name in SAVED_LINES]
-    vectors += [f"v(xslice.{name})" for name in SAVED_TAILS]
+    vectors += [f"v(xslice.xdriver.{name})" for name in SAVED_TAILS + SAVED_PREDRIVERS]
+    vectors += ["v(xslice.vbd)", "v(xslice.vbt)"]
     text = [
         f"* ingtapdriver lane, {preset} preset, PRBS13 through the short channel",
         f".include {header}",
@@ -142,15 +174,17 @@ def deck(header, netlist, channel_file, words, vdd, vcc, preset, stop):
         "iref vcc iref 100u",
         "rref vcc iref 1meg",
     ]
-    text += clock_sources() + data_sources(words, vdd) + slice_instance(preset)
+    text += clock_sources(SETTLE) + data_sources(words, vdd, SETTLE) + slice_instance(preset)
     text += [
         "* short channel and the bench receiver",
         "xchannel padp padn farp farn channel_short",
         "cfarp farp 0 200f",
         "cfarn farn 0 200f",
         "rfar farp farn 100",
-        "* TMAX defaults to TSTEP, so it is set apart; the clock and data corners set the steps",
-        f".tran 1p {stop:.4e} {SETTLE:.4e} 100p uic",
+        "* step limiter for the clocked part of the run, connected to nothing else",
+        f"vlimit limit 0 SIN(0 1 {STEP_LIMIT_HZ:.4e} {SETTLE:.4e})",
+        "climit limit 0 1p",
+        f".tran 1p {stop:.4e} {SETTLE:.4e} 1n uic",
         ".control",
         "set num_threads=1",
         "* KLU is safe here because the run starts from uic, with no operating point",
@@ -165,26 +199,31 @@ def deck(header, netlist, channel_file, words, vdd, vcc, preset, stop):
     return "\n".join(text) + "\n"
 
 
+def check_static_pins(folder, text):
+    """Fail when the expanded netlist holds a node in braces, which nothing drives."""
+    listing = text.replace("\nrun\n", "\nlisting expand\nquit\n", 1)
+    if listing == text:
+        raise SystemExit("lane: no run line to replace in the deck")
+    (folder / "listing.sp").write_text(listing)
+    result = subprocess.run(["ngspice", "-b", "listing.sp"], cwd=folder, capture_output=True, text=True,
+                            errors="replace")
+    if result.returncode != 0:
+        sys.exit(f"lane: ngspice could not list the netlist: {result.stderr[-2000:]}")
+    found = lanemeasure.braced_nodes(result.stdout.splitlines())
+    (folder / "listing.sp").unlink()
+    if found:
+        device, node = found[0]
+        sys.exit(f"lane: {len(found)} device pins on undriven nodes in braces, first {node} on {device}")
 
-def run_ngspice(folder):
-    log = (folder / "ngspice.log").resolve()
-    result = subprocess.run(["ngspice", "-b", "lane.sp", "-o", str(log)], cwd=folder)
+
+def run_ngspice(folder, deck_name, output):
+    log = (folder / f"{Path(deck_name).stem}.log").resolve()
+    result = subprocess.run(["ngspice", "-b", deck_name, "-o", str(log)], cwd=folder)
     text = log.read_text(errors="replace") if log.exists() else ""
     if result.returncode != 0 or "simulation(s) aborted" in text or "Error" in text:
         sys.exit(f"lane: ngspice failed, see {log}")
-    if not (folder / "lane.dat").exists():
-        sys.exit(f"lane: ngspice wrote no waveforms, see {log}")
-
-
-def debounce(times, spacing):
-    """Drop crossing pairs closer than spacing, which are ringing about the threshold."""
-    kept = []
-    for moment in times:
-        if kept and moment - kept[-1] < spacing:
-            kept.pop()
-        else:
-            kept.append(moment)
-    return np.asarray(kept)
+    if not (folder / output).exists():
+        sys.exit(f"lane: ngspice wrote no {output}, see {log}")
 
 
 def window_starts(time, waves, begin, end):
@@ -192,7 +231,8 @@ def window_starts(time, waves, begin, end):
     for window in range(4):
         previous = (window - 1) % 4
         difference = waves[f"v(xslice.w{window})"] - waves[f"v(xslice.w{previous})"]
-        moments = debounce(lanemeasure.crossings(time, difference, 0.0, +1), 0.25 * UI)
+        rising = lanemeasure.crossings(time, difference, 0.0, +1)
+        moments = [group[0] for group in lanemeasure.clusters(rising, 0.25 * UI)]
         starts += [(moment, window) for moment in moments if begin <= moment <= end]
     return sorted(starts)
 
@@ -204,7 +244,8 @@ def line_transitions(time, waves, begin, end):
             for bit in ("m", "l"):
                 positive = waves[f"v(xslice.{kind}p{line}{bit})"]
                 negative = waves[f"v(xslice.{kind}n{line}{bit})"]
-                moments = debounce(lanemeasure.crossings(time, positive - negative, 0.0, 0), 0.1 * UI)
+                # Every crossing counts, so ringing about zero near a window edge shows as lost margin
+                moments = lanemeasure.crossings(time, positive - negative, 0.0, 0)
                 transitions[f"{kind.upper()}{line}{bit}"] = moments[(moments >= begin) & (moments <= end)]
     return transitions
 
@@ -214,7 +255,7 @@ def output_vce(waves):
     for tap in TAPS:
         for kind in ("tm", "tl"):
             for pad in ("padp", "padn"):
-                pairs[f"{kind}{tap}/{pad}"] = (waves[f"v({pad})"], waves[f"v(xslice.{kind}{tap})"])
+                pairs[f"{kind}{tap}/{pad}"] = (waves[f"v({pad})"], waves[f"v(xslice.xdriver.{kind}{tap})"])
     return pairs
 
 
@@ -223,25 +264,67 @@ def plot_eye(time, far, first_time, symbols, path, title):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    # Two UI around the sampling instant, which sits at 0
-    span = (time >= first_time - UI) & (time <= first_time + (symbols + 1) * UI)
-    phase = ((time[span] - first_time + UI) % (2 * UI)) / UI - 1
-    figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
-    axes.plot(phase, 1e3 * far[span], ",", color="tab:blue", alpha=0.5)
+    # Two-UI traces on a uniform grid, centred on the sampling instant
+    steps = 64
+    grid = first_time - UI + np.arange(symbols * steps) * UI / steps
+    grid = grid[grid + 2 * UI <= time[-1]]
+    traces = np.interp(grid, time, far)
+    count = (len(grid) - 2 * steps) // steps
+    phase = np.arange(2 * steps) / steps - 1
+    figure, axes = plt.subplots(figsize=(5.6, 3.6), dpi=100)
+    for index in range(count):
+        segment = traces[index * steps:index * steps + 2 * steps]
+        axes.plot(phase, 1e3 * segment, color="tab:blue", alpha=0.25, linewidth=0.6)
     axes.set_xlabel("time (UI)")
     axes.set_ylabel("far-end differential (mV)")
-    axes.set_title(title, fontsize=9)
+    axes.set_title(title, fontsize=8)
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
 
 
-def measure(folder, levels, start_time, stop, plot, label):
+def stage_errors(time, waves, msb, lsb, levels, start_time):
+    """Wrong bits or symbols at each stage in signal order: D lines, L lines, main-tap pre-drivers, pads."""
+    line_search = range(0, 12)
+    stages = []
+    for kind, name in (("d", "D lines"), ("l", "L lines")):
+        errors = 0
+        for line in range(4):
+            for bit, sent in (("m", msb), ("l", lsb)):
+                wave = waves[f"v(xslice.{kind}p{line}{bit})"] - waves[f"v(xslice.{kind}n{line}{bit})"]
+                errors += lanemeasure.bit_errors(time, wave, 4 * UI, sent[line::4], start_time, line_search).errors
+        stages.append((name, errors))
+    errors = 0
+    for bit, sent in (("m", msb), ("l", lsb)):
+        wave = waves[f"v(xslice.xdriver.pp0{bit})"] - waves[f"v(xslice.xdriver.pn0{bit})"]
+        errors += lanemeasure.bit_errors(time, wave, UI, sent, start_time, LATENCY_SEARCH).errors
+    stages.append(("pre-drivers", errors))
+    near = waves["v(padp)"] - waves["v(padn)"]
+    stages.append(("pads", lanemeasure.align_and_compare(time, near, UI, levels, start_time,
+                                                         LATENCY_SEARCH).symbol_errors))
+    return stages
+
+
+def start_state(time, waves, vcc, start_time):
+    """Pad drops and bias lines when the compared data start, to tell a starved stage from a timing fault."""
+    def at(name):
+        return float(np.interp(start_time, time, waves[name]))
+    return (f"pads {1e3 * (vcc - at('v(padp)')):.1f} and {1e3 * (vcc - at('v(padn)')):.1f} mV below vcc, "
+            f"vbd {at('v(xslice.vbd)'):.4f} V, vbt {at('v(xslice.vbt)'):.4f} V")
+
+
+def measure(folder, symbols, start_time, stop, vcc, plot, label):
+    msb, lsb, levels = symbols
     time, waves = lanemeasure.read_wrdata(folder / "lane.dat")
+    print(f"# at data start: {start_state(time, waves, vcc, start_time)}", file=sys.stderr)
     far = waves["v(farp)"] - waves["v(farn)"]
     result = lanemeasure.align_and_compare(time, far, UI, levels, start_time, LATENCY_SEARCH)
     opening = lanemeasure.eye(time, far, UI, result.aligned_levels, result.first_time)
+
+    stages = stage_errors(time, waves, msb, lsb, levels, start_time) + [("far end", result.symbol_errors)]
+    print("# wrong bits or symbols: " + ", ".join(f"{name} {count}" for name, count in stages)
+          + f"; first wrong stage: {lanemeasure.first_wrong_stage(stages) or 'none'}", file=sys.stderr)
 
     # Lines and windows are judged once the pipeline has filled
     starts = window_starts(time, waves, start_time, stop - UI)
@@ -268,7 +351,6 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="typical", help="corner when run outside signoff")
     parser.add_argument("--preset", default="short", choices=sorted(PRESETS))
-    parser.add_argument("--words", type=int, default=4, help="clk250 words of 64 symbols")
     parser.add_argument("--plot", help="write the far-end eye to this PNG")
     args = parser.parse_args()
 
@@ -280,21 +362,27 @@ def main():
         folder.mkdir(parents=True, exist_ok=True)
         header, netlist, vdd, vcc = standalone_setup(args.corner, folder)
 
-    bits = stimulus.prbs13(2 * 64 * args.words)
+    # The last word only feeds the compared symbols' pre-cursors
+    word_count = -(-(FIRST_COMPARED + COMPARED) // 64) + 1
+    bits = stimulus.prbs13(2 * 64 * word_count)
     msb, lsb, levels = stimulus.gray_symbols(bits)
     words = stimulus.word_bits(msb, lsb)
     channel_file = folder / "channel_short.spice"
     channel.write_spice("short", channel_file)
 
-    # The first word fills the pipeline and the last one only feeds the compared symbols' ISI
-    start_time = SETTLE + WORD_NS * 1e-9
-    compared = np.asarray(levels[64:64 * (args.words - 1)])
+    start_time = SETTLE + FIRST_COMPARED * UI
+    span = slice(FIRST_COMPARED, FIRST_COMPARED + COMPARED)
+    compared = np.asarray(levels[span])
     stop = start_time + (LATENCY_SEARCH[-1] + len(compared) + 2) * UI
     text = deck(header, netlist, channel_file, words, vdd, vcc, args.preset, stop)
     (folder / "lane.sp").write_text(text)
-    run_ngspice(folder)
+    check_static_pins(folder, text)
+    run_ngspice(folder, "lane.sp", "lane.dat")
+    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    print(f"# ngspice CPU time {seconds:.0f} s", file=sys.stderr)
     corner = os.environ.get("SIGNOFF_CORNER", args.corner)
-    figures = measure(folder, compared, start_time, stop, args.plot, f"{args.preset} preset, {corner}")
+    symbols = (np.asarray(msb[span]), np.asarray(lsb[span]), compared)
+    figures = measure(folder, symbols, start_time, stop, vcc, args.plot, f"{args.preset} preset, {corner}")
     lanemeasure.print_figures(figures)
 
 

@@ -18,6 +18,7 @@ FLAT_V = 1e-6
 
 FIGURE_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 LINE_NAME = re.compile(r"([DL])([0-3])(\D.*)?")
+BRACED_NODE = re.compile(r"(?<!\S)\{[A-Za-z_]\w*\}(?!\S)")
 
 
 @dataclass(frozen=True)
@@ -175,6 +176,19 @@ def crossings(t, v, level=0.0, direction=0):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def clusters(times, spacing):
+    """Split sorted crossing times into groups whose neighbours lie closer than spacing."""
+    times = np.asarray(times, dtype=float)
+    if times.ndim != 1 or not np.all(np.isfinite(times)) or np.any(np.diff(times) < 0):
+        raise ValueError("crossing times must be a flat, finite, rising list")
+    if spacing <= 0:
+        raise ValueError(f"spacing {spacing} must be positive")
+    if not len(times):
+        return []
+    breaks = np.flatnonzero(np.diff(times) >= spacing) + 1
+    return np.split(times, breaks)
+
+
 # Symbol comparison
 
 def align_and_compare(t, v, ui, levels_sent, start_time, search=range(128)):
@@ -221,6 +235,54 @@ def _decide(samples, groups):
     decided = np.count_nonzero(samples[:, None] > thresholds[None, :], axis=1)
     opening = min(samples[groups[k + 1]].min() - samples[groups[k]].max() for k in range(3))
     return decided, opening
+
+
+# Binary stages
+
+class BitCheck(NamedTuple):
+    errors: int
+    latency: int
+    phase: float
+
+
+def bit_errors(t, v, period, bits_sent, start_time, search, phases=16):
+    """Compare a differential binary line with the bits sent, one bit each period.
+
+    Bit n is read at start_time + (n + latency + phase) * period with the threshold at 0 V,
+    so a line of the wrong sign shows every bit wrong. The latency (in periods) and phase
+    that give the fewest errors are kept.
+    """
+    t, v = _trace(t, v)
+    bits = np.asarray(bits_sent)
+    if bits.ndim != 1 or not len(bits) or np.any((bits != 0) & (bits != 1)):
+        raise ValueError("bits must be a flat, non-empty list of 0 and 1")
+    if np.all(bits == bits[0]):
+        raise ValueError("a constant bit pattern can't show a wrong sign")
+    latencies = sorted(search)
+    if not latencies:
+        raise ValueError("empty latency search")
+
+    best = None
+    for latency in latencies:
+        for step in range(phases):
+            phase = step / phases
+            samples = _sample(t, v, start_time + (np.arange(len(bits)) + latency + phase) * period)
+            errors = int(np.count_nonzero((samples > 0) != (bits == 1)))
+            if best is None or errors < best.errors:
+                best = BitCheck(errors, latency, phase)
+    return best
+
+
+def first_wrong_stage(stage_errors):
+    """Name the first stage, in signal order, that carries a wrong bit or symbol, or None."""
+    if not stage_errors:
+        raise ValueError("no stages given")
+    for name, errors in stage_errors:
+        if errors < 0:
+            raise ValueError(f"{name}: negative error count {errors}")
+        if errors:
+            return name
+    return None
 
 
 # Eye
@@ -335,6 +397,30 @@ def _margins(times, lows, highs, name):
     following = lows[np.minimum(k + 1, len(lows) - 1)]
     gap = np.minimum(times - highs[k], following - times)
     return np.where(inside, depth, -gap)
+
+
+# Netlist
+
+def braced_nodes(listing):
+    """Return (device, node) for every node in braces in an ngspice `listing expand`.
+
+    ngspice 45 turns a node that is named like a .param, late in a long subcircuit call, into
+    a node of its own called {name} that nothing drives. Model cards are skipped.
+    """
+    found = []
+    seen = False
+    for line in listing:
+        body = line.split(" : ", 1)[1] if " : " in line else line
+        fields = body.split()
+        if not fields:
+            continue
+        seen = True
+        if fields[0].startswith(".") or fields[0].startswith("*"):
+            continue
+        found += [(fields[0], match.group(0)) for match in BRACED_NODE.finditer(body)]
+    if not seen:
+        raise ValueError("empty netlist listing")
+    return found
 
 
 # Device stress

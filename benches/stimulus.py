@@ -56,6 +56,8 @@ def word_bits(symbols_msb, symbols_lsb):
 
 def prbs7(count, state=0x7F):
     """Bits of PRBS7 (x^7 + x^6 + 1), the short pattern of the block testbenches."""
+    if not 0 < state < 1 << 7:
+        raise ValueError(f"PRBS7 seed {state:#x} must be a nonzero 7-bit value")
     bits = []
     for _ in range(count):
         new = ((state >> 6) ^ (state >> 5)) & 1

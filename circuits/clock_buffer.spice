@@ -31,10 +31,10 @@ xmt drain vbt gnd gnd sg13_lv_nmos w={wt} l=0.5u ng=1 as={wt*0.34e-6} ad={wt*0.3
 .ends clock_buffer_follower
 
 .subckt clock_buffer vcc gnd vbt ck0p ck0n ck90p ck90n c1gp c1gn w0 w1 w2 w3 kp0 kn0 kp90 kn90
-+ f1p0 f1n0 f2p0 f2n0 f1p1 f1n1 f2p1 f2n1 f1p2 f1n2 f2p2 f2n2 f1p3 f1n3 f2p3 f2n3
++ f1p0 f1n0 f2p0 f2n0 f1p1 f1n1 f2p1 f2n1 f1p2 f1n2 f2p2 f2n2 f1p3 f1n3 f2p3 f2n3 wl0 wl1 wl2 wl3
 
-* ---- window clock generator, copied unchanged into selector_main ----
-* It uses only kit devices and the nets vcc, gnd, vbt, ck0p, ck0n, ck90p, ck90n and w0 to w3.
+* ---- window clock generator, copied into selector_main without the latch followers ----
+* It uses only kit devices and the nets vcc, gnd, vbt, ck0p, ck0n, ck90p, ck90n, w0 to w3 and wl0 to wl3.
 
 * phase followers, 0.4 mA (225 GHz fT in tables/npn13g2_ft.csv), 1.5 kohm above the tail
 xqe0p vcc ck0p e0p gnd npn13G2 Nx=1
@@ -58,52 +58,76 @@ xrcascodedrop cascode cascodetail gnd rppd w=1u l=25u
 xmcascode cascodetail vbt gnd gnd sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xccascode vcc cascode cap_cmim w=15u l=15u
 
-* summing pairs, 0.6 mA (265 GHz fT) each
+* summing pairs, 1.2 mA (324 GHz fT) each
 * Load j takes one tail current while phase j is low and another while phase j+3 is low.
+* The loads are low for speed: each load node carries two follower bases and two cascode
+* collectors, and with 0.6 mA into 333 ohm its rise took 30 ps at slow.
 xqs0a n0a e0n tail0a gnd npn13G2 Nx=1
 xqs0b n0b e0p tail0a gnd npn13G2 Nx=1
 xqc0a l0 cascode n0a gnd npn13G2 Nx=1
 xqc0b l2 cascode n0b gnd npn13G2 Nx=1
-xmt0a tail0a vbt gnd gnd sg13_lv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmt0a tail0a vbt gnd gnd sg13_lv_nmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 xqs1a n1a e0n tail0b gnd npn13G2 Nx=1
 xqs1b n1b e0p tail0b gnd npn13G2 Nx=1
 xqc1a l1 cascode n1a gnd npn13G2 Nx=1
 xqc1b l3 cascode n1b gnd npn13G2 Nx=1
-xmt0b tail0b vbt gnd gnd sg13_lv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmt0b tail0b vbt gnd gnd sg13_lv_nmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 xqs2a n2a e90n tail90a gnd npn13G2 Nx=1
 xqs2b n2b e90p tail90a gnd npn13G2 Nx=1
 xqc2a l1 cascode n2a gnd npn13G2 Nx=1
 xqc2b l3 cascode n2b gnd npn13G2 Nx=1
-xmt90a tail90a vbt gnd gnd sg13_lv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmt90a tail90a vbt gnd gnd sg13_lv_nmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 xqs3a n3a e90n tail90b gnd npn13G2 Nx=1
 xqs3b n3b e90p tail90b gnd npn13G2 Nx=1
 xqc3a l2 cascode n3a gnd npn13G2 Nx=1
 xqc3b l0 cascode n3b gnd npn13G2 Nx=1
-xmt90b tail90b vbt gnd gnd sg13_lv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmt90b tail90b vbt gnd gnd sg13_lv_nmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 
-* window loads, 410 ohm for a 0.275 V step at the tails' working current
-xrl0 vcc l0 gnd rppd w=2u l=2.89u
-xrl1 vcc l1 gnd rppd w=2u l=2.89u
-xrl2 vcc l2 gnd rppd w=2u l=2.89u
-xrl3 vcc l3 gnd rppd w=2u l=2.89u
+* window loads, 167 ohm for 0.2 V steps
+* 0.2 V still leaves a neighbouring window device 0.25% of the tail at 110 C. The top stays at
+* vcc, because the selector tails have only 0.37 V left at slow_cold.
+xrl0 vcc l0 gnd rppd w=2u l=1.03u
+xrl1 vcc l1 gnd rppd w=2u l=1.03u
+xrl2 vcc l2 gnd rppd w=2u l=1.03u
+xrl3 vcc l3 gnd rppd w=2u l=1.03u
 
-* window followers, 1 mA (308 GHz fT) for 16 bases and the wire, 550 ohm above the tail
+* selector window followers, 1.5 mA (337 GHz fT) for eight selector bases and 30 fF of wire
+* A falling window clock slews at the follower's tail current over its load, about 20 mV/ps.
+* The 400 ohm above the tail keeps its drain under 1.32 V at vcc 2.625 V and 110 C.
 xqw0 vcc l0 w0 gnd npn13G2 Nx=1
-xrw0 w0 dw0 gnd rppd w=2u l=3.97u
-xmw0 dw0 vbt gnd gnd sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xrw0 w0 dw0 gnd rppd w=2u l=2.82u
+xmw0 dw0 vbt gnd gnd sg13_lv_nmos w=15u l=0.5u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u
 xqw1 vcc l1 w1 gnd npn13G2 Nx=1
-xrw1 w1 dw1 gnd rppd w=2u l=3.97u
-xmw1 dw1 vbt gnd gnd sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xrw1 w1 dw1 gnd rppd w=2u l=2.82u
+xmw1 dw1 vbt gnd gnd sg13_lv_nmos w=15u l=0.5u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u
 xqw2 vcc l2 w2 gnd npn13G2 Nx=1
-xrw2 w2 dw2 gnd rppd w=2u l=3.97u
-xmw2 dw2 vbt gnd gnd sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xrw2 w2 dw2 gnd rppd w=2u l=2.82u
+xmw2 dw2 vbt gnd gnd sg13_lv_nmos w=15u l=0.5u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u
 xqw3 vcc l3 w3 gnd npn13G2 Nx=1
-xrw3 w3 dw3 gnd rppd w=2u l=3.97u
-xmw3 dw3 vbt gnd gnd sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xcw_w0 w0 gnd cap_cmim w=5.15u l=5.15u
-xcw_w1 w1 gnd cap_cmim w=5.15u l=5.15u
-xcw_w2 w2 gnd cap_cmim w=5.15u l=5.15u
-xcw_w3 w3 gnd cap_cmim w=5.15u l=5.15u
+xrw3 w3 dw3 gnd rppd w=2u l=2.82u
+xmw3 dw3 vbt gnd gnd sg13_lv_nmos w=15u l=0.5u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u
+xcw_w0 w0 gnd cap_cmim w=4.47u l=4.47u
+xcw_w1 w1 gnd cap_cmim w=4.47u l=4.47u
+xcw_w2 w2 gnd cap_cmim w=4.47u l=4.47u
+xcw_w3 w3 gnd cap_cmim w=4.47u l=4.47u
+
+* latch window followers, 1 mA (308 GHz fT) for eight latch bases and 30 fF of wire, 550 ohm above the tail
+xqv0 vcc l0 wl0 gnd npn13G2 Nx=1
+xrv0 wl0 dv0 gnd rppd w=2u l=3.97u
+xmv0 dv0 vbt gnd gnd sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xqv1 vcc l1 wl1 gnd npn13G2 Nx=1
+xrv1 wl1 dv1 gnd rppd w=2u l=3.97u
+xmv1 dv1 vbt gnd gnd sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xqv2 vcc l2 wl2 gnd npn13G2 Nx=1
+xrv2 wl2 dv2 gnd rppd w=2u l=3.97u
+xmv2 dv2 vbt gnd gnd sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xqv3 vcc l3 wl3 gnd npn13G2 Nx=1
+xrv3 wl3 dv3 gnd rppd w=2u l=3.97u
+xmv3 dv3 vbt gnd gnd sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xcw_wl0 wl0 gnd cap_cmim w=4.47u l=4.47u
+xcw_wl1 wl1 gnd cap_cmim w=4.47u l=4.47u
+xcw_wl2 wl2 gnd cap_cmim w=4.47u l=4.47u
+xcw_wl3 wl3 gnd cap_cmim w=4.47u l=4.47u
 
 * ---- end of window clock generator ----
 

@@ -6,7 +6,7 @@
 
 xwindows vcc gnd vbt ck0p ck0n ck90p ck90n w0 w1 w2 w3 selector_main_windows
 
-* msb: 4.5 mA on Nx=2 for the Nx=5 output pair, at the side taps' 2.3 mA per Nx. Its inputs are
+* msb: 4.5 mA on Nx=2 for the Nx=4 output pair, at the side taps' 2.3 mA per Nx. Its inputs are
 * L lines, which our own latch drives, so its dividers can draw 80 uA to halve the base-current
 * error at 110 C.
 xmsb vcc gnd vbt mi0p mi0n mi1p mi1n mi2p mi2n mi3p mi3n w0 w1 w2 w3 moutp moutn selector_main_mux
@@ -20,76 +20,86 @@ xlsb vcc gnd vbt li0p li0n li1p li1n li2p li2n li3p li3n w0 w1 w2 w3 loutp loutn
 
 .ends selector_main
 
-* Window clocks, a copy of the generator in clock_buffer
-* The followers carry a load of 14 lower-stage bases that the main tap does not have,
-* so that these windows keep the timing of the side taps' windows.
+* Window clocks, the generator of clock_buffer without its latch followers
+* Its followers see only the window devices of the two selectors here, so these windows run
+* about 5 ps ahead of the side taps' windows at slow.
 .subckt selector_main_windows vcc gnd vbt ck0p ck0n ck90p ck90n w0 w1 w2 w3
 
-* phase followers, 0.4 mA
-xe0p vcc gnd vbt ck0p e0p selector_main_follower wt=4u rw=1u rl=5.05u
-xe0n vcc gnd vbt ck0n e0n selector_main_follower wt=4u rw=1u rl=5.05u
-xe90p vcc gnd vbt ck90p e90p selector_main_follower wt=4u rw=1u rl=5.05u
-xe90n vcc gnd vbt ck90n e90n selector_main_follower wt=4u rw=1u rl=5.05u
+* phase followers, 0.4 mA (225 GHz fT in tables/npn13g2_ft.csv), 1.5 kohm above the tail
+xqe0p vcc ck0p e0p gnd npn13G2 Nx=1
+xre0p e0p de0p gnd rppd w=1u l=5.53u
+xme0p de0p vbt gnd gnd sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xqe0n vcc ck0n e0n gnd npn13G2 Nx=1
+xre0n e0n de0n gnd rppd w=1u l=5.53u
+xme0n de0n vbt gnd gnd sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xqe90p vcc ck90p e90p gnd npn13G2 Nx=1
+xre90p e90p de90p gnd rppd w=1u l=5.53u
+xme90p de90p vbt gnd gnd sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xqe90n vcc ck90n e90n gnd npn13G2 Nx=1
+xre90n e90n de90n gnd rppd w=1u l=5.53u
+xme90n de90n vbt gnd gnd sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* cascode bias, 0.29 V below vcc
+* cascode bias, 0.29 V under vcc, with 1.3 V dropped again above its tail
+* Without cascodes an off summing device would see two VBE (1.8 V at slow_cold) from an
+* idle load at vcc down to its emitter. With the bias both devices of a branch stay near VCB = -0.29 V.
 xrcascode vcc cascode gnd rppd w=1u l=5.2u
 xrcascodedrop cascode cascodetail gnd rppd w=1u l=25u
 xmcascode cascodetail vbt gnd gnd sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xccascode vcc cascode cap_cmim w=15u l=15u
 
-* summing pairs: load j takes 0.6 mA while phase j is low and 0.6 mA while phase j+3 is low
+* summing pairs, 1.2 mA (324 GHz fT) each
+* Load j takes one tail current while phase j is low and another while phase j+3 is low.
+* The loads are as low as in clock_buffer, so that both sets of windows keep one timing.
 xqs0a n0a e0n tail0a gnd npn13G2 Nx=1
 xqs0b n0b e0p tail0a gnd npn13G2 Nx=1
 xqc0a l0 cascode n0a gnd npn13G2 Nx=1
 xqc0b l2 cascode n0b gnd npn13G2 Nx=1
-xmt0a tail0a vbt gnd gnd sg13_lv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmt0a tail0a vbt gnd gnd sg13_lv_nmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 xqs1a n1a e0n tail0b gnd npn13G2 Nx=1
 xqs1b n1b e0p tail0b gnd npn13G2 Nx=1
 xqc1a l1 cascode n1a gnd npn13G2 Nx=1
 xqc1b l3 cascode n1b gnd npn13G2 Nx=1
-xmt0b tail0b vbt gnd gnd sg13_lv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmt0b tail0b vbt gnd gnd sg13_lv_nmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 xqs2a n2a e90n tail90a gnd npn13G2 Nx=1
 xqs2b n2b e90p tail90a gnd npn13G2 Nx=1
 xqc2a l1 cascode n2a gnd npn13G2 Nx=1
 xqc2b l3 cascode n2b gnd npn13G2 Nx=1
-xmt90a tail90a vbt gnd gnd sg13_lv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmt90a tail90a vbt gnd gnd sg13_lv_nmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 xqs3a n3a e90n tail90b gnd npn13G2 Nx=1
 xqs3b n3b e90p tail90b gnd npn13G2 Nx=1
 xqc3a l2 cascode n3a gnd npn13G2 Nx=1
 xqc3b l0 cascode n3b gnd npn13G2 Nx=1
-xmt90b tail90b vbt gnd gnd sg13_lv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmt90b tail90b vbt gnd gnd sg13_lv_nmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 
-* window loads, 410 ohm for a 0.275 V step
-xrl0 vcc l0 gnd rppd w=2u l=2.89u
-xrl1 vcc l1 gnd rppd w=2u l=2.89u
-xrl2 vcc l2 gnd rppd w=2u l=2.89u
-xrl3 vcc l3 gnd rppd w=2u l=2.89u
+* window loads, 167 ohm for 0.2 V steps
+* 0.2 V still leaves a neighbouring window device 0.25% of the tail at 110 C. The top stays at
+* vcc, because the selector tails have only 0.37 V left at slow_cold.
+xrl0 vcc l0 gnd rppd w=2u l=1.03u
+xrl1 vcc l1 gnd rppd w=2u l=1.03u
+xrl2 vcc l2 gnd rppd w=2u l=1.03u
+xrl3 vcc l3 gnd rppd w=2u l=1.03u
 
-* window followers, 1 mA
-xw0 vcc gnd vbt l0 w0 selector_main_follower wt=10u rw=2u rl=3.97u
-xw1 vcc gnd vbt l1 w1 selector_main_follower wt=10u rw=2u rl=3.97u
-xw2 vcc gnd vbt l2 w2 selector_main_follower wt=10u rw=2u rl=3.97u
-xw3 vcc gnd vbt l3 w3 selector_main_follower wt=10u rw=2u rl=3.97u
-
-* wire to the two selectors, and 108 fF in place of the missing bases
+* window followers, 1.5 mA (337 GHz fT), as in clock_buffer, for both selectors and 20 fF of wire
+* A falling window clock slews at the follower's tail current over its load, about 20 mV/ps.
+* The 400 ohm above the tail keeps its drain under 1.32 V at vcc 2.625 V and 110 C.
+xqw0 vcc l0 w0 gnd npn13G2 Nx=1
+xrw0 w0 dw0 gnd rppd w=2u l=2.82u
+xmw0 dw0 vbt gnd gnd sg13_lv_nmos w=15u l=0.5u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u
+xqw1 vcc l1 w1 gnd npn13G2 Nx=1
+xrw1 w1 dw1 gnd rppd w=2u l=2.82u
+xmw1 dw1 vbt gnd gnd sg13_lv_nmos w=15u l=0.5u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u
+xqw2 vcc l2 w2 gnd npn13G2 Nx=1
+xrw2 w2 dw2 gnd rppd w=2u l=2.82u
+xmw2 dw2 vbt gnd gnd sg13_lv_nmos w=15u l=0.5u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u
+xqw3 vcc l3 w3 gnd npn13G2 Nx=1
+xrw3 w3 dw3 gnd rppd w=2u l=2.82u
+xmw3 dw3 vbt gnd gnd sg13_lv_nmos w=15u l=0.5u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u
 xcw_w0 w0 gnd cap_cmim w=3.65u l=3.65u
 xcw_w1 w1 gnd cap_cmim w=3.65u l=3.65u
 xcw_w2 w2 gnd cap_cmim w=3.65u l=3.65u
 xcw_w3 w3 gnd cap_cmim w=3.65u l=3.65u
-xcb_w0 w0 gnd cap_cmim w=8.5u l=8.5u
-xcb_w1 w1 gnd cap_cmim w=8.5u l=8.5u
-xcb_w2 w2 gnd cap_cmim w=8.5u l=8.5u
-xcb_w3 w3 gnd cap_cmim w=8.5u l=8.5u
 
 .ends selector_main_windows
-
-* Emitter follower, U level in, E level out
-* The series rppd drops 0.55 V so that the tail's drain stays below 1.32 V at the fast corner.
-.subckt selector_main_follower vcc gnd vbt in out wt=3u rw=1u rl=6.8u
-xq vcc in out gnd npn13G2 Nx=1
-xr out drain gnd rppd w={rw} l={rl}
-xmt drain vbt gnd gnd sg13_lv_nmos w={wt} l=0.5u ng=1 as={wt*0.34e-6} ad={wt*0.34e-6} ps={2*(wt+0.34e-6)} pd={2*(wt+0.34e-6)}
-.ends selector_main_follower
 
 * One selector with P-level output, as in selector, sized by its tap
 .subckt selector_main_mux vcc gnd vbt i0p i0n i1p i1n i2p i2n i3p i3n w0 w1 w2 w3 outp outn

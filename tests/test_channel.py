@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -127,3 +128,32 @@ def test_failed_ngspice_run_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(channel, "write_spice", truncated)
     with pytest.raises(RuntimeError):
         channel.spice_pulse("short", tmp_path, 1e-9)
+
+
+@pytest.mark.parametrize("name, loss", [("short", 6.0), ("long", 16.0)])
+def test_spice_channel_loss_at_8ghz(name, loss, tmp_path):
+    # The line's length is solved for its loss, so the loss is read back from ngspice's own AC
+    # run of the fitted subcircuit, which the lane includes, between 50 ohm legs.
+    channel.write_spice(name, tmp_path / f"channel_{name}.spice")
+    (tmp_path / "ac.cir").write_text("\n".join([
+        f"* loss of channel_{name}",
+        f".include channel_{name}.spice",
+        "vp sp 0 dc 0 ac 0.5",
+        "vn sn 0 dc 0 ac -0.5",
+        "rsp sp ap 50",
+        "rsn sn an 50",
+        f"xchannel ap an bp bn channel_{name}",
+        "rlp bp 0 50",
+        "rln bn 0 50",
+        ".control",
+        "ac lin 3 7.9e9 8.1e9",
+        "let s21 = 2 * (v(bp) - v(bn))",
+        "print vdb(s21)",
+        ".endc",
+        ".end",
+    ]) + "\n")
+    result = subprocess.run(["ngspice", "-b", "ac.cir"], cwd=tmp_path, capture_output=True, text=True)
+    values = [float(line.split()[-1]) for line in result.stdout.splitlines()
+              if line.strip()[:1].isdigit() and len(line.split()) == 3]
+    assert result.returncode == 0 and len(values) == 3
+    assert values[1] == pytest.approx(-loss, abs=0.15)

@@ -7,7 +7,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 from lanemeasure import (  # noqa: E402
-    align_and_compare, crossings, eye, line_margin, print_figures, read_wrdata, vce_max)
+    align_and_compare, bit_errors, braced_nodes, clusters, crossings, eye, first_wrong_stage, line_margin,
+    print_figures, read_wrdata, vce_max)
 
 CASES = Path(__file__).resolve().parent / "cases"
 UI = 62.5e-12
@@ -336,3 +337,122 @@ def test_print_figures_refuses(capsys, value):
     with pytest.raises(ValueError):
         print_figures({"symbols": 1016, "eye_height_mv": value})
     assert capsys.readouterr().out == ""
+
+
+# Expanded netlist
+
+def test_braced_node_found_on_a_device_line():
+    listing = [
+        "   12 : .model q1:npn npn is=1e-16",
+        "  292 : n.xslice.xdac0.xinv_n.nsg13_lv_nmos xslice.xdac0.selb {vdd} 0 0 model w= 3e-07",
+        "  293 : r.xslice.xr1 a b 50",
+    ]
+    assert braced_nodes(listing) == [("n.xslice.xdac0.xinv_n.nsg13_lv_nmos", "{vdd}")]
+
+
+def test_parameter_expressions_and_model_cards_are_not_nodes():
+    listing = [
+        "   12 : .model m1:nmos nmos vth0={vt0}",
+        "   40 : n.x1.m1 d g s b m1 w={wcas*1u} l=0.45u",
+        "   41 : r.x1.r2 d {gnd} 10",
+    ]
+    assert braced_nodes(listing) == [("r.x1.r2", "{gnd}")]
+
+
+def test_empty_listing_fails():
+    with pytest.raises(ValueError):
+        braced_nodes(["", "   "])
+
+
+# Binary stages
+
+def bit_line(bits, period, start, delay, swing=0.3, step=1e-12):
+    t = np.arange(start - period, start + (len(bits) + 12) * period, step)
+    index = np.floor((t - start - delay) / period).astype(int)
+    values = np.where((index >= 0) & (index < len(bits)), np.take(bits, np.clip(index, 0, len(bits) - 1)), 0)
+    return t, swing * (2 * values - 1.0)
+
+
+def test_bit_line_found_at_its_latency():
+    bits = np.array(prbs7_bits(40))
+    period = 4 * UI
+    t, v = bit_line(bits, period, 1e-9, 3 * period + 0.2 * period)
+    check = bit_errors(t, v, period, bits, 1e-9, range(6))
+    assert check.errors == 0
+    assert check.latency == 3
+
+
+def test_inverted_bit_line_is_all_wrong():
+    bits = np.array(prbs7_bits(40))
+    period = 4 * UI
+    t, v = bit_line(bits, period, 1e-9, 2 * period)
+    check = bit_errors(t, -v, period, bits, 1e-9, range(6))
+    assert check.errors >= len(bits) // 3
+
+
+def test_bit_line_at_twice_the_rate_is_wrong():
+    bits = np.array(prbs7_bits(40))
+    period = 4 * UI
+    t, v = bit_line(np.concatenate([bits, bits, bits]), period / 2, 1e-9, 2 * period)
+    check = bit_errors(t, v, period, bits, 1e-9, range(6))
+    assert check.errors > 5
+
+
+def test_one_flipped_bit_is_counted():
+    bits = np.array(prbs7_bits(40))
+    wrong = bits.copy()
+    wrong[17] ^= 1
+    period = UI
+    t, v = bit_line(wrong, period, 1e-9, 5 * period)
+    assert bit_errors(t, v, period, bits, 1e-9, range(8)).errors == 1
+
+
+def test_constant_or_missing_bits_fail():
+    t = np.linspace(0, 1e-9, 100)
+    with pytest.raises(ValueError):
+        bit_errors(t, np.ones_like(t), UI, np.ones(4, dtype=int), 0, range(2))
+    with pytest.raises(ValueError):
+        bit_errors(t, np.ones_like(t), UI, np.array([], dtype=int), 0, range(2))
+    with pytest.raises(ValueError):
+        bit_errors(t, np.ones_like(t), UI, np.array([0, 1, 2]), 0, range(2))
+
+
+def test_first_wrong_stage_in_signal_order():
+    assert first_wrong_stage([("D lines", 0), ("L lines", 3), ("pads", 5)]) == "L lines"
+    assert first_wrong_stage([("D lines", 2), ("L lines", 0), ("pads", 5)]) == "D lines"
+    assert first_wrong_stage([("D lines", 0), ("pads", 0)]) is None
+    with pytest.raises(ValueError):
+        first_wrong_stage([])
+    with pytest.raises(ValueError):
+        first_wrong_stage([("D lines", -1)])
+
+
+def prbs7_bits(count):
+    state, bits = 0x5A, []
+    for _ in range(count):
+        new = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | new) & 0x7F
+        bits.append(new)
+    return bits
+
+
+def test_clusters_keep_every_crossing_in_order():
+    groups = clusters([1.0, 1.2, 1.3, 5.0, 9.0, 9.4], 0.5)
+    assert [group.tolist() for group in groups] == [[1.0, 1.2, 1.3], [5.0], [9.0, 9.4]]
+    # the first crossing of a ringing triple leads its group, so a window start is not taken late
+    assert groups[0][0] == 1.0
+
+
+def test_clusters_bad_input():
+    assert clusters([], 1.0) == []
+    with pytest.raises(ValueError):
+        clusters([2.0, 1.0], 0.5)
+    with pytest.raises(ValueError):
+        clusters([1.0, 2.0], 0.0)
+
+
+def test_vce_max_picks_the_larger_value_in_either_order():
+    low = (np.array([2.0, 2.0]), np.array([0.9, 1.0]))     # 1.1 V
+    high = (np.array([2.0, 2.4]), np.array([0.9, 1.0]))    # 1.4 V
+    assert vce_max({"q_low": low, "q_high": high}) == pytest.approx((1.4, "q_high"))
+    assert vce_max({"q_high": high, "q_low": low}) == pytest.approx((1.4, "q_high"))

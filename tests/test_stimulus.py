@@ -80,3 +80,10 @@ def test_prbs7_first_bits_and_period():
     assert bits[:127] == bits[127:254]
     assert sum(bits[:127]) == 64
     assert len({tuple(bits[start:start + 7]) for start in range(127)}) == 127
+
+
+def test_prbs7_refuses_the_zero_state():
+    with pytest.raises(ValueError):
+        prbs7(10, 0)
+    with pytest.raises(ValueError):
+        prbs7(10, 0x80)

@@ -1,19 +1,29 @@
 #!/usr/bin/env python3
-"""Write the clock_buffer and mux4_cml testbench deck (cmlser_tb.spice)."""
+"""Write the clock_buffer and mux4_cml testbench deck (cmlser_tb.spice), or report a run of it.
+
+    python3 benches/blocks/cmlser_tb.py                  writes benches/blocks/cmlser_tb.spice
+    python3 benches/blocks/cmlser_tb.py --report RUN     prints the line margins of a run in RUN
+"""
 import argparse
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
+from benches import lanemeasure  # noqa: E402
 from benches.stimulus import prbs7  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 FRAME = 1000e-12
 EDGE = 40e-12
+UI = 62.5e-12
+OUTPUT = "cmlser_tb.txt"
 
 
 SEQUENCE = prbs7(127)
+
+# Selector input k of each tap reads line k + offset, inverted but for c(-2)
+SIDE_SOURCES = {"m3": ("d", 0), "m2": ("d", -1), "m1": ("d", -2), "p1": ("l", 0)}
 
 
 def symbol_bit(symbol, bit):
@@ -42,6 +52,9 @@ def deck(args):
         ".include corner.spice",
         f".include {args.circuits}/clock_buffer.spice",
         f".include {args.circuits}/mux4_cml.spice",
+        f".include {args.circuits}/selector.spice",
+        f".include {args.circuits}/latch_cml.spice",
+        f".include {args.circuits}/selector_main.spice",
         "",
         "* supplies and bias, with ammeters on clock_buffer and on the line 0 msb mux4_cml",
         "vcc vcc 0 dc {vcc}",
@@ -50,6 +63,9 @@ def deck(args):
         "ibias vcc vbt dc 100u",
         "rbias vcc vbt 10meg",
         "xmbias vbt vbt 0 0 sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u",
+        "* Newton starts vbt near its value, as in sel_tb, where no operating point was found from zero",
+        "* at fast process, 110 C and vcc 2.625 V",
+        ".nodeset v(vbt)=0.85",
         "",
         "* 4 GHz phases, 25 ps edges behind 50 ohm, ck0p rising through its midpoint at t = 0",
         "v0p s0p 0 pulse({vcc-0.4} {vcc} 237.5p 25p 25p 100p 250p)",
@@ -70,7 +86,7 @@ def deck(args):
         "cc1gn c1gn 0 15f",
         "",
         "xclock vccb 0 vbt ck0p ck0n ck90p ck90n c1gp c1gn w0 w1 w2 w3 kp0 kn0 kp90 kn90",
-        "+ f1p0 f1n0 f2p0 f2n0 f1p1 f1n1 f2p1 f2n1 f1p2 f1n2 f2p2 f2n2 f1p3 f1n3 f2p3 f2n3 clock_buffer",
+        "+ f1p0 f1n0 f2p0 f2n0 f1p1 f1n1 f2p1 f2n1 f1p2 f1n2 f2p2 f2n2 f1p3 f1n3 f2p3 f2n3 wl0 wl1 wl2 wl3 clock_buffer",
         "",
     ]
 
@@ -100,46 +116,27 @@ def deck(args):
             lines.append(f"xmux{line}{tag} {supply} 0 vbt {inputs} {selects} {clocks[line]} dp{line}{tag} dn{line}{tag} mux4_cml")
     lines.append("")
 
-    lines += [
-        "* next stages: lower stages of eight selectors and eight latch_cml on the window clocks",
-        ".subckt tb_lower vcc gnd vbt wa wb wc wd",
-        "xua vcc vcc ca gnd npn13G2 Nx=1",
-        "xub vcc vcc cb gnd npn13G2 Nx=1",
-        "xuc vcc vcc cc gnd npn13G2 Nx=1",
-        "xud vcc vcc cd gnd npn13G2 Nx=1",
-        "xla ca wa common gnd npn13G2 Nx=1",
-        "xlb cb wb common gnd npn13G2 Nx=1",
-        "xlc cc wc common gnd npn13G2 Nx=1",
-        "xld cd wd common gnd npn13G2 Nx=1",
-        "xmt common vbt gnd gnd sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u",
-        ".ends tb_lower",
-        "xselectors vcc 0 vbt w0 w1 w2 w3 tb_lower m=8",
-        "xlatches vcc 0 vbt w0 w1 w2 w3 tb_lower m=8",
-        "",
-        "* D loads: three selector inputs and one latch_cml input, each an upper pair",
-        ".subckt tb_upper vcc gnd vbt inp inn",
-        "rp vcc cp 1k",
-        "rn vcc cn 1k",
-        "xqp cn inp common gnd npn13G2 Nx=1",
-        "xqn cp inn common gnd npn13G2 Nx=1",
-        "xmt common vbt gnd gnd sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u",
-        ".ends tb_upper",
-    ]
-    for line in range(4):
+    # next stages as wired in tx_slice: c(-3), c(-2) and c(-1) read the D lines, c(1) the L lines
+    lines.append("* next stages: six side selectors and eight latch_cml on the D lines, two c(1) selectors on the L lines")
+    for tap, (kind, offset) in SIDE_SOURCES.items():
         for tag in ("m", "l"):
-            lines.append(f"xload{line}{tag} vcc 0 vbt dp{line}{tag} dn{line}{tag} tb_upper m=4")
+            inputs = " ".join(f"{kind}n{(k + offset) % 4}{tag} {kind}p{(k + offset) % 4}{tag}" if tap != "m2"
+                              else f"{kind}p{(k + offset) % 4}{tag} {kind}n{(k + offset) % 4}{tag}" for k in range(4))
+            lines.append(f"xsel{tap}{tag} vcc 0 vbt {inputs} w0 w1 w2 w3 pp{tap}{tag} pn{tap}{tag} selector")
+    for line in range(4):
+        windows = " ".join(f"wl{(line + step) % 4}" for step in (2, 3, 0, 1))
+        for tag in ("m", "l"):
+            lines.append(f"xlatch{line}{tag} vcc 0 vbt dp{line}{tag} dn{line}{tag} {windows} "
+                         f"lp{line}{tag} ln{line}{tag} latch_cml")
+    main = {tag: " ".join(f"lp{(k + 1) % 4}{tag} ln{(k + 1) % 4}{tag}" for k in range(4)) for tag in ("m", "l")}
+    lines.append("* c(0) reads L k+1 on its input k, through selector_main with its own window clocks")
+    lines.append(f"xmain vcc 0 vbt ck0p ck0n ck90p ck90n {main['m']} {main['l']} mop mon lop lon selector_main")
     lines.append("")
 
-    probes = ["w0", "w1", "w2", "w3", "kp0", "kn0", "kp90", "kn90"]
-    for line in range(4):
-        probes += [f"f1p{line}", f"f1n{line}", f"f2p{line}", f"f2n{line}"]
-    for line in range(4):
-        for tag in ("m", "l"):
-            probes += [f"dp{line}{tag}", f"dn{line}{tag}"]
-    probes += ["up0m0", "un0m0", "c1gp", "c1gn"]
+    probes = probe_names()
     # drains of the tails that sit highest, for the 1.32 V limit of sg13_lv
     drains = [f"de{phase}{side}" for phase in (0, 90) for side in "pn"]
-    drains += [f"dw{j}" for j in range(4)]
+    drains += [f"dw{j}" for j in range(4)] + [f"dv{j}" for j in range(4)]
     drains += [f"x{name}.drain" for name in ("kp0", "kn0", "kp90", "kn90")]
     drains += [f"xf{select}{side}{line}.drain" for select in (1, 2) for side in "pn" for line in range(4)]
     drains += ["cascodetail", "tail0a", "tailk0", "tailx0", "xf1l0.xslave.tail"]
@@ -154,7 +151,7 @@ def deck(args):
         f"tran 0.5p {args.stop * 1e9:.2f}n 0 1p",
         f"meas tran current_clock_buffer avg i(vccbuffer) from={settled * 1e9:.2f}n to={args.stop * 1e9:.2f}n",
         f"meas tran current_mux4_cml avg i(vccmux) from={settled * 1e9:.2f}n to={args.stop * 1e9:.2f}n",
-        "wrdata cmlser_tb.txt " + " ".join(probes),
+        f"wrdata {OUTPUT} " + " ".join(probes),
         "echo highest tail drains",
         "foreach node " + " ".join(drains),
         "  print vecmax(v($node))",
@@ -165,15 +162,79 @@ def deck(args):
     return "\n".join(lines) + "\n"
 
 
+def probe_names():
+    probes = ["w0", "w1", "w2", "w3", "wl0", "wl1", "wl2", "wl3", "kp0", "kn0", "kp90", "kn90"]
+    for line in range(4):
+        probes += [f"f1p{line}", f"f1n{line}", f"f2p{line}", f"f2n{line}"]
+    for kind in ("d", "l"):
+        for line in range(4):
+            for tag in ("m", "l"):
+                probes += [f"{kind}p{line}{tag}", f"{kind}n{line}{tag}"]
+    return probes + ["up0m0", "un0m0", "c1gp", "c1gn"]
+
+
+def window_starts(time, waves, begin, end):
+    """(time, j) where w(j) rises through w(j-1), one a hand-over, between begin and end."""
+    starts = []
+    for window in range(4):
+        rising = lanemeasure.crossings(time, waves[f"w{window}"] - waves[f"w{(window - 1) % 4}"], 0.0, +1)
+        starts += [(group[0], window) for group in lanemeasure.clusters(rising, 0.25 * UI)
+                   if begin <= group[0] <= end]
+    return sorted(starts)
+
+
+def line_transitions(time, waves, begin, end):
+    """Every zero crossing of each D and L pair between begin and end, named as the lane names them."""
+    transitions = {}
+    for kind in ("d", "l"):
+        for line in range(4):
+            for tag in ("m", "l"):
+                moments = lanemeasure.crossings(time, waves[f"{kind}p{line}{tag}"] - waves[f"{kind}n{line}{tag}"], 0.0, 0)
+                transitions[f"{kind.upper()}{line}{tag}"] = moments[(moments >= begin) & (moments <= end)]
+    return transitions
+
+
+def report(folder, stop):
+    time, waves = lanemeasure.read_wrdata(Path(folder) / OUTPUT, probe_names())
+    if time[-1] < stop - UI:
+        raise SystemExit(f"{folder}: the run stopped at {time[-1] * 1e9:.3f} ns, before {stop * 1e9:.2f} ns")
+
+    # Judged once the framing chain and the latches have filled, as in the lane
+    starts = window_starts(time, waves, max(stop / 2, stop - 8e-9), stop - UI)
+    begin, end = starts[4][0], starts[-5][0]
+    transitions = line_transitions(time, waves, begin, end)
+    print(f"windows {len(starts)}, judged from {begin * 1e9:.3f} to {end * 1e9:.3f} ns")
+    print("| line | transitions | margin (ps) |")
+    print("|---|---|---|")
+    for name in sorted(transitions):
+        if not len(transitions[name]):
+            print(f"| {name} | 0 | |")
+            continue
+        margin = lanemeasure.line_margin(starts, UI, {name: transitions[name]})
+        print(f"| {name} | {len(transitions[name])} | {margin.margin_ps:.1f} |")
+    smallest = {}
+    for kind in ("D", "L"):
+        chosen = {name: times for name, times in transitions.items() if name.startswith(kind) and len(times)}
+        if not chosen:
+            raise SystemExit(f"no {kind} line moved in the judged span")
+        smallest[kind] = lanemeasure.line_margin(starts, UI, chosen)
+        print(f"smallest {kind} line margin {smallest[kind].margin_ps:.1f} ps on {smallest[kind].line}")
+    return smallest
+
+
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("--report", metavar="RUN", help="print the line margins of a finished run")
     parser.add_argument("--c1g-delay", type=float, default=200e-12, help="c1g rising edge after clk1g (s)")
     parser.add_argument("--data-delay", type=float, default=275e-12, help="input change after clk1g (s)")
     parser.add_argument("--stop", type=float, default=14e-9, help="simulated time (s)")
     parser.add_argument("--circuits", default="../../circuits", help="folder of the cell decks, as the deck sees it")
     parser.add_argument("--output", type=Path, default=HERE / "cmlser_tb.spice")
     args = parser.parse_args()
-    args.output.write_text(deck(args))
+    if args.report:
+        report(args.report, args.stop)
+    else:
+        args.output.write_text(deck(args))
 
 
 if __name__ == "__main__":

@@ -5,6 +5,9 @@
 .include corner.spice
 .include ../../circuits/clock_buffer.spice
 .include ../../circuits/mux4_cml.spice
+.include ../../circuits/selector.spice
+.include ../../circuits/latch_cml.spice
+.include ../../circuits/selector_main.spice
 
 * supplies and bias, with ammeters on clock_buffer and on the line 0 msb mux4_cml
 vcc vcc 0 dc {vcc}
@@ -13,6 +16,9 @@ vccmux vcc vccm dc 0
 ibias vcc vbt dc 100u
 rbias vcc vbt 10meg
 xmbias vbt vbt 0 0 sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Newton starts vbt near its value, as in sel_tb, where no operating point was found from zero
+* at fast process, 110 C and vcc 2.625 V
+.nodeset v(vbt)=0.85
 
 * 4 GHz phases, 25 ps edges behind 50 ohm, ck0p rising through its midpoint at t = 0
 v0p s0p 0 pulse({vcc-0.4} {vcc} 237.5p 25p 25p 100p 250p)
@@ -33,7 +39,7 @@ cc1gp c1gp 0 15f
 cc1gn c1gn 0 15f
 
 xclock vccb 0 vbt ck0p ck0n ck90p ck90n c1gp c1gn w0 w1 w2 w3 kp0 kn0 kp90 kn90
-+ f1p0 f1n0 f2p0 f2n0 f1p1 f1n1 f2p1 f2n1 f1p2 f1n2 f2p2 f2n2 f1p3 f1n3 f2p3 f2n3 clock_buffer
++ f1p0 f1n0 f2p0 f2n0 f1p1 f1n1 f2p1 f2n1 f1p2 f1n2 f2p2 f2n2 f1p3 f1n3 f2p3 f2n3 wl0 wl1 wl2 wl3 clock_buffer
 
 * 1 GHz inputs from level shifters, 275 ps after clk1g, 1 kohm and 15 fF
 vp0m0 sp0m0 0 pwl(0.0p {vcc} 1255.0p {vcc} 1295.0p {vcc-0.3} 2255.0p {vcc-0.3} 2295.0p {vcc} 4255.0p {vcc} 4295.0p {vcc-0.3} 5255.0p {vcc-0.3} 5295.0p {vcc} 6255.0p {vcc} 6295.0p {vcc-0.3} 7255.0p {vcc-0.3} 7295.0p {vcc} 9255.0p {vcc} 9295.0p {vcc-0.3} 10255.0p {vcc-0.3} 10295.0p {vcc} 14255.0p {vcc} 14295.0p {vcc-0.3})
@@ -239,37 +245,25 @@ xmux2l vcc 0 vbt up2l0 un2l0 up2l1 un2l1 up2l2 un2l2 up2l3 un2l3 f1p2 f1n2 f2p2 
 xmux3m vcc 0 vbt up3m0 un3m0 up3m1 un3m1 up3m2 un3m2 up3m3 un3m3 f1p3 f1n3 f2p3 f2n3 kn0 kp0 dp3m dn3m mux4_cml
 xmux3l vcc 0 vbt up3l0 un3l0 up3l1 un3l1 up3l2 un3l2 up3l3 un3l3 f1p3 f1n3 f2p3 f2n3 kn0 kp0 dp3l dn3l mux4_cml
 
-* next stages: lower stages of eight selectors and eight latch_cml on the window clocks
-.subckt tb_lower vcc gnd vbt wa wb wc wd
-xua vcc vcc ca gnd npn13G2 Nx=1
-xub vcc vcc cb gnd npn13G2 Nx=1
-xuc vcc vcc cc gnd npn13G2 Nx=1
-xud vcc vcc cd gnd npn13G2 Nx=1
-xla ca wa common gnd npn13G2 Nx=1
-xlb cb wb common gnd npn13G2 Nx=1
-xlc cc wc common gnd npn13G2 Nx=1
-xld cd wd common gnd npn13G2 Nx=1
-xmt common vbt gnd gnd sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-.ends tb_lower
-xselectors vcc 0 vbt w0 w1 w2 w3 tb_lower m=8
-xlatches vcc 0 vbt w0 w1 w2 w3 tb_lower m=8
-
-* D loads: three selector inputs and one latch_cml input, each an upper pair
-.subckt tb_upper vcc gnd vbt inp inn
-rp vcc cp 1k
-rn vcc cn 1k
-xqp cn inp common gnd npn13G2 Nx=1
-xqn cp inn common gnd npn13G2 Nx=1
-xmt common vbt gnd gnd sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-.ends tb_upper
-xload0m vcc 0 vbt dp0m dn0m tb_upper m=4
-xload0l vcc 0 vbt dp0l dn0l tb_upper m=4
-xload1m vcc 0 vbt dp1m dn1m tb_upper m=4
-xload1l vcc 0 vbt dp1l dn1l tb_upper m=4
-xload2m vcc 0 vbt dp2m dn2m tb_upper m=4
-xload2l vcc 0 vbt dp2l dn2l tb_upper m=4
-xload3m vcc 0 vbt dp3m dn3m tb_upper m=4
-xload3l vcc 0 vbt dp3l dn3l tb_upper m=4
+* next stages: six side selectors and eight latch_cml on the D lines, two c(1) selectors on the L lines
+xselm3m vcc 0 vbt dn0m dp0m dn1m dp1m dn2m dp2m dn3m dp3m w0 w1 w2 w3 ppm3m pnm3m selector
+xselm3l vcc 0 vbt dn0l dp0l dn1l dp1l dn2l dp2l dn3l dp3l w0 w1 w2 w3 ppm3l pnm3l selector
+xselm2m vcc 0 vbt dp3m dn3m dp0m dn0m dp1m dn1m dp2m dn2m w0 w1 w2 w3 ppm2m pnm2m selector
+xselm2l vcc 0 vbt dp3l dn3l dp0l dn0l dp1l dn1l dp2l dn2l w0 w1 w2 w3 ppm2l pnm2l selector
+xselm1m vcc 0 vbt dn2m dp2m dn3m dp3m dn0m dp0m dn1m dp1m w0 w1 w2 w3 ppm1m pnm1m selector
+xselm1l vcc 0 vbt dn2l dp2l dn3l dp3l dn0l dp0l dn1l dp1l w0 w1 w2 w3 ppm1l pnm1l selector
+xselp1m vcc 0 vbt ln0m lp0m ln1m lp1m ln2m lp2m ln3m lp3m w0 w1 w2 w3 ppp1m pnp1m selector
+xselp1l vcc 0 vbt ln0l lp0l ln1l lp1l ln2l lp2l ln3l lp3l w0 w1 w2 w3 ppp1l pnp1l selector
+xlatch0m vcc 0 vbt dp0m dn0m wl2 wl3 wl0 wl1 lp0m ln0m latch_cml
+xlatch0l vcc 0 vbt dp0l dn0l wl2 wl3 wl0 wl1 lp0l ln0l latch_cml
+xlatch1m vcc 0 vbt dp1m dn1m wl3 wl0 wl1 wl2 lp1m ln1m latch_cml
+xlatch1l vcc 0 vbt dp1l dn1l wl3 wl0 wl1 wl2 lp1l ln1l latch_cml
+xlatch2m vcc 0 vbt dp2m dn2m wl0 wl1 wl2 wl3 lp2m ln2m latch_cml
+xlatch2l vcc 0 vbt dp2l dn2l wl0 wl1 wl2 wl3 lp2l ln2l latch_cml
+xlatch3m vcc 0 vbt dp3m dn3m wl1 wl2 wl3 wl0 lp3m ln3m latch_cml
+xlatch3l vcc 0 vbt dp3l dn3l wl1 wl2 wl3 wl0 lp3l ln3l latch_cml
+* c(0) reads L k+1 on its input k, through selector_main with its own window clocks
+xmain vcc 0 vbt ck0p ck0n ck90p ck90n lp1m ln1m lp2m ln2m lp3m ln3m lp0m ln0m lp1l ln1l lp2l ln2l lp3l ln3l lp0l ln0l mop mon lop lon selector_main
 
 .option warn=1 maxwarns=5000
 .control
@@ -277,9 +271,9 @@ set num_threads=1
 tran 0.5p 14.00n 0 1p
 meas tran current_clock_buffer avg i(vccbuffer) from=7.00n to=14.00n
 meas tran current_mux4_cml avg i(vccmux) from=7.00n to=14.00n
-wrdata cmlser_tb.txt w0 w1 w2 w3 kp0 kn0 kp90 kn90 f1p0 f1n0 f2p0 f2n0 f1p1 f1n1 f2p1 f2n1 f1p2 f1n2 f2p2 f2n2 f1p3 f1n3 f2p3 f2n3 dp0m dn0m dp0l dn0l dp1m dn1m dp1l dn1l dp2m dn2m dp2l dn2l dp3m dn3m dp3l dn3l up0m0 un0m0 c1gp c1gn
+wrdata cmlser_tb.txt w0 w1 w2 w3 wl0 wl1 wl2 wl3 kp0 kn0 kp90 kn90 f1p0 f1n0 f2p0 f2n0 f1p1 f1n1 f2p1 f2n1 f1p2 f1n2 f2p2 f2n2 f1p3 f1n3 f2p3 f2n3 dp0m dn0m dp0l dn0l dp1m dn1m dp1l dn1l dp2m dn2m dp2l dn2l dp3m dn3m dp3l dn3l lp0m ln0m lp0l ln0l lp1m ln1m lp1l ln1l lp2m ln2m lp2l ln2l lp3m ln3m lp3l ln3l up0m0 un0m0 c1gp c1gn
 echo highest tail drains
-foreach node xclock.de0p xclock.de0n xclock.de90p xclock.de90n xclock.dw0 xclock.dw1 xclock.dw2 xclock.dw3 xclock.xkp0.drain xclock.xkn0.drain xclock.xkp90.drain xclock.xkn90.drain xclock.xf1p0.drain xclock.xf1p1.drain xclock.xf1p2.drain xclock.xf1p3.drain xclock.xf1n0.drain xclock.xf1n1.drain xclock.xf1n2.drain xclock.xf1n3.drain xclock.xf2p0.drain xclock.xf2p1.drain xclock.xf2p2.drain xclock.xf2p3.drain xclock.xf2n0.drain xclock.xf2n1.drain xclock.xf2n2.drain xclock.xf2n3.drain xclock.cascodetail xclock.tail0a xclock.tailk0 xclock.tailx0 xclock.xf1l0.xslave.tail xmux0m.xretime.xslave.tail xmux0m.xretime.xmaster.tail xmux0m.xselect_c.tail xmux0m.xselect_a.tail xmux0m.xcap0.xmaster.tail
+foreach node xclock.de0p xclock.de0n xclock.de90p xclock.de90n xclock.dw0 xclock.dw1 xclock.dw2 xclock.dw3 xclock.dv0 xclock.dv1 xclock.dv2 xclock.dv3 xclock.xkp0.drain xclock.xkn0.drain xclock.xkp90.drain xclock.xkn90.drain xclock.xf1p0.drain xclock.xf1p1.drain xclock.xf1p2.drain xclock.xf1p3.drain xclock.xf1n0.drain xclock.xf1n1.drain xclock.xf1n2.drain xclock.xf1n3.drain xclock.xf2p0.drain xclock.xf2p1.drain xclock.xf2p2.drain xclock.xf2p3.drain xclock.xf2n0.drain xclock.xf2n1.drain xclock.xf2n2.drain xclock.xf2n3.drain xclock.cascodetail xclock.tail0a xclock.tailk0 xclock.tailx0 xclock.xf1l0.xslave.tail xmux0m.xretime.xslave.tail xmux0m.xretime.xmaster.tail xmux0m.xselect_c.tail xmux0m.xselect_a.tail xmux0m.xcap0.xmaster.tail
   print vecmax(v($node))
 end
 .endc

@@ -5,6 +5,8 @@
     python3 benches/corner_header.py CORNER RUN
     (cd RUN && ngspice -b /path/to/benches/blocks/sel_tb.spice)
     python3 benches/blocks/sel_tb.py --report RUN    prints the figures of that run
+
+--circuits FOLDER writes a deck (and reads a run) against cell decks other than circuits/.
 """
 import argparse
 import sys
@@ -20,7 +22,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 DECK = HERE / "sel_tb.spice"
 CIRCUITS = ("selector", "selector_main", "latch_cml")
-NEIGHBOURS = ("clock_buffer",)
+NEIGHBOURS = ("clock_buffer", "tap_output", "output_network")
 OUTPUT = "sel_tb.out"
 
 UI = 62.5e-12
@@ -146,10 +148,10 @@ def c1g_lines():
 
 # ---------------------------------------------------------------- netlist parsing for the VCE check
 
-def read_subckts():
+def read_subckts(circuits):
     subckts = {}
     for cell in CIRCUITS + NEIGHBOURS:
-        text = (ROOT / "circuits" / f"{cell}.spice").read_text()
+        text = (Path(circuits) / f"{cell}.spice").read_text()
         lines = []
         for raw in text.splitlines():
             line = raw.split(";")[0].rstrip()
@@ -199,18 +201,24 @@ INSTANCES = {
         "vccm 0 vbt ck0p ck0n ck90p ck90n m0p m0n m1p m1n m2p m2n m3p m3n "
         "l0p l0n l1p l1n l2p l2n l3p l3n mop mon lop lon",
     ),
-    "xlatch": ("latch_cml", "vccl 0 vbt dp dn w2 w3 w0 w1 qp qn"),
-    "xweak": ("latch_cml", "vccl 0 vbt ep en w2 w3 w0 w1 rp rn"),
+    "xlatch": ("latch_cml", "vccl 0 vbt dp dn wl2 wl3 wl0 wl1 qp qn"),
+    "xweak": ("latch_cml", "vccl 0 vbt ep en wl2 wl3 wl0 wl1 rp rn"),
+}
+
+CLOCK = ("xclock", "clock_buffer", "vccc 0 vbt ck0p ck0n ck90p ck90n c1gp c1gn w0 w1 w2 w3 kp0 kn0 kp90 kn90 "
+         "f1p0 f1n0 f2p0 f2n0 f1p1 f1n1 f2p1 f2n1 f1p2 f1n2 f2p2 f2n2 f1p3 f1n3 f2p3 f2n3 wl0 wl1 wl2 wl3")
+
+# The tail current of each output pair at the largest code of its tap: c(0) at 1.0 (16 mA) and
+# c(-1) at -0.34 (5.44 mA), two thirds in the msb pair. Sizes as in circuits/tx_slice.py.
+TAPS = {
+    "xtapm": ("mop mon lop lon", 4, "10.67m", "5.33m"),
+    "xtaps": ("sop son phs pls", 2, "3.63m", "1.81m"),
 }
 
 
-CLOCK = ("xclock", "clock_buffer", "vcc 0 vbt ck0p ck0n ck90p ck90n c1gp c1gn w0 w1 w2 w3 kp0 kn0 kp90 kn90 "
-         "f1p0 f1n0 f2p0 f2n0 f1p1 f1n1 f2p1 f2n1 f1p2 f1n2 f2p2 f2n2 f1p3 f1n3 f2p3 f2n3")
-
-
-def devices(blocks=True):
+def devices(circuits, blocks=True):
     """Devices of our own blocks, or with blocks=False those of the clock_buffer in the bench."""
-    subckts = read_subckts()
+    subckts = read_subckts(circuits)
     found = []
     if not blocks:
         return flatten(subckts, CLOCK[1], CLOCK[0], CLOCK[2].split())
@@ -219,21 +227,23 @@ def devices(blocks=True):
     return found
 
 
-def deck_text():
+def deck_text(circuits=None):
     data = streams()
-    found = devices() + devices(blocks=False)
+    folder = Path(circuits) if circuits else ROOT / "circuits"
+    found = devices(folder) + devices(folder, blocks=False)
     saved = sorted({n for _, _, nodes in found for n in nodes if n != "0"})
-    saved += ["w0", "w1", "w2", "w3", "xmain.w0", "xmain.w1", "xmain.w2", "xmain.w3"]
+    saved += ["w0", "w1", "w2", "w3", "wl0", "wl1", "wl2", "wl3", "xmain.w0", "xmain.w1", "xmain.w2", "xmain.w3"]
     saved += ["sop", "son", "mop", "mon", "lop", "lon", "qp", "qn", "rp", "rn", "dp", "dn", "ep", "en", "vccm"]
     saved = sorted(set(saved))
-    vectors = [f"v({n})" for n in saved] + ["i(vvccs)", "i(vvccm)", "i(vvccl)"]
+    vectors = [f"v({n})" for n in saved] + ["i(vvccs)", "i(vvccm)", "i(vvccl)", "i(vvccc)"]
+    include = str(folder.resolve()) if circuits else "../../circuits"
 
     lines = [
         "* sel_tb: selector, selector_main and latch_cml at one corner",
         f"* written by benches/blocks/sel_tb.py, {SYMBOLS} symbols a selector",
         ".include corner.spice",
     ]
-    lines += [f".include ../../circuits/{cell}.spice" for cell in CIRCUITS + NEIGHBOURS]
+    lines += [f".include {include}/{cell}.spice" for cell in CIRCUITS + NEIGHBOURS]
     lines += [
         "",
         "* supplies, one a block for its current",
@@ -241,12 +251,15 @@ def deck_text():
         "vvccs vccs 0 {vcc}",
         "vvccm vccm 0 {vcc}",
         "vvccl vccl 0 {vcc}",
-        "vdummy vdummy 0 {vcc-0.9}",
+        "vvccc vccc 0 {vcc}",
         "",
         "* tail bias",
         "ibias vcc vbt dc 100u",
         "rbias vcc vbt 10meg",
         "xmbias vbt vbt 0 0 sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u",
+        "* Newton starts vbt near its value (0.80 to 0.95 V over the corners). From zero, with every tail",
+        "* off, no operating point was found at fast process, 110 C and vcc 2.625 V.",
+        ".nodeset v(vbt)=0.85",
         "",
         "* 4 GHz phases, rising ck0p at the start of window 0",
     ]
@@ -259,22 +272,43 @@ def deck_text():
         "* 1 GHz clock from the level shifter, rising 200 ps after ck0p",
         *c1g_lines(),
         "",
-        "* window clocks of the side taps",
-        "xclock vcc 0 vbt ck0p ck0n ck90p ck90n c1gp c1gn w0 w1 w2 w3 kp0 kn0 kp90 kn90",
-        "+ f1p0 f1n0 f2p0 f2n0 f1p1 f1n1 f2p1 f2n1 f1p2 f1n2 f2p2 f2n2 f1p3 f1n3 f2p3 f2n3 clock_buffer",
+        "* window clocks of the side taps and the latches",
+        f"{CLOCK[0]} {CLOCK[2]} {CLOCK[1]}",
         "",
-        "* the other seven selectors and six latches on those windows",
+        "* the other seven side selectors and six latches, with static data, as window loads",
+        "vhigh high 0 {vcc}",
+        "vlow low 0 {vcc-0.3}",
+        "rhigh high highs 150",
+        "rlow low lows 150",
     ]
-    lines += [f"xls{i} vdummy 0 w0 w1 w2 w3 tb_lower nx=1 itail=2.3m" for i in range(7)]
-    lines += [f"xll{i} vdummy 0 w0 w1 w2 w3 tb_lower nx=1 itail=2.05m" for i in range(6)]
+    static = " ".join(["highs lows"] * 4)
+    lines += [f"xls{i} vcc 0 vbt {static} w0 w1 w2 w3 dsp{i} dsn{i} selector" for i in range(7)]
+    for i in range(6):
+        line = 1 + i // 2
+        windows = " ".join(f"wl{(line + step) % 4}" for step in (2, 3, 0, 1))
+        lines.append(f"xll{i} vcc 0 vbt highs lows {windows} dlp{i} dln{i} latch_cml")
     lines += ["", "* blocks"]
     lines += [f"{name} {nets} {cell}" for name, (cell, nets) in INSTANCES.items()]
     lines += [
         "",
-        "* taps: main msb, main lsb, one side tap",
-        "xtapm vcc 0 mop mon tb_tap nx=5 itail=10.7m",
-        "xtapl vcc 0 lop lon tb_tap nx=3 itail=5.3m",
-        "xtaps vcc 0 sop son tb_tap nx=2 itail=3.6m",
+        "* taps: the main tap, and c(-1) for the side selector with its lsb pair held",
+        "* Each tap has its own pads and the channel's 100 ohm differential impedance. Without it",
+        "* the main tap swung 0.8 V a side and its output devices saturated.",
+        "vphs phs 0 {vcc-0.45}",
+        "vpls pls 0 {vcc-0.75}",
+    ]
+    for name, (inputs, nx, msb, lsb) in TAPS.items():
+        stem = name[1:]
+        lines += [
+            f"{name} vcc 0 {inputs} {stem}p {stem}n {stem}m {stem}l tap_output nx={nx}",
+            f"x{stem}pads vcc 0 {stem}p {stem}n output_network",
+            f"r{stem}far {stem}p {stem}n 100",
+            f"i{stem}m {stem}m 0 dc {msb}",
+            f"i{stem}l {stem}l 0 dc {lsb}",
+            f"c{stem}m {stem}m 0 100f",
+            f"c{stem}l {stem}l 0 100f",
+        ]
+    lines += [
         "",
         "* latch outputs each drive two selector inputs",
         "xlq1 vcc 0 qp qn tb_input",
@@ -307,28 +341,6 @@ def deck_text():
 
 
 BENCH_SUBCKTS = """\
-* lower stage of one selector or latch, as a load on the window clocks
-.subckt tb_lower top gnd w0 w1 w2 w3 nx=2 itail=3m
-xq0 top w0 e gnd npn13G2 Nx={nx}
-xq1 top w1 e gnd npn13G2 Nx={nx}
-xq2 top w2 e gnd npn13G2 Nx={nx}
-xq3 top w3 e gnd npn13G2 Nx={nx}
-it e gnd dc {itail}
-ce e gnd 30f
-.ends tb_lower
-
-* stand-in of one tap_output pair, with its pads
-.subckt tb_tap vcc gnd bp bn nx=2 itail=3.6m
-xqp padn bp e gnd npn13G2 Nx={nx}
-xqn padp bn e gnd npn13G2 Nx={nx}
-xrp vcc padp gnd rppd w=10u l=1.67u
-xrn vcc padn gnd rppd w=10u l=1.67u
-cpp padp gnd 200f
-cpn padn gnd 200f
-it e gnd dc {itail}
-ce e gnd 100f
-.ends tb_tap
-
 * one selector input as a load, its pair carrying the selector tail
 .subckt tb_input vcc gnd ip in
 xsp ip bp gnd selector_shift
@@ -372,12 +384,12 @@ def crossings(time, signal, rising=True):
     return t0 - s0 * (t1 - t0) / (s1 - s0)
 
 
-def window_starts(wave, prefix):
+def window_starts(wave, prefix, stem="w"):
     """Start of every window: where w(j) rises through w(j-1), in time order with the window number."""
     time = wave["time"]
     starts = []
     for j in range(4):
-        rise = wave[f"v({prefix}w{j})"] - wave[f"v({prefix}w{(j - 1) % 4})"]
+        rise = wave[f"v({prefix}{stem}{j})"] - wave[f"v({prefix}{stem}{(j - 1) % 4})"]
         starts += [(t, j) for t in crossings(time, rise)]
     return sorted(starts)
 
@@ -463,7 +475,7 @@ def latch_figures(wave, outp, outn, values):
     held level from the centre of window 3 to the centre of window 1, and the lowest held value
     over the whole hold, dips included, shows how far the latch is from flipping."""
     time = wave["time"]
-    starts = window_starts(wave, "")
+    starts = window_starts(wave, "", "wl")
     opens = [t for t, j in starts if j == 2 and t > FIRST_EDGE - UI / 2]
     diff = wave[f"v({outp})"] - wave[f"v({outn})"]
     cycles = [(opens[c], values[c], values[c - 1] if c else None) for c in range(min(len(values), len(opens) - 1))]
@@ -496,10 +508,29 @@ def latch_figures(wave, outp, outn, values):
     return figures
 
 
-def headroom(wave, blocks=True):
+def window_vbc(wave, bases, collectors, margin=0.02):
+    """Largest base-collector voltage of the window devices, each while its base is the highest window clock.
+
+    A device counts as on while its base is within margin of the highest of the four bases."""
+    missing = [n for n in bases + collectors if f"v({n})" not in wave]
+    if missing or len(bases) != 4 or len(collectors) != 4:
+        raise SystemExit(f"window devices incomplete, missing {missing}")
+    base = [wave[f"v({n})"] for n in bases]
+    top = np.max(base, axis=0)
+    worst = -np.inf
+    for j in range(4):
+        on = base[j] >= top - margin
+        if on.any():
+            worst = max(worst, float(np.max(base[j][on] - wave[f"v({collectors[j]})"][on])))
+    if not np.isfinite(worst):
+        raise SystemExit("no window device was ever on")
+    return worst
+
+
+def headroom(wave, circuits, blocks=True):
     """Largest VCE of every npn13G2 and largest terminal difference of every sg13_lv device, worst first."""
     npn, mos = [], []
-    for kind, name, nodes in devices(blocks):
+    for kind, name, nodes in devices(circuits, blocks):
         if any(n != "0" and f"v({n})" not in wave for n in nodes):
             if blocks:
                 raise SystemExit(f"{name} was not saved in the run")
@@ -512,7 +543,7 @@ def headroom(wave, blocks=True):
     return sorted(npn, reverse=True), sorted(mos, reverse=True)
 
 
-def report(folder):
+def report(folder, circuits):
     wave = read_output(folder)
     data = {name: measured(bits, 1 if name == "latch" else 4) for name, bits in streams().items()}
     time = wave["time"]
@@ -556,14 +587,27 @@ def report(folder):
             f"high {f['high_mv']:.0f} mV and low {f['low_mv']:.0f} mV below vcc"
         )
 
-    npn, mos = headroom(wave)
+    print("| window devices | largest VBC while on (V) | lowest tail (V) |")
+    print("|---|---|---|")
+    span = (time >= FIRST_EDGE) & (time <= FIRST_EDGE + 16 * PERIOD)
+    for label, block, windows in (("selector", "xsel", [f"w{j}" for j in range(4)]),
+                                  ("selector_main msb", "xmain.xmsb", [f"xmain.w{j}" for j in range(4)]),
+                                  ("selector_main lsb", "xmain.xlsb", [f"xmain.w{j}" for j in range(4)])):
+        vbc = window_vbc(wave, windows, [f"{block}.e{j}" for j in range(4)])
+        print(f"| {label} | {vbc:.3f} | {np.min(wave[f'v({block}.tail)'][span]):.3f} |")
+    latch = window_vbc(wave, ["wl2", "wl3", "wl0", "wl1"], ["xlatch.et", "xlatch.eh", "xlatch.eh", "xlatch.eh"])
+    print(f"| latch_cml | {latch:.3f} | {np.min(wave['v(xlatch.tail)'][span]):.3f} |")
+
+    npn, mos = headroom(wave, circuits)
     print(f"largest npn13G2 VCE (limit {VCE_MAX} V): " + ", ".join(f"{v:.3f} V {n}" for v, n in npn[:3]))
     print(f"largest sg13_lv terminal difference (limit {MOS_MAX} V): " + ", ".join(f"{v:.3f} V {n}" for v, n in mos[:3]))
-    npn, mos = headroom(wave, blocks=False)
+    npn, mos = headroom(wave, circuits, blocks=False)
     print(f"clock_buffer in the bench, largest VCE: " + ", ".join(f"{v:.3f} V {n}" for v, n in npn[:3]))
+    print(f"clock_buffer in the bench, largest sg13_lv terminal difference: "
+          + ", ".join(f"{v:.3f} V {n}" for v, n in mos[:3]))
 
-    span = (time >= FIRST_EDGE) & (time <= FIRST_EDGE + 16 * PERIOD)
-    for label, source in (("selector", "i(vvccs)"), ("selector_main", "i(vvccm)"), ("latch_cml, two", "i(vvccl)")):
+    for label, source in (("selector", "i(vvccs)"), ("selector_main", "i(vvccm)"), ("latch_cml, two", "i(vvccl)"),
+                          ("clock_buffer", "i(vvccc)")):
         current = -np.trapezoid(wave[source][span], time[span]) / (time[span][-1] - time[span][0])
         print(f"current from vcc, {label}: {current * 1e3:.2f} mA")
 
@@ -571,12 +615,14 @@ def report(folder):
 def main():
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("--report", metavar="RUN", help="print the figures of a finished run")
+    parser.add_argument("--circuits", metavar="FOLDER", help="cell decks to use in place of circuits/")
+    parser.add_argument("--deck", metavar="PATH", type=Path, default=DECK, help="deck to write")
     args = parser.parse_args()
     if args.report:
-        report(args.report)
+        report(args.report, Path(args.circuits) if args.circuits else ROOT / "circuits")
     else:
-        DECK.write_text(deck_text())
-        print(f"wrote {DECK.relative_to(ROOT)}")
+        args.deck.write_text(deck_text(args.circuits))
+        print(f"wrote {args.deck}")
 
 
 if __name__ == "__main__":

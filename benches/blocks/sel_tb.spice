@@ -5,18 +5,23 @@
 .include ../../circuits/selector_main.spice
 .include ../../circuits/latch_cml.spice
 .include ../../circuits/clock_buffer.spice
+.include ../../circuits/tap_output.spice
+.include ../../circuits/output_network.spice
 
 * supplies, one a block for its current
 vvcc vcc 0 {vcc}
 vvccs vccs 0 {vcc}
 vvccm vccm 0 {vcc}
 vvccl vccl 0 {vcc}
-vdummy vdummy 0 {vcc-0.9}
+vvccc vccc 0 {vcc}
 
 * tail bias
 ibias vcc vbt dc 100u
 rbias vcc vbt 10meg
 xmbias vbt vbt 0 0 sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Newton starts vbt near its value (0.80 to 0.95 V over the corners). From zero, with every tail
+* off, no operating point was found at fast process, 110 C and vcc 2.625 V.
+.nodeset v(vbt)=0.85
 
 * 4 GHz phases, rising ck0p at the start of window 0
 vcck0p ck0ps 0 pwl(0.00p {vcc-0.2} 112.50p {vcc-0.2} 137.50p {vcc-0.4} 237.50p {vcc-0.4} 262.50p {vcc} 362.50p {vcc} 387.50p {vcc-0.4} 487.50p {vcc-0.4} 512.50p {vcc} 612.50p {vcc} 637.50p {vcc-0.4} 737.50p {vcc-0.4} 762.50p {vcc} 862.50p {vcc} 887.50p {vcc-0.4} 987.50p {vcc-0.4} 1012.50p {vcc} 1112.50p {vcc} 1137.50p {vcc-0.4} 1237.50p {vcc-0.4} 1262.50p {vcc} 1362.50p {vcc} 1387.50p {vcc-0.4} 1487.50p {vcc-0.4} 1512.50p {vcc} 1612.50p {vcc} 1637.50p {vcc-0.4} 1737.50p {vcc-0.4} 1762.50p {vcc} 1862.50p {vcc} 1887.50p {vcc-0.4} 1987.50p {vcc-0.4} 2012.50p {vcc} 2112.50p {vcc} 2137.50p {vcc-0.4} 2237.50p {vcc-0.4} 2262.50p {vcc} 2362.50p {vcc} 2387.50p {vcc-0.4} 2487.50p {vcc-0.4} 2512.50p {vcc} 2612.50p {vcc} 2637.50p {vcc-0.4} 2737.50p {vcc-0.4} 2762.50p {vcc} 2862.50p {vcc} 2887.50p {vcc-0.4} 2987.50p {vcc-0.4} 3012.50p {vcc} 3112.50p {vcc} 3137.50p {vcc-0.4} 3237.50p {vcc-0.4} 3262.50p {vcc} 3362.50p {vcc} 3387.50p {vcc-0.4} 3487.50p {vcc-0.4} 3512.50p {vcc} 3612.50p {vcc} 3637.50p {vcc-0.4} 3737.50p {vcc-0.4} 3762.50p {vcc} 3862.50p {vcc} 3887.50p {vcc-0.4} 3987.50p {vcc-0.4} 4012.50p {vcc} 4112.50p {vcc} 4137.50p {vcc-0.4} 4237.50p {vcc-0.4} 4262.50p {vcc} 4362.50p {vcc} 4387.50p {vcc-0.4} 4487.50p {vcc-0.4} 4512.50p {vcc} 4612.50p {vcc} 4637.50p {vcc-0.4} 4737.50p {vcc-0.4} 4762.50p {vcc} 4862.50p {vcc} 4887.50p {vcc-0.4} 4987.50p {vcc-0.4} 5012.50p {vcc} 5112.50p {vcc} 5137.50p {vcc-0.4} 5237.50p {vcc-0.4} 5262.50p {vcc} 5362.50p {vcc} 5387.50p {vcc-0.4} 5487.50p {vcc-0.4} 5512.50p {vcc} 5612.50p {vcc} 5637.50p {vcc-0.4} 5737.50p {vcc-0.4} 5762.50p {vcc} 5862.50p {vcc} 5887.50p {vcc-0.4} 5987.50p {vcc-0.4} 6012.50p {vcc} 6112.50p {vcc} 6137.50p {vcc-0.4} 6237.50p {vcc-0.4} 6262.50p {vcc} 6362.50p {vcc} 6387.50p {vcc-0.4})
@@ -34,35 +39,53 @@ rc1gp c1gps c1gp 150
 vc1gn c1gns 0 pwl(0.00p {vcc} 435.00p {vcc} 465.00p {vcc-0.3} 935.00p {vcc-0.3} 965.00p {vcc} 1435.00p {vcc} 1465.00p {vcc-0.3} 1935.00p {vcc-0.3} 1965.00p {vcc} 2435.00p {vcc} 2465.00p {vcc-0.3} 2935.00p {vcc-0.3} 2965.00p {vcc} 3435.00p {vcc} 3465.00p {vcc-0.3} 3935.00p {vcc-0.3} 3965.00p {vcc} 4435.00p {vcc} 4465.00p {vcc-0.3} 4935.00p {vcc-0.3} 4965.00p {vcc} 5435.00p {vcc} 5465.00p {vcc-0.3} 5935.00p {vcc-0.3} 5965.00p {vcc} 6435.00p {vcc} 6465.00p {vcc-0.3})
 rc1gn c1gns c1gn 150
 
-* window clocks of the side taps
-xclock vcc 0 vbt ck0p ck0n ck90p ck90n c1gp c1gn w0 w1 w2 w3 kp0 kn0 kp90 kn90
-+ f1p0 f1n0 f2p0 f2n0 f1p1 f1n1 f2p1 f2n1 f1p2 f1n2 f2p2 f2n2 f1p3 f1n3 f2p3 f2n3 clock_buffer
+* window clocks of the side taps and the latches
+xclock vccc 0 vbt ck0p ck0n ck90p ck90n c1gp c1gn w0 w1 w2 w3 kp0 kn0 kp90 kn90 f1p0 f1n0 f2p0 f2n0 f1p1 f1n1 f2p1 f2n1 f1p2 f1n2 f2p2 f2n2 f1p3 f1n3 f2p3 f2n3 wl0 wl1 wl2 wl3 clock_buffer
 
-* the other seven selectors and six latches on those windows
-xls0 vdummy 0 w0 w1 w2 w3 tb_lower nx=1 itail=2.3m
-xls1 vdummy 0 w0 w1 w2 w3 tb_lower nx=1 itail=2.3m
-xls2 vdummy 0 w0 w1 w2 w3 tb_lower nx=1 itail=2.3m
-xls3 vdummy 0 w0 w1 w2 w3 tb_lower nx=1 itail=2.3m
-xls4 vdummy 0 w0 w1 w2 w3 tb_lower nx=1 itail=2.3m
-xls5 vdummy 0 w0 w1 w2 w3 tb_lower nx=1 itail=2.3m
-xls6 vdummy 0 w0 w1 w2 w3 tb_lower nx=1 itail=2.3m
-xll0 vdummy 0 w0 w1 w2 w3 tb_lower nx=1 itail=2.05m
-xll1 vdummy 0 w0 w1 w2 w3 tb_lower nx=1 itail=2.05m
-xll2 vdummy 0 w0 w1 w2 w3 tb_lower nx=1 itail=2.05m
-xll3 vdummy 0 w0 w1 w2 w3 tb_lower nx=1 itail=2.05m
-xll4 vdummy 0 w0 w1 w2 w3 tb_lower nx=1 itail=2.05m
-xll5 vdummy 0 w0 w1 w2 w3 tb_lower nx=1 itail=2.05m
+* the other seven side selectors and six latches, with static data, as window loads
+vhigh high 0 {vcc}
+vlow low 0 {vcc-0.3}
+rhigh high highs 150
+rlow low lows 150
+xls0 vcc 0 vbt highs lows highs lows highs lows highs lows w0 w1 w2 w3 dsp0 dsn0 selector
+xls1 vcc 0 vbt highs lows highs lows highs lows highs lows w0 w1 w2 w3 dsp1 dsn1 selector
+xls2 vcc 0 vbt highs lows highs lows highs lows highs lows w0 w1 w2 w3 dsp2 dsn2 selector
+xls3 vcc 0 vbt highs lows highs lows highs lows highs lows w0 w1 w2 w3 dsp3 dsn3 selector
+xls4 vcc 0 vbt highs lows highs lows highs lows highs lows w0 w1 w2 w3 dsp4 dsn4 selector
+xls5 vcc 0 vbt highs lows highs lows highs lows highs lows w0 w1 w2 w3 dsp5 dsn5 selector
+xls6 vcc 0 vbt highs lows highs lows highs lows highs lows w0 w1 w2 w3 dsp6 dsn6 selector
+xll0 vcc 0 vbt highs lows wl3 wl0 wl1 wl2 dlp0 dln0 latch_cml
+xll1 vcc 0 vbt highs lows wl3 wl0 wl1 wl2 dlp1 dln1 latch_cml
+xll2 vcc 0 vbt highs lows wl0 wl1 wl2 wl3 dlp2 dln2 latch_cml
+xll3 vcc 0 vbt highs lows wl0 wl1 wl2 wl3 dlp3 dln3 latch_cml
+xll4 vcc 0 vbt highs lows wl1 wl2 wl3 wl0 dlp4 dln4 latch_cml
+xll5 vcc 0 vbt highs lows wl1 wl2 wl3 wl0 dlp5 dln5 latch_cml
 
 * blocks
 xsel vccs 0 vbt s0p s0n s1p s1n s2p s2n s3p s3n w0 w1 w2 w3 sop son selector
 xmain vccm 0 vbt ck0p ck0n ck90p ck90n m0p m0n m1p m1n m2p m2n m3p m3n l0p l0n l1p l1n l2p l2n l3p l3n mop mon lop lon selector_main
-xlatch vccl 0 vbt dp dn w2 w3 w0 w1 qp qn latch_cml
-xweak vccl 0 vbt ep en w2 w3 w0 w1 rp rn latch_cml
+xlatch vccl 0 vbt dp dn wl2 wl3 wl0 wl1 qp qn latch_cml
+xweak vccl 0 vbt ep en wl2 wl3 wl0 wl1 rp rn latch_cml
 
-* taps: main msb, main lsb, one side tap
-xtapm vcc 0 mop mon tb_tap nx=5 itail=10.7m
-xtapl vcc 0 lop lon tb_tap nx=3 itail=5.3m
-xtaps vcc 0 sop son tb_tap nx=2 itail=3.6m
+* taps: the main tap, and c(-1) for the side selector with its lsb pair held
+* Each tap has its own pads and the channel's 100 ohm differential impedance. Without it
+* the main tap swung 0.8 V a side and its output devices saturated.
+vphs phs 0 {vcc-0.45}
+vpls pls 0 {vcc-0.75}
+xtapm vcc 0 mop mon lop lon tapmp tapmn tapmm tapml tap_output nx=4
+xtapmpads vcc 0 tapmp tapmn output_network
+rtapmfar tapmp tapmn 100
+itapmm tapmm 0 dc 10.67m
+itapml tapml 0 dc 5.33m
+ctapmm tapmm 0 100f
+ctapml tapml 0 100f
+xtaps vcc 0 sop son phs pls tapsp tapsn tapsm tapsl tap_output nx=2
+xtapspads vcc 0 tapsp tapsn output_network
+rtapsfar tapsp tapsn 100
+itapsm tapsm 0 dc 3.63m
+itapsl tapsl 0 dc 1.81m
+ctapsm tapsm 0 100f
+ctapsl tapsl 0 100f
 
 * latch outputs each drive two selector inputs
 xlq1 vcc 0 qp qn tb_input
@@ -157,28 +180,6 @@ rden ens en 150
 cdep ep 0 30f
 cden en 0 30f
 
-* lower stage of one selector or latch, as a load on the window clocks
-.subckt tb_lower top gnd w0 w1 w2 w3 nx=2 itail=3m
-xq0 top w0 e gnd npn13G2 Nx={nx}
-xq1 top w1 e gnd npn13G2 Nx={nx}
-xq2 top w2 e gnd npn13G2 Nx={nx}
-xq3 top w3 e gnd npn13G2 Nx={nx}
-it e gnd dc {itail}
-ce e gnd 30f
-.ends tb_lower
-
-* stand-in of one tap_output pair, with its pads
-.subckt tb_tap vcc gnd bp bn nx=2 itail=3.6m
-xqp padn bp e gnd npn13G2 Nx={nx}
-xqn padp bn e gnd npn13G2 Nx={nx}
-xrp vcc padp gnd rppd w=10u l=1.67u
-xrn vcc padn gnd rppd w=10u l=1.67u
-cpp padp gnd 200f
-cpn padn gnd 200f
-it e gnd dc {itail}
-ce e gnd 100f
-.ends tb_tap
-
 * one selector input as a load, its pair carrying the selector tail
 .subckt tb_input vcc gnd ip in
 xsp ip bp gnd selector_shift
@@ -198,11 +199,11 @@ it e gnd dc 4.5m
 .ends tb_input_msb
 
 .control
-save v(c1gn) v(c1gp) v(ck0n) v(ck0p) v(ck90n) v(ck90p) v(dn) v(dp) v(en) v(ep) v(f1n0) v(f1n1) v(f1n2) v(f1n3) v(f1p0) v(f1p1) v(f1p2) v(f1p3) v(f2n0) v(f2n1) v(f2n2) v(f2n3) v(f2p0) v(f2p1) v(f2p2) v(f2p3) v(kn0) v(kn90) v(kp0) v(kp90) v(lon) v(lop) v(mon) v(mop) v(qn) v(qp) v(rn) v(rp) v(son) v(sop) v(vbt) v(vcc) v(vccm) v(w0) v(w1) v(w2) v(w3) v(xclock.cascode) v(xclock.cascodetail) v(xclock.de0n) v(xclock.de0p) v(xclock.de90n) v(xclock.de90p) v(xclock.dw0) v(xclock.dw1) v(xclock.dw2) v(xclock.dw3) v(xclock.e0n) v(xclock.e0p) v(xclock.e90n) v(xclock.e90p) v(xclock.ek0) v(xclock.ek90) v(xclock.ex0) v(xclock.ex90) v(xclock.g1n0) v(xclock.g1n1) v(xclock.g1n2) v(xclock.g1n3) v(xclock.g1p0) v(xclock.g1p1) v(xclock.g1p2) v(xclock.g1p3) v(xclock.g2n0) v(xclock.g2n1) v(xclock.g2n2) v(xclock.g2n3) v(xclock.g2p0) v(xclock.g2p1) v(xclock.g2p2) v(xclock.g2p3) v(xclock.ku0n) v(xclock.ku0p) v(xclock.ku90n) v(xclock.ku90p) v(xclock.kx0n) v(xclock.kx0p) v(xclock.kx90n) v(xclock.kx90p) v(xclock.l0) v(xclock.l1) v(xclock.l2) v(xclock.l3) v(xclock.n0a) v(xclock.n0b) v(xclock.n1a) v(xclock.n1b) v(xclock.n2a) v(xclock.n2b) v(xclock.n3a) v(xclock.n3b) v(xclock.sn) v(xclock.sp) v(xclock.tail0a) v(xclock.tail0b) v(xclock.tail90a) v(xclock.tail90b) v(xclock.tailk0) v(xclock.tailk90) v(xclock.tailx0) v(xclock.tailx90) v(xclock.xf1l0.mn) v(xclock.xf1l0.mp) v(xclock.xf1l0.xmaster.hold) v(xclock.xf1l0.xmaster.sample) v(xclock.xf1l0.xmaster.tail) v(xclock.xf1l0.xslave.hold) v(xclock.xf1l0.xslave.sample) v(xclock.xf1l0.xslave.tail) v(xclock.xf1l1.mn) v(xclock.xf1l1.mp) v(xclock.xf1l1.xmaster.hold) v(xclock.xf1l1.xmaster.sample) v(xclock.xf1l1.xmaster.tail) v(xclock.xf1l1.xslave.hold) v(xclock.xf1l1.xslave.sample) v(xclock.xf1l1.xslave.tail) v(xclock.xf1l2.mn) v(xclock.xf1l2.mp) v(xclock.xf1l2.xmaster.hold) v(xclock.xf1l2.xmaster.sample) v(xclock.xf1l2.xmaster.tail) v(xclock.xf1l2.xslave.hold) v(xclock.xf1l2.xslave.sample) v(xclock.xf1l2.xslave.tail) v(xclock.xf1l3.mn) v(xclock.xf1l3.mp) v(xclock.xf1l3.xmaster.hold) v(xclock.xf1l3.xmaster.sample) v(xclock.xf1l3.xmaster.tail) v(xclock.xf1l3.xslave.hold) v(xclock.xf1l3.xslave.sample) v(xclock.xf1l3.xslave.tail) v(xclock.xf1n0.drain) v(xclock.xf1n1.drain) v(xclock.xf1n2.drain) v(xclock.xf1n3.drain) v(xclock.xf1p0.drain) v(xclock.xf1p1.drain) v(xclock.xf1p2.drain) v(xclock.xf1p3.drain) v(xclock.xf2l0.mn) v(xclock.xf2l0.mp) v(xclock.xf2l0.xmaster.hold) v(xclock.xf2l0.xmaster.sample) v(xclock.xf2l0.xmaster.tail) v(xclock.xf2l0.xslave.hold) v(xclock.xf2l0.xslave.sample) v(xclock.xf2l0.xslave.tail) v(xclock.xf2l1.mn) v(xclock.xf2l1.mp) v(xclock.xf2l1.xmaster.hold) v(xclock.xf2l1.xmaster.sample) v(xclock.xf2l1.xmaster.tail) v(xclock.xf2l1.xslave.hold) v(xclock.xf2l1.xslave.sample) v(xclock.xf2l1.xslave.tail) v(xclock.xf2l2.mn) v(xclock.xf2l2.mp) v(xclock.xf2l2.xmaster.hold) v(xclock.xf2l2.xmaster.sample) v(xclock.xf2l2.xmaster.tail) v(xclock.xf2l2.xslave.hold) v(xclock.xf2l2.xslave.sample) v(xclock.xf2l2.xslave.tail) v(xclock.xf2l3.mn) v(xclock.xf2l3.mp) v(xclock.xf2l3.xmaster.hold) v(xclock.xf2l3.xmaster.sample) v(xclock.xf2l3.xmaster.tail) v(xclock.xf2l3.xslave.hold) v(xclock.xf2l3.xslave.sample) v(xclock.xf2l3.xslave.tail) v(xclock.xf2n0.drain) v(xclock.xf2n1.drain) v(xclock.xf2n2.drain) v(xclock.xf2n3.drain) v(xclock.xf2p0.drain) v(xclock.xf2p1.drain) v(xclock.xf2p2.drain) v(xclock.xf2p3.drain) v(xclock.xframe.mn) v(xclock.xframe.mp) v(xclock.xframe.xmaster.hold) v(xclock.xframe.xmaster.sample) v(xclock.xframe.xmaster.tail) v(xclock.xframe.xslave.hold) v(xclock.xframe.xslave.sample) v(xclock.xframe.xslave.tail) v(xclock.xkn0.drain) v(xclock.xkn90.drain) v(xclock.xkp0.drain) v(xclock.xkp90.drain) v(xlatch.eh) v(xlatch.et) v(xlatch.tail) v(xmain.w0) v(xmain.w1) v(xmain.w2) v(xmain.w3) v(xmain.xlsb.b0n) v(xmain.xlsb.b0p) v(xmain.xlsb.b1n) v(xmain.xlsb.b1p) v(xmain.xlsb.b2n) v(xmain.xlsb.b2p) v(xmain.xlsb.b3n) v(xmain.xlsb.b3p) v(xmain.xlsb.e0) v(xmain.xlsb.e1) v(xmain.xlsb.e2) v(xmain.xlsb.e3) v(xmain.xlsb.tail) v(xmain.xmsb.b0n) v(xmain.xmsb.b0p) v(xmain.xmsb.b1n) v(xmain.xmsb.b1p) v(xmain.xmsb.b2n) v(xmain.xmsb.b2p) v(xmain.xmsb.b3n) v(xmain.xmsb.b3p) v(xmain.xmsb.e0) v(xmain.xmsb.e1) v(xmain.xmsb.e2) v(xmain.xmsb.e3) v(xmain.xmsb.tail) v(xmain.xwindows.cascode) v(xmain.xwindows.cascodetail) v(xmain.xwindows.e0n) v(xmain.xwindows.e0p) v(xmain.xwindows.e90n) v(xmain.xwindows.e90p) v(xmain.xwindows.l0) v(xmain.xwindows.l1) v(xmain.xwindows.l2) v(xmain.xwindows.l3) v(xmain.xwindows.n0a) v(xmain.xwindows.n0b) v(xmain.xwindows.n1a) v(xmain.xwindows.n1b) v(xmain.xwindows.n2a) v(xmain.xwindows.n2b) v(xmain.xwindows.n3a) v(xmain.xwindows.n3b) v(xmain.xwindows.tail0a) v(xmain.xwindows.tail0b) v(xmain.xwindows.tail90a) v(xmain.xwindows.tail90b) v(xmain.xwindows.xe0n.drain) v(xmain.xwindows.xe0p.drain) v(xmain.xwindows.xe90n.drain) v(xmain.xwindows.xe90p.drain) v(xmain.xwindows.xw0.drain) v(xmain.xwindows.xw1.drain) v(xmain.xwindows.xw2.drain) v(xmain.xwindows.xw3.drain) v(xsel.b0n) v(xsel.b0p) v(xsel.b1n) v(xsel.b1p) v(xsel.b2n) v(xsel.b2p) v(xsel.b3n) v(xsel.b3p) v(xsel.e0) v(xsel.e1) v(xsel.e2) v(xsel.e3) v(xsel.tail) v(xweak.eh) v(xweak.et) v(xweak.tail) i(vvccs) i(vvccm) i(vvccl)
+save v(c1gn) v(c1gp) v(ck0n) v(ck0p) v(ck90n) v(ck90p) v(dn) v(dp) v(en) v(ep) v(f1n0) v(f1n1) v(f1n2) v(f1n3) v(f1p0) v(f1p1) v(f1p2) v(f1p3) v(f2n0) v(f2n1) v(f2n2) v(f2n3) v(f2p0) v(f2p1) v(f2p2) v(f2p3) v(kn0) v(kn90) v(kp0) v(kp90) v(lon) v(lop) v(mon) v(mop) v(qn) v(qp) v(rn) v(rp) v(son) v(sop) v(vbt) v(vccc) v(vccm) v(w0) v(w1) v(w2) v(w3) v(wl0) v(wl1) v(wl2) v(wl3) v(xclock.cascode) v(xclock.cascodetail) v(xclock.de0n) v(xclock.de0p) v(xclock.de90n) v(xclock.de90p) v(xclock.dv0) v(xclock.dv1) v(xclock.dv2) v(xclock.dv3) v(xclock.dw0) v(xclock.dw1) v(xclock.dw2) v(xclock.dw3) v(xclock.e0n) v(xclock.e0p) v(xclock.e90n) v(xclock.e90p) v(xclock.ek0) v(xclock.ek90) v(xclock.ex0) v(xclock.ex90) v(xclock.g1n0) v(xclock.g1n1) v(xclock.g1n2) v(xclock.g1n3) v(xclock.g1p0) v(xclock.g1p1) v(xclock.g1p2) v(xclock.g1p3) v(xclock.g2n0) v(xclock.g2n1) v(xclock.g2n2) v(xclock.g2n3) v(xclock.g2p0) v(xclock.g2p1) v(xclock.g2p2) v(xclock.g2p3) v(xclock.ku0n) v(xclock.ku0p) v(xclock.ku90n) v(xclock.ku90p) v(xclock.kx0n) v(xclock.kx0p) v(xclock.kx90n) v(xclock.kx90p) v(xclock.l0) v(xclock.l1) v(xclock.l2) v(xclock.l3) v(xclock.n0a) v(xclock.n0b) v(xclock.n1a) v(xclock.n1b) v(xclock.n2a) v(xclock.n2b) v(xclock.n3a) v(xclock.n3b) v(xclock.sn) v(xclock.sp) v(xclock.tail0a) v(xclock.tail0b) v(xclock.tail90a) v(xclock.tail90b) v(xclock.tailk0) v(xclock.tailk90) v(xclock.tailx0) v(xclock.tailx90) v(xclock.xf1l0.mn) v(xclock.xf1l0.mp) v(xclock.xf1l0.xmaster.hold) v(xclock.xf1l0.xmaster.sample) v(xclock.xf1l0.xmaster.tail) v(xclock.xf1l0.xslave.hold) v(xclock.xf1l0.xslave.sample) v(xclock.xf1l0.xslave.tail) v(xclock.xf1l1.mn) v(xclock.xf1l1.mp) v(xclock.xf1l1.xmaster.hold) v(xclock.xf1l1.xmaster.sample) v(xclock.xf1l1.xmaster.tail) v(xclock.xf1l1.xslave.hold) v(xclock.xf1l1.xslave.sample) v(xclock.xf1l1.xslave.tail) v(xclock.xf1l2.mn) v(xclock.xf1l2.mp) v(xclock.xf1l2.xmaster.hold) v(xclock.xf1l2.xmaster.sample) v(xclock.xf1l2.xmaster.tail) v(xclock.xf1l2.xslave.hold) v(xclock.xf1l2.xslave.sample) v(xclock.xf1l2.xslave.tail) v(xclock.xf1l3.mn) v(xclock.xf1l3.mp) v(xclock.xf1l3.xmaster.hold) v(xclock.xf1l3.xmaster.sample) v(xclock.xf1l3.xmaster.tail) v(xclock.xf1l3.xslave.hold) v(xclock.xf1l3.xslave.sample) v(xclock.xf1l3.xslave.tail) v(xclock.xf1n0.drain) v(xclock.xf1n1.drain) v(xclock.xf1n2.drain) v(xclock.xf1n3.drain) v(xclock.xf1p0.drain) v(xclock.xf1p1.drain) v(xclock.xf1p2.drain) v(xclock.xf1p3.drain) v(xclock.xf2l0.mn) v(xclock.xf2l0.mp) v(xclock.xf2l0.xmaster.hold) v(xclock.xf2l0.xmaster.sample) v(xclock.xf2l0.xmaster.tail) v(xclock.xf2l0.xslave.hold) v(xclock.xf2l0.xslave.sample) v(xclock.xf2l0.xslave.tail) v(xclock.xf2l1.mn) v(xclock.xf2l1.mp) v(xclock.xf2l1.xmaster.hold) v(xclock.xf2l1.xmaster.sample) v(xclock.xf2l1.xmaster.tail) v(xclock.xf2l1.xslave.hold) v(xclock.xf2l1.xslave.sample) v(xclock.xf2l1.xslave.tail) v(xclock.xf2l2.mn) v(xclock.xf2l2.mp) v(xclock.xf2l2.xmaster.hold) v(xclock.xf2l2.xmaster.sample) v(xclock.xf2l2.xmaster.tail) v(xclock.xf2l2.xslave.hold) v(xclock.xf2l2.xslave.sample) v(xclock.xf2l2.xslave.tail) v(xclock.xf2l3.mn) v(xclock.xf2l3.mp) v(xclock.xf2l3.xmaster.hold) v(xclock.xf2l3.xmaster.sample) v(xclock.xf2l3.xmaster.tail) v(xclock.xf2l3.xslave.hold) v(xclock.xf2l3.xslave.sample) v(xclock.xf2l3.xslave.tail) v(xclock.xf2n0.drain) v(xclock.xf2n1.drain) v(xclock.xf2n2.drain) v(xclock.xf2n3.drain) v(xclock.xf2p0.drain) v(xclock.xf2p1.drain) v(xclock.xf2p2.drain) v(xclock.xf2p3.drain) v(xclock.xframe.mn) v(xclock.xframe.mp) v(xclock.xframe.xmaster.hold) v(xclock.xframe.xmaster.sample) v(xclock.xframe.xmaster.tail) v(xclock.xframe.xslave.hold) v(xclock.xframe.xslave.sample) v(xclock.xframe.xslave.tail) v(xclock.xkn0.drain) v(xclock.xkn90.drain) v(xclock.xkp0.drain) v(xclock.xkp90.drain) v(xlatch.eh) v(xlatch.et) v(xlatch.tail) v(xmain.w0) v(xmain.w1) v(xmain.w2) v(xmain.w3) v(xmain.xlsb.b0n) v(xmain.xlsb.b0p) v(xmain.xlsb.b1n) v(xmain.xlsb.b1p) v(xmain.xlsb.b2n) v(xmain.xlsb.b2p) v(xmain.xlsb.b3n) v(xmain.xlsb.b3p) v(xmain.xlsb.e0) v(xmain.xlsb.e1) v(xmain.xlsb.e2) v(xmain.xlsb.e3) v(xmain.xlsb.tail) v(xmain.xmsb.b0n) v(xmain.xmsb.b0p) v(xmain.xmsb.b1n) v(xmain.xmsb.b1p) v(xmain.xmsb.b2n) v(xmain.xmsb.b2p) v(xmain.xmsb.b3n) v(xmain.xmsb.b3p) v(xmain.xmsb.e0) v(xmain.xmsb.e1) v(xmain.xmsb.e2) v(xmain.xmsb.e3) v(xmain.xmsb.tail) v(xmain.xwindows.cascode) v(xmain.xwindows.cascodetail) v(xmain.xwindows.de0n) v(xmain.xwindows.de0p) v(xmain.xwindows.de90n) v(xmain.xwindows.de90p) v(xmain.xwindows.dw0) v(xmain.xwindows.dw1) v(xmain.xwindows.dw2) v(xmain.xwindows.dw3) v(xmain.xwindows.e0n) v(xmain.xwindows.e0p) v(xmain.xwindows.e90n) v(xmain.xwindows.e90p) v(xmain.xwindows.l0) v(xmain.xwindows.l1) v(xmain.xwindows.l2) v(xmain.xwindows.l3) v(xmain.xwindows.n0a) v(xmain.xwindows.n0b) v(xmain.xwindows.n1a) v(xmain.xwindows.n1b) v(xmain.xwindows.n2a) v(xmain.xwindows.n2b) v(xmain.xwindows.n3a) v(xmain.xwindows.n3b) v(xmain.xwindows.tail0a) v(xmain.xwindows.tail0b) v(xmain.xwindows.tail90a) v(xmain.xwindows.tail90b) v(xsel.b0n) v(xsel.b0p) v(xsel.b1n) v(xsel.b1p) v(xsel.b2n) v(xsel.b2p) v(xsel.b3n) v(xsel.b3p) v(xsel.e0) v(xsel.e1) v(xsel.e2) v(xsel.e3) v(xsel.tail) v(xweak.eh) v(xweak.et) v(xweak.tail) i(vvccs) i(vvccm) i(vvccl) i(vvccc)
 tran 0.5p 6.5000n 0 1p
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata sel_tb.out v(c1gn) v(c1gp) v(ck0n) v(ck0p) v(ck90n) v(ck90p) v(dn) v(dp) v(en) v(ep) v(f1n0) v(f1n1) v(f1n2) v(f1n3) v(f1p0) v(f1p1) v(f1p2) v(f1p3) v(f2n0) v(f2n1) v(f2n2) v(f2n3) v(f2p0) v(f2p1) v(f2p2) v(f2p3) v(kn0) v(kn90) v(kp0) v(kp90) v(lon) v(lop) v(mon) v(mop) v(qn) v(qp) v(rn) v(rp) v(son) v(sop) v(vbt) v(vcc) v(vccm) v(w0) v(w1) v(w2) v(w3) v(xclock.cascode) v(xclock.cascodetail) v(xclock.de0n) v(xclock.de0p) v(xclock.de90n) v(xclock.de90p) v(xclock.dw0) v(xclock.dw1) v(xclock.dw2) v(xclock.dw3) v(xclock.e0n) v(xclock.e0p) v(xclock.e90n) v(xclock.e90p) v(xclock.ek0) v(xclock.ek90) v(xclock.ex0) v(xclock.ex90) v(xclock.g1n0) v(xclock.g1n1) v(xclock.g1n2) v(xclock.g1n3) v(xclock.g1p0) v(xclock.g1p1) v(xclock.g1p2) v(xclock.g1p3) v(xclock.g2n0) v(xclock.g2n1) v(xclock.g2n2) v(xclock.g2n3) v(xclock.g2p0) v(xclock.g2p1) v(xclock.g2p2) v(xclock.g2p3) v(xclock.ku0n) v(xclock.ku0p) v(xclock.ku90n) v(xclock.ku90p) v(xclock.kx0n) v(xclock.kx0p) v(xclock.kx90n) v(xclock.kx90p) v(xclock.l0) v(xclock.l1) v(xclock.l2) v(xclock.l3) v(xclock.n0a) v(xclock.n0b) v(xclock.n1a) v(xclock.n1b) v(xclock.n2a) v(xclock.n2b) v(xclock.n3a) v(xclock.n3b) v(xclock.sn) v(xclock.sp) v(xclock.tail0a) v(xclock.tail0b) v(xclock.tail90a) v(xclock.tail90b) v(xclock.tailk0) v(xclock.tailk90) v(xclock.tailx0) v(xclock.tailx90) v(xclock.xf1l0.mn) v(xclock.xf1l0.mp) v(xclock.xf1l0.xmaster.hold) v(xclock.xf1l0.xmaster.sample) v(xclock.xf1l0.xmaster.tail) v(xclock.xf1l0.xslave.hold) v(xclock.xf1l0.xslave.sample) v(xclock.xf1l0.xslave.tail) v(xclock.xf1l1.mn) v(xclock.xf1l1.mp) v(xclock.xf1l1.xmaster.hold) v(xclock.xf1l1.xmaster.sample) v(xclock.xf1l1.xmaster.tail) v(xclock.xf1l1.xslave.hold) v(xclock.xf1l1.xslave.sample) v(xclock.xf1l1.xslave.tail) v(xclock.xf1l2.mn) v(xclock.xf1l2.mp) v(xclock.xf1l2.xmaster.hold) v(xclock.xf1l2.xmaster.sample) v(xclock.xf1l2.xmaster.tail) v(xclock.xf1l2.xslave.hold) v(xclock.xf1l2.xslave.sample) v(xclock.xf1l2.xslave.tail) v(xclock.xf1l3.mn) v(xclock.xf1l3.mp) v(xclock.xf1l3.xmaster.hold) v(xclock.xf1l3.xmaster.sample) v(xclock.xf1l3.xmaster.tail) v(xclock.xf1l3.xslave.hold) v(xclock.xf1l3.xslave.sample) v(xclock.xf1l3.xslave.tail) v(xclock.xf1n0.drain) v(xclock.xf1n1.drain) v(xclock.xf1n2.drain) v(xclock.xf1n3.drain) v(xclock.xf1p0.drain) v(xclock.xf1p1.drain) v(xclock.xf1p2.drain) v(xclock.xf1p3.drain) v(xclock.xf2l0.mn) v(xclock.xf2l0.mp) v(xclock.xf2l0.xmaster.hold) v(xclock.xf2l0.xmaster.sample) v(xclock.xf2l0.xmaster.tail) v(xclock.xf2l0.xslave.hold) v(xclock.xf2l0.xslave.sample) v(xclock.xf2l0.xslave.tail) v(xclock.xf2l1.mn) v(xclock.xf2l1.mp) v(xclock.xf2l1.xmaster.hold) v(xclock.xf2l1.xmaster.sample) v(xclock.xf2l1.xmaster.tail) v(xclock.xf2l1.xslave.hold) v(xclock.xf2l1.xslave.sample) v(xclock.xf2l1.xslave.tail) v(xclock.xf2l2.mn) v(xclock.xf2l2.mp) v(xclock.xf2l2.xmaster.hold) v(xclock.xf2l2.xmaster.sample) v(xclock.xf2l2.xmaster.tail) v(xclock.xf2l2.xslave.hold) v(xclock.xf2l2.xslave.sample) v(xclock.xf2l2.xslave.tail) v(xclock.xf2l3.mn) v(xclock.xf2l3.mp) v(xclock.xf2l3.xmaster.hold) v(xclock.xf2l3.xmaster.sample) v(xclock.xf2l3.xmaster.tail) v(xclock.xf2l3.xslave.hold) v(xclock.xf2l3.xslave.sample) v(xclock.xf2l3.xslave.tail) v(xclock.xf2n0.drain) v(xclock.xf2n1.drain) v(xclock.xf2n2.drain) v(xclock.xf2n3.drain) v(xclock.xf2p0.drain) v(xclock.xf2p1.drain) v(xclock.xf2p2.drain) v(xclock.xf2p3.drain) v(xclock.xframe.mn) v(xclock.xframe.mp) v(xclock.xframe.xmaster.hold) v(xclock.xframe.xmaster.sample) v(xclock.xframe.xmaster.tail) v(xclock.xframe.xslave.hold) v(xclock.xframe.xslave.sample) v(xclock.xframe.xslave.tail) v(xclock.xkn0.drain) v(xclock.xkn90.drain) v(xclock.xkp0.drain) v(xclock.xkp90.drain) v(xlatch.eh) v(xlatch.et) v(xlatch.tail) v(xmain.w0) v(xmain.w1) v(xmain.w2) v(xmain.w3) v(xmain.xlsb.b0n) v(xmain.xlsb.b0p) v(xmain.xlsb.b1n) v(xmain.xlsb.b1p) v(xmain.xlsb.b2n) v(xmain.xlsb.b2p) v(xmain.xlsb.b3n) v(xmain.xlsb.b3p) v(xmain.xlsb.e0) v(xmain.xlsb.e1) v(xmain.xlsb.e2) v(xmain.xlsb.e3) v(xmain.xlsb.tail) v(xmain.xmsb.b0n) v(xmain.xmsb.b0p) v(xmain.xmsb.b1n) v(xmain.xmsb.b1p) v(xmain.xmsb.b2n) v(xmain.xmsb.b2p) v(xmain.xmsb.b3n) v(xmain.xmsb.b3p) v(xmain.xmsb.e0) v(xmain.xmsb.e1) v(xmain.xmsb.e2) v(xmain.xmsb.e3) v(xmain.xmsb.tail) v(xmain.xwindows.cascode) v(xmain.xwindows.cascodetail) v(xmain.xwindows.e0n) v(xmain.xwindows.e0p) v(xmain.xwindows.e90n) v(xmain.xwindows.e90p) v(xmain.xwindows.l0) v(xmain.xwindows.l1) v(xmain.xwindows.l2) v(xmain.xwindows.l3) v(xmain.xwindows.n0a) v(xmain.xwindows.n0b) v(xmain.xwindows.n1a) v(xmain.xwindows.n1b) v(xmain.xwindows.n2a) v(xmain.xwindows.n2b) v(xmain.xwindows.n3a) v(xmain.xwindows.n3b) v(xmain.xwindows.tail0a) v(xmain.xwindows.tail0b) v(xmain.xwindows.tail90a) v(xmain.xwindows.tail90b) v(xmain.xwindows.xe0n.drain) v(xmain.xwindows.xe0p.drain) v(xmain.xwindows.xe90n.drain) v(xmain.xwindows.xe90p.drain) v(xmain.xwindows.xw0.drain) v(xmain.xwindows.xw1.drain) v(xmain.xwindows.xw2.drain) v(xmain.xwindows.xw3.drain) v(xsel.b0n) v(xsel.b0p) v(xsel.b1n) v(xsel.b1p) v(xsel.b2n) v(xsel.b2p) v(xsel.b3n) v(xsel.b3p) v(xsel.e0) v(xsel.e1) v(xsel.e2) v(xsel.e3) v(xsel.tail) v(xweak.eh) v(xweak.et) v(xweak.tail) i(vvccs) i(vvccm) i(vvccl)
+wrdata sel_tb.out v(c1gn) v(c1gp) v(ck0n) v(ck0p) v(ck90n) v(ck90p) v(dn) v(dp) v(en) v(ep) v(f1n0) v(f1n1) v(f1n2) v(f1n3) v(f1p0) v(f1p1) v(f1p2) v(f1p3) v(f2n0) v(f2n1) v(f2n2) v(f2n3) v(f2p0) v(f2p1) v(f2p2) v(f2p3) v(kn0) v(kn90) v(kp0) v(kp90) v(lon) v(lop) v(mon) v(mop) v(qn) v(qp) v(rn) v(rp) v(son) v(sop) v(vbt) v(vccc) v(vccm) v(w0) v(w1) v(w2) v(w3) v(wl0) v(wl1) v(wl2) v(wl3) v(xclock.cascode) v(xclock.cascodetail) v(xclock.de0n) v(xclock.de0p) v(xclock.de90n) v(xclock.de90p) v(xclock.dv0) v(xclock.dv1) v(xclock.dv2) v(xclock.dv3) v(xclock.dw0) v(xclock.dw1) v(xclock.dw2) v(xclock.dw3) v(xclock.e0n) v(xclock.e0p) v(xclock.e90n) v(xclock.e90p) v(xclock.ek0) v(xclock.ek90) v(xclock.ex0) v(xclock.ex90) v(xclock.g1n0) v(xclock.g1n1) v(xclock.g1n2) v(xclock.g1n3) v(xclock.g1p0) v(xclock.g1p1) v(xclock.g1p2) v(xclock.g1p3) v(xclock.g2n0) v(xclock.g2n1) v(xclock.g2n2) v(xclock.g2n3) v(xclock.g2p0) v(xclock.g2p1) v(xclock.g2p2) v(xclock.g2p3) v(xclock.ku0n) v(xclock.ku0p) v(xclock.ku90n) v(xclock.ku90p) v(xclock.kx0n) v(xclock.kx0p) v(xclock.kx90n) v(xclock.kx90p) v(xclock.l0) v(xclock.l1) v(xclock.l2) v(xclock.l3) v(xclock.n0a) v(xclock.n0b) v(xclock.n1a) v(xclock.n1b) v(xclock.n2a) v(xclock.n2b) v(xclock.n3a) v(xclock.n3b) v(xclock.sn) v(xclock.sp) v(xclock.tail0a) v(xclock.tail0b) v(xclock.tail90a) v(xclock.tail90b) v(xclock.tailk0) v(xclock.tailk90) v(xclock.tailx0) v(xclock.tailx90) v(xclock.xf1l0.mn) v(xclock.xf1l0.mp) v(xclock.xf1l0.xmaster.hold) v(xclock.xf1l0.xmaster.sample) v(xclock.xf1l0.xmaster.tail) v(xclock.xf1l0.xslave.hold) v(xclock.xf1l0.xslave.sample) v(xclock.xf1l0.xslave.tail) v(xclock.xf1l1.mn) v(xclock.xf1l1.mp) v(xclock.xf1l1.xmaster.hold) v(xclock.xf1l1.xmaster.sample) v(xclock.xf1l1.xmaster.tail) v(xclock.xf1l1.xslave.hold) v(xclock.xf1l1.xslave.sample) v(xclock.xf1l1.xslave.tail) v(xclock.xf1l2.mn) v(xclock.xf1l2.mp) v(xclock.xf1l2.xmaster.hold) v(xclock.xf1l2.xmaster.sample) v(xclock.xf1l2.xmaster.tail) v(xclock.xf1l2.xslave.hold) v(xclock.xf1l2.xslave.sample) v(xclock.xf1l2.xslave.tail) v(xclock.xf1l3.mn) v(xclock.xf1l3.mp) v(xclock.xf1l3.xmaster.hold) v(xclock.xf1l3.xmaster.sample) v(xclock.xf1l3.xmaster.tail) v(xclock.xf1l3.xslave.hold) v(xclock.xf1l3.xslave.sample) v(xclock.xf1l3.xslave.tail) v(xclock.xf1n0.drain) v(xclock.xf1n1.drain) v(xclock.xf1n2.drain) v(xclock.xf1n3.drain) v(xclock.xf1p0.drain) v(xclock.xf1p1.drain) v(xclock.xf1p2.drain) v(xclock.xf1p3.drain) v(xclock.xf2l0.mn) v(xclock.xf2l0.mp) v(xclock.xf2l0.xmaster.hold) v(xclock.xf2l0.xmaster.sample) v(xclock.xf2l0.xmaster.tail) v(xclock.xf2l0.xslave.hold) v(xclock.xf2l0.xslave.sample) v(xclock.xf2l0.xslave.tail) v(xclock.xf2l1.mn) v(xclock.xf2l1.mp) v(xclock.xf2l1.xmaster.hold) v(xclock.xf2l1.xmaster.sample) v(xclock.xf2l1.xmaster.tail) v(xclock.xf2l1.xslave.hold) v(xclock.xf2l1.xslave.sample) v(xclock.xf2l1.xslave.tail) v(xclock.xf2l2.mn) v(xclock.xf2l2.mp) v(xclock.xf2l2.xmaster.hold) v(xclock.xf2l2.xmaster.sample) v(xclock.xf2l2.xmaster.tail) v(xclock.xf2l2.xslave.hold) v(xclock.xf2l2.xslave.sample) v(xclock.xf2l2.xslave.tail) v(xclock.xf2l3.mn) v(xclock.xf2l3.mp) v(xclock.xf2l3.xmaster.hold) v(xclock.xf2l3.xmaster.sample) v(xclock.xf2l3.xmaster.tail) v(xclock.xf2l3.xslave.hold) v(xclock.xf2l3.xslave.sample) v(xclock.xf2l3.xslave.tail) v(xclock.xf2n0.drain) v(xclock.xf2n1.drain) v(xclock.xf2n2.drain) v(xclock.xf2n3.drain) v(xclock.xf2p0.drain) v(xclock.xf2p1.drain) v(xclock.xf2p2.drain) v(xclock.xf2p3.drain) v(xclock.xframe.mn) v(xclock.xframe.mp) v(xclock.xframe.xmaster.hold) v(xclock.xframe.xmaster.sample) v(xclock.xframe.xmaster.tail) v(xclock.xframe.xslave.hold) v(xclock.xframe.xslave.sample) v(xclock.xframe.xslave.tail) v(xclock.xkn0.drain) v(xclock.xkn90.drain) v(xclock.xkp0.drain) v(xclock.xkp90.drain) v(xlatch.eh) v(xlatch.et) v(xlatch.tail) v(xmain.w0) v(xmain.w1) v(xmain.w2) v(xmain.w3) v(xmain.xlsb.b0n) v(xmain.xlsb.b0p) v(xmain.xlsb.b1n) v(xmain.xlsb.b1p) v(xmain.xlsb.b2n) v(xmain.xlsb.b2p) v(xmain.xlsb.b3n) v(xmain.xlsb.b3p) v(xmain.xlsb.e0) v(xmain.xlsb.e1) v(xmain.xlsb.e2) v(xmain.xlsb.e3) v(xmain.xlsb.tail) v(xmain.xmsb.b0n) v(xmain.xmsb.b0p) v(xmain.xmsb.b1n) v(xmain.xmsb.b1p) v(xmain.xmsb.b2n) v(xmain.xmsb.b2p) v(xmain.xmsb.b3n) v(xmain.xmsb.b3p) v(xmain.xmsb.e0) v(xmain.xmsb.e1) v(xmain.xmsb.e2) v(xmain.xmsb.e3) v(xmain.xmsb.tail) v(xmain.xwindows.cascode) v(xmain.xwindows.cascodetail) v(xmain.xwindows.de0n) v(xmain.xwindows.de0p) v(xmain.xwindows.de90n) v(xmain.xwindows.de90p) v(xmain.xwindows.dw0) v(xmain.xwindows.dw1) v(xmain.xwindows.dw2) v(xmain.xwindows.dw3) v(xmain.xwindows.e0n) v(xmain.xwindows.e0p) v(xmain.xwindows.e90n) v(xmain.xwindows.e90p) v(xmain.xwindows.l0) v(xmain.xwindows.l1) v(xmain.xwindows.l2) v(xmain.xwindows.l3) v(xmain.xwindows.n0a) v(xmain.xwindows.n0b) v(xmain.xwindows.n1a) v(xmain.xwindows.n1b) v(xmain.xwindows.n2a) v(xmain.xwindows.n2b) v(xmain.xwindows.n3a) v(xmain.xwindows.n3b) v(xmain.xwindows.tail0a) v(xmain.xwindows.tail0b) v(xmain.xwindows.tail90a) v(xmain.xwindows.tail90b) v(xsel.b0n) v(xsel.b0p) v(xsel.b1n) v(xsel.b1p) v(xsel.b2n) v(xsel.b2p) v(xsel.b3n) v(xsel.b3p) v(xsel.e0) v(xsel.e1) v(xsel.e2) v(xsel.e3) v(xsel.tail) v(xweak.eh) v(xweak.et) v(xweak.tail) i(vvccs) i(vvccm) i(vvccl) i(vvccc)
 .endc
 .end

@@ -1,0 +1,475 @@
+#!/usr/bin/env python3
+"""rlm bench: the RTL trim FSM, under cocotb, trims the transistor output stage through the ladder and comparator."""
+import argparse
+import ctypes
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches import corner_header  # noqa: E402
+
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+STDCELL = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+OSDI = KIT / "libs.tech" / "ngspice" / "osdi"
+CELLS = ("bias", "tail_dac", "tap_output", "output_network", "trim_ladder", "trim_comparator")
+RTL = ("rtl/tx_trim.sv", "rtl/tx_lambda.sv")
+RECORD = "rlm_record.txt"
+
+MAIN_CODE = 50
+TRIM_ZERO = 8
+# Selector P levels: high vcc - 0.45 V, low vcc - 0.75 V
+P_HIGH = -0.45
+P_LOW = -0.75
+
+# Every state is solved as an operating point, which is the fully settled state, so the FSM
+# waits are kept short: they stand for time that the DC solution already covers.
+SETTLE_CYCLES = 2
+TAP_CYCLES = 1
+VOTES = 1
+TIME_LIMIT = 64
+# A run takes at most about 32 + 128 + 2 x 17 decisions
+DECISION_LIMIT = 220
+RUN_LIMIT = 1e-3
+STEP_LIMIT = 50e-9
+CLOCK_PERIOD = 8e-9
+# cmp_out is read this long after cmp_clk rises
+DECISION_DELAY = 12e-9
+# waits of the level measurements: after a trim change and after a symbol change
+TRIM_SETTLE = 496e-9
+SYMBOL_SETTLE = 48e-9
+
+
+# Measurement
+
+class RecordError(Exception):
+    pass
+
+
+def rlm(levels):
+    """Smallest level spacing over the mean spacing, levels in symbol order 0 to 3.
+
+    A level out of order gives a negative spacing and so a negative ratio; nothing is sorted.
+    """
+    if len(levels) != 4:
+        raise RecordError(f"need four levels, got {len(levels)}")
+    spacings = [levels[index + 1] - levels[index] for index in range(3)]
+    mean = (levels[3] - levels[0]) / 3
+    if mean <= 0:
+        raise RecordError(f"levels do not rise from symbol 0 to symbol 3: {levels}")
+    return min(spacings) / mean
+
+
+REQUIRED = ("trim", "flip_a", "flip_b", "rho_tap", "lambda_tap", "timeout", "decisions")
+
+
+def read_record(path):
+    """Read the run's record: 'level NAME SYMBOL VOLTS' lines and 'KEY INTEGER' lines."""
+    path = Path(path)
+    if not path.exists():
+        raise RecordError(f"missing record {path}")
+    levels = {"untrimmed": [None] * 4, "trimmed": [None] * 4}
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            if words[0] == "level" and len(words) == 4 and words[1] in levels:
+                levels[words[1]][int(words[2])] = float(words[3])
+            elif len(words) == 2 and words[0] in REQUIRED:
+                values[words[0]] = int(words[1])
+            else:
+                raise ValueError
+        except (ValueError, IndexError):
+            raise RecordError(f"{path}:{number}: cannot read {line!r}") from None
+    for name, row in levels.items():
+        if None in row:
+            raise RecordError(f"{path}: {name} levels incomplete: {row}")
+    missing = [key for key in REQUIRED if key not in values]
+    if missing:
+        raise RecordError(f"{path}: missing {', '.join(missing)}")
+    return levels, values
+
+
+def figures(levels, values):
+    result = {"rlm_untrimmed": rlm(levels["untrimmed"])}
+    # A run that times out leaves the trim at mid-scale, which would read as a trimmed part
+    result["rlm_trimmed"] = rlm(levels["trimmed"]) if values["timeout"] == 0 else 0.0
+    return result
+
+
+# Deck
+
+def bits(value, count):
+    return [(value >> bit) & 1 for bit in range(count)]
+
+
+def static_pin(name, level):
+    """A named source with a 20 ps RC edge behind a kit buffer, never a node named like a parameter."""
+    return [f"vpin_{name} pin_{name} 0 dc {level}", f"rpin_{name} pin_{name} edge_{name} 1k",
+            f"cpin_{name} edge_{name} 0 20f", f"xpin_{name} {name} edge_{name} vdd 0 sg13g2_buf_1"]
+
+
+def deck(header, netlist, vdd, vcc):
+    text = [
+        "* ingtapdriver rlm: main tap at code 50, ladder and comparator, static symbols",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {STDCELL}",
+        f".param vdd={vdd} vcc={vcc}",
+        "vvcc vcc 0 dc {vcc}",
+        "vvdd vdd 0 dc {vdd}",
+        "* 100 uA reference from a source with 1 Mohm of output resistance",
+        "iiref vcc iref dc 100u",
+        "riref vcc iref 1meg",
+        "",
+        "* bias and the main tap's DAC at full swing",
+    ]
+    text += static_pin("swing", 0)
+    text.append("xbias vcc vdd 0 iref swing vbt vbd bias")
+    for bit, value in enumerate(bits(MAIN_CODE, 6)):
+        text += static_pin(f"code{bit}", f"{vdd * value}")
+    for bit, value in enumerate(bits(TRIM_ZERO, 5)):
+        text += static_pin(f"trim{bit}", f"{vdd * value}")
+    text += [
+        "xdac vcc vdd 0 vbd code0 code1 code2 code3 code4 code5 trim0 trim1 trim2 trim3 trim4 tm tl tail_dac wcas=600",
+        "",
+        "* Pre-driver outputs held at selector P levels through the selector's own 150 ohm and 20 fF.",
+        "* Each level step is shaped to a 5 ns edge ahead of a unity-gain stimulus buffer. ngspice",
+        "* still stops on the output devices at a level change (doc/failures.md).",
+    ]
+    for leg in ("mp", "mn", "lp", "ln"):
+        text += [
+            f"vdrv_{leg} drv_{leg} 0 dc {{vcc{P_LOW:+}}}",
+            f"redge_{leg} drv_{leg} edge_{leg} 10k",
+            f"cedge_{leg} edge_{leg} 0 500f",
+            f"estim_{leg} stim_{leg} 0 edge_{leg} 0 1",
+            f"xrdrv_{leg} stim_{leg} {leg} 0 rppd w=2u l=0.9u",
+            f"xcdrv_{leg} {leg} 0 cap_cmim w=3.65u l=3.65u",
+        ]
+    text += [
+        "xout vcc 0 mp mn lp ln padp padn tm tl tap_output nx=4",
+        "xnet vcc 0 padp padn output_network",
+        "",
+        "* bench receiver on the pads: floating 100 ohm, 200 fF a side",
+        "rfar padp padn 100",
+        "cfarp padp 0 200f",
+        "cfarn padn 0 200f",
+        "",
+        "* ladder and comparator",
+    ]
+    for bit in range(7):
+        text += static_pin(f"tap_select{bit}", 0)
+    # The run starts in trim_mode 1: with the strings off they float, and the operating point
+    # meets a singular matrix
+    text += static_pin("trim_mode0", vdd)
+    text += static_pin("trim_mode1", 0)
+    for bit, value in enumerate(bits(16, 5)):
+        text += static_pin(f"cmp_offset{bit}", f"{vdd * value}")
+    text += [
+        "xladder vcc vdd 0 padp padn tap_select0 tap_select1 tap_select2 tap_select3 tap_select4",
+        "+ tap_select5 tap_select6 trim_mode0 trim_mode1 cmp_inp cmp_inn trim_ladder",
+    ]
+    text += static_pin("cmp_clk", 0)
+    text += [
+        "xcmp vcc vdd 0 vbt cmp_inp cmp_inn cmp_clk cmp_offset0 cmp_offset1 cmp_offset2 cmp_offset3",
+        "+ cmp_offset4 cmp_out trim_comparator",
+        "* the trim logic's input",
+        "xload_out cmp_load cmp_out vdd 0 sg13g2_buf_1",
+        "",
+    ]
+    text += [
+        "* KLU: the ladder makes about 7900 equations, and Sparse's fill-in made every iteration",
+        "* ten times dearer",
+        ".option klu",
+        "* Breakpoints on every clk125 edge of the trim logic. The bench alters sources only at those",
+        "* edges, because an altered source gets no breakpoint of its own.",
+        f"vgrid grid 0 pulse(0 1 0 {CLOCK_PERIOD:.0e} {CLOCK_PERIOD:.0e} 0 {2 * CLOCK_PERIOD:.0e})",
+        "rgrid grid 0 1k",
+        ".save v(padp) v(padn) v(cmp_out)",
+        "* one transient for the whole run, stopped and resumed by the bench",
+        f".tran 20p {RUN_LIMIT:.0e} 0 {STEP_LIMIT:.0e}",
+        ".end",
+    ]
+    return "\n".join(text) + "\n"
+
+
+# ngspice as a shared library
+
+class SpiceError(Exception):
+    pass
+
+
+class VectorInfo(ctypes.Structure):
+    _fields_ = [("v_name", ctypes.c_char_p), ("v_type", ctypes.c_int), ("v_flags", ctypes.c_short),
+                ("v_realdata", ctypes.POINTER(ctypes.c_double)), ("v_compdata", ctypes.c_void_p),
+                ("v_length", ctypes.c_int)]
+
+
+FATAL = ("error", "aborted", "too small", "fatal")
+
+
+class Spice:
+    """One ngspice session and one transient for the whole run, so one mismatch sample.
+
+    The bench stops the transient at each event of the trim logic, alters the sources and
+    resumes it.
+    """
+
+    def __init__(self, folder, deck_name):
+        self.folder = Path(folder)
+        self.log = open(self.folder / "ngspice.log", "w")
+        self.errors = []
+        self.started = False
+        self.library = ctypes.CDLL(os.environ.get("NGSPICE_LIBRARY", "libngspice.so.0"))
+        self.library.ngSpice_Command.argtypes = [ctypes.c_char_p]
+        self.library.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
+        self.library.ngGet_Vec_Info.restype = ctypes.POINTER(VectorInfo)
+        printer = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+        leave = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int,
+                                 ctypes.c_void_p)
+        # ngspice keeps the callbacks, so they must live as long as the session
+        self.callbacks = (printer(self._print), printer(lambda *args: 0), leave(self._exit))
+        self.library.ngSpice_Init(self.callbacks[0], self.callbacks[1], self.callbacks[2], None, None, None,
+                                  None)
+        for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
+            self.command(f"osdi '{OSDI / name}'")
+        self.command("set num_threads=1")
+        self.command(f"source {self.folder / deck_name}")
+        self.check("loading the deck")
+
+    def _print(self, text, ident, user):
+        line = text.decode(errors="replace")
+        self.log.write(line + "\n")
+        lowered = line.lower()
+        # The operating point warns of singular matrices during gmin stepping and recovers, and
+        # the first stop repeats its stale iteration-limit message, so neither counts. A failed
+        # solution shows as an abort or as a run that ends short of its stop.
+        if lowered.startswith("stderr") and any(word in lowered for word in FATAL):
+            self.errors.append(line)
+        return 0
+
+    def _exit(self, status, unload, quit_request, ident, user):
+        self.errors.append(f"ngspice exited with status {status}")
+        return 0
+
+    def command(self, text):
+        if self.library.ngSpice_Command(text.encode()) != 0:
+            self.errors.append(f"command refused: {text}")
+
+    def check(self, what):
+        self.log.flush()
+        if self.errors:
+            raise SpiceError(f"ngspice failed while {what}: {self.errors[0]}")
+
+    def last(self, name):
+        info = self.library.ngGet_Vec_Info(name.encode())
+        if not info or not info.contents.v_realdata or info.contents.v_length < 1:
+            raise SpiceError(f"no vector {name}")
+        return info.contents.v_realdata[info.contents.v_length - 1]
+
+    def time(self):
+        return self.last("time") if self.started else 0.0
+
+    def advance(self, until):
+        """Run the transient on to the time until, with every source as it now stands."""
+        self.command("delete all")
+        # a breakpoint lands exactly on a grid time, so the stop is placed just before it
+        self.command(f"stop when time > {until - 1e-12:.6e}")
+        self.command("resume" if self.started else "run")
+        self.started = True
+        self.check(f"running to {until:.3e} s")
+        if self.time() < until - 1e-12:
+            raise SpiceError(f"the transient ended at {self.time():.3e} s, before {until:.3e} s")
+
+    def set_source(self, name, value):
+        self.command(f"alter {name} dc = {value}")
+
+    def close(self):
+        self.command("rusage totiter")
+        self.log.close()
+
+
+class Slice:
+    """The bench's sources, set from the trim logic's outputs."""
+
+    def __init__(self, spice, vdd, vcc):
+        self.spice = spice
+        self.vdd = vdd
+        self.vcc = vcc
+        self.state = {}
+
+    def pins(self, name, value, count):
+        for bit, level in enumerate(bits(value, count)):
+            self.spice.set_source(f"vpin_{name}{bit}", self.vdd * level)
+
+    def symbol(self, value):
+        msb, lsb = value >> 1 & 1, value & 1
+        for leg, high in (("mp", msb), ("mn", 1 - msb), ("lp", lsb), ("ln", 1 - lsb)):
+            self.spice.set_source(f"vdrv_{leg}", self.vcc + (P_HIGH if high else P_LOW))
+
+    def apply(self, **outputs):
+        """Alter only what changed; return True if anything did."""
+        widths = {"tap_select": 7, "trim_mode": 2, "cmp_offset": 5, "trim": 5}
+        changed = False
+        for name, value in outputs.items():
+            if self.state.get(name) == value:
+                continue
+            changed = True
+            self.state[name] = value
+            if name == "symbol":
+                self.symbol(value)
+            elif name == "cmp_clk":
+                self.spice.set_source("vpin_cmp_clk", self.vdd * value)
+            else:
+                self.pins(name, value, widths[name])
+        return changed
+
+    def level(self):
+        return self.spice.last("padp") - self.spice.last("padn")
+
+    def four_levels(self, trim):
+        """The four static differential levels in mission mode at one trim code."""
+        if not self.spice.started:
+            # operating point with the strings on, from the deck's own start values
+            self.spice.advance(CLOCK_PERIOD)
+        self.apply(tap_select=0, trim_mode=0, cmp_offset=16, trim=trim, cmp_clk=0, symbol=0)
+        self.spice.advance(self.spice.time() + TRIM_SETTLE)
+        result = [self.level()]
+        for symbol in range(1, 4):
+            self.apply(symbol=symbol)
+            self.spice.advance(self.spice.time() + SYMBOL_SETTLE)
+            result.append(self.level())
+        return result
+
+
+# cocotb test: the FSM in Icarus; ngspice follows its time and decides each comparator clock
+
+def supplies():
+    return float(os.environ["RLM_VDD"]), float(os.environ["RLM_VCC"])
+
+
+try:
+    import cocotb
+    from cocotb.clock import Clock
+    from cocotb.triggers import ClockCycles, RisingEdge
+    from cocotb.utils import get_sim_time
+except ImportError:  # only the cocotb run needs it
+    cocotb = None
+
+OUTPUTS = ("tap_select", "trim_mode", "cmp_offset", "trim", "symbol", "cmp_clk")
+
+if cocotb is not None:
+    @cocotb.test()
+    async def trim_run(dut):
+        folder = Path(os.environ["RLM_DIR"])
+        vdd, vcc = supplies()
+        spice = Spice(folder, "rlm.sp")
+        bench = Slice(spice, vdd, vcc)
+        record = [f"level untrimmed {symbol} {level:.6f}"
+                  for symbol, level in enumerate(bench.four_levels(TRIM_ZERO))]
+
+        cocotb.start_soon(Clock(dut.clk, 8, unit="ns").start())
+        dut.rst_n.value = 0
+        dut.start.value = 0
+        dut.cmp_out.value = 0
+        dut.settle_cycles.value = SETTLE_CYCLES
+        dut.tap_cycles.value = TAP_CYCLES
+        dut.votes.value = VOTES
+        dut.time_limit.value = TIME_LIMIT
+        await ClockCycles(dut.clk, 3)
+        dut.rst_n.value = 1
+        await ClockCycles(dut.clk, 2)
+        dut.start.value = 1
+        await RisingEdge(dut.clk)
+        dut.start.value = 0
+
+        # ngspice time is the logic's time plus a whole number of clock periods
+        periods = -(-(spice.time() - get_sim_time("ns") * 1e-9) // CLOCK_PERIOD)
+        offset = periods * CLOCK_PERIOD
+        decisions = 0
+        while int(dut.done.value) == 0:
+            await RisingEdge(dut.clk)
+            outputs = {name: int(getattr(dut, name).value) for name in OUTPUTS}
+            clock_rises = outputs["cmp_clk"] == 1 and bench.state.get("cmp_clk") == 0
+            now = get_sim_time("ns") * 1e-9 + offset
+            if outputs != bench.state and now > spice.time():
+                spice.advance(now)
+            if bench.apply(**outputs) and clock_rises:
+                # The logic samples cmp_out 16 ns after the rising edge and nothing changes before
+                spice.advance(now + DECISION_DELAY)
+                dut.cmp_out.value = 1 if spice.last("cmp_out") > vdd / 2 else 0
+                decisions += 1
+                if decisions > DECISION_LIMIT:
+                    raise SpiceError(f"no result after {DECISION_LIMIT} decisions")
+
+        record += [f"{name} {int(getattr(dut, name).value)}"
+                   for name in ("trim", "flip_a", "flip_b", "rho_tap", "lambda_tap", "timeout")]
+        record.append(f"decisions {decisions}")
+        record += [f"level trimmed {symbol} {level:.6f}"
+                   for symbol, level in enumerate(bench.four_levels(int(dut.trim.value)))]
+        spice.close()
+        (folder / RECORD).write_text("\n".join(record) + "\n")
+
+
+# Runner
+
+def leaf_netlist(corner, folder):
+    text = [f"* cells of the rlm bench, copied from circuits/ for corner {corner}"]
+    for cell in CELLS:
+        text.append((ROOT / "circuits" / f"{cell}.spice").read_text())
+    path = folder / "cells.spice"
+    path.write_text("\n".join(text))
+    return path
+
+
+def setup(corner):
+    if "SIGNOFF_DIR" in os.environ:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        corner_header.write_spiceinit(folder)
+        return (folder, Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+                float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VCC"]))
+    folder = ROOT / "build" / "rlm" / corner
+    corner_header.write(corner, folder)
+    entry = corner_header.corner(corner)
+    return folder, folder / "corner.spice", leaf_netlist(corner, folder), entry["vdd"], entry["params"]["vcc"]
+
+
+def run_cocotb(folder, vdd, vcc):
+    from cocotb_tools.runner import get_runner
+
+    runner = get_runner("icarus")
+    build = folder / "sim_build"
+    runner.build(sources=[ROOT / source for source in RTL], hdl_toplevel="tx_trim", build_dir=build,
+                 timescale=("1ns", "1ps"), always=True)
+    (folder / RECORD).unlink(missing_ok=True)
+    environment = {"RLM_DIR": str(folder), "RLM_VDD": str(vdd), "RLM_VCC": str(vcc),
+                   "PYTHONPATH": os.pathsep.join([str(ROOT / "benches"), str(ROOT)])}
+    results = runner.test(hdl_toplevel="tx_trim", test_module="rlm", build_dir=build, test_dir=folder,
+                          extra_env=environment)
+    return results
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="typical", help="corner when run outside signoff")
+    args = parser.parse_args()
+    folder, header, netlist, vdd, vcc = setup(args.corner)
+    (folder / "rlm.sp").write_text(deck(header, netlist, vdd, vcc))
+    run_cocotb(folder, vdd, vcc)
+    try:
+        levels, values = read_record(folder / RECORD)
+    except RecordError as error:
+        sys.exit(f"rlm: {error}")
+    print(f"# trim {values['trim']} (flips {values['flip_a']} and {values['flip_b']}), rho tap "
+          f"{values['rho_tap']}, lambda tap {values['lambda_tap']}, timeout {values['timeout']}, "
+          f"{values['decisions']} comparator decisions", file=sys.stderr)
+    for name, value in figures(levels, values).items():
+        print(f"{name} = {value:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,316 @@
+// Level-mismatch trim with the pad held static. We zero the comparator offset, read the load ratio
+// rho off the ladder at the outer symbol, then step the main tap's LSB trim at the inner symbol
+// until the comparator flips against a ladder tap beside lambda(rho), once for each polarity
+// with the ladder side and comparator inputs swapped. The result is the mean of the two flips,
+// corrected for the ladder's rounding, and timeout is set when it lies outside the trim range or
+// the run outlasts its limit.
+module tx_trim (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        start,
+  input  logic [15:0] settle_cycles,
+  input  logic [7:0]  tap_cycles,
+  input  logic [3:0]  votes,
+  input  logic [15:0] time_limit,
+  input  logic        cmp_out,
+  output logic        cmp_clk,
+  output logic [6:0]  tap_select,
+  output logic [1:0]  trim_mode,
+  output logic [4:0]  cmp_offset,
+  output logic [4:0]  trim,
+  output logic [1:0]  symbol,
+  output logic        active,
+  output logic        done,
+  output logic        timeout,
+  output logic        out_of_range,
+  output logic        out_of_time,
+  output logic [6:0]  rho_tap,
+  output logic [6:0]  lambda_tap,
+  output logic [4:0]  flip_a,
+  output logic [4:0]  flip_b
+);
+
+  localparam logic [1:0] MODE_OFF = 2'b00;
+  localparam logic [1:0] MODE_A = 2'b01;
+  localparam logic [1:0] MODE_B = 2'b10;
+  localparam logic [1:0] MODE_ZERO = 2'b11;
+
+  localparam logic [1:0] SYMBOL_OUTER = 2'b11;
+  localparam logic [1:0] SYMBOL_INNER_A = 2'b10;
+  localparam logic [1:0] SYMBOL_INNER_B = 2'b01;
+
+  // Offset zeroing sits near the inner-symbol threshold, so the comparator sees its working
+  // common mode
+  localparam logic [6:0] ZERO_TAP = 7'd96;
+  localparam logic [4:0] OFFSET_MID = 5'd16;
+  localparam logic [4:0] TRIM_MID = 5'd8;
+  localparam logic [4:0] TRIM_TOP = 5'd16;
+
+  typedef enum logic [2:0] {IDLE, ZERO, RHO, PASS_A, PASS_B} phase_t;
+  typedef enum logic [1:0] {WAITING, CLOCK_HIGH, CLOCK_LOW} step_t;
+
+  phase_t      phase;
+  step_t       step;
+  logic        running;
+  logic        first;
+  logic        load_lambda;
+  logic        start_decision;
+  logic        step_up;
+  logic [15:0] wait_count;
+  logic [1:0]  clock_count;
+  logic [3:0]  vote_count;
+  logic [3:0]  ones;
+  logic [25:0] elapsed;
+  logic [6:0]  table_tap;
+  logic [4:0]  below;
+  logic [4:0]  above;
+  logic        fits;
+  logic        retried;
+  logic signed [8:0] estimate_a;
+  logic signed [8:0] estimate;
+  logic signed [9:0] estimate_sum;
+  logic signed [9:0] result;
+
+  logic [3:0] vote_total;
+  logic       decided;
+  logic       decision;
+  logic [4:0] ones_next;
+  logic       go_up;
+
+  assign vote_total = (votes == 4'd0) ? 4'd1 : votes;
+  assign ones_next = {1'b0, ones} + {4'd0, cmp_out};
+
+  // A decision is ready at the edge that ends the last comparator clock
+  assign decided = (step == CLOCK_HIGH) && (clock_count == 2'd1) && (vote_count + 4'd1 == vote_total);
+  assign decision = ({ones_next, 1'b0} > {2'b00, vote_total});
+
+  // The A decision rises with the trim code and the B decision falls
+  assign go_up = first ? ((phase == PASS_A) ? !decision : decision) : step_up;
+
+  assign active = running;
+
+  tx_lambda lambda_table (
+    .rho_tap    (rho_tap),
+    .lambda_tap (table_tap),
+    .below      (below),
+    .above      (above),
+    .fits       (fits)
+  );
+
+  // Threshold in quarter codes from a flip. Stepping up, the threshold lies just below the flip
+  // code, stepping down just above it. lambda_tap sits below lambda and the tap above it over,
+  // so the table's correction goes the other way.
+  always_comb begin
+    estimate = $signed({2'b00, trim, 2'b00}) + (step_up ? -9'sd2 : 9'sd2);
+    estimate = retried ? estimate - $signed({4'b0000, above}) : estimate + $signed({4'b0000, below});
+    estimate_sum = 10'(estimate_a) + 10'(estimate);
+    result = (estimate_sum + 10'sd4) >>> 3;
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      phase <= IDLE;
+      step <= WAITING;
+      running <= 1'b0;
+      first <= 1'b0;
+      load_lambda <= 1'b0;
+      retried <= 1'b0;
+      estimate_a <= 9'sd0;
+      start_decision <= 1'b0;
+      step_up <= 1'b0;
+      wait_count <= 16'd0;
+      clock_count <= 2'd0;
+      vote_count <= 4'd0;
+      ones <= 4'd0;
+      elapsed <= 26'd0;
+      cmp_clk <= 1'b0;
+      tap_select <= 7'd0;
+      trim_mode <= MODE_OFF;
+      cmp_offset <= OFFSET_MID;
+      trim <= TRIM_MID;
+      symbol <= 2'b00;
+      done <= 1'b0;
+      timeout <= 1'b0;
+      out_of_range <= 1'b0;
+      out_of_time <= 1'b0;
+      rho_tap <= 7'd0;
+      lambda_tap <= 7'd0;
+      flip_a <= 5'd0;
+      flip_b <= 5'd0;
+    end else if (phase == IDLE) begin
+      cmp_clk <= 1'b0;
+      step <= WAITING;
+      vote_count <= 4'd0;
+      ones <= 4'd0;
+      clock_count <= 2'd0;
+
+      if (running) begin
+        // End of a run: park the ladder and report
+        running <= 1'b0;
+        tap_select <= 7'd0;
+        trim_mode <= MODE_OFF;
+        symbol <= 2'b00;
+        done <= 1'b1;
+        timeout <= out_of_range | out_of_time;
+      end else if (start) begin
+        // Full-swing codes and the held symbol change the pads, so settle first
+        phase <= ZERO;
+        running <= 1'b1;
+        wait_count <= settle_cycles;
+        elapsed <= 26'd0;
+        tap_select <= ZERO_TAP;
+        trim_mode <= MODE_ZERO;
+        cmp_offset <= 5'd0;
+        trim <= TRIM_MID;
+        symbol <= SYMBOL_OUTER;
+        done <= 1'b0;
+        timeout <= 1'b0;
+        out_of_range <= 1'b0;
+        out_of_time <= 1'b0;
+      end
+    end else if (elapsed == {time_limit, 10'd0}) begin
+      // The limit counts clock cycles, however slowly decisions come
+      phase <= IDLE;
+      out_of_time <= 1'b1;
+    end else begin
+      elapsed <= elapsed + 26'd1;
+
+      // Wait, then clock the comparator vote_total times
+      case (step)
+        WAITING: begin
+          if (wait_count == 16'd0) begin
+            step <= CLOCK_HIGH;
+            clock_count <= 2'd0;
+            cmp_clk <= 1'b1;
+          end else begin
+            wait_count <= wait_count - 16'd1;
+          end
+        end
+        CLOCK_HIGH: begin
+          if (clock_count == 2'd1) begin
+            step <= CLOCK_LOW;
+            clock_count <= 2'd0;
+            cmp_clk <= 1'b0;
+            ones <= ones_next[3:0];
+          end else begin
+            clock_count <= clock_count + 2'd1;
+          end
+        end
+        default: begin
+          if (clock_count == 2'd1) begin
+            clock_count <= 2'd0;
+            if (vote_count + 4'd1 == vote_total) begin
+              step <= WAITING;
+              vote_count <= 4'd0;
+              ones <= 4'd0;
+            end else begin
+              step <= CLOCK_HIGH;
+              vote_count <= vote_count + 4'd1;
+              cmp_clk <= 1'b1;
+            end
+          end else begin
+            clock_count <= clock_count + 2'd1;
+          end
+        end
+      endcase
+
+      // Ladder tap of the inner-symbol threshold, once rho is registered
+      if (load_lambda) begin
+        load_lambda <= 1'b0;
+        tap_select <= table_tap;
+        lambda_tap <= table_tap;
+        if (!fits) begin
+          phase <= IDLE;
+          out_of_range <= 1'b1;
+        end
+      end
+
+      // Act on each decision. A new wait is loaded here and counted only after the
+      // comparator clock's low time.
+      if (decided) begin
+        case (phase)
+          ZERO: begin
+            if (decision && cmp_offset != 5'd0) begin
+              phase <= RHO;
+              wait_count <= settle_cycles;
+              tap_select <= 7'd0;
+              trim_mode <= MODE_A;
+            end else if (decision || cmp_offset == 5'd31) begin
+              phase <= IDLE;
+              out_of_range <= 1'b1;
+            end else begin
+              cmp_offset <= cmp_offset + 5'd1;
+              wait_count <= {8'd0, tap_cycles};
+            end
+          end
+
+          RHO: begin
+            if (!decision) begin
+              phase <= PASS_A;
+              rho_tap <= tap_select;
+              load_lambda <= 1'b1;
+              retried <= 1'b0;
+              first <= 1'b1;
+              symbol <= SYMBOL_INNER_A;
+              trim <= TRIM_MID;
+              wait_count <= settle_cycles;
+            end else if (tap_select == 7'd127) begin
+              phase <= IDLE;
+              out_of_range <= 1'b1;
+            end else begin
+              tap_select <= tap_select + 7'd1;
+              wait_count <= {8'd0, tap_cycles};
+            end
+          end
+
+          default: begin
+            first <= 1'b0;
+            if (first) begin
+              start_decision <= decision;
+              step_up <= go_up;
+            end
+
+            if (!first && decision != start_decision) begin
+              if (phase == PASS_A) begin
+                phase <= PASS_B;
+                flip_a <= trim;
+                estimate_a <= estimate;
+                first <= 1'b1;
+                retried <= 1'b0;
+                tap_select <= lambda_tap;
+                symbol <= SYMBOL_INNER_B;
+                trim_mode <= MODE_B;
+                trim <= TRIM_MID;
+                wait_count <= settle_cycles;
+              end else begin
+                phase <= IDLE;
+                flip_b <= trim;
+                // Half a code or more outside the range counts as outside, at both ends
+                if (estimate_sum <= -10'sd4 || estimate_sum >= 10'sd132) begin
+                  out_of_range <= 1'b1;
+                end else begin
+                  trim <= result[4:0];
+                end
+              end
+            end else if (!go_up && trim == 5'd0 && !retried) begin
+              // Off the bottom at the tap below lambda: the threshold may still lie inside the
+              // range, so search again at the tap above, which moves it up by about a code
+              retried <= 1'b1;
+              first <= 1'b1;
+              tap_select <= lambda_tap + 7'd1;
+              trim <= TRIM_MID;
+              wait_count <= settle_cycles;
+            end else if (go_up ? (trim == TRIM_TOP) : (trim == 5'd0)) begin
+              phase <= IDLE;
+              out_of_range <= 1'b1;
+            end else begin
+              trim <= go_up ? trim + 5'd1 : trim - 5'd1;
+              wait_count <= settle_cycles;
+            end
+          end
+        endcase
+      end
+    end
+  end
+
+endmodule

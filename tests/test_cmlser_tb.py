@@ -1,0 +1,91 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from benches.blocks.cmlser_tb import OUTPUT, UI, probe_names, report  # noqa: E402
+
+PS = 1e-12
+STOP = 4e-9
+STEP = 1 * PS
+
+
+def wave_file(folder, moves, stop=STOP, end=STOP):
+    """A wrdata file with three-valued windows, window 0 from t = 0, and lines that move at the given times."""
+    time = np.arange(0.0, end + STEP / 2, STEP)
+    quarter = np.floor(time / UI).astype(int) % 4
+    columns = {}
+    for j in range(4):
+        distance = np.minimum((quarter - j) % 4, (j - quarter) % 4)
+        columns[f"w{j}"] = 1.5 - 0.2 * distance
+    for name in probe_names():
+        columns.setdefault(name, np.full_like(time, 2.4))
+    for name, times in moves.items():
+        kind, line, tag = name[0].lower(), name[1], name[2]
+        level = np.full_like(time, 0.15)
+        for moment in times:
+            level = np.where(time >= moment, -level, level)
+        columns[f"{kind}p{line}{tag}"] = 2.3 + level
+        columns[f"{kind}n{line}{tag}"] = 2.3 - level
+    rows = np.column_stack([x for name in probe_names() for x in (time, columns[name])])
+    np.savetxt(Path(folder) / OUTPUT, rows, fmt="%.6e")
+
+
+def every_cycle(window, offset):
+    """One move a 4 UI cycle, offset after the start of the given window."""
+    return [c * 4 * UI + window * UI + offset for c in range(int(STOP / (4 * UI)))]
+
+
+def lines(d_offsets, l_offset=10 * PS):
+    moves = {f"D{line}m": every_cycle((line - 1) % 4, d_offsets[line]) for line in range(4)}
+    moves.update({f"L{line}l": every_cycle((line + 2) % 4, l_offset) for line in range(4)})
+    return moves
+
+
+def test_known_margins(tmp_path):
+    wave_file(tmp_path, lines([30 * PS, 20 * PS, 31 * PS, 40 * PS]))
+    smallest = report(tmp_path, STOP)
+    assert smallest["D"].margin_ps == pytest.approx(20.0, abs=1.5)
+    assert smallest["D"].line == "D1m"
+    # L may move in windows l+1 and l+2 taken together, so 10 ps into l+2 leaves 52.5 ps
+    assert smallest["L"].margin_ps == pytest.approx(52.5, abs=1.5)
+
+
+def test_worst_line_in_either_order(tmp_path):
+    wave_file(tmp_path, lines([15 * PS, 31 * PS, 31 * PS, 52 * PS]))
+    first = report(tmp_path, STOP)["D"]
+    wave_file(tmp_path, lines([52 * PS, 31 * PS, 31 * PS, 15 * PS]))
+    second = report(tmp_path, STOP)["D"]
+    assert first.margin_ps == pytest.approx(10.5, abs=1.5) and first.line == "D3m"
+    assert second.margin_ps == pytest.approx(10.5, abs=1.5) and second.line == "D0m"
+
+
+def test_line_in_wrong_window_is_negative(tmp_path):
+    # D2 moving 5 ps into window 2 instead of window 1
+    wave_file(tmp_path, lines([31 * PS, 31 * PS, 62.5 * PS + 5 * PS, 31 * PS]))
+    smallest = report(tmp_path, STOP)["D"]
+    assert smallest.margin_ps == pytest.approx(-5.0, abs=1.5)
+    assert smallest.line == "D2m"
+
+
+def test_missing_run_fails(tmp_path):
+    with pytest.raises((SystemExit, ValueError)):
+        report(tmp_path, STOP)
+
+
+def test_short_run_fails(tmp_path):
+    wave_file(tmp_path, lines([31 * PS] * 4), end=STOP / 2)
+    with pytest.raises(SystemExit):
+        report(tmp_path, STOP)
+
+
+def test_garbled_run_fails(tmp_path):
+    wave_file(tmp_path, lines([31 * PS] * 4))
+    path = tmp_path / OUTPUT
+    text = path.read_text().splitlines()
+    text[100] = text[100].replace("e", "x", 3)
+    path.write_text("\n".join(text) + "\n")
+    with pytest.raises(ValueError):
+        report(tmp_path, STOP)

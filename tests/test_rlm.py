@@ -1,0 +1,62 @@
+"""Level mismatch ratio and the rlm bench's record."""
+from pathlib import Path
+
+import pytest
+
+from benches.rlm import RecordError, figures, read_record, rlm
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_equal_spacing_is_one():
+    assert rlm([-0.3, -0.1, 0.1, 0.3]) == pytest.approx(1.0)
+
+
+def test_known_ratio():
+    # smallest step 0.1 against a mean of 0.2; a factor of 2 either way is 0.25 or 1.0
+    assert rlm([-0.3, -0.2, 0.2, 0.3]) == pytest.approx(0.5)
+
+
+def test_offset_and_scale_do_not_matter():
+    assert rlm([1.0, 1.2, 1.5, 1.8]) == pytest.approx(rlm([0.0, 2.0, 5.0, 8.0]))
+
+
+def test_worst_step_found_in_either_place():
+    assert rlm([-0.3, -0.25, 0.1, 0.3]) == pytest.approx(0.25)
+    assert rlm([-0.3, -0.1, 0.25, 0.3]) == pytest.approx(0.25)
+
+
+def test_swapped_inner_levels_read_negative():
+    assert rlm([-0.3, 0.1, -0.1, 0.3]) == pytest.approx(-1.0)
+
+
+def test_falling_levels_fail():
+    with pytest.raises(RecordError):
+        rlm([0.3, 0.1, -0.1, -0.3])
+
+
+def test_three_levels_fail():
+    with pytest.raises(RecordError):
+        rlm([-0.3, 0.0, 0.3])
+
+
+def test_record_figures():
+    levels, values = read_record(CASES / "rlm_record.txt")
+    assert levels["untrimmed"] == [-0.4, -0.14, 0.14, 0.4]
+    assert values["trim"] == 9 and values["rho_tap"] == 53
+    result = figures(levels, values)
+    assert result["rlm_untrimmed"] == pytest.approx(0.26 / (0.8 / 3))
+    assert result["rlm_trimmed"] == pytest.approx(0.266 / (0.8 / 3))
+
+
+def test_timeout_scores_zero():
+    levels, values = read_record(CASES / "rlm_record.txt")
+    values["timeout"] = 1
+    assert figures(levels, values)["rlm_trimmed"] == 0.0
+
+
+@pytest.mark.parametrize("name", ["rlm_record_missing_level.txt", "rlm_record_garbled.txt",
+                                  "rlm_record_missing_key.txt", "no_such_record.txt"])
+def test_bad_record_fails(name):
+    with pytest.raises(RecordError):
+        read_record(CASES / name)

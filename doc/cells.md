@@ -39,8 +39,9 @@ ck0p, clk1g and clk250 coincide. A UI is 62.5 ps. Phase φk is high from k to k+
 
 Window j is [j, j+1) UI. The window clocks w0 to w3 are E-level and three-valued: wj is at its top
 during window j, one step lower in the two neighbouring windows and two steps lower in the opposite
-one, with steps of 0.25 to 0.3 V. They are made by summing two phase pairs into each of four loads
-(wj sits high when φj and φj+3 are both high) and follow with an emitter follower each. The lower
+one, with steps of about 0.2 V. They are made by summing two phase pairs into each of four loads
+(wj sits high when φj and φj+3 are both high). Each load drives two emitter followers, one for
+the selectors (wj) and one for the latches (wlj), so that neither set slows the other. The lower
 stage of a selector or latch_cml is four npn13G2 with a common emitter, one on each window clock, so
 the branch on the highest clock takes the tail.
 
@@ -51,9 +52,9 @@ the branch on the highest clock takes the tail.
 | select_gen | vdd gnd clk250 clk1g sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 ck1b ck1bb | sel k is high from k + 0.5 to k + 1.5 ns after a clk250 rising edge, from clk250 sampled on clk1g falling edges, so no divider runs free. ck1b is clk1g buffered for the 32 mux4_cmos flip-flops, ck1bb its complement |
 | mux4_cmos | vdd gnd d0 d1 d2 d3 sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 ck1b ck1bb q | transmission gates, then a static flip-flop that samples on the ck1b rising edge at k + 1 ns, which closes window k |
 | level_shifter | vcc vdd gnd vbt in outp outn | CMOS in (0 to vdd), U-level pair out. One more instance carries ck1b as c1gp/c1gn |
-| clock_buffer | vcc gnd vbt ck0p ck0n ck90p ck90n c1gp c1gn w0 w1 w2 w3 kp0 kn0 kp90 kn90 f1p0 f1n0 f2p0 f2n0 f1p1 f1n1 f2p1 f2n1 f1p2 f1n2 f2p2 f2n2 f1p3 f1n3 f2p3 f2n3 | w0 to w3 for the eight side selectors and eight latch_cml. kp/kn are E-level 4 GHz clocks for the mux4_cml retiming flip-flops. f1 and f2 of line ℓ are E-level 1 GHz framing selects, taken from c1g and retimed by φℓ-1 in a chain from line 0 to line 3 |
+| clock_buffer | vcc gnd vbt ck0p ck0n ck90p ck90n c1gp c1gn w0 w1 w2 w3 kp0 kn0 kp90 kn90 f1p0 f1n0 f2p0 f2n0 f1p1 f1n1 f2p1 f2n1 f1p2 f1n2 f2p2 f2n2 f1p3 f1n3 f2p3 f2n3 wl0 wl1 wl2 wl3 | w0 to w3 for the eight side selectors and wl0 to wl3, the same windows from their own followers, for the eight latch_cml. kp/kn are E-level 4 GHz clocks for the mux4_cml retiming flip-flops. f1 and f2 of line ℓ are E-level 1 GHz framing selects, taken from c1g and retimed by φℓ-1 in a chain from line 0 to line 3 |
 | mux4_cml | vcc gnd vbt i0p i0n i1p i1n i2p i2n i3p i3n f1p f1n f2p f2n ckp ckn outp outn | reads i0 to i3 in that order, one each 250 ps, and retimes on the rising edge of ckp - ckn, which is φℓ-1 for line ℓ. Output D, U level |
-| latch_cml | vcc gnd vbt dp dn wt wa wb wc qp qn | transparent while wt is the highest window clock, holding otherwise. Line ℓ has wt = wℓ+2 |
+| latch_cml | vcc gnd vbt dp dn wt wa wb wc qp qn | transparent while wt is the highest window clock, holding otherwise. Line ℓ has wt = wlℓ+2 |
 | selector | vcc gnd vbt i0p i0n i1p i1n i2p i2n i3p i3n w0 w1 w2 w3 outp outn | input k is passed in window k. Loads: a common-mode rppd to vcc dropping 0.45 V, then one rppd each side, so the output is at P level. Polarity of a tap is set by swapping p and n at the instance |
 | selector_main | vcc gnd vbt ck0p ck0n ck90p ck90n mi0p mi0n mi1p mi1n mi2p mi2n mi3p mi3n li0p li0n li1p li1n li2p li2n li3p li3n moutp moutn loutp loutn | the main tap's msb (mi, mout) and lsb (li, lout) selectors with their own window-clock buffer, which copies the one in clock_buffer |
 | tap_output | vcc gnd mp mn lp ln padp padn tm tl | msb pair on mp/mn with tail tm, lsb pair on lp/ln with tail tl. Collectors to the pads. Parameter nx sets the device size for the tap's largest current |
@@ -86,7 +87,8 @@ the start of window ℓ+2.
 | mux4_cml out (D) | three selector inputs and one latch_cml input, 30 fF of wire a side |
 | latch_cml out (L) | two selector inputs (selector_main and c(1)), 30 fF of wire a side |
 | selector out | one tap_output pair, 20 fF of wire a side |
-| clock_buffer w (each) | eight selector and eight latch_cml lower-stage bases, 40 fF of wire |
+| clock_buffer w (each) | eight selector lower-stage bases, 30 fF of wire |
+| clock_buffer wl (each) | eight latch_cml lower-stage bases, 30 fF of wire |
 | clock_buffer kp/kn | eight mux4_cml retiming clock pairs, 40 fF of wire a side |
 
 ## Word and bit order

@@ -63,6 +63,46 @@ slow_cold it runs and 54 of 128 symbols are wrong with the eye closed; at the ot
 stops on an idle tap's output device. The eye, symbol-error and energy rows therefore have no passing
 figure, and every such row stands in signoff/pending.
 
+## Level-mismatch trim
+
+The far end does not track our rppd loads, so the trim measures the load ratio on the pad itself.
+trim_ladder holds one string of 160 equal rppd units (1 µm square, about 53 kΩ) from vcc to each
+pad. Tap k of a string reads vcc - (k/160)(vcc - Vpad) for k = 0 to 127, so a step is 0.625% and a
+rounded ratio is within 0.31%. Both strings are switched on at their vcc end in every trim mode, so
+the pads carry the same 11 µA, and in mission mode they float behind 32 units (10 kΩ) at the pad
+end. tap_select and trim_mode are level-shifted to vcc, and every switch is an hv pmos with no DC
+current through it.
+
+| trim_mode | Strings | Comparator + input | Comparator - input |
+|---|---|---|---|
+| 0 | off (mission mode) | padn string tap | padn string tap |
+| 1 | on | padn string tap | padp |
+| 2 | on | padn | padp string tap |
+| 3 | on | padn string tap | padn string tap (offset zeroing) |
+
+trim_comparator reads inputs at vcc - 0.2 to vcc - 0.6 V with an hv nmos pair, which draws no
+current from a tap, folds into the vdd domain through hv pmos cascodes, and decides in a pmos
+StrongARM latch on the rising edge of cmp_clk. An SR latch holds cmp_out until the next decision.
+cmp_offset is offset binary (16 adds nothing), and a higher code moves the trip point towards a
+lower inp - inn. The comparator draws about 110 µA from vcc.
+
+| Parameter | Value | Conditions | Run | Source |
+|---|---|---|---|---|
+| Clock to latch decision | 511 to 553 ps (fast 373 ps) | 1 mV either side of the trip point | benches/blocks/trim_tb.py | schematic |
+| Offset at cmp_offset 16 | -2.6 mV (fast -3.1 mV) | inputs from 40 kΩ, no mismatch | benches/blocks/trim_tb.py | schematic |
+| Offset trim range | -22.4 to +21.1 mV (fast -23.9 to +19.7 mV), monotonic | codes 0, 8, 16, 24, 31 | benches/blocks/trim_tb.py | schematic |
+| Offset trim step | 1.40 mV mean (1.2 to 1.8 mV between the codes tried) | | benches/blocks/trim_tb.py | schematic |
+
+These figures come from typical and fast, each at vcc - 0.2 V and vcc - 0.6 V (the two agree
+within 0.4 mV). At slow and slow_cold the comparator does not work yet: the trip point at code 16
+moves to +9.8 and +9.2 mV and a decision 1 mV below it still reads high (doc/failures.md).
+
+The level mismatch ratio (RLM) is the smallest of the three level spacings over their mean, from the
+four static differential levels at the bench receiver. Neither rlm_untrimmed nor rlm_trimmed has
+been measured. benches/rlm.py runs tx_trim under cocotb and decides each comparator clock in one
+ngspice transient of the output stage, DAC, bias, ladder and comparator, but ngspice stops on the
+output devices at the first change of the held symbol (doc/failures.md), so no run has finished.
+
 ## Supply current by block
 
 Currents at typical, from each block's own testbench (schematic). The clock buffer and the CML 4:1

@@ -34,6 +34,27 @@ the selector outputs. At slow_cold the lane runs through, but 54 of 128 symbols 
 cause has not been traced. Both are still open. The likely fixes for the stop are a small keep-alive current in each
 tail DAC or a DC path on the emitter node, and the lane must then be run again at every corner.
 
+**Static pins floated in the lane.** The lane tied the code, trim and swing pins of tx_slice to
+vdd in the call. ngspice 45 turns a node named like a .param into a node of its own, `{vdd}`, from
+about the 100th node of a call, and tx_slice has over 200 ports, so every such pin floated. The
+code switches sat at mid-rail and the five tails carried about 1 mA in all instead of 10 mA, which
+is why slow_cold ran with 54 wrong symbols while every line was right. Each static pin now has its
+own net and kit tie cell, and the lane stops when `listing expand` shows any node in braces.
+
+**The lane stopped at the first clock edge.** With the pins tied, ngspice still stopped with
+"timestep too small" within a nanosecond of the clocks' start, naming whichever npn13G2 came first
+in its list. A reproducer (clock_buffer, bias and the FIR driver with the lines held, 7.6k
+equations, started from its own operating point) stopped at 358 ps. The solver's steps grow to 5
+to 12 ps between clock corners and land on regenerating CML latches, whose loop time constant is
+near 1 ps. Newton then throws a latch node tens of volts off, the VBIC self-heating and
+quasi-saturation terms return NaN, and every retry starts from that iterate. A step ceiling cures
+it: the reproducer ran through 3 ns at 3 and 4 ps and stopped at 6 and 8 ps. 10 fF on every node
+(cshunt) also cured it but loads every device, 1 and 3 fF did not, turning quasi-saturation off
+only moved the stop, and a sine-driven capacitor meant to bound the steps by truncation error let
+them reach 7.5 ps. The ceiling is needed only while the clocks run, so the lane now settles its
+bias in a first run with large steps and starts the data run from an operating point held at
+that run's node voltages, with a 3 ps ceiling.
+
 **Lane run time.** A first run took 3 minutes for each nanosecond. Device evaluation was 80% of the
 time (about 45 ms an iteration, mostly the PSP models of the CMOS serialiser and the r3_cmc
 resistors), and matrix factoring most of the rest. KLU cut factoring and solving from 24 s to 6 s
@@ -71,6 +92,46 @@ triangular (the hand-over takes 21 ps). A faster stand-in generator gave 38 to 4
 selectors. This is still open.
 
 **Latch low level 351 mV below vcc at slow_cold.** The loads went from 146 to 140 Ω.
+
+**Window clocks slow on both edges.** At slow the window clocks rose and fell at about 10 mV/ps.
+The rise was set by the summing load nodes (0.6 mA into 410 Ω, about 30 ps for a step) and the fall
+by one 1 mA follower per window driving 16 bases. The summing pairs now carry 1.2 mA into 167 Ω for
+0.2 V steps, and each load drives its own 1.5 mA follower for the eight selectors and a 1 mA follower
+for the eight latches. The side selector went from 62.4 to 47.8 ps at slow and from 32.2 to 26.8 ps
+at slow_cold (sel_tb, schematic). The clock buffer draws 8.4 mA more and selector_main 5 mA more.
+
+**The window devices' VBC could not be brought to +0.3 V.** It is about 0.16 vcc less the follower's
+VBE plus the data device's, so it hardly moves with temperature (0.44 V at slow, 0.45 V at
+slow_cold). The selector tails, one window clock VBE below, sit at 0.33 V at slow_cold and 0.55 V at
+slow. A common 25 Ω above the window loads (tried on a copy) lowered the windows by 0.1 V and gave
+0.37 V at slow, but it would leave the tails about 0.25 V at slow_cold, where a DC sweep of the tail
+gives 1.88 mA instead of 2.24 mA. Only a window level that falls by about 0.2 V from -20 °C to 110 °C
+would serve both, which needs a regulated load top and is not built.
+
+**The main tap's lsb selector misses 5% on an isolated symbol at slow.** After three equal symbols an
+isolated one reaches 91% of the settled level at the end of its window, although the divided input
+and the window device's emitter have settled within 10 ps of the window start. The output creeps
+over the whole window, which points at the data devices, whose base-collector junction is forward
+biased by 0.35 V against the low output. The side selector, the same circuit on a lighter
+load, settles in 47.8 ps. This is open.
+
+**The creep came from the testbench's pads.** sel_tb loaded each tap with 50 Ω to vcc and
+200 fF a side and left the far end out, so the main tap's 16 mA pulled a pad 0.8 V below vcc
+instead of the 0.6 V that a floating 100 Ω far end allows. The on output device then sat at
+VBC +0.4 V at 110 °C, the pads settled slowly, and the selector output followed them through the
+output devices. The input divider was tried at 12% and 20% of the pin voltage (data devices' VBC
++0.42 and +0.22 V, window devices' VBC +0.37 and +0.55 V). The lsb stayed at 62.5 ps, and the msb
+went from 57.1 ps to 57.2 and 62.6 ps. Holding the msb selector still brought the lsb to 46 ps. The bench now loads each tap with output_network and the channel's
+100 Ω across the pads. At slow the main tap settles in 36.7 ps (msb) and 37.7 ps (lsb), and the
+side selector in 45.8 ps. The circuits did not change.
+
+**No operating point at fast process, 110 °C and vcc 2.625 V.** ngspice's gmin and source stepping
+failed on the whole sel_tb deck (8.5 minutes), and the transient op stopped with NaN on every node.
+clock_buffer alone and together with the selectors, with the latches or with selector_main converged
+in 12 to 22 s, but the selectors and latches together did not. Newton started with vbt at zero and
+every tail off. A nodeset of 0.85 V on vbt, within the 0.80 to 0.95 V it takes over the corners,
+let true gmin stepping find the whole deck in 73 s. The circuits did not change. cmlser_tb has the
+same nodeset.
 
 ## CMOS serialiser and level shifter
 
@@ -139,3 +200,89 @@ to 0.009.
 
 **Loss of the fit to the DC point.** skrf's DC enforcement gave largest errors of 0.13 to 0.31 on the
 short line, so it is off and the DC point is simply part of the fitted data.
+
+## Logic
+
+**Icarus took minutes a test.** The PRBS13 generator was first written as 256 chained continuous
+assignments, and each state change rippled events down the chain until one short PRBS test ran
+217 s. The Gray map and the held symbol were per-bit loops inside clocked blocks, which cost as much
+on every clock. The generator now computes its word in one function call, and the other loops are
+generate assignments, so the whole bench runs in about a minute.
+
+**Parts near the ends of the trim range timed out.** A part that needs -7.5% (half a code inside the
+range) with -3 mV comparator offset ended with the time-out flag. With 160 ladder segments, lambda
+was rounded by up to half a tap, and one tap moves the inner-symbol threshold by about two trim
+codes. For a 50 Ω load into 100 Ω lambda sits 0.38 of a tap above tap 114, which moved the
+threshold below code 0. The passes now run at the tap below lambda, repeat at the tap above when
+they run off code 0, and correct the result by the distance from lambda to the tap used, from a
+table.
+
+**The first training partner stopped 2 dB short.** Taking the first step that raised COM left the
+long preset in a local optimum at 9.7 dB against 11.8 dB for the grid. The partner now tries every
+single step and keeps the best one, which ends 0.27 dB below the grid on the stand-in pulses.
+
+## Link model and block simulations
+
+**No operating point with clock_buffer and the driver in one deck.** Dynamic and true gmin stepping
+and source stepping all failed (VBIC's temperature limiting received NaN), and the pseudo-transient
+fallback ran for minutes. Bias with tx_driver alone (windows held) converges in 8 s, and clock_buffer
+alone on that vbt in 4 s. Their node voltages now go into every block deck as nodesets, and the full
+operating point converges in about 10 s.
+
+**KLU refuses the nodesets.** With `option klu` ngspice stops with "the needed element doesn't
+exist in the matrix" for .nodeset and for .ic alike, so the block decks stay on the default solver.
+
+**A clock ripple biased the pulses.** Each window hand-over puts a glitch of about ±7 mV on the
+pads, the same in every clock period. Against a flat baseline it added +4.5 mV to the lsb pulses
+and moved their peaks, which sit on a flat top, 0.22 UI from the msb ones, so the line check nearly
+failed a correct driver. The ripple is now averaged over the quiet stretches and removed, and a
+pulse's position is the midpoint of its half-height crossings (spread 0.02 UI).
+
+**A pulse run cost 8 minutes.** With 1 ps steps and 13 symbols between pulses, one tap took 471 s
+at typical. Steps of up to 3 ps change the pad voltage by 0.4 mV rms against 1 ps (5 mV at most,
+on a glitch), and 5 ps steps differ from 3 ps by 0.35 mV rms. Relaxing reltol to 2e-3 saved
+nothing, because the step limit and the clock corners set the time points. Pulses now sit seven
+symbols apart with 4 ps steps.
+
+**A seed at other codes stopped the operating point.** The first seed was taken at c(0) = 50 and
+used for every run; with c(-3) at 3 and c(0) at 47 Newton failed at once, because the DAC gate nodes
+of the changed bits were pinned to the wrong rail. Each run now has a driver seed at its own codes.
+
+## Trim ladder, comparator and rlm bench
+
+**The ladder's operating point took 1600 Newton iterations.** The tree nodes of the tap mux are
+reached only through hv pmos switches, which are all off at a zero start, so ngspice met a singular
+matrix and fell back to gmin stepping (20 s for the ladder alone, 10 ms an iteration). Nodesets on
+the tree nodes brought one string down to 10 iterations. With the strings switched off (trim_mode 0)
+they float at the pad voltage and the matrix is singular again, so the rlm deck starts in trim_mode 1.
+
+**Nodesets made every iteration ten times dearer.** With about 500 nodesets an iteration of the full
+rlm deck took 80 to 96 ms instead of about 10 ms, and the operating point still needed 1750
+iterations (170 s). The nodesets are out of the deck again. A seed from smaller decks, as the model's
+block decks use, has not been tried here.
+
+**One operating point a decision was too slow.** ngspice starts every `op` from zero, so each of
+about 80 comparator decisions cost a whole operating point. The bench now runs one transient for the
+whole trim and stops and resumes it at the trim logic's clock edges (`stop when`, `resume`), altering
+only the sources that changed.
+
+**An altered source mid-transient gets no breakpoint.** After a stop the solver resumed with its last
+step (up to the 50 ns step limit), so a 0.3 V pre-driver step arrived within one step. Altering a PWL
+source's points does not add breakpoints either. A 125 MHz triangle source in the deck now puts a
+breakpoint on every clock edge of the trim logic.
+
+**The output devices stop the transient at a level change.** With a 20 ps or a 5 ns edge on the
+pre-driver legs, and also from a ramped start with uic, ngspice stops with "timestep too small" on
+xout.xqmp or xout.xqln within 5 ns of the change, after VBIC's temperature limiting received NaN.
+This is open, and it is why benches/rlm.py has not finished a run.
+
+**The comparator's offset step came out at 2 mV.** The hv nmos input pair sits 1.2 to 1.7 V above its
+bulk, and body effect gives about half the gm that tables/hv_nmos_gmid.csv (source at gnd) predicts.
+The offset DAC's unit went from 0.21 to 0.11 µA, which gives 1.2 to 1.8 mV a code.
+
+**The comparator fails at slow and slow_cold.** At cmp_offset 16 the trip point sits at +9.8 mV
+(slow) and +9.2 mV (slow_cold) against -2.6 mV at typical, and a decision 1 mV below it still reads
+high, so the latch seems not to resolve and the SR latch keeps its old state. A cascode gate one hv
+pmos diode below vcc, tried to give the fold sources more than the 0.24 V they keep at slow, moved
+the trip point to +23 mV and was taken out again. The StrongARM stacks three pmos at vdd 1.14 V,
+which is the next suspect. This is open.

@@ -1,0 +1,128 @@
+# Link model
+
+The link model estimates the channel operating margin (COM) of the long channel from the
+transistor driver. At each corner, short ngspice runs of the driver as wired in tx_slice give
+every tap's pulse at the pads, the four static levels and the output impedance. The model moves
+those pulses through our own RLGC channel (model/channel.py) into the reference receiver of the
+specification, a CTLE and a DFE, and computes COM at a detector error ratio of 1e-4. A full grid
+search over the FIR codes and the CTLE gain picks the codes that training starts from.
+
+Figures from the model are estimates. They assume the noise and jitter below, they carry no
+crosstalk, and the channels are the project's own models, not those of any standard.
+
+## Block simulations (blocks.py)
+
+Every deck holds bias, clock_buffer and tx_driver, with the static pins on the kit's tie cells and
+a 100 Ω bench receiver across the pads. The bench drives the 4 GHz clocks through 50 Ω with
+25 ps edges, and the D and L lines at CML levels (0.3 V below vcc) through 150 Ω with 20 ps edges
+and 30 fF. D lines move 31 ps into window ℓ-1 and L lines about 20 ps into window ℓ+2, as
+mux4_cml and latch_cml move them in the lane. The 1 GHz framing input is held, because no CML 4:1
+is in these decks, and the latch windows of clock_buffer are left unloaded.
+
+| Deck | What it gives |
+|---|---|
+| seed_driver, seed_clock | operating points of bias with tx_driver (windows held) and of clock_buffer alone, used only as nodesets |
+| static | the pad levels of the four symbols at full swing (c(0) at 50 codes, clocks held), and the output impedance at one of them from 100 MHz to 8 GHz |
+| tap_m3 ... tap_p1 | one isolated symbol on each of the four lines, first msb alone and then lsb alone, with one tap at its largest code |
+
+The operating point does not converge from scratch once clock_buffer and the driver share a deck,
+so every deck starts from the two seeds as nodesets. The transient then starts from that operating
+point, with the clocks running from window 0, and runs two clock periods before the first pulse.
+
+In a pulse run the probed tap carries its largest code (3, 6, 17, 50 or 5) and the rest of the 50
+codes sits on taps that read the other kind of line, which the bench holds. The pads therefore
+sit near their working common mode. For c(1) only 26 codes of D taps are available, so that run
+has 31 codes in all. Pulses are seven symbols apart and each is cut from 2 UI before its cursor
+window to 4 UI after it. The time step is held to 4 ps. Each window hand-over leaves a glitch of a few mV at the pads, which
+is the same in every clock period, so it is averaged over the quiet stretches and taken out
+before the pulses are cut.
+
+The pulses of one tap must agree across the four lines and the two bits (design review S1). The
+check fails when the centres of the eight pulses (midpoint of the half-height crossings) spread
+by more than 0.25 UI, when one line's peak lies more than 5% from the mean of the four, or when
+msb over lsb is outside 2 ± 15%. A mis-rotated selector input or an msb/lsb swap fails it.
+
+## Link and receiver (link.py)
+
+The driver is taken as a Norton source behind its measured output impedance (the 100 Ω bench
+load fixes the source current, which then drives the channel's input impedance). The far end
+is 100 Ω differential with 200 fF on each leg. The channel's bulk delay is taken out, and the model
+works on a grid of 32 samples a UI over 256 UI.
+
+The steps follow the channel operating margin of IEEE Std 802.3, Annex 93A. The equations were
+typed from our reading of that annex; no copy of it is kept here.
+
+| Step | Annex 93A | In link.py |
+|---|---|---|
+| CTLE H_ctf and receiver filter H_r | 93A.1.4 | `ctle`, `noise_filter` |
+| Pulse at the sampler | 93A.1.5 | `tap_pulses`, `combine` |
+| Sampling point (Mueller-Muller), DFE by zero forcing, FOM with sigma_TX, sigma_ISI, sigma_J and sigma_N | 93A.1.6 | `mueller_muller`, `dfe_coefficients`, `variances`, `figure_of_merit` |
+| Interference distribution, Gaussian and dual-Dirac noise, A_ni at DER | 93A.1.7 | `interference_pdf`, `noise_pdf`, `noise_amplitude` |
+| COM = 20 log10(A_s / A_ni) | 93A.1 | `com_of_cursors` |
+
+| Setting | Value | Source |
+|---|---|---|
+| CTLE | g_DC -20 to 0 dB in 1 dB steps, f_z = f_p1 = 6.4 GHz, f_p2 = 16 GHz | specification |
+| DFE | b_max(1) = 0.85, b_max(2..N_b) = 0.3, N_b = 24 | specification; N_b from the Table 93A-1 settings in the DFE reference-model contribution |
+| receiver filter | fourth-order Butterworth at f_r = 0.75 f_b (12 GHz) | Table 93A-1 settings in that contribution |
+| noise and jitter | SNR_TX 33 dB, eta_0 8.2e-9 V²/GHz, sigma_RJ 0.01 UI, A_DD 0.02 UI | specification |
+| error ratio | DER_0 1e-4, PAM4 | specification |
+| level mismatch | R_LM from the four static levels (untrimmed) | block simulation |
+
+Two choices go beyond the annex. The transmitter noise is white at the driver, so its variance sums
+the squares of every cursor, which is never less than the h(t_s)² form. The four lines are not
+averaged away: the sampling point and the DFE are set on the mean pulse of the four lines, but
+each line's own interference is kept, and COM is the worst of the four. A tap that reads the wrong
+line in one window therefore shows in COM (design review R8).
+
+The grid search covers every code within range (c(-3) 0 to 3, c(-2) 0 to 6, c(-1) 0 to 17, c(1) 0
+to 5, and c(0) = 50 less their sum, 3024 sets) at every g_DC. The best worst-line figure of merit
+wins, and only the winner's COM is computed from the full distribution. It takes about 25 s of CPU.
+
+## Functions for other parts
+
+| Function | Returns |
+|---|---|
+| `grid_search(pulses, channel)` | `(codes, com_db)`: the best codes as `{"m3", "m2", "m1", "0", "p1"}` unsigned counts, and their COM |
+| `com_db(pulses, channel, codes)` | COM in dB of given codes, with the best g_DC |
+| `evaluate`, `search` | the same with g_DC, FOM, each line's COM and the DFE taps |
+| `eye_height_mv(pulses, codes, channel="short", symbols=None)` | the smallest of the three far-end eyes in mV at the best phase, with no receiver: of a periodic pattern of PAM4 levels 0..3 from each line's msb and lsb pulses, or the worst case of any pattern without `symbols`. The short channel defaults to the short preset's 60% swing |
+| `blocks.simulate(header, netlist, vcc, folder, corner)` | `(pulses, checks)`: the `Pulses` of the corner and the S1 check of each tap |
+
+`channel` is "short" or "long", or a transfer on the model's frequency grid. Codes must satisfy
+c(0) = 50 less the side codes, and any other input fails with `ModelError`.
+
+## Running
+
+`python3 benches/model.py --corner typical` runs the block decks in build/model/typical (two
+ngspice runs at once) and prints COM, the codes found and the S1 figures. Under signoff the same
+script is the model bench and works in the folder that signoff gives it. The tests are
+tests/test_link.py and tests/test_blocks.py.
+
+## Results
+
+Model estimates on the transistor schematic's pulses (no layout), from `python3 benches/model.py
+--corner CORNER` on this machine. COM is on the long channel with the grid-searched codes. Slow
+is missing, for the reason given below.
+
+| Corner | COM (dB) | Codes c(-3), c(-2), c(-1), c(0), c(1) | g_DC (dB) | R_LM | Line check: centre spread, peak spread, msb/lsb | CPU |
+|---|---|---|---|---|---|---|
+RESULTS_ROWS
+
+At typical the long preset's starting codes (c(-2) 1, c(-1) 10, c(1) 4) give 6.8 dB, and the
+search moves c(-1) down to 4 codes. The short-channel eye of the short preset, built from the same
+pulses for 128 PRBS13 symbols (`eye_height_mv` with `symbols`), is 32.2 mV at typical. The bathtub of the typical corner is in
+doc/plots/bathtub_long_typical.png (`--bathtub`); at DER 1e-4 it is open over about 0.38 UI.
+
+With the mis-rotated c(-1) input of tests/faults/c_m1_rotation.patch the bench fails at typical on
+its line check (centre spread 1.53 UI, one line's peak 98% off the mean), and COM falls from
+11.95 to 8.44 dB. It does not fall below the specification's 3 dB, because the grid search turns
+c(-1) down to one code, where the wrong line costs little.
+
+At slow (110 °C) the block decks do not run. The operating point needs gmin stepping (about 7
+minutes a deck), and the transient stops with 'timestep too small' on clock_buffer's ck0p follower
+(xclock.xqe0p) at the first clock edge, with 4 ps steps and with cshunt=1e-16 alike. The bench then
+retries a deck with 1 ps steps, which has not been run to the end at slow.
+
+One corner costs about 14 CPU minutes (five pulse runs of about 140 s, the static deck and the
+seeds), or 8 minutes of wall time with two runs at once.

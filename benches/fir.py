@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""FIR code steps on transistors: every code of every tap, static levels at the pads."""
+"""FIR code steps on transistors: static pad levels of every code of every tap."""
 import argparse
 import os
 import resource
@@ -19,21 +19,29 @@ STDCELL = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 
 TAPS = tx_slice.TAPS
 CODES = 64
-TRIM_ZERO = 8
 
 # Selector output levels below vcc, as the pre-drivers give them at every corner (0.42 to 0.48 V
 # for the high leg, 0.28 to 0.32 V of swing)
 PREDRIVER_HIGH = 0.45
 PREDRIVER_SWING = 0.30
 
-# Each leg is driven through the selector's own load resistor (w, l in um): the main msb
-# selector has twice the side selector's load width
-LEG_LOAD = {"msb": (3.0, 1.15), "lsb": (3.0, 1.15)}
+# Each leg is driven through its selector's own load resistor (w, l in um)
+SELECTOR_LOAD = (3.0, 1.15)
 MAIN_MSB_LOAD = (6.0, 1.18)
 
-SUBSTEPS = 1
-RAMP_START = 0.4
-RAMP_END = 0.4
+# Plateau lengths. After a code change the segment gates settle slowly through the reference
+# diode, the more so the larger the segment that switches and the colder the corner: at
+# slow_cold the level still moves by 1.4% of full swing 400 ns after the change from 31 to 32.
+# So each code change waits CODE_SETTLE doubled for every bit above bit 2 that it flips, and the
+# first code of a tap (the previous tap going back to 0) waits as long as bit 5. A polarity
+# flip only moves the bases, the pads and the devices' temperature.
+CODE_SETTLE = 400e-9
+FLIP_SETTLE = 100e-9
+# A plateau end that still moves by more than this share of full swing over the plateau's last
+# fifth voids the run, since its steps would be wrong.
+DRIFT_LIMIT_PCT = 0.1
+EDGE = 100e-12
+MAX_STEP = 100e-9
 
 
 def bench_cells():
@@ -61,49 +69,69 @@ def signoff_setup(folder):
             float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VCC"]))
 
 
+def code_settle(previous, code):
+    """Plateau length after a code change; previous is None at the first code of a tap."""
+    top = 5 if previous is None else (previous ^ code).bit_length() - 1
+    return CODE_SETTLE * 2 ** max(0, top - 2)
+
+
 def schedule(taps_codes):
-    """Sweep points as (tap, code, sign): each tap alone, codes rising, + then - at every code."""
-    points = []
+    """Plateaus as (start, tap, code, sign): each tap alone, codes rising, both polarities at each.
+
+    The polarity alternates, so a code is set once and the flip between its two plateaus is cheap.
+    """
+    plateaus = []
+    start, sign = 0.0, "+"
     for tap in TAPS:
+        previous = None
         for code in range(taps_codes[tap] + 1):
-            points += [(tap, code, "+"), (tap, code, "-")]
-    return points
+            plateaus.append((start, tap, code, sign))
+            start += code_settle(previous, code)
+            sign = "-" if sign == "+" else "+"
+            plateaus.append((start, tap, code, sign))
+            start += FLIP_SETTLE
+            previous = code
+    return plateaus, start
 
 
-def staircase(values):
-    """B-source pwl of the sweep index that holds values[k] at index k and ramps between."""
-    points = [(-1.0, values[0])]
-    for index in range(1, len(values)):
-        if values[index] != values[index - 1]:
-            points += [(index - 1 + RAMP_START, values[index - 1]), (index - RAMP_END, values[index])]
-    points.append((len(values), values[-1]))
-    return ", ".join(f"{position:g}, {value:g}" for position, value in points)
+def pwl(events, stop):
+    """PWL text from (time, value) events, each change ramped over EDGE from its time."""
+    points = [(0.0, events[0][1])]
+    level = events[0][1]
+    for time, value in events[1:]:
+        if value != level:
+            points += [(time, level), (time + EDGE, value)]
+            level = value
+    points.append((stop, level))
+    return " ".join(f"{time:.5e} {value:g}" for time, value in points)
 
 
-def code_pins(tap, points, vdd):
+def code_pins(tap, plateaus, stop, vdd):
     lines = []
     for bit in range(6):
-        values = [vdd if point_tap == tap and code >> bit & 1 else 0 for point_tap, code, _ in points]
-        lines.append(f"bcode_{tap}_{bit} code_in_{tap}_{bit} 0 v = pwl(v(index), {staircase(values)})")
+        events = [(start, vdd if point_tap == tap and code >> bit & 1 else 0)
+                  for start, point_tap, code, _ in plateaus]
+        lines.append(f"vcode_{tap}_{bit} code_in_{tap}_{bit} 0 pwl({pwl(events, stop)})")
         lines.append(f"xbuf_code_{tap}_{bit} code_{tap}_{bit} code_in_{tap}_{bit} vdd 0 sg13g2_buf_1")
     return lines
 
 
-def predriver(tap, points, high, low):
+def predriver(tap, plateaus, stop, high, low):
     """Selector levels on the tap's four base legs, through the selector's own load resistors."""
-    positive = [low if point_tap == tap and sign == "-" else high for point_tap, _, sign in points]
-    negative = [high + low - value for value in positive]
-    lines = [f"bleg_{tap}_p leg_{tap}_p 0 v = pwl(v(index), {staircase(positive)})",
-             f"bleg_{tap}_n leg_{tap}_n 0 v = pwl(v(index), {staircase(negative)})"]
+    positive = [(start, low if point_tap == tap and sign == "-" else high)
+                for start, point_tap, _, sign in plateaus]
+    negative = [(start, round(high + low - value, 6)) for start, value in positive]
+    lines = [f"vleg_{tap}_p leg_{tap}_p 0 pwl({pwl(positive, stop)})",
+             f"vleg_{tap}_n leg_{tap}_n 0 pwl({pwl(negative, stop)})"]
     for half, prefix in (("msb", "m"), ("lsb", "l")):
-        width, length = MAIN_MSB_LOAD if tap == "0" and half == "msb" else LEG_LOAD[half]
+        width, length = MAIN_MSB_LOAD if tap == "0" and half == "msb" else SELECTOR_LOAD
         for side in ("p", "n"):
             lines.append(f"xrleg_{prefix}{side}{tap} leg_{tap}_{side} {prefix}{side}{tap} 0 "
                          f"rppd w={width}u l={length}u")
     return lines
 
 
-def deck(header, netlist, vdd, vcc, points):
+def deck(header, netlist, vdd, vcc, plateaus, stop):
     high = vcc - PREDRIVER_HIGH
     low = high - PREDRIVER_SWING
     text = [
@@ -129,8 +157,8 @@ def deck(header, netlist, vdd, vcc, points):
     for tap in TAPS:
         codes = " ".join(f"code_{tap}_{bit}" for bit in range(6))
         text += ["", f"* tap {tap}"]
-        text += code_pins(tap, points, vdd)
-        text += predriver(tap, points, high, low)
+        text += code_pins(tap, plateaus, stop, vdd)
+        text += predriver(tap, plateaus, stop, high, low)
         text.append(f"xtap{tap} vcc 0 mp{tap} mn{tap} lp{tap} ln{tap} padp padn tm{tap} tl{tap} "
                     f"tap_output nx={tx_slice.TAP_NX[tap]}")
         text.append(f"xdac{tap} vcc vdd 0 vbd {codes} 0 0 0 trim_mid 0 tm{tap} tl{tap} "
@@ -143,11 +171,13 @@ def deck(header, netlist, vdd, vcc, points):
         "cfarp padp 0 200f",
         "cfarn padn 0 200f",
         "",
-        "* sweep index",
-        "vindex index 0 dc 0",
+        "* Only settled plateau ends are read, so first-order Gear and a loose trtol let the",
+        "* steps grow to TMAX as soon as the edges have passed",
+        ".options method=gear maxord=1 trtol=50",
+        f".tran 1n {stop:.5e} 0 {MAX_STEP:.1e}",
         ".control",
         "set num_threads=1",
-        f"dc vindex 0 {len(points) - 1} {1 / SUBSTEPS:g}",
+        "run",
         "rusage everything",
         "set wr_vecnames",
         "wrdata fir.dat v(padp) v(padn)",
@@ -170,7 +200,7 @@ def run_ngspice(folder):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="typical", help="corner when run outside signoff")
-    parser.add_argument("--codes", choices=("range", "all"), default="all",
+    parser.add_argument("--codes", choices=("range", "all"), default="range",
                         help="each tap's register range, or every code of the 6-bit DAC")
     args = parser.parse_args()
 
@@ -183,22 +213,28 @@ def main():
         header, netlist, vdd, vcc = standalone_setup(args.corner, folder)
 
     taps_codes = dict(firmeasure.RANGES) if args.codes == "range" else {tap: CODES - 1 for tap in TAPS}
-    (folder / "fir.sp").write_text(deck(header, netlist, vdd, vcc, taps_codes))
-    log = run_ngspice(folder)
-    levels = firmeasure.read_levels(log)
+    plateaus, stop = schedule(taps_codes)
+    (folder / "fir.sp").write_text(deck(header, netlist, vdd, vcc, plateaus, stop))
+    run_ngspice(folder)
+    time, waves = lanemeasure.read_wrdata(folder / "fir.dat", ["v(padp)", "v(padn)"])
+    levels, drift = firmeasure.plateau_levels(time, waves["v(padp)"] - waves["v(padn)"], plateaus, stop)
     result = firmeasure.measure(levels, firmeasure.RANGES)
+    drift_pct = 100 * drift / result.full_swing
+    if drift_pct > DRIFT_LIMIT_PCT:
+        sys.exit(f"fir: a plateau still drifts by {drift_pct:.3f}% of full swing at its end, see {folder}")
     figures = {
         "step_min_pct": result.step_min,
         "step_max_pct": result.step_max,
         "nonmonotonic_steps": result.reversals,
         "full_swing_vppd": result.full_swing,
+        "settle_drift_pct": drift_pct,
     }
     if args.codes == "all":
-        beyond = firmeasure.measure(levels, {tap: CODES - 1 for tap in TAPS})
-        figures["all_codes_step_min_pct"] = beyond.step_min
-        figures["all_codes_step_max_pct"] = beyond.step_max
-        figures["all_codes_nonmonotonic_steps"] = beyond.reversals
-    print(f"# smallest step at {result.smallest}, largest at {result.largest}, "
+        every = firmeasure.measure(levels, taps_codes)
+        figures["all_codes_step_min_pct"] = every.step_min
+        figures["all_codes_step_max_pct"] = every.step_max
+        figures["all_codes_nonmonotonic_steps"] = every.reversals
+    print(f"# smallest step at {result.smallest}, largest at {result.largest}, {len(plateaus)} plateaus, "
           f"ngspice {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f} s", file=sys.stderr)
     lanemeasure.print_figures(figures)
 

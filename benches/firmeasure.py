@@ -1,12 +1,8 @@
 """FIR code steps from static differential pad levels."""
 import math
-import re
 from typing import NamedTuple
 
 import numpy as np
-
-LEVEL_TAG = "fir_level"
-LEVEL_LINE = re.compile(rf"{LEVEL_TAG}\s+(\w+)\s+(\d+)\s+([+-])\s+(\S+)")
 
 # Register range of each tap in codes (c(-3), c(-2), c(-1), c(0), c(1))
 RANGES = {"m3": 3, "m2": 6, "m1": 17, "0": 50, "p1": 5}
@@ -23,33 +19,38 @@ class Steps(NamedTuple):
     largest: str
 
 
-def read_levels(text):
-    """Pad levels as {(tap, code, sign): volts} from the bench's log text.
+def plateau_levels(time, difference, plateaus, stop, tail=0.2):
+    """Differential level at the end of each plateau, and the largest drift over its last part.
 
-    Every line that starts with the tag must parse, so a garbled or cut line fails.
+    plateaus holds (start, tap, code, sign) in time order; each ends where the next starts and
+    the last at stop. The drift is the level's change over the plateau's last `tail` share.
+    Returns ({(tap, code, sign): volts}, drift in volts).
     """
-    levels = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        stripped = line.strip()
-        if not stripped.startswith(LEVEL_TAG):
-            continue
-        match = LEVEL_LINE.fullmatch(stripped)
-        if not match:
-            raise ValueError(f"line {number}: unreadable level {stripped!r}")
-        tap, code, sign, value = match.groups()
-        try:
-            volts = float(value)
-        except ValueError:
-            raise ValueError(f"line {number}: level {value!r} is not a number") from None
-        if not math.isfinite(volts):
-            raise ValueError(f"line {number}: level is {value}")
-        key = (tap, int(code), sign)
+    time = np.asarray(time, dtype=float)
+    difference = np.asarray(difference, dtype=float)
+    if time.ndim != 1 or time.shape != difference.shape or len(time) < 2:
+        raise ValueError("time and level must be equal-length vectors of two points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(difference))):
+        raise ValueError("waveform holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time does not rise")
+    if not plateaus:
+        raise ValueError("no plateaus")
+    ends = [start for start, *_ in plateaus[1:]] + [stop]
+    if time[0] > plateaus[0][0] or time[-1] < stop * (1 - 1e-9):
+        raise ValueError(f"waveform covers {time[0]:g} to {time[-1]:g} s, not the plateaus to {stop:g} s")
+
+    levels, drift = {}, 0.0
+    for (start, tap, code, sign), end in zip(plateaus, ends):
+        if not end > start:
+            raise ValueError(f"plateau of tap {tap} code {code} {sign} has no length")
+        key = (tap, code, sign)
         if key in levels:
-            raise ValueError(f"line {number}: level of {key} given twice")
-        levels[key] = volts
-    if not levels:
-        raise ValueError("no pad levels found")
-    return levels
+            raise ValueError(f"plateau of tap {tap} code {code} {sign} given twice")
+        final, earlier = np.interp([end, end - tail * (end - start)], time, difference)
+        levels[key] = float(final)
+        drift = max(drift, abs(float(final - earlier)))
+    return levels, drift
 
 
 def amplitudes(levels, ranges):

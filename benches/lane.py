@@ -36,13 +36,16 @@ SETTLE = 360e-9
 
 # Steps of 6 ps or more across a CML latch's regeneration make Newton throw its nodes tens of volts
 # off, and ngspice never recovers from that iterate. A fixed TMAX would also hold the static
-# settling to that step, so from the clocks' start a capacitor on its own 60 GHz sine bounds the
-# truncation-error steps to about 3.3 ps (1.9 ps on average) instead.
-STEP_LIMIT_HZ = 60e9
+# settling to that step, so from the clocks' start two capacitors on their own 40 GHz sines in
+# quadrature bound the truncation-error steps to about 3.4 ps instead (2.4 ps on average).
+STEP_LIMIT_HZ = 40e9
 
 # Launch to far pad, in symbols: CMOS 4:1, CML 4:1, latch, selector, output and channel.
-# 48 at typical, searched a few symbols either side for the other corners.
-LATENCY_SEARCH = range(44, 53)
+# 48 at typical and 52 at slow_cold, searched a few symbols either side.
+LATENCY_SEARCH = range(40, 61)
+
+# Launch to the main tap's pre-drivers and to the pads, which lead the far end by the channel
+STAGE_SEARCH = range(16, 61)
 
 # The first half word fills the framing and the pipeline, so 128 symbols are compared from here
 FIRST_COMPARED = 32
@@ -184,6 +187,8 @@ def deck(header, netlist, channel_file, words, vdd, vcc, preset, stop):
         "* step limiter for the clocked part of the run, connected to nothing else",
         f"vlimit limit 0 SIN(0 1 {STEP_LIMIT_HZ:.4e} {SETTLE:.4e})",
         "climit limit 0 1p",
+        f"vlimitq limitq 0 SIN(0 1 {STEP_LIMIT_HZ:.4e} {SETTLE:.4e} 0 90)",
+        "climitq limitq 0 1p",
         f".tran 1p {stop:.4e} {SETTLE:.4e} 1n uic",
         ".control",
         "set num_threads=1",
@@ -298,11 +303,11 @@ def stage_errors(time, waves, msb, lsb, levels, start_time):
     errors = 0
     for bit, sent in (("m", msb), ("l", lsb)):
         wave = waves[f"v(xslice.xdriver.pp0{bit})"] - waves[f"v(xslice.xdriver.pn0{bit})"]
-        errors += lanemeasure.bit_errors(time, wave, UI, sent, start_time, LATENCY_SEARCH).errors
+        errors += lanemeasure.bit_errors(time, wave, UI, sent, start_time, STAGE_SEARCH).errors
     stages.append(("pre-drivers", errors))
     near = waves["v(padp)"] - waves["v(padn)"]
     stages.append(("pads", lanemeasure.align_and_compare(time, near, UI, levels, start_time,
-                                                         LATENCY_SEARCH).symbol_errors))
+                                                         STAGE_SEARCH).symbol_errors))
     return stages
 
 

@@ -3,6 +3,7 @@
 import argparse
 import ctypes
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -24,10 +25,11 @@ TRIM_ZERO = 8
 P_HIGH = -0.45
 P_LOW = -0.75
 
-# Every state is solved as an operating point, which is the fully settled state, so the FSM
-# waits are kept short: they stand for time that the DC solution already covers.
-SETTLE_CYCLES = 2
-TAP_CYCLES = 1
+# Waits of the trim logic. In this deck at typical the comparator inputs settle to 0.03 mV
+# within 48 ns of a trim step (0.8 mV off after 16 ns) and to 0.01 mV within 48 ns of a ladder
+# step (3.3 mV off after 16 ns). A ladder step is followed by the clock's low time as well.
+SETTLE_CYCLES = 8
+TAP_CYCLES = 4
 VOTES = 1
 TIME_LIMIT = 64
 # A run takes at most about 32 + 128 + 2 x 17 decisions
@@ -35,8 +37,14 @@ DECISION_LIMIT = 220
 RUN_LIMIT = 1e-3
 STEP_LIMIT = 50e-9
 CLOCK_PERIOD = 8e-9
-# cmp_out is read this long after cmp_clk rises
-DECISION_DELAY = 12e-9
+# cmp_out is read where the logic samples it, at the edge that ends the clock's high time,
+# before the bench lowers cmp_clk there
+DECISION_DELAY = 16e-9
+# breakpoints after any change of the sources
+CHANGE_POINTS = (100e-12, 1e-9)
+# breakpoints after each rising cmp_clk
+REGENERATION_STEP = 100e-12
+REGENERATION_POINTS = 8
 # waits of the level measurements: after a trim change and after a symbol change
 TRIM_SETTLE = 496e-9
 SYMBOL_SETTLE = 48e-9
@@ -138,8 +146,7 @@ def deck(header, netlist, vdd, vcc):
         "xdac vcc vdd 0 vbd code0 code1 code2 code3 code4 code5 trim0 trim1 trim2 trim3 trim4 tm tl tail_dac wcas=600",
         "",
         "* Pre-driver outputs held at selector P levels through the selector's own 150 ohm and 20 fF.",
-        "* Each level step is shaped to a 5 ns edge ahead of a unity-gain stimulus buffer. ngspice",
-        "* still stops on the output devices at a level change (doc/failures.md).",
+        "* Each level step is shaped to a 5 ns edge ahead of a unity-gain stimulus buffer.",
     ]
     for leg in ("mp", "mn", "lp", "ln"):
         text += [
@@ -185,10 +192,6 @@ def deck(header, netlist, vdd, vcc):
         "* KLU: the ladder makes about 7900 equations, and Sparse's fill-in made every iteration",
         "* ten times dearer",
         ".option klu",
-        "* Breakpoints on every clk125 edge of the trim logic. The bench alters sources only at those",
-        "* edges, because an altered source gets no breakpoint of its own.",
-        f"vgrid grid 0 pulse(0 1 0 {CLOCK_PERIOD:.0e} {CLOCK_PERIOD:.0e} 0 {2 * CLOCK_PERIOD:.0e})",
-        "rgrid grid 0 1k",
         ".save v(padp) v(padn) v(cmp_out)",
         "* one transient for the whole run, stopped and resumed by the bench",
         f".tran 20p {RUN_LIMIT:.0e} 0 {STEP_LIMIT:.0e}",
@@ -222,12 +225,15 @@ class Spice:
     def __init__(self, folder, deck_name):
         self.folder = Path(folder)
         self.log = open(self.folder / "ngspice.log", "w")
+        self.trace = open(self.folder / "rlm_trace.txt", "w")
         self.errors = []
         self.started = False
         self.library = ctypes.CDLL(os.environ.get("NGSPICE_LIBRARY", "libngspice.so.0"))
         self.library.ngSpice_Command.argtypes = [ctypes.c_char_p]
         self.library.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
         self.library.ngGet_Vec_Info.restype = ctypes.POINTER(VectorInfo)
+        self.library.ngSpice_SetBkpt.argtypes = [ctypes.c_double]
+        self.library.ngSpice_SetBkpt.restype = ctypes.c_bool
         printer = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
         leave = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int,
                                  ctypes.c_void_p)
@@ -274,10 +280,19 @@ class Spice:
     def time(self):
         return self.last("time") if self.started else 0.0
 
+    def breakpoint(self, time):
+        if not self.library.ngSpice_SetBkpt(time):
+            self.errors.append(f"breakpoint at {time:.4e} s refused")
+
     def advance(self, until):
-        """Run the transient on to the time until, with every source as it now stands."""
+        """Run the transient on to the time until, with every source as it now stands.
+
+        An altered source gets no breakpoint of its own, so each stop is a breakpoint: the
+        solver lands on it exactly and takes a short step after the change that follows.
+        """
         self.command("delete all")
-        # a breakpoint lands exactly on a grid time, so the stop is placed just before it
+        if self.started:
+            self.breakpoint(until)
         self.command(f"stop when time > {until - 1e-12:.6e}")
         self.command("resume" if self.started else "run")
         self.started = True
@@ -285,12 +300,34 @@ class Spice:
         if self.time() < until - 1e-12:
             raise SpiceError(f"the transient ended at {self.time():.3e} s, before {until:.3e} s")
 
+    def after_change(self):
+        """Start short after a change of the sources.
+
+        The first step after a breakpoint is a tenth of the gap to the next one, which may be a
+        microsecond away, and a step of several ns across a change sent the output devices'
+        VBIC model to NaN.
+        """
+        now = self.time()
+        for delay in CHANGE_POINTS:
+            self.breakpoint(now + delay)
+
+    def resolve(self):
+        """Hold the steps short while the comparator regenerates after a rising cmp_clk.
+
+        The latch resolves in well under a nanosecond, and steps of a few hundred ps from the
+        clock edge carry both latch outputs to their metastable level, where they stay.
+        """
+        now = self.time()
+        for step in range(1, REGENERATION_POINTS + 1):
+            self.breakpoint(now + step * REGENERATION_STEP)
+
     def set_source(self, name, value):
         self.command(f"alter {name} dc = {value}")
 
     def close(self):
         self.command("rusage totiter")
         self.log.close()
+        self.trace.close()
 
 
 class Slice:
@@ -320,12 +357,15 @@ class Slice:
                 continue
             changed = True
             self.state[name] = value
+            self.spice.trace.write(f"{self.spice.time():.6e} {name} {value}\n")
             if name == "symbol":
                 self.symbol(value)
             elif name == "cmp_clk":
                 self.spice.set_source("vpin_cmp_clk", self.vdd * value)
             else:
                 self.pins(name, value, widths[name])
+        if changed and self.spice.started:
+            self.spice.after_change()
         return changed
 
     def level(self):
@@ -396,10 +436,10 @@ if cocotb is not None:
             outputs = {name: int(getattr(dut, name).value) for name in OUTPUTS}
             clock_rises = outputs["cmp_clk"] == 1 and bench.state.get("cmp_clk") == 0
             now = get_sim_time("ns") * 1e-9 + offset
-            if outputs != bench.state and now > spice.time():
+            if outputs != bench.state and now > spice.time() + 1e-12:
                 spice.advance(now)
             if bench.apply(**outputs) and clock_rises:
-                # The logic samples cmp_out 16 ns after the rising edge and nothing changes before
+                spice.resolve()
                 spice.advance(now + DECISION_DELAY)
                 dut.cmp_out.value = 1 if spice.last("cmp_out") > vdd / 2 else 0
                 decisions += 1
@@ -464,9 +504,11 @@ def main():
         levels, values = read_record(folder / RECORD)
     except RecordError as error:
         sys.exit(f"rlm: {error}")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"# trim {values['trim']} (flips {values['flip_a']} and {values['flip_b']}), rho tap "
           f"{values['rho_tap']}, lambda tap {values['lambda_tap']}, timeout {values['timeout']}, "
-          f"{values['decisions']} comparator decisions", file=sys.stderr)
+          f"{values['decisions']} comparator decisions, {cpu.ru_utime + cpu.ru_stime:.0f} CPU s",
+          file=sys.stderr)
     for name, value in figures(levels, values).items():
         print(f"{name} = {value:.4f}")
 

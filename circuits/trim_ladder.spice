@@ -4,9 +4,11 @@
 .subckt trim_ladder_shift vcc vdd gnd in q qb
 xinv_p inb in vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u
 xinv_n inb in gnd gnd sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-* 43 uA/um at VGS 1.14 V (tables/hv_nmos_gmid.csv) against about 25 uA from each 1 um keeper
-xpull_a na in gnd gnd sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xpull_b nb inb gnd gnd sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 43 uA/um at VGS 1.14 V (tables/hv_nmos_gmid.csv) against the 1 um keepers. At 2 um the
+* pull-downs barely won at slow and the shifter took 7 ns to flip; 6 um takes 2 ns with the
+* select line's 0.3 pF.
+xpull_a na in gnd gnd sg13_hv_nmos w=6u l=0.45u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xpull_b nb inb gnd gnd sg13_hv_nmos w=6u l=0.45u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xkeep_a na nb vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xkeep_b nb na vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * Each select line carries up to 128 switch gates (about 0.3 pF), so it gets its own driver.

@@ -112,3 +112,102 @@ signoff/pending until that part lands.
      - A c(0) request changes no code and is answered at once, with at-maximum for an increment
        and at-minimum for a decrement. The logic bench tests both from a mid-range code.
      - Open: the logic is not built.
+
+The first transistor lane was then read cell by cell and run at typical and slow_cold. Its
+findings are L1 to L13.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - ngspice 45 detaches a node named like a .param (vdd) from about the 100th node of a
+       subcircuit call. Every code, trim and swing pin that the lane tied to vdd floated, and the
+       tails carried about 1 mA instead of 10 mA.
+     - serious
+     - Every static pin has its own net and kit tie cell.
+     - The lane lists the expanded netlist before each run and stops on any node in braces
+       (test_braced_node_found_on_a_device_line and its neighbours in the measurement tests).
+   * - L2
+     - With the pins tied, ngspice stopped with "timestep too small" within a nanosecond of the
+       clocks' start, because steps of 6 ps or more across a regenerating CML latch send Newton
+       into NaN, from which it never recovers.
+     - serious
+     - From the clocks' start two capacitors on isolated 40 GHz sines in quadrature bound the
+       steps to about 3.4 ps, while the static bias settling keeps steps of up to 1 ns.
+     - The lane at every corner. A reproducer ran at 3 and 4 ps and stopped at 6 and 8 ps
+       (doc/failures.md).
+   * - L3
+     - No operating point of the whole lane, and a 300 ns hold that does not cover slow (vbd
+       needs 350 ns there).
+     - serious
+     - The hold is 360 ns. An operating point held at a hold run's node voltages was tried and
+       KLU refused some of the held nodes, so the lane still starts from uic.
+     - The lane prints vbd and vbt at data start. The power-up settling stays open as
+       bias_startup.
+   * - L4
+     - Selector window devices in soft saturation and 10 mV/ps window clocks, so outputs settled
+       to 5% only at the end of the window at slow.
+     - serious
+     - Summing pairs at 1.2 mA into 167 Ω, separate window followers for the selectors (1.5 mA)
+       and the latches (1 mA), real loads on selector_main.
+     - sel_tb at every corner. selector_main still misses 50 ps at slow and stays open.
+   * - L5
+     - selector_main's followers differed from clock_buffer's, and put a tail drain at 1.319 V at
+       fast process, 2.625 V and 110 °C.
+     - minor
+     - selector_main carries an exact copy of the window generator.
+     - sel_tb and the crossed corners.
+   * - L6
+     - The CML 4:1 and selector testbenches loaded their outputs more lightly than the lane.
+     - minor
+     - Real selector, latch and tap loads in both testbenches.
+     - sel_tb, cmlser_tb, and line_margin_ps in the lane.
+   * - L7
+     - One lane run cost 8 to 25 CPU minutes, with a 72-symbol latency search and a 300 ns hold
+       at 100 ps steps.
+     - minor
+     - The latency is searched over 9 symbols around the known 48, the hold takes steps of up to
+       1 ns, and the lane prints its CPU time.
+     - The lane's CPU time in its log.
+   * - L8
+     - A starved output stage was reported only as symbol errors.
+     - minor
+     - The lane prints the pads' static drop, vbd and vbt at data start and the first stage (D
+       lines, L lines, main-tap pre-drivers, pads, far end) that carries a wrong bit or symbol.
+     - Measurement tests for the binary stage check and the first-wrong-stage pick.
+   * - L9
+     - Each pad carries about 120 fF beyond the 200 fF of pad and ESD against a 48 fF budget.
+     - minor
+     - Series peaking is the fallback. Not done yet.
+     - Return loss (stretch), open.
+   * - L10
+     - Pending reasons claimed more than was measured.
+     - minor
+     - The pending list says what was run and what was seen.
+     - signoff/pending.
+   * - L11
+     - The README did not name the tests-only command and mixed old figures with new.
+     - minor
+     - The README's tables name the run behind each figure.
+     - README.
+   * - L12
+     - Tests that could not fail: a channel loss true by construction, a VCE worst-pick with
+       names swapped but not values, prbs7 accepting the zero state, debounce untested.
+     - minor
+     - The loss is read from ngspice's AC run of the fitted channel, the worst-pick test swaps
+       values, prbs7 refuses the zero state, and the crossing clusters that replaced debounce
+       keep every line crossing and have tests.
+     - test_spice_channel_loss_at_8ghz, test_vce_max_picks_the_larger_value_in_either_order,
+       test_prbs7_refuses_the_zero_state, test_clusters_*.
+   * - L13
+     - The behavioural stand-in lane was skipped, so a dead output stage could not be told from
+       a timing fault.
+     - minor
+     - The stage check of L8 serves that purpose.
+     - As L8.

@@ -47,7 +47,6 @@ TIME_STEP = 1e-12
 # Steps are held to 4 ps: 3 ps moved the pad voltage by 0.4 mV rms against 1 ps and 5 ps by
 # 0.35 mV rms against 3 ps, while 1 ps steps cost three times as much
 MAX_STEP = 4e-12
-FALLBACK_STEP = 1e-12
 STOP = CLOCK_START + (FIRST_SYMBOL + SPACING * PULSE_COUNT + 4) * UI
 
 # Window in which each tap's cursor falls, counted from the symbol's own D window. A pulse is cut
@@ -348,39 +347,40 @@ def held_lines(vcc, msb=0, lsb=0):
 STATIC_CODES = {"m3": 0, "m2": 0, "m1": 0, "0": 50, "p1": 0}
 
 
-def static_deck(header, netlist, vcc):
-    """Operating points at the four symbols, full swing, with the output impedance at one of them."""
-    text = common_lines(header, netlist, STATIC_CODES, "static levels and output impedance at full swing")
-    text += held_clocks(vcc) + held_lines(vcc)
+def static_deck(header, netlist, vcc, symbol):
+    """Pad levels of one held symbol at full swing, and at AC_SYMBOL the output impedance as well.
+
+    Each symbol has a deck and a seed of its own, because after an alter of the line sources the
+    operating point failed gmin and source stepping at slow_cold. The levels are the first point
+    of a 2 ps transient, whose operating point converges there from the same nodesets.
+    """
+    msb, lsb = SYMBOL_BITS[symbol]
+    text = common_lines(header, netlist, STATIC_CODES, f"static level of symbol {symbol} at full swing")
+    text += held_clocks(vcc) + held_lines(vcc, msb, lsb)
     text += ["* differential test current for the output impedance", "itest padn padp dc 0 ac 1"]
-    text += [".control", "set num_threads=1", "option numdgt=7"]
-    for index, (msb, lsb) in enumerate(SYMBOL_BITS):
-        for name in line_ports():
-            value = msb if name[-1] == "m" else lsb
-            high = value == (1 if name[1] == "p" else 0)
-            text.append(f"alter v{name} dc = {vcc if high else vcc - LINE_SWING:.6g}")
-        text += ["op", f"echo level_{index} = $&v(padp) $&v(padn)"]
-        if index == AC_SYMBOL:
-            # one ac run at 100 MHz and one over 2 to 8 GHz, each repeating the operating point
-            text += [f"ac lin 1 {AC_FREQUENCIES[0]:g} {AC_FREQUENCIES[0]:g}",
-                     "let zre = real(v(padp) - v(padn))", "let zim = imag(v(padp) - v(padn))",
-                     "echo impedance_0 = $&zre $&zim",
-                     f"ac lin {len(AC_FREQUENCIES) - 1} {AC_FREQUENCIES[1]:g} {AC_FREQUENCIES[-1]:g}",
-                     "let zre = real(v(padp) - v(padn))", "let zim = imag(v(padp) - v(padn))"]
-            for number in range(1, len(AC_FREQUENCIES)):
-                text += [f"let zr = zre[{number - 1}]", f"let zi = zim[{number - 1}]",
-                         f"echo impedance_{number} = $&zr $&zi"]
+    text += [".control", "set num_threads=1", "option numdgt=7",
+             "tran 1p 2p", "let levelp = v(padp)[0]", "let leveln = v(padn)[0]",
+             f"echo level_{symbol} = $&levelp $&leveln"]
+    if symbol == AC_SYMBOL:
+        text += [f"ac lin 1 {AC_FREQUENCIES[0]:g} {AC_FREQUENCIES[0]:g}",
+                 "let zre = real(v(padp) - v(padn))", "let zim = imag(v(padp) - v(padn))",
+                 "echo impedance_0 = $&zre $&zim",
+                 f"ac lin {len(AC_FREQUENCIES) - 1} {AC_FREQUENCIES[1]:g} {AC_FREQUENCIES[-1]:g}",
+                 "let zre = real(v(padp) - v(padn))", "let zim = imag(v(padp) - v(padn))"]
+        for number in range(1, len(AC_FREQUENCIES)):
+            text += [f"let zr = zre[{number - 1}]", f"let zi = zim[{number - 1}]",
+                     f"echo impedance_{number} = $&zr $&zi"]
     text += [".endc", ".end"]
     return "\n".join(text) + "\n"
 
 
 # Starting point
 
-def driver_seed_deck(header, netlist, vcc, codes, windows=None):
+def driver_seed_deck(header, netlist, vcc, codes, windows=None, symbol=0):
     """Bias and driver with the windows held: its operating point seeds a full deck with the same codes."""
     text = common_lines(header, netlist, codes, "operating point of bias and driver, windows held", clock=False,
                         windows=windows)
-    text += held_clocks(vcc) + held_lines(vcc)
+    text += held_clocks(vcc) + held_lines(vcc, *SYMBOL_BITS[symbol])
     text += [".control", "set num_threads=1", "op", "print all > seed_driver.values", ".endc", ".end"]
     return "\n".join(text) + "\n"
 
@@ -462,14 +462,14 @@ def clock_seed(header, netlist, vcc, folder):
     return {name: value for name, value in clock.items() if name not in ("vbt", "vcc")}
 
 
-def seed(header, netlist, vcc, folder, codes, clock):
+def seed(header, netlist, vcc, folder, codes, clock, symbol=0):
     """Write nodeset.spice for a deck with these codes: a driver seed of its own plus the clock seed.
 
     The tail DACs' gate nodes follow the codes, and a seed taken at other codes stops Newton. The
     driver seed holds its windows at the clock seed's levels, so that the two agree.
     """
     windows = {name: clock[name] for name in ("w0", "w1", "w2", "w3")}
-    run_ngspice(folder, "seed_driver.sp", driver_seed_deck(header, netlist, vcc, codes, windows))
+    run_ngspice(folder, "seed_driver.sp", driver_seed_deck(header, netlist, vcc, codes, windows, symbol))
     values = read_values(Path(folder) / "seed_driver.values")
     values.update(clock)
     (Path(folder) / "nodeset.spice").write_text(nodeset_text(values))
@@ -643,24 +643,25 @@ def simulate(header, netlist, vcc, folder, corner, jobs=1):
     folder.mkdir(parents=True, exist_ok=True)
     clock = clock_seed(header, netlist, vcc, folder)
 
-    def prepared(name, codes):
+    def prepared(name, codes, symbol=0):
         sub = folder / name
         sub.mkdir(exist_ok=True)
         (sub / ".spiceinit").write_text((folder / ".spiceinit").read_text())
-        seed(header, netlist, vcc, sub, codes, clock)
+        seed(header, netlist, vcc, sub, codes, clock, symbol)
         return sub
 
     def static():
-        sub = prepared("static", STATIC_CODES)
-        return static_figures(run_ngspice(sub, "static.sp", static_deck(header, netlist, vcc)))
+        output = ""
+        for symbol in range(len(SYMBOL_BITS)):
+            sub = prepared(f"static_{symbol}", STATIC_CODES, symbol)
+            output += run_ngspice(sub, "static.sp", static_deck(header, netlist, vcc, symbol))
+        return static_figures(output)
 
     def pulse(tap):
         sub = prepared(f"tap_{tap}", probe_codes(tap))
-        try:
-            run_ngspice(sub, "pulse.sp", pulse_deck(header, netlist, tap))
-        except StepError:
-            # the first clock edges can stall Newton at 4 ps steps (seen at slow); 1 ps passes
-            run_ngspice(sub, "pulse.sp", pulse_deck(header, netlist, tap, FALLBACK_STEP))
+        # The first clock edges stall Newton at 4 ps steps at slow. 1 ps passes, but a corner then
+        # takes over an hour, more than the bench's time limit, so the stop is reported as it is.
+        run_ngspice(sub, "pulse.sp", pulse_deck(header, netlist, tap))
         time, wave = read_pulse_run(sub / "pulse.txt")
         return extract_pulses(time, wave, tap, probe_codes(tap)[tap])
 

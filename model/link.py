@@ -1,8 +1,9 @@
 """Link model: transistor pulses through the channel into the reference receiver, and COM.
 
-The receiver and the margin follow the channel operating margin of IEEE Std 802.3, Annex 93A, with
-the settings of the specification. Where Annex 93A leaves a value open, we take the Table 93A-1
-settings shown in the DFE reference-model contribution to the IEEE P802.3ck task force.
+The receiver and the margin follow the channel operating margin of IEEE Std 802.3, Annex 93A, as
+recalled (no copy of the annex is on this machine), with the settings of the specification. Where
+the annex leaves a value open, we take the Table 93A-1 settings shown in the DFE reference-model
+contribution to the IEEE P802.3ck task force.
 """
 import functools
 import math
@@ -99,7 +100,7 @@ def codes_dict(row):
 # Level mismatch
 
 def level_mismatch(levels):
-    """R_LM of four levels, from the level separation mismatch ratio of IEEE Std 802.3 (120D.3.1.2)."""
+    """R_LM of four levels, the level separation mismatch ratio that IEEE Std 802.3 uses for PAM4."""
     levels = np.sort(np.asarray(levels, dtype=float))
     if levels.shape != (4,) or not np.all(np.isfinite(levels)) or levels[3] <= levels[0]:
         raise ModelError("level mismatch needs four finite, distinct levels")
@@ -116,13 +117,13 @@ def frequency():
 
 
 def ctle(f, g_dc_db):
-    """H_ctf(f) = (g_DC + j f/f_z) / ((1 + j f/f_p1)(1 + j f/f_p2)), Annex 93A.1.4.3."""
+    """H_ctf(f) = (g_DC + j f/f_z) / ((1 + j f/f_p1)(1 + j f/f_p2)), Annex 93A.1.4."""
     g_dc = 10 ** (g_dc_db / 20)
     return (g_dc + 1j * f / F_Z) / ((1 + 1j * f / F_P1) * (1 + 1j * f / F_P2))
 
 
 def noise_filter(f):
-    """H_r(f), the fourth-order Butterworth receiver filter at f_r = 0.75 f_b, Annex 93A.1.4.1."""
+    """H_r(f), the fourth-order Butterworth receiver filter at f_r = 0.75 f_b, Annex 93A.1.4."""
     x = f / F_R
     return 1 / (1 - 3.414214 * x ** 2 + x ** 4 + 2.613126j * (x - x ** 3))
 
@@ -384,7 +385,7 @@ def figure_of_merit(found, g_dc_db, rlm):
 def interference_pdf(cursors, step):
     """Distribution of the sum over n of h(n) x(n), x uniform over the four levels, on a grid of step volts.
 
-    Each cursor is rounded to the grid, as in Annex 93A.1.7.1. Returns the grid and the probabilities.
+    Each cursor is rounded to the grid, as in Annex 93A.1.7. Returns the grid and the probabilities.
     """
     cursors = np.asarray(cursors, dtype=float)
     if not np.all(np.isfinite(cursors)) or not step > 0:
@@ -400,7 +401,7 @@ def interference_pdf(cursors, step):
 
 
 def noise_pdf(sigma, dual_dirac, step):
-    """Gaussian of sigma convolved with +-dual_dirac at half weight each, Annex 93A.1.7.2."""
+    """Gaussian of sigma convolved with +-dual_dirac at half weight each, Annex 93A.1.7."""
     reach = int(np.ceil((abs(dual_dirac) + 8 * sigma) / step)) + 1
     grid = (np.arange(2 * reach + 1) - reach) * step
     pdf = np.zeros_like(grid)

@@ -261,3 +261,15 @@ def test_operating_point_values_skip_branches_and_fail_when_empty(tmp_path):
     path.write_text("vbt = high\n")
     with pytest.raises(blocks.BlockError):
         blocks.read_values(path)
+
+
+@pytest.mark.parametrize("symbol, msb_high, lsb_high", [(1, False, True), (2, True, False)])
+def test_static_deck_holds_its_symbol_on_every_line(symbol, msb_high, lsb_high):
+    text = blocks.static_deck("h", "n", 2.5, symbol)
+    level = {line.split()[0]: float(line.split()[-1]) for line in text.splitlines()
+             if line.startswith(("vdp", "vdn", "vlp", "vln")) and " dc " in line}
+    assert len(level) == 32
+    for line in range(4):
+        assert level[f"vdp{line}m"] == (2.5 if msb_high else 2.2)
+        assert level[f"vln{line}l"] == (2.2 if lsb_high else 2.5)
+    assert ("ac lin" in text) == (symbol == blocks.AC_SYMBOL)

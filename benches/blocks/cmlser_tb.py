@@ -148,7 +148,7 @@ def deck(args):
         ".option warn=1 maxwarns=5000",
         ".control",
         "set num_threads=1",
-        f"tran 0.5p {args.stop * 1e9:.2f}n 0 1p",
+        f"tran 0.5p {args.stop * 1e9:.2f}n 0 {args.max_step * 1e12:g}p",
         f"meas tran current_clock_buffer avg i(vccbuffer) from={settled * 1e9:.2f}n to={args.stop * 1e9:.2f}n",
         f"meas tran current_mux4_cml avg i(vccmux) from={settled * 1e9:.2f}n to={args.stop * 1e9:.2f}n",
         f"wrdata {OUTPUT} " + " ".join(probes),
@@ -228,6 +228,7 @@ def main():
     parser.add_argument("--c1g-delay", type=float, default=200e-12, help="c1g rising edge after clk1g (s)")
     parser.add_argument("--data-delay", type=float, default=275e-12, help="input change after clk1g (s)")
     parser.add_argument("--stop", type=float, default=14e-9, help="simulated time (s)")
+    parser.add_argument("--max-step", type=float, default=1e-12, help="step ceiling of the transient (s)")
     parser.add_argument("--circuits", default="../../circuits", help="folder of the cell decks, as the deck sees it")
     parser.add_argument("--output", type=Path, default=HERE / "cmlser_tb.spice")
     args = parser.parse_args()

@@ -21,6 +21,9 @@ vload vccload 0 {vcc}
 iref vccload vbt 100u
 rref vccload vbt 100meg
 xmref vbt vbt 0 0 sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Newton starts vbt near its value. From zero no operating point was found at fast process with
+* slow passives, nor at slow process with fast passives, both at 25 C.
+.nodeset v(vbt)=0.85
 
 * clocks, rising edges together at t = 0, through kit buffers
 vclk250 src250 0 pwl(0 0 0.03n {vdd} 2n {vdd} 2.03n 0 4n 0 4.03n {vdd} 6n {vdd} 6.03n 0 8n 0 8.03n {vdd}
@@ -122,6 +125,17 @@ xinputclock vccload 0 vbt c1gp c1gn cml_input
 .control
 set num_threads=1
 tran 1p 26n 0 5p
+
+* A transient that stopped early would leave every later figure at its start value
+set finished = 0
+let stopped = time[length(time) - 1]
+if stopped > 25.9e-9
+  set finished = 1
+end
+if $finished = 0
+  echo "cmos_tb: the transient stopped before 26 ns, no figures"
+  quit 1
+end
 
 let vmid = v(vdd)[0] / 2
 let cd = v(c1gp) - v(c1gn)

@@ -2,7 +2,7 @@
 """Write the selector, selector_main and latch_cml testbench, and report its figures from a run.
 
     python3 benches/blocks/sel_tb.py                 writes benches/blocks/sel_tb.spice
-    python3 benches/corner_header.py CORNER RUN
+    python3 benches/corner_header.py CORNER RUN      (or benches/blocks/crossed.py CORNER RUN)
     (cd RUN && ngspice -b /path/to/benches/blocks/sel_tb.spice)
     python3 benches/blocks/sel_tb.py --report RUN    prints the figures of that run
 

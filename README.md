@@ -20,50 +20,51 @@ preset, full swing).
 
 ## Results
 
-Figures from the transistor schematic (no layout exists yet), with estimated wire loads. The
-transistor lane is wired and each block carries its data in order on its own testbench at every
-corner (the selectors' settling misses 5% at slow), but the whole lane
-does not work yet. At typical, slow and fast, ngspice stops on the c(1) tap's output device, whose
-DAC is at code 0 in the short preset, before any symbol reaches the pads. At slow_cold the lane runs
-and 54 of 128 symbols are wrong (signoff run at all four corners).
+Figures from the transistor schematic (nothing is laid out yet) with estimated wire loads, or from
+the link model where the table says so. A model figure is an estimate, which assumes the noise and
+jitter of the specification (SNR_TX 33 dB, eta_0 8.2e-9 V²/GHz, sigma_RJ 0.01 UI, A_DD 0.02 UI)
+and no crosstalk. A short transistor run proves no low error rate, so the symbol counts are given.
 
-| Row of the specification | Limit | Result | Corners | Run | Source |
-|---|---|---|---|---|---|
-| PRBS13 through pads and short channel, symbol errors | 0, at least 127 symbols | 54 of 128 at slow_cold; typical, slow and fast stop before any symbol is sent | all four | `signoff run signoff/lane.toml`, bench lane | schematic |
-| Smallest far-end eye, short preset, slow | ≥ 40 mV, ≥ 0.3 UI | closed at slow_cold (-0.5 mV, 0 UI, 128 symbols); slow stops as above | slow, slow_cold | bench lane | schematic |
-| Line margin in the whole lane (plan budget 12 ps) | | 21.9 ps (line D1 lsb), largest output VCE 1.14 V | slow_cold | bench lane | schematic |
-| Line margin to the reading windows (plan budget 12 ps) | | 21.9 ps smallest, D lines of all four lines | all four | benches/blocks/cmlser_tb.py (clock_buffer and mux4_cml alone) | schematic |
-| Selectors and latch, symbols in order | | 0 errors in 64 symbols a selector | all four | benches/blocks/sel_tb.py | schematic |
-| CMOS 4:1 and level shifters | | 0 errors in 320 samples | all four | benches/blocks/cmos_tb.spice | schematic |
-| FIR code step, c(0) DAC | 2% ±1%, monotonic | 1.84 to 2.22% over codes 1 to 50, monotonic | all four | benches/blocks/out_tb.spice (DAC and output stage alone; the fir bench is not built) | schematic |
-| Full swing, main tap at code 50 | 0.8 Vppd | 0.785 to 0.808 Vppd | all four | benches/blocks/out_tb.spice | schematic |
-| Level mismatch after trim | ≥ 0.95 | not measured, trim ladder, comparator and rlm bench not built | | | |
-| COM, long channel, DER 1e-4 | ≥ 3 dB | not measured, the model is not built | | | |
-| Model against transistor eye | ≤ 20% | not measured, the model is not built | | | |
-| Energy, long preset | ≤ 14 pJ/bit | not measured, the power bench is not built | | | |
-| Return loss to 8 GHz (stretch) | ≥ 10 dB | 9.5 dB at 8 GHz at typical (8.0 at slow), estimated from the pad capacitance | all four | benches/blocks/out_tb.spice | schematic |
-| Logic bench, reset test, flow slack | | not built | | | |
+| Row of the specification | Limit | Result | Run | Source |
+|---|---|---|---|---|
+| PRBS13 through pads and short channel, typical | 0 errors | 0 errors in 128 symbols | `python3 benches/lane.py --corner typical` | schematic |
+| PRBS13, other corners | 0 errors, 127 symbols or more | 0 in 128 at slow_cold and fast; at slow ngspice stops 141 ps after the clocks start | `benches/lane.py --corner C` | schematic |
+| Smallest far-end eye, short preset, slow | ≥ 40 mV, ≥ 0.3 UI | slow_cold 32.2 mV, 0.363 UI; slow not run through (typical 27.9 mV, 0.310 UI; fast 28.1 mV, 0.312 UI) | as above | schematic |
+| Line margin to the reading windows (plan budget 12 ps) | | 23.1 ps typical, 17.2 ps slow_cold, 28.8 ps fast | as above | schematic |
+| Largest output-stage VCE (kit limit 1.6 V) | | 1.262 V typical, 1.332 V slow_cold, 1.270 V fast | as above | schematic |
+| FIR code step, every code of every tap | 2% ±1%, monotonic | 1.84 to 2.22% at the four corners, 1.65 to 2.36% over 5 mismatch samples at typical, no reversal | `signoff sim signoff/lane.toml fir` | schematic |
+| COM, long channel, DER 1e-4 | ≥ 3 dB | 11.95 dB typical, 12.09 dB fast, 11.94 dB slow_cold; slow stops | `python3 benches/model.py --corner C` | model estimate |
+| Level mismatch after trim | ≥ 0.95 | not measured; the rlm bench has not finished a run | | |
+| Model against transistor eye | ≤ 20% | not compared by the lane yet | | |
+| Energy, long preset | ≤ 14 pJ/bit | not measured, the power bench is not built | | |
+| Logic bench | 0 failures, time-out on an untrimmable part, no unknown output after reset | 0 failures, time-out raised, 0 unknown outputs | `python3 benches/logic.py` | RTL in Icarus |
+| Return loss to 8 GHz (stretch) | ≥ 10 dB | 9.5 dB at 8 GHz at typical, 8.0 dB at slow, estimated from the pad capacitance | benches/blocks/out_tb.spice | schematic |
 
-Every row that is not met, and every part not built, stands in signoff/pending with its reason.
-The channels are the project's own RLGC models (doc/plots/channel_loss.png), 6.0 dB (short) and
-16.0 dB (long) at 8 GHz; no compliance with any standard is claimed.
+The lane figures come from single standalone runs of `benches/lane.py` at each corner, made with the
+same decks that `signoff run` uses. One lane run costs 35 to 45 CPU minutes. The far-end eye at
+typical is in doc/plots/eye_short_typical.png. Every row that is not met, and every part not built,
+stands in signoff/pending with its measured figure and reason. The channels are the project's own
+RLGC models (doc/plots/channel_loss.png, from `python3 -m model.channel plot --out doc/plots/channel_loss.png`), 6.0 dB (short) and
+16.0 dB (long) at 8 GHz, and no compliance with any standard is claimed.
 
 ## Running
 
-Two commands, each of which installs the Python packages it needs into `.venv` on first use:
+Each command installs the Python packages it needs into `.venv` on first use.
 
 | Command | What it does |
 |---|---|
 | `make lane` | the transistor lane at the typical corner: PRBS13 through pads and the short channel, printing symbols, symbol errors and the far-end eye, and writing doc/plots/eye_short_typical.png |
+| `make test` | the tests only |
+| `make logic` | the logic's cocotb bench in Icarus |
 | `make check` | the tests, then `signoff run` on every configuration in signoff/ |
 
-`.ci/run` also installs the Debian packages it uses and then runs `make check`.
+`.ci/run` installs the Debian packages it uses and then runs `make check`.
 
-The project needs these tools on PATH: ngspice 45, and `signoff`, the project's sign-off command.
-signoff runs the benches at the typical, slow, slow_cold and fast corners and holds every figure to
-the specification's limits in signoff/lane.limits.toml. Its last line is the verdict, and only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
-signoff/pending, which the check prints first.
+The project needs these tools on PATH: ngspice 45, Icarus Verilog, and `signoff`, the project's
+sign-off command. signoff runs the benches at the typical, slow, slow_cold and fast corners and
+holds every figure to the specification's limits in signoff/lane.limits.toml. Its last line is the
+verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
+listed in signoff/pending, which the check prints first.
 
 The Python packages are those the specification names (numpy, scipy, scikit-rf, cocotb, gdstk),
 with matplotlib for plots and pytest for tests.
@@ -73,8 +74,9 @@ with matplotlib for plots and pytest for tests.
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a leaf cell, and tx_slice.spice (generated by tx_slice.py) |
-| benches/ | the lane bench and its measurement code, block testbenches in benches/blocks/ |
-| model/ | the channel models and their ngspice fit |
+| rtl/ | tx_logic and its modules (SystemVerilog) |
+| benches/ | the lane, fir, rlm, model and logic benches with their measurement code, block testbenches in benches/blocks/ |
+| model/ | the channel models and their ngspice fit, the link model and its block simulations |
 | tables/ | the device tables (gm/ID, fT against current density) and their generator |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | cell contract, datasheet, design review, failure notes, plots |

@@ -22,7 +22,8 @@ current and the swing stay fixed while the taps move.
 | short | 60% | 0 | 0 | -0.04 | 0.96 | 0 | 0, 0, 2, 48, 0 |
 | long | 100% | 0 | 0.02 | -0.20 | 0.70 | -0.08 | 0, 1, 10, 35, 4 |
 
-Training moves these starting points; the training logic is not built yet.
+Training moves these starting points. The logic's training loop runs around the link model, but
+so far on stand-in pulses (doc/logic.md), so the lane and the model still use the codes above.
 
 ## Ports of tx_slice
 
@@ -58,10 +59,62 @@ The trim ladder and comparator ports of the plan are not built yet.
 | Pre-driver (selector) output | 0.42 to 0.48 V below vcc, swing 0.28 to 0.32 V | all four corners | benches/blocks/sel_tb.py | schematic |
 | Selector settling to 5% in its 62.5 ps window | 19 to 38 ps, but 62.5 ps at slow | slow misses, see doc/failures.md | benches/blocks/sel_tb.py | schematic |
 
-The whole transistor lane (PRBS13 through pads and the short channel) does not work yet. At
-slow_cold it runs and 54 of 128 symbols are wrong with the eye closed; at the other corners ngspice
-stops on an idle tap's output device. The eye, symbol-error and energy rows therefore have no passing
-figure, and every such row stands in signoff/pending.
+## Lane, short preset, short channel
+
+PRBS13 from d[] through every transistor block, the pads and the short channel into the 100 Ω bench
+receiver, with the short preset's codes (0, 0, 2, 48, 0). Each figure comes from one standalone run
+of `python3 benches/lane.py --corner C` (schematic), comparing 128 symbols.
+
+| Corner | Symbol errors | Smallest eye | Line margin | Largest output VCE | CPU time |
+|---|---|---|---|---|---|
+| typical | 0 of 128 | 27.9 mV, 0.310 UI | 23.1 ps | 1.262 V | 2596 s |
+| slow_cold | 0 of 128 | 32.2 mV, 0.363 UI | 17.2 ps | 1.332 V | 2233 s |
+| fast | 0 of 128 | 28.1 mV, 0.312 UI | 28.8 ps | 1.270 V | 2460 s |
+| slow | ngspice stops 141 ps after the clocks start | | | | |
+
+The eye misses the specification's 40 mV at slow_cold. The typical run simulated a longer stretch
+than the other two (17.8 ns after the clocks' start against 13.5 ns), hence its CPU time. The
+slow corner's stop is described in doc/failures.md.
+
+## FIR code steps
+
+benches/fir.py holds bias, the five tail DACs and output pairs, the pad network and the floating
+100 Ω far end (200 fF a side), wired as in tx_slice, with the code pins driven through kit buffers
+and the pre-driver legs at the selector's levels. One tap moves at a time with the others at code 0,
+and each code is read with msb and lsb both high and both low. A step is the change of the far-end
+differential amplitude from one code to the next, as a share of that corner's full swing (the main
+tap at code 50). The codes covered are the register ranges: c(-3) 0 to 3, c(-2) 0 to 6, c(-1) 0 to
+17, c(0) 0 to 50 and c(1) 0 to 5, 81 steps in all.
+
+| Run | Smallest step | Largest step | Reversals | Full swing |
+|---|---|---|---|---|
+| typical | 1.884% | 2.206% | 0 | 0.810 Vppd |
+| slow | 1.842% | 2.221% | 0 | 0.816 Vppd |
+| slow_cold | 1.843% | 2.204% | 0 | 0.794 Vppd |
+| fast | 1.889% | 2.206% | 0 | 0.795 Vppd |
+| typical, 5 mismatch samples | 1.646% to 1.815% | 2.211% to 2.355% | 0 | 0.764 to 0.859 Vppd |
+
+These come from `signoff sim signoff/lane.toml fir` (schematic). Without mismatch the smallest step
+is c(0)'s last (49 to 50) and the largest its first. No row of the specification covers the spread
+of the full swing under mismatch, which the trim does not correct.
+
+## Long channel, model estimate
+
+The link model takes each tap's pulse at the pads from short transistor runs of the driver as
+wired in tx_slice at the corner, sends it through the 16 dB long channel into the specification's
+CTLE and DFE, and computes COM at DER 1e-4 with SNR_TX 33 dB, eta_0 8.2e-9 V²/GHz, sigma_RJ
+0.01 UI and A_DD 0.02 UI, after a full grid search of the FIR codes and g_DC (model/README.md).
+
+| Corner | COM | Codes c(-3), c(-2), c(-1), c(0), c(1) | g_DC |
+|---|---|---|---|
+| typical | 11.95 dB | 0, 0, 4, 43, 3 | -16 dB |
+| fast | 12.09 dB | 0, 0, 3, 47, 0 | -18 dB |
+| slow_cold | 11.94 dB | 0, 0, 4, 44, 2 | -16 dB |
+| slow | the block decks stop at the first clock edge | | |
+
+Each comes from one run of `python3 benches/model.py --corner C`, and is an estimate with no
+crosstalk. The long preset's starting codes give 6.83 dB at typical. doc/plots/bathtub_long_typical.png
+shows the bathtub at typical.
 
 ## Level-mismatch trim
 
@@ -81,27 +134,42 @@ current through it.
 | 3 | on | padn string tap | padn string tap (offset zeroing) |
 
 trim_comparator reads inputs at vcc - 0.2 to vcc - 0.6 V with an hv nmos pair, which draws no
-current from a tap, folds into the vdd domain through hv pmos cascodes, and decides in a pmos
-StrongARM latch on the rising edge of cmp_clk. An SR latch holds cmp_out until the next decision.
-cmp_offset is offset binary (16 adds nothing), and a higher code moves the trip point towards a
-lower inp - inn. The comparator draws about 110 µA from vcc.
+current from a tap, and folds into the vdd domain through hv pmos cascodes onto rhigh loads near
+0.2 V. A double-tail latch decides on the rising edge of cmp_clk. Its pmos first stage integrates
+the two preamp outputs onto ia and ib, and its second stage, cross-coupled inverters on a clocked
+nmos tail, drops the output whose pull-up is released first. No stack in the latch is more than
+two devices high, so it resolves at vdd 1.14 V. An inverter on each latch output feeds an SR latch
+that holds cmp_out until the next decision. cmp_offset is offset binary (16 adds nothing), and a
+higher code moves the trip point towards a lower inp - inn. The comparator draws about 110 µA
+from vcc.
 
-| Parameter | Value | Conditions | Run | Source |
+| Corner | Clock to latch decision | Offset at cmp_offset 16 | Offset trim range | Mean trim step |
 |---|---|---|---|---|
-| Clock to latch decision | 511 to 553 ps (fast 373 ps) | 1 mV either side of the trip point | benches/blocks/trim_tb.py | schematic |
-| Offset at cmp_offset 16 | -2.6 mV (fast -3.1 mV) | inputs from 40 kΩ, no mismatch | benches/blocks/trim_tb.py | schematic |
-| Offset trim range | -22.4 to +21.1 mV (fast -23.9 to +19.7 mV), monotonic | codes 0, 8, 16, 24, 31 | benches/blocks/trim_tb.py | schematic |
-| Offset trim step | 1.40 mV mean (1.2 to 1.8 mV between the codes tried) | | benches/blocks/trim_tb.py | schematic |
+| typical | 360 ps | -2.5 mV | -21.5 to +20.2 mV | 1.34 mV |
+| slow | 436 to 448 ps | -2.0 mV | -23.4 to +26.8 mV | 1.61 mV |
+| slow_cold | 401 to 418 ps | -2.1 mV | -17.7 to +16.8 mV | 1.11 mV |
+| fast | 294 ps | -2.6 mV | -22.5 to +19.3 mV | 1.35 mV |
 
-These figures come from typical and fast, each at vcc - 0.2 V and vcc - 0.6 V (the two agree
-within 0.4 mV). At slow and slow_cold the comparator does not work yet: the trip point at code 16
-moves to +9.8 and +9.2 mV and a decision 1 mV below it still reads high (doc/failures.md).
+These come from benches/blocks/trim_tb.py at each corner (schematic, no mismatch), with both
+inputs fed from 40 kΩ at vcc - 0.2 V and at vcc - 0.6 V; the two common modes agree within
+0.4 mV. The delay is taken 1 mV either side of the trip point at cmp_offset 16, where both
+decisions come out right. The range spans codes 0 to 31 and is monotonic over the codes tried
+(0, 8, 16, 24, 31).
 
-The level mismatch ratio (RLM) is the smallest of the three level spacings over their mean, from the
-four static differential levels at the bench receiver. Neither rlm_untrimmed nor rlm_trimmed has
-been measured. benches/rlm.py runs tx_trim under cocotb and decides each comparator clock in one
-ngspice transient of the output stage, DAC, bias, ladder and comparator, but ngspice stops on the
-output devices at the first change of the held symbol (doc/failures.md), so no run has finished.
+benches/blocks/trim_ladder_tb.py measures the tap fractions of both strings through the
+comparator input mux, with the pads at vcc - 0.2 V and vcc - 0.6 V behind 50 Ω.
+
+LADDER_TABLE
+
+The level mismatch ratio (RLM) is the smallest of the three level spacings over their mean, from
+the four static differential levels at the bench receiver (floating 100 Ω and 200 fF a side).
+benches/rlm.py runs tx_trim under cocotb in Icarus and decides every comparator clock in one
+ngspice transient of bias, the main tap's DAC and output stage at code 50, the output network,
+the ladder and the comparator. The pre-drivers are bench sources at the selector's P levels behind
+150 Ω and 20 fF. The untrimmed levels are read at trim 8 before the run, and the trimmed levels at
+the code that the run found.
+
+RLM_TABLE
 
 ## Supply current by block
 

@@ -26,13 +26,12 @@ Power-up settling in 300 ns is slow for a real part and stays open.
 caps every step at TSTEP (1 ps), so the static 300 ns alone needed 300,000 steps. TMAX is now
 100 ps. In the data phase the clock and data corners limit the steps far below that.
 
-**The lane stops on an idle tap.** With the bias held for 300 ns, ngspice stops with "timestep too
-small" on the lsb output device of c(1) (xtapp1.xqln), at the first clock edge at typical and in the
-supply ramp at slow. The short preset runs c(1), c(-2) and c(-3) at code 0, so their DACs' cascodes
-are off and the emitter nodes of those output pairs have no DC path, while their bases move with
-the selector outputs. At slow_cold the lane runs through, but 54 of 128 symbols are wrong and the eye is closed; that
-cause has not been traced. Both are still open. The likely fixes for the stop are a small keep-alive current in each
-tail DAC or a DC path on the emitter node, and the lane must then be run again at every corner.
+**The lane stops on an idle tap.** With the bias held for 300 ns, ngspice stopped with "timestep
+too small" on the lsb output device of c(1) (xtapp1.xqln), which is at code 0 in the short preset,
+at the first clock edge. A DC path on that emitter node was the first guess. The two entries below
+found the real causes, floating static pins and the step size across latch regeneration. The idle
+device is only the first one that ngspice names. A 100 kΩ rhigh bleed on every tail node, tried
+at slow, stopped at the same instant as without it.
 
 **Static pins floated in the lane.** The lane tied the code, trim and swing pins of tx_slice to
 vdd in the call. ngspice 45 turns a node named like a .param into a node of its own, `{vdd}`, from
@@ -50,15 +49,32 @@ near 1 ps. Newton then throws a latch node tens of volts off, the VBIC self-heat
 quasi-saturation terms return NaN, and every retry starts from that iterate. A step ceiling cures
 it: the reproducer ran through 3 ns at 3 and 4 ps and stopped at 6 and 8 ps. 10 fF on every node
 (cshunt) also cured it but loads every device, 1 and 3 fF did not, turning quasi-saturation off
-only moved the stop, and a sine-driven capacitor meant to bound the steps by truncation error let
-them reach 7.5 ps. The ceiling is needed only while the clocks run, so the lane now settles its
-bias in a first run with large steps and starts the data run from an operating point held at
-that run's node voltages, with a 3 ps ceiling.
+only moved the stop. The ceiling is needed only while the clocks run, and a fixed TMAX would hold
+the 360 ns bias settling to it too. A first try settled the bias in a run of its own and started
+the data run from an operating point with every node held at that run's last values, but KLU
+refuses to hold some of the nodes, and Sparse took minutes over that operating point. The lane
+now bounds the steps by truncation error instead: from the clocks' start, two 1 pF capacitors on
+their own 40 GHz sines in quadrature, connected to nothing else. In the reproducer that gave
+steps of at most 3.4 ps and 2.4 ps on average, the same count as a fixed 3 ps TMAX, where one
+sine at 20 GHz let steps reach 7.5 ps and stopped, and one at 60 GHz took 25% more steps.
 
 **Lane run time.** A first run took 3 minutes for each nanosecond. Device evaluation was 80% of the
 time (about 45 ms an iteration, mostly the PSP models of the CMOS serialiser and the r3_cmc
 resistors), and matrix factoring most of the rest. KLU cut factoring and solving from 24 s to 6 s
-on a 0.5 ns run. KLU is safe here only because the run skips the operating point.
+on a 0.5 ns run. KLU is safe here only because the run skips the operating point. With the step
+bound the data part is the cost: the typical run of 17.8 ns after the clocks' start took 2596 CPU
+seconds (11,920 time points, 2,618 of them rejected, 0.17 s of device evaluation each), and the
+360 ns hold about 100 s. The compared symbols now start half a word in and the latency is searched
+over 21 symbols, which cut the run to 13.5 ns after the clocks' start: 2233 s at slow_cold and
+2460 s at fast with the 60 GHz limiter, before the change to the quadrature pair.
+
+**The slow corner stops 141 ps after the clocks start.** At slow (110 °C) the lane stops with
+"timestep too small" while ck0 falls for the first time, with steps already bounded near 2.5 ps.
+ngspice first reports NaN in the npn13G2 self-heating, then singular matrices, so it is the same
+Newton failure as above, at a smaller step. A limiter started 1 ns before the clocks, Sparse, gmin
+of 1e-10 and bleeds on every tail node all stopped at the same instant. Steps bounded near 1.7 ps
+(an 80 GHz quadrature pair) ran through the first 0.5 ns, but would double the cost of the run,
+and were not run to the end. The same design stopped the model's block decks at slow. Still open.
 
 ## CML clocking and 4:1
 
@@ -286,3 +302,102 @@ high, so the latch seems not to resolve and the SR latch keeps its old state. A 
 pmos diode below vcc, tried to give the fold sources more than the 0.24 V they keep at slow, moved
 the trip point to +23 mV and was taken out again. The StrongARM stacks three pmos at vdd 1.14 V,
 which is the next suspect. This is open.
+
+**The pmos StrongARM had no headroom at vdd 1.14 V.** At slow, 0.27 ns after the clock, the tail
+node stood at 1.11 V while the input pair's drains had reached only 0.21 and 0.28 V, so the latch
+pmos (gates on the outputs at gnd, sources on those drains) sat below threshold and the outputs
+had not moved. The stack of tail, input and latch pmos needs about |Vtp| + Vtn + the input's own
+drop. The latch is now a double-tail latch: a pmos first stage integrates on ia and ib, and a
+second stage of cross-coupled inverters on a clocked nmos tail falls on the side whose pull-up ia
+or ib turns off first. No stack is more than two devices high.
+
+**The double-tail latch first decided on its own.** With 1 µm pull-ups against 1 µm latch nmos
+on a 2 µm tail, both outputs sagged to 0.9 V before ia and ib rose, and the latch resolved its own
+imbalance. Pull-ups four times the latch nmos, on a 1 µm tail, hold both outputs near vdd until
+the first stage lets one go.
+
+**The SR latch gave the second stage hysteresis.** The second stage drove the SR gates directly,
+whose input capacitance depends on the state the last decision left them in. At slow the trip
+point moved by several mV towards the last decision, and a decision 2 mV beyond the trip point
+read wrong. One inverter on each output, in the same state at every reset, isolates the latch.
+With these three changes trim_tb decides 1 mV either side of the trip point at all four corners.
+
+**The rlm deck's operating point was slow because of Sparse's fill-in.** The ladder brings the
+deck to 7900 equations. Sparse filled 100k entries and took about 0.12 s an iteration (1880
+iterations, 237 s at typical). KLU fills 16k and takes about 12 ms an iteration (920 iterations,
+15 s), and its operating point agrees with Sparse's to 0.1 mV at the pads.
+
+**Warnings in a good operating point were read as failures.** Gmin stepping prints singular-matrix
+warnings and recovers, and the first stop repeats the operating point's stale iteration-limit
+message. The bench now fails on errors, aborts and 'timestep too small', and on any run that ends
+short of its stop.
+
+**Steps of a few ns after a change stopped the output devices.** Without the clock grid source,
+the only breakpoint after a stop was the end of the run, so the first step after a source change
+was a tenth of the last step, up to 5 ns, and xout.xqmp's VBIC model went to NaN 2.4 ns after the
+first change of the held symbol. Breakpoints 0.1 and 1 ns after every change carried one typical
+run through, but with longer waits the same stop came back 1.35 ns after a ladder step at typical
+and 5 ns after the start of the trim at slow, with Sparse as with KLU. A replay of the slow run's
+events with a 1 ns step limit ran through, so the transient now has a TMAX of 1 ns. The static
+waits then cost steps, but no run has stopped since. The failing runs before this work started
+from uic with a 1 ns supply ramp or met a change in a single long step.
+
+**The ladder's level shifters were ratioed too close.** Their 2 µm hv nmos pull-downs at VGS
+1.14 V only just overcame the 1 µm hv pmos keepers at slow, so a select line took 7 ns to flip at
+slow and slow_cold (1.2 ns at fast), and the shifter sat in contention meanwhile. The rlm run at
+slow stopped 4 ns after the trim's first mode change, with sel_off still high. Pull-downs of 6 µm
+flip the line in 1.5 to 2 ns at slow and slow_cold.
+
+**The comparator stayed metastable under long steps.** Stepping from the clock edge in steps of a
+few hundred ps carried both second-stage outputs to 0.6 V, where they stayed with 53 mV at the
+preamp outputs, and the SR latch read garbage. The bench sets breakpoints every 100 ps for 0.8 ns
+after each rising cmp_clk (ngspice shared library, ngSpice_SetBkpt), which gives the same
+decisions as 20 ps breakpoints. An isolated sine source for step control did not work here,
+because the steps aliased to its period, and altering a pulse source's parameters moves its
+waveform but not its breakpoints.
+
+**The clock grid source cut every step at 8 ns.** The 125 MHz triangle that put a breakpoint on
+every clock edge of the trim logic also cut the step size back every 8 ns during long waits. It
+is gone, and every stop is a breakpoint of its own, set through the shared library.
+
+**The static deck lost its operating point at slow_cold.** It set the four symbols one after
+another with `alter` on the line sources, and at slow_cold every operating point after an alter
+(of `op` and of a short transient alike) failed gmin and source stepping. The same deck with no
+alter converged in seconds through a short transient. Each symbol now has its own deck and seed,
+and each deck takes its levels from the first point of a 2 ps transient.
+
+**The slow corner stops at the first clock edge.** At slow (110 °C) every block deck's operating
+point needs gmin stepping (about 5 minutes), and with 4 ps steps the transient stops with
+'timestep too small' on clock_buffer's ck0p follower (xclock.xqe0p) at 130.5 ps, inside the first
+ck0p edge (112.5 to 137.5 ps), with cshunt=1e-16 as well. A run with 1 ps steps passes (the c(-3) pulses took
+804 s), so the bench drops to 1 ps for the rest of a corner after the first such stop. A whole slow
+corner then takes more than an hour and has not been run to the end; the cause of the stop at
+4 ps is not found.
+
+## FIR bench
+
+**An operating point per code cost 4 s.** The first fir deck altered the code and pre-driver
+sources and ran `op` for each of the 172 levels. Every `op` fell back to dynamic gmin stepping
+after the direct Newton iterations failed, about 420 iterations at 7 to 10 ms each, so a corner
+would have taken 11 minutes. Setting noopiter, a larger itl1, KLU or source stepping did not
+bring it below 3 s.
+
+**A DC sweep of the same levels failed at almost every point.** Driving the sources from one
+swept index (B-source pwl) ran each point from the last solution, but Newton still failed on most
+points and fell back to gmin stepping, both for a code change and for a polarity flip alone.
+With the output stage's self-heating turned off (a copy of the kit's model, for the diagnosis
+only) the main tap alone swept without gmin stepping, but the five taps together still did not. A
+keep-alive current of 1.7 or 27 µA in each tail_dac half did not help either, so tail_dac was
+left unchanged. The bench now steps the codes and polarities in one transient staircase started
+from an operating point. Newton needs about 4 iterations a time point there, and the levels are
+read at the plateau ends, where the circuit is settled. This takes about 3 CPU minutes a corner
+and sample, against the plan's 1 minute.
+
+**Code changes settle slowly, most of all at slow_cold.** After the change from code 31 to 32 of
+the main tap the differential level falls from 257 to 74 mV and takes about 300 ns at typical to
+come back to 265 mV, because the segment gates charge through the reference diode. With 400 ns
+on every code plateau, slow_cold read a step of -3.1% at code 32 and 6.4% at code 33, with the
+level still moving by 1.4% of full swing at the plateau's end. The plateau now doubles for every
+bit above bit 2 that a code change flips (3.2 µs for 31 to 32 and for each tap's first code), and
+the bench fails when any plateau end still drifts by more than 0.1% of full swing. The largest
+drift is now 0.035%, at slow_cold.

@@ -22,7 +22,7 @@ is in these decks, and the latch windows of clock_buffer are left unloaded.
 | Deck | What it gives |
 |---|---|
 | seed_driver, seed_clock | operating points of bias with tx_driver (windows held) and of clock_buffer alone, used only as nodesets |
-| static | the pad levels of the four symbols at full swing (c(0) at 50 codes, clocks held), and the output impedance at one of them from 100 MHz to 8 GHz |
+| static_0 ... static_3 | the pad level of each symbol at full swing (c(0) at 50 codes, clocks held), one deck a symbol, and the output impedance at symbol 1 from 100 MHz to 8 GHz |
 | tap_m3 ... tap_p1 | one isolated symbol on each of the four lines, first msb alone and then lsb alone, with one tap at its largest code |
 
 The operating point does not converge from scratch once clock_buffer and the driver share a deck,
@@ -49,8 +49,11 @@ load fixes the source current, which then drives the channel's input impedance).
 is 100 Ω differential with 200 fF on each leg. The channel's bulk delay is taken out, and the model
 works on a grid of 32 samples a UI over 256 UI.
 
-The steps follow the channel operating margin of IEEE Std 802.3, Annex 93A. The equations were
-typed from our reading of that annex; no copy of it is kept here.
+The steps follow the channel operating margin of IEEE Std 802.3, Annex 93A. No copy of the annex
+is on this machine and none was read while the model was written: the equations were typed from
+memory of it, and the clause numbers below are given only to the depth we are sure of. The
+settings that the annex leaves open come from the DFE reference-model contribution, which was read.
+The model's tests check its known answers, not agreement with the annex.
 
 | Step | Annex 93A | In link.py |
 |---|---|---|
@@ -95,34 +98,42 @@ c(0) = 50 less the side codes, and any other input fails with `ModelError`.
 ## Running
 
 `python3 benches/model.py --corner typical` runs the block decks in build/model/typical (two
-ngspice runs at once) and prints COM, the codes found and the S1 figures. Under signoff the same
-script is the model bench and works in the folder that signoff gives it. The tests are
+ngspice runs at once) and prints COM, the codes found and the S1 figures, and exits 1 when a run
+fails or the line check does. Under signoff the same script is the model bench, with one run at a
+time, in the folder that signoff gives it. `--pulses build/model/typical/pulses.npz` repeats the
+model part on the pulses of an earlier run, and `--bathtub FILE` draws the bathtub. The tests are
 tests/test_link.py and tests/test_blocks.py.
 
 ## Results
 
 Model estimates on the transistor schematic's pulses (no layout), from `python3 benches/model.py
---corner CORNER` on this machine. COM is on the long channel with the grid-searched codes. Slow
-is missing, for the reason given below.
+--corner CORNER` on this machine. COM is on the long channel with the grid-searched codes.
+Typical and fast were run while the four static levels still came from one deck, before each
+symbol got its own deck (see doc/failures.md); their operating points converged there.
 
 | Corner | COM (dB) | Codes c(-3), c(-2), c(-1), c(0), c(1) | g_DC (dB) | R_LM | Line check: centre spread, peak spread, msb/lsb | CPU |
 |---|---|---|---|---|---|---|
-RESULTS_ROWS
+| typical | 11.95 | 0, 0, 4, 43, 3 | -16 | 0.9999 | 0.022 UI, 0.64%, 1.955 to 1.999 | 14 min |
+| fast | 12.09 | 0, 0, 3, 47, 0 | -18 | 0.9999 | 0.021 UI, 0.37%, 1.962 to 2.000 | 14 min |
+| slow_cold | 11.94 | 0, 0, 4, 44, 2 | -16 | 0.9998 | 0.029 UI, 0.64%, 1.946 to 1.998 | 15 min |
+| slow | not finished | | | | see below | |
 
 At typical the long preset's starting codes (c(-2) 1, c(-1) 10, c(1) 4) give 6.8 dB, and the
 search moves c(-1) down to 4 codes. The short-channel eye of the short preset, built from the same
-pulses for 128 PRBS13 symbols (`eye_height_mv` with `symbols`), is 32.2 mV at typical. The bathtub of the typical corner is in
-doc/plots/bathtub_long_typical.png (`--bathtub`); at DER 1e-4 it is open over about 0.38 UI.
+pulses for 128 PRBS13 symbols (`eye_height_mv` with `symbols`), is 31.8 mV at typical. The bathtub
+of the typical corner is in doc/plots/bathtub_long_typical.png (written with `--bathtub`). Its
+samples on the 1/32 UI grid stay below DER 1e-4 from -0.16 to +0.16 UI.
 
 With the mis-rotated c(-1) input of tests/faults/c_m1_rotation.patch the bench fails at typical on
 its line check (centre spread 1.53 UI, one line's peak 98% off the mean), and COM falls from
 11.95 to 8.44 dB. It does not fall below the specification's 3 dB, because the grid search turns
 c(-1) down to one code, where the wrong line costs little.
 
-At slow (110 °C) the block decks do not run. The operating point needs gmin stepping (about 7
-minutes a deck), and the transient stops with 'timestep too small' on clock_buffer's ck0p follower
-(xclock.xqe0p) at the first clock edge, with 4 ps steps and with cshunt=1e-16 alike. The bench then
-retries a deck with 1 ps steps, which has not been run to the end at slow.
+At slow (110 °C) the operating point of every deck needs gmin stepping (about 5 minutes), and
+with 4 ps steps the transient stops with 'timestep too small' on clock_buffer's ck0p follower
+(xclock.xqe0p) at the first clock edge, with cshunt=1e-16 as well. With 1 ps steps the c(-3) run
+went through (804 s), so after the first such stop the bench keeps 1 ps for the rest of the corner.
+At that pace a slow corner takes more than an hour, and none has been run to the end.
 
-One corner costs about 14 CPU minutes (five pulse runs of about 140 s, the static deck and the
-seeds), or 8 minutes of wall time with two runs at once.
+One corner other than slow costs 14 to 15 CPU minutes (five pulse runs of 125 to 160 s, the
+static decks and the seeds), or about 8 minutes of wall time with two runs at once.

@@ -40,6 +40,9 @@ CLOCK_PERIOD = 8e-9
 # cmp_out is read where the logic samples it, at the edge that ends the clock's high time,
 # before the bench lowers cmp_clk there
 DECISION_DELAY = 16e-9
+# second breakpoint after each stop, and the latest pause accepted after the first run
+PAUSE_GUARD = 10e-12
+LATE_LIMIT = 100e-12
 # breakpoints after any change of the sources
 CHANGE_POINTS = (100e-12, 1e-9)
 # breakpoints after each rising cmp_clk
@@ -289,16 +292,23 @@ class Spice:
 
         An altered source gets no breakpoint of its own, so each stop is a breakpoint: the
         solver lands on it exactly and takes a short step after the change that follows.
+        ngspice pauses one step after the stop condition holds, and that step is a tenth of the
+        gap to the next breakpoint, so a second breakpoint 10 ps later keeps it under 1 ps;
+        without it a pause came up to 43 ns late.
         """
+        resuming = self.started
         self.command("delete all")
-        if self.started:
+        if resuming:
             self.breakpoint(until)
-        self.command(f"stop when time > {until - 1e-12:.6e}")
-        self.command("resume" if self.started else "run")
+            self.breakpoint(until + PAUSE_GUARD)
+        self.command(f"stop when time > {until - 1e-13:.7e}")
+        self.command("resume" if resuming else "run")
         self.started = True
         self.check(f"running to {until:.3e} s")
         if self.time() < until - 1e-12:
             raise SpiceError(f"the transient ended at {self.time():.3e} s, before {until:.3e} s")
+        if resuming and self.time() > until + LATE_LIMIT:
+            raise SpiceError(f"the transient paused at {self.time():.4e} s, after {until:.4e} s")
 
     def after_change(self):
         """Start short after a change of the sources.

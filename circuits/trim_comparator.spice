@@ -77,10 +77,9 @@ xsinkfix dfix nunit gnd gnd sg13_lv_nmos w=0.3u l=4u m=16 as=0.1p ad=0.1p ps=1.2
 xclk_in vdd gnd cmp_clk clkb trim_comparator_inv
 
 * Double-tail latch with a pmos first stage, which suits the 0.2 to 0.33 V preamp outputs. No
-* stack is more than two devices high, because a pmos StrongARM (tail, input and latch pmos in
-* series) left its latch pmos below threshold at vdd 1.14 V and did not resolve at slow. While
-* cmp_clk is low, ia and ib sit at gnd and out_a and out_b at vdd. After the rising edge the
-* faster of ia and ib turns off its output's pull-up first, and that output falls.
+* stack is more than two devices high, so it resolves at vdd 1.14 V. While cmp_clk is low, ia
+* and ib sit at gnd and out_a and out_b at vdd. After the rising edge the faster of ia and ib
+* turns off its output's pull-up first, and that output falls.
 
 * first stage
 * 8 um tail, 0.2 mA at VSG 1.1 V (lv pmos, L = 0.13 um)

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from benches.rlm import RecordError, figures, read_record, rlm
+from benches.rlm import RecordError, Spice, figures, read_record, rlm
 
 CASES = Path(__file__).parent / "cases"
 
@@ -60,3 +60,37 @@ def test_timeout_scores_zero():
 def test_bad_record_fails(name):
     with pytest.raises(RecordError):
         read_record(CASES / name)
+
+
+class _Log:
+    def write(self, text):
+        pass
+
+
+def _session():
+    session = Spice.__new__(Spice)
+    session.log = _Log()
+    session.errors = []
+    return session
+
+
+@pytest.mark.parametrize("line", [
+    b"stderr doAnalyses: TRAN:  Timestep too small; time = 6.6e-07, timestep = 6.25e-20",
+    b"stderr simulation aborted",
+    b"stderr Error: no such vector cmp_out",
+])
+def test_solver_failure_is_kept(line):
+    session = _session()
+    session._print(line, 0, None)
+    assert session.errors
+
+
+@pytest.mark.parametrize("line", [
+    b"stderr Warning: singular matrix:  check node xladder.xstring_p.j1",
+    b"stdout Total iterations = 27523",
+    b"stderr doAnalyses: pause requested",
+])
+def test_recovered_warning_is_not_a_failure(line):
+    session = _session()
+    session._print(line, 0, None)
+    assert not session.errors

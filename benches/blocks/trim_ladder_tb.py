@@ -20,7 +20,7 @@ UNITS = 160
 TAPS = (0, 1, 2, 7, 8, 53, 80, 85, 114, 126, 127)
 # pads at the outer symbol, about 0.2 and 0.6 V below vcc, from 50 ohm sources
 PAD_DROPS = {"padp": 0.2, "padn": 0.6}
-HOLD = 20e-9
+HOLD = 100e-9
 EDGE = 50e-12
 
 
@@ -46,7 +46,7 @@ def pwl(values, vdd):
     points = [f"0 {vdd * values[0]}"]
     for index in range(1, len(values)):
         start = index * HOLD
-        points += [f"{start:.4e} {vdd * values[index - 1]}", f"{start + EDGE:.4e} {vdd * values[index]}"]
+        points += [f"{start:.6e} {vdd * values[index - 1]}", f"{start + EDGE:.6e} {vdd * values[index]}"]
     return "pwl(" + " ".join(points) + ")"
 
 
@@ -88,7 +88,7 @@ def deck(header, vdd, vcc):
         # The tree nodes reach the strings only through switches, so a zero start gives a
         # singular matrix; the first window's select levels are solved from there by gmin stepping
         ".option klu",
-        f".tran 0.1n {len(windows) * HOLD:.4e} 0 1n",
+        f".tran 0.1n {len(windows) * HOLD:.4e} 0 5n",
         ".control",
         "set num_threads=1",
         "run",

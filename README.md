@@ -29,19 +29,19 @@ and no crosstalk. A short transistor run proves no low error rate, so the symbol
 |---|---|---|---|---|
 | PRBS13 through pads and short channel, typical | 0 errors | 0 errors in 128 symbols | `python3 benches/lane.py --corner typical` | schematic |
 | PRBS13, other corners | 0 errors, 127 symbols or more | 0 in 128 at slow_cold and fast; at slow ngspice stops 141 ps after the clocks start | `benches/lane.py --corner C` | schematic |
-| Smallest far-end eye, short preset, slow | ≥ 40 mV, ≥ 0.3 UI | slow_cold 32.2 mV, 0.363 UI; slow not run through (typical 27.9 mV, 0.310 UI; fast 28.1 mV, 0.312 UI) | as above | schematic |
+| Smallest far-end eye, short preset, slow | ≥ 40 mV, ≥ 0.3 UI | slow_cold 32.2 mV, 0.363 UI; slow not run through (typical 28.0 mV, 0.312 UI; fast 28.1 mV, 0.312 UI) | as above | schematic |
 | Line margin to the reading windows (plan budget 12 ps) | | 23.1 ps typical, 17.2 ps slow_cold, 28.8 ps fast | as above | schematic |
-| Largest output-stage VCE (kit limit 1.6 V) | | 1.262 V typical, 1.332 V slow_cold, 1.270 V fast | as above | schematic |
+| Largest output-stage VCE (kit limit 1.6 V) | | 1.263 V typical, 1.332 V slow_cold, 1.270 V fast | as above | schematic |
 | FIR code step, every code of every tap | 2% ±1%, monotonic | 1.84 to 2.22% at the four corners, 1.65 to 2.36% over 5 mismatch samples at typical, no reversal | `signoff sim signoff/lane.toml fir` | schematic |
 | COM, long channel, DER 1e-4 | ≥ 3 dB | 11.95 dB typical, 12.09 dB fast, 11.94 dB slow_cold; slow stops | `python3 benches/model.py --corner C` | model estimate |
-| Level mismatch after trim | ≥ 0.95 | not measured; the rlm bench has not finished a run | | |
+| Level mismatch after trim | ≥ 0.95 | 0.9863 to 0.9996 at the four corners, no mismatch; mismatch samples not run, and the bench is not in signoff yet (cost) | `python3 benches/rlm.py --corner C` | schematic |
 | Model against transistor eye | ≤ 20% | not compared by the lane yet | | |
 | Energy, long preset | ≤ 14 pJ/bit | not measured, the power bench is not built | | |
 | Logic bench | 0 failures, time-out on an untrimmable part, no unknown output after reset | 0 failures, time-out raised, 0 unknown outputs | `python3 benches/logic.py` | RTL in Icarus |
 | Return loss to 8 GHz (stretch) | ≥ 10 dB | 9.5 dB at 8 GHz at typical, 8.0 dB at slow, estimated from the pad capacitance | benches/blocks/out_tb.spice | schematic |
 
 The lane figures come from single standalone runs of `benches/lane.py` at each corner, made with the
-same decks that `signoff run` uses. One lane run costs 35 to 45 CPU minutes. The far-end eye at
+same decks that `signoff run` uses. One lane run costs about 28 CPU minutes (1651 s at typical). The far-end eye at
 typical is in doc/plots/eye_short_typical.png. Every row that is not met, and every part not built,
 stands in signoff/pending with its measured figure and reason. The channels are the project's own
 RLGC models (doc/plots/channel_loss.png, from `python3 -m model.channel plot --out doc/plots/channel_loss.png`), 6.0 dB (short) and

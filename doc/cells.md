@@ -61,6 +61,8 @@ the branch on the highest clock takes the tail.
 | tail_dac | vcc vdd gnd vbd c0 c1 c2 c3 c4 c5 t0 t1 t2 t3 t4 tm tl (parameter wcas) | 6-bit code c (CMOS, static), trim t (offset binary, 8 = 0 %). tm sinks 2/3 and tl 1/3 of code × 0.32 mA at full swing; tl is scaled by 1 + (t - 8) %. |
 | output_network | vcc gnd padp padn | 50 Ω rppd loads to vcc, ESD diodes to vcc and gnd, pad capacitance: 200 fF a side in all |
 | bias | vcc vdd gnd iref swing vbt vbd | the reference mirror and the 60 % swing scaling |
+| trim_ladder | vcc vdd gnd padp padn tap_select0 ... tap_select6 trim_mode0 trim_mode1 cmp_inp cmp_inn | one string of 160 equal rppd units from vcc to each pad, tap k at k/160 of vcc - Vpad; trim_mode picks the strings and the comparator inputs, and 0 (mission mode) floats the strings behind 10 kΩ. Not wired into tx_slice yet |
+| trim_comparator | vcc vdd gnd vbt inp inn cmp_clk cmp_offset0 ... cmp_offset4 cmp_out | hv nmos preamp from vcc folded to vdd, double-tail latch on the rising edge of cmp_clk, SR latch on the output; cmp_offset is offset binary (16 adds nothing). Not wired into tx_slice yet |
 
 ## Lines and taps
 
@@ -97,3 +99,28 @@ A clk250 period carries 64 symbols, s = 0 to 63 in time order, with msb = d[2s+1
 Symbol s leaves in 1 GHz frame k = s div 16, on line ℓ = s mod 4, in the mux4_cml quarter
 q = (s mod 16) div 4. The mux4_cmos of line ℓ, bit b and quarter q takes d[2(16k + 4q + ℓ) + b] on
 its input k.
+
+## Crossed corners
+
+The four locked corners pair slow process with low supplies and fast process with high supplies.
+To find blocks that depend on that pairing, every block testbench was also run once at five crossed
+corners. They are not locked corners and are not part of sign-off. `python3 benches/blocks/crossed.py
+CORNER RUN` writes the corner header and the kit's .spiceinit into a run folder, and the testbench is
+then run there as at a locked corner.
+
+| Corner | MOS | Temperature | vdd | vcc | res, cap, hbt |
+|---|---|---|---|---|---|
+| slow_cold_high | ss | -20 °C | 1.26 V | 2.625 V | wcs |
+| fast_hot_low | ff | 110 °C | 1.14 V | 2.375 V | bcs |
+| fast_slow_passives | ff | 25 °C | 1.2 V | 2.5 V | wcs |
+| slow_fast_passives | ss | 25 °C | 1.2 V | 2.5 V | bcs |
+| fast_hot_high | ff | 110 °C | 1.26 V | 2.625 V | bcs |
+
+Every figure below comes from the transistor schematic with estimated wire loads, one run a corner.
+The limits that apply are those of the locked corners: npn13G2 VCE at most 1.6 V, sg13_lv at most
+1.32 V between any two terminals, and selector_main settled to 5% within 50 ps of its window. The
+selector figures are from sel_tb (64 symbols a selector), the line margins from cmlser_tb (6 ns
+with a 2 ps step ceiling, judged from 3 ns on), and the CMOS figures from cmos_tb (320 samples).
+
+| Corner | sel_tb: 5% settling, side / main msb / main lsb | sel_tb: largest VCE, sg13_lv | cmlser_tb: smallest D, L margin | cmos_tb | out_tb: full swing, code steps, return loss at 8 GHz | bias_tb: vbt, 1 µm probe |
+|---|---|---|---|---|---|---|

@@ -67,14 +67,14 @@ of `python3 benches/lane.py --corner C` (schematic), comparing 128 symbols.
 
 | Corner | Symbol errors | Smallest eye | Line margin | Largest output VCE | CPU time |
 |---|---|---|---|---|---|
-| typical | 0 of 128 | 27.9 mV, 0.310 UI | 23.1 ps | 1.262 V | 2596 s |
+| typical | 0 of 128 | 28.0 mV, 0.312 UI | 23.1 ps | 1.263 V | 1651 s |
 | slow_cold | 0 of 128 | 32.2 mV, 0.363 UI | 17.2 ps | 1.332 V | 2233 s |
 | fast | 0 of 128 | 28.1 mV, 0.312 UI | 28.8 ps | 1.270 V | 2460 s |
 | slow | ngspice stops 141 ps after the clocks start | | | | |
 
-The eye misses the specification's 40 mV at slow_cold. The typical run simulated a longer stretch
-than the other two (17.8 ns after the clocks' start against 13.5 ns), hence its CPU time. The
-slow corner's stop is described in doc/failures.md.
+The eye misses the specification's 40 mV at slow_cold. The typical run used the lane's final step
+limiter (two 40 GHz sines in quadrature); slow_cold and fast ran with one 60 GHz sine, which takes
+about 20% more steps, hence their CPU time. The slow corner's stop is described in doc/failures.md.
 
 ## FIR code steps
 
@@ -159,7 +159,19 @@ decisions come out right. The range spans codes 0 to 31 and is monotonic over th
 benches/blocks/trim_ladder_tb.py measures the tap fractions of both strings through the
 comparator input mux, with the pads at vcc - 0.2 V and vcc - 0.6 V behind 50 Ω.
 
-LADDER_TABLE
+| Tap | 0 | 1 | 8 | 53 | 80 | 114 | 127 |
+|---|---|---|---|---|---|---|---|
+| Ideal, k/160 | 0.000% | 0.625% | 5.000% | 33.125% | 50.000% | 71.250% | 79.375% |
+| padn string | 0.305% | 0.928% | 5.290% | 33.322% | 50.156% | 71.329% | 79.437% |
+| padp string | 0.455% | 0.931% | 5.290% | 33.317% | 50.183% | 71.283% | 79.440% |
+
+The fractions are shares of vcc - Vpad at typical (schematic, no mismatch), each read 99.5 ns
+after the tap changed. Each tap sits about 0.3% of the span further from vcc than k/160 at the
+top of the string, shrinking towards the pad end, which is the drop across the strings' supply
+switch. rho and lambda are both read through it, so most of it cancels in the trim. The padp
+string's tap 0 is the first window after the change from trim_mode 1 to 2, and we take its extra
+0.15% as settling. A jump of many taps needs more than 20 ns to settle (held for 20 ns instead,
+the taps read up to 1.7% off). The other corners were not run.
 
 The level mismatch ratio (RLM) is the smallest of the three level spacings over their mean, from
 the four static differential levels at the bench receiver (floating 100 Ω and 200 fF a side).
@@ -169,7 +181,23 @@ the ladder and the comparator. The pre-drivers are bench sources at the selector
 150 Ω and 20 fF. The untrimmed levels are read at trim 8 before the run, and the trimmed levels at
 the code that the run found.
 
-RLM_TABLE
+| Corner | rlm_untrimmed | rlm_trimmed | Trim code (flips) | rho tap, lambda tap | Decisions | CPU |
+|---|---|---|---|---|---|---|
+| typical | 0.9996 | 0.9996 | 8 (6, 9) | 54, 114 | 74 | 400 s |
+| slow | 0.9987 | 0.9987 | 8 (6, 7) | 58, 116 | 78 | 433 s |
+| slow_cold | 0.9988 | 0.9863 | 9 (7, 10) | 57, 116 | 77 | 433 s |
+| fast | 0.9992 | 0.9876 | 9 (6, 10) | 51, 112 | 72 | 390 s |
+
+Each row is one run of `python3 benches/rlm.py --corner CORNER` (schematic, no mismatch), which
+meets the specification's 0.95 at every corner. Without mismatch the untrimmed part is already
+within 0.2% of equal spacing, so these runs show that the loop closes and where it lands, not how
+much it corrects. At slow_cold and fast the trim lands one code above trim 8, which costs about
+1.2% of RLM. No mismatch sample has finished a run yet, and signoff does not run the
+bench yet, because its 24 runs would cost CI too much (signoff/pending).
+
+The bench runs with settle_cycles 8 and tap_cycles 4, because the comparator inputs need about
+48 ns to settle after a trim or ladder step in this deck. One sample costs 6.5 to 7.2 CPU minutes, and
+the rho search, one decision a tap from tap 0, makes 51 to 58 of the 72 to 78 decisions.
 
 ## Supply current by block
 

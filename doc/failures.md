@@ -264,6 +264,20 @@ symbols apart with 4 ps steps.
 used for every run; with c(-3) at 3 and c(0) at 47 Newton failed at once, because the DAC gate nodes
 of the changed bits were pinned to the wrong rail. Each run now has a driver seed at its own codes.
 
+**The static deck lost its operating point at slow_cold.** It set the four symbols one after
+another with `alter` on the line sources, and at slow_cold every operating point after an alter
+(of `op` and of a short transient alike) failed gmin and source stepping. The same deck with no
+alter converged in seconds through a short transient. Each symbol now has its own deck and seed,
+and each deck takes its levels from the first point of a 2 ps transient.
+
+**The slow corner stops at the first clock edge.** At slow (110 °C) every block deck's operating
+point needs gmin stepping (about 5 minutes), and with 4 ps steps the transient stops with
+'timestep too small' on clock_buffer's ck0p follower (xclock.xqe0p) at 130.5 ps, inside the first
+ck0p edge (112.5 to 137.5 ps), with cshunt=1e-16 as well. A run with 1 ps steps passes (the c(-3) pulses took
+804 s), but a whole slow corner at 1 ps would take more than an hour, beyond the bench's time
+limit, so the bench reports the stop. The cause of the stop at 4 ps is the same Newton failure as
+the lane's at slow (the Lane section above) and is not found yet.
+
 ## Trim ladder, comparator and rlm bench
 
 **The ladder's operating point took 1600 Newton iterations.** The tree nodes of the tap mux are
@@ -335,12 +349,15 @@ short of its stop.
 **Steps of a few ns after a change stopped the output devices.** Without the clock grid source,
 the only breakpoint after a stop was the end of the run, so the first step after a source change
 was a tenth of the last step, up to 5 ns, and xout.xqmp's VBIC model went to NaN 2.4 ns after the
-first change of the held symbol. Breakpoints 0.1 and 1 ns after every change carried one typical
-run through, but with longer waits the same stop came back 1.35 ns after a ladder step at typical
-and 5 ns after the start of the trim at slow, with Sparse as with KLU. A replay of the slow run's
-events with a 1 ns step limit ran through, so the transient now has a TMAX of 1 ns. The static
-waits then cost steps, but no run has stopped since. The failing runs before this work started
-from uic with a 1 ns supply ramp or met a change in a single long step.
+first change of the held symbol. The bench now sets breakpoints 0.1 and 1 ns after every change.
+That carried one typical run through. With trtol raised to 20 the same stop came back 1.35 ns after
+a ladder step at typical and 4 ns after the trim's first mode change at slow, and a replay of the
+slow run's events stopped there with Sparse as with KLU. A 1 ns step limit without the two
+breakpoints still stopped at slow (a whole typical run passed, at 693 CPU s), and with them a
+replay of the slow events ran through. At the slow stop a ladder level shifter was still in
+contention (below), which is our best explanation but was not proven. With the shifters fixed,
+trtol back at 7, the two breakpoints and the 50 ns limit, runs finished at typical, slow,
+slow_cold and fast.
 
 **The ladder's level shifters were ratioed too close.** Their 2 µm hv nmos pull-downs at VGS
 1.14 V only just overcame the 1 µm hv pmos keepers at slow, so a select line took 7 ns to flip at
@@ -351,8 +368,8 @@ flip the line in 1.5 to 2 ns at slow and slow_cold.
 **The comparator stayed metastable under long steps.** Stepping from the clock edge in steps of a
 few hundred ps carried both second-stage outputs to 0.6 V, where they stayed with 53 mV at the
 preamp outputs, and the SR latch read garbage. The bench sets breakpoints every 100 ps for 0.8 ns
-after each rising cmp_clk (ngspice shared library, ngSpice_SetBkpt), which gives the same
-decisions as 20 ps breakpoints. An isolated sine source for step control did not work here,
+after each rising cmp_clk (ngspice shared library, ngSpice_SetBkpt). Over cmp_offset 12 to 15,
+where the decision changes at typical, 50 ps breakpoints gave the same decisions. An isolated sine source for step control did not work here,
 because the steps aliased to its period, and altering a pulse source's parameters moves its
 waveform but not its breakpoints.
 
@@ -360,19 +377,14 @@ waveform but not its breakpoints.
 every clock edge of the trim logic also cut the step size back every 8 ns during long waits. It
 is gone, and every stop is a breakpoint of its own, set through the shared library.
 
-**The static deck lost its operating point at slow_cold.** It set the four symbols one after
-another with `alter` on the line sources, and at slow_cold every operating point after an alter
-(of `op` and of a short transient alike) failed gmin and source stepping. The same deck with no
-alter converged in seconds through a short transient. Each symbol now has its own deck and seed,
-and each deck takes its levels from the first point of a 2 ps transient.
-
-**The slow corner stops at the first clock edge.** At slow (110 °C) every block deck's operating
-point needs gmin stepping (about 5 minutes), and with 4 ps steps the transient stops with
-'timestep too small' on clock_buffer's ck0p follower (xclock.xqe0p) at 130.5 ps, inside the first
-ck0p edge (112.5 to 137.5 ps), with cshunt=1e-16 as well. A run with 1 ps steps passes (the c(-3) pulses took
-804 s), so the bench drops to 1 ps for the rest of a corner after the first such stop. A whole slow
-corner then takes more than an hour and has not been run to the end; the cause of the stop at
-4 ps is not found.
+**A pause came up to 43 ns after its stop.** ngspice pauses one step after a `stop when`
+condition holds, and the step after a breakpoint is a tenth of the gap to the next one, so with
+nothing beyond the stop's own breakpoint the pause came about 5 ns late, and once 43 ns. Events
+then reached the deck late, and in one mismatch sample at typical the next stop fell in the past
+and its breakpoint was refused, which ended the run. The bench now sets a second breakpoint 10 ps
+after every stop, which brings each pause within 1 ps of its time in a small shared-library deck,
+and fails any pause more than 0.1 ns late. The corner runs in doc/datasheet.md were made before
+this change, and their event traces show events up to about 4 ns off the logic's clock grid.
 
 ## FIR bench
 
@@ -401,3 +413,15 @@ level still moving by 1.4% of full swing at the plateau's end. The plateau now d
 bit above bit 2 that a code change flips (3.2 µs for 31 to 32 and for each tap's first code), and
 the bench fails when any plateau end still drifts by more than 0.1% of full swing. The largest
 drift is now 0.035%, at slow_cold.
+
+## Crossed corners
+
+**cmos_tb found no operating point at 25 °C with crossed passives.** At fast process with slow
+passives and at slow process with fast passives, gmin and source stepping failed and the transient
+op stopped with vbt at NaN after 40 s. The same nodeset on vbt as in sel_tb (0.85 V) let both runs
+through, with 0 errors in 320 samples.
+
+**cmos_tb printed 0 errors from a run that never started.** Its measurements keep their start
+values when the transient fails, so both failed runs above printed "0 of 320 samples". The deck now
+checks that the transient reached 26 ns and otherwise stops with exit status 1 before printing any
+figure.

@@ -179,6 +179,8 @@ def deck(header, netlist, vdd, vcc, plateaus, stop):
         "set num_threads=1",
         "run",
         "rusage everything",
+        "* a run of microseconds with ps steps needs more than wrdata's six digits to keep time rising",
+        "set numdgt=12",
         "set wr_vecnames",
         "wrdata fir.dat v(padp) v(padn)",
         "quit",

@@ -196,6 +196,8 @@ def deck(header, netlist, channel_file, words, vdd, vcc, preset, stop):
         "option klu",
         "run",
         "rusage everything",
+        "* steps well under 1 ps at 360 ns need more than wrdata's six digits to keep time rising",
+        "set numdgt=12",
         "set wr_vecnames",
         f"wrdata lane.dat {' '.join(vectors)}",
         ".endc",

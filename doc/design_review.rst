@@ -140,8 +140,8 @@ findings are L1 to L13.
      - serious
      - From the clocks' start two capacitors on isolated 40 GHz sines in quadrature bound the
        steps to about 3.4 ps, while the static bias settling keeps steps of up to 1 ns.
-     - The lane at every corner. A reproducer ran at 3 and 4 ps and stopped at 6 and 8 ps
-       (doc/failures.md).
+     - The lane at every corner, 0 errors in 128 symbols each. A reproducer ran at 3 and 4 ps
+       and stopped at 6 and 8 ps (doc/failures.md).
    * - L3
      - No operating point of the whole lane, and a 300 ns hold that does not cover slow (vbd
        needs 350 ns there).
@@ -156,7 +156,8 @@ findings are L1 to L13.
      - serious
      - Summing pairs at 1.2 mA into 167 Ω, separate window followers for the selectors (1.5 mA)
        and the latches (1 mA), real loads on selector_main.
-     - sel_tb at every corner. selector_main still misses 50 ps at slow and stays open.
+     - sel_tb at every corner: the main tap settles in 36.7 ps (msb) and 37.7 ps (lsb) at slow and
+       the side selectors in 45.8 ps. The window devices' VBC is still +0.43 to +0.53 V.
    * - L5
      - selector_main's followers differed from clock_buffer's, and put a tail drain at 1.319 V at
        fast process, 2.625 V and 110 °C.

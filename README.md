@@ -27,22 +27,22 @@ and no crosstalk. A short transistor run proves no low error rate, so the symbol
 
 | Row of the specification | Limit | Result | Run | Source |
 |---|---|---|---|---|
-| PRBS13 through pads and short channel, typical | 0 errors | 0 errors in 128 symbols | `python3 benches/lane.py --corner typical` | schematic |
-| PRBS13, other corners | 0 errors, 127 symbols or more | 0 in 128 at slow_cold and fast; at slow ngspice stops 141 ps after the clocks start | `benches/lane.py --corner C` | schematic |
-| Smallest far-end eye, short preset, slow | ≥ 40 mV, ≥ 0.3 UI | slow_cold 32.2 mV, 0.363 UI; slow not run through (typical 28.0 mV, 0.312 UI; fast 28.1 mV, 0.312 UI) | as above | schematic |
-| Line margin to the reading windows (plan budget 12 ps) | | 23.1 ps typical, 17.2 ps slow_cold, 28.8 ps fast | as above | schematic |
-| Largest output-stage VCE (kit limit 1.6 V) | | 1.263 V typical, 1.332 V slow_cold, 1.270 V fast | as above | schematic |
+| PRBS13 through pads and short channel, typical | 0 errors | 0 errors in 128 symbols | `signoff run signoff/lane.toml`, bench lane | schematic |
+| PRBS13, every corner | 0 errors, 127 symbols or more | 0 in 128 at typical, slow, slow_cold and fast (schematic selector, the drawn one is not built) | as above | schematic |
+| Smallest far-end eye, short preset, slow | ≥ 40 mV, ≥ 0.3 UI | slow 27.1 mV, 0.318 UI; slow_cold 32.0 mV, 0.363 UI (typical 28.0 mV, 0.312 UI): width met, height not | as above | schematic |
+| Line margin to the reading windows (plan budget 12 ps) | | 23.1 ps typical, 13.7 ps slow, 17.2 ps slow_cold, 28.8 ps fast | as above | schematic |
+| Largest output-stage VCE (kit limit 1.6 V) | | 1.263 V typical, 1.211 V slow, 1.331 V slow_cold, 1.272 V fast | as above | schematic |
 | FIR code step, every code of every tap | 2% ±1%, monotonic | 1.84 to 2.22% at the four corners, 1.65 to 2.36% over 5 mismatch samples at typical, no reversal | `signoff sim signoff/lane.toml fir` | schematic |
 | COM, long channel, DER 1e-4 | ≥ 3 dB | 11.95 dB typical, 12.09 dB fast, 11.94 dB slow_cold; slow stops | `python3 benches/model.py --corner C` | model estimate |
-| Level mismatch after trim | ≥ 0.95 | 0.9863 to 0.9996 at the four corners, no mismatch; mismatch samples not run, and the bench is not in signoff yet (cost) | `python3 benches/rlm.py --corner C` | schematic |
+| Level mismatch after trim | ≥ 0.95 | 0.9863 to 0.9996 at the four corners without mismatch; 0.990 to 0.9985 in 4 of 5 mismatch samples at typical (the fifth stopped); the bench is not in signoff yet (cost) | `python3 benches/rlm.py --corner C`; the samples through `signoff sim` with the bench listed | schematic |
 | Model against transistor eye | ≤ 20% | not compared by the lane yet | | |
 | Energy, long preset | ≤ 14 pJ/bit | not measured, the power bench is not built | | |
 | Logic bench | 0 failures, time-out on an untrimmable part, no unknown output after reset | 0 failures, time-out raised, 0 unknown outputs | `python3 benches/logic.py` | RTL in Icarus |
 | Return loss to 8 GHz (stretch) | ≥ 10 dB | 9.5 dB at 8 GHz at typical, 8.0 dB at slow, estimated from the pad capacitance | benches/blocks/out_tb.spice | schematic |
 
-The lane figures come from single standalone runs of `benches/lane.py` at each corner, made with the
-same decks that `signoff run` uses. One lane run costs about 28 CPU minutes (1651 s at typical). The far-end eye at
-typical is in doc/plots/eye_short_typical.png. Every row that is not met, and every part not built,
+The lane figures come from the clean-clone `signoff run` of the lane bench. One lane run costs 28 to
+38 CPU minutes (1653 s at slow, 1759 s at typical, 2048 s at slow_cold, 2242 s at fast). The far-end eye at
+typical, written by `make lane` from the same deck, is doc/plots/eye_short_typical.png. Every row that is not met, and every part not built,
 stands in signoff/pending with its measured figure and reason. The channels are the project's own
 RLGC models (doc/plots/channel_loss.png, from `python3 -m model.channel plot --out doc/plots/channel_loss.png`), 6.0 dB (short) and
 16.0 dB (long) at 8 GHz, and no compliance with any standard is claimed.
@@ -58,7 +58,11 @@ Each command installs the Python packages it needs into `.venv` on first use.
 | `make logic` | the logic's cocotb bench in Icarus |
 | `make check` | the tests, then `signoff run` on every configuration in signoff/ |
 
-`.ci/run` installs the Debian packages it uses and then runs `make check`.
+`.ci/run` installs the Debian packages it uses and then runs `make check`. On a clean clone with an
+empty HOME it took 48.5 minutes of wall time on 8 cores and 245 CPU minutes, most of them the lane
+at four corners (about 130), the model bench (about 50) and the fir bench with its fault (about 40).
+On a 2-core machine that would exceed CI's 120 minutes, so the model and lane benches must get
+cheaper before the project moves to one.
 
 The project needs these tools on PATH: ngspice 45, Icarus Verilog, and `signoff`, the project's
 sign-off command. signoff runs the benches at the typical, slow, slow_cold and fast corners and

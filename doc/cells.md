@@ -89,6 +89,7 @@ the start of window ℓ+2.
 | mux4_cml out (D) | three selector inputs and one latch_cml input, 30 fF of wire a side |
 | latch_cml out (L) | two selector inputs (selector_main and c(1)), 30 fF of wire a side |
 | selector out | one tap_output pair, 20 fF of wire a side |
+| tap_output collectors | output_network and the channel, which block testbenches model as 100 Ω across the pads |
 | clock_buffer w (each) | eight selector lower-stage bases, 30 fF of wire |
 | clock_buffer wl (each) | eight latch_cml lower-stage bases, 30 fF of wire |
 | clock_buffer kp/kn | eight mux4_cml retiming clock pairs, 40 fF of wire a side |
@@ -117,10 +118,42 @@ then run there as at a locked corner.
 | fast_hot_high | ff | 110 °C | 1.26 V | 2.625 V | bcs |
 
 Every figure below comes from the transistor schematic with estimated wire loads, one run a corner.
-The limits that apply are those of the locked corners: npn13G2 VCE at most 1.6 V, sg13_lv at most
-1.32 V between any two terminals, and selector_main settled to 5% within 50 ps of its window. The
-selector figures are from sel_tb (64 symbols a selector), the line margins from cmlser_tb (6 ns
-with a 2 ps step ceiling, judged from 3 ns on), and the CMOS figures from cmos_tb (320 samples).
+The limits are those of the locked corners: npn13G2 VCE at most 1.6 V, sg13_lv at most 1.32 V
+between any two terminals, and the main tap's selectors settled to 5% within 50 ps of their
+62.5 ps window. sel_tb compares 64 symbols a selector. cmlser_tb was run for 6 ns with a 2 ps step
+ceiling and judged from 3 ns on, which gives two to seven moves a line. The locked corners are
+listed for comparison, from the same testbenches and the same settings.
 
-| Corner | sel_tb: 5% settling, side / main msb / main lsb | sel_tb: largest VCE, sg13_lv | cmlser_tb: smallest D, L margin | cmos_tb | out_tb: full swing, code steps, return loss at 8 GHz | bias_tb: vbt, 1 µm probe |
-|---|---|---|---|---|---|---|
+| Corner | sel_tb 5% settling, side / main msb / main lsb (ps) | symbol errors | largest npn13G2 VCE | largest sg13_lv difference | lowest selector tail | cmlser_tb smallest D margin (ps) | smallest L margin (ps) |
+|---|---|---|---|---|---|---|---|
+| slow_cold_high | 26.1 / 24.3 / 28.3 | 0 | 1.546 V | 1.013 V | 0.55 V | not run | not run |
+| fast_hot_low | 23.0 / 22.5 / 24.5 | 0 | 1.270 V | 1.045 V | 0.63 V | 29.0 (D2l) | 53.4 (L2m) |
+| fast_slow_passives | 28.9 / 26.6 / 29.6 | 0 | 1.468 V | 0.944 V | 0.52 V | 17.7 (D2l) | 50.3 (L2m) |
+| slow_fast_passives | 17.7 / 18.6 / 20.6 | 0 | 1.380 V | 1.076 V | 0.60 V | 29.6 (D3m) | 53.9 (L2m) |
+| fast_hot_high | 24.0 / 22.5 / 23.5 | 0 | 1.285 V | 1.280 V | 0.88 V | 29.4 (D2l) | 53.6 (L2m) |
+| typical | 22.7 / 22.2 / 25.2 | 0 | 1.427 V | 1.010 V | 0.56 V | 24.7 (D2l) | 52.2 (L2m) |
+| slow | 45.8 / 36.7 / 37.7 | 0 | 1.375 V | 1.007 V | 0.54 V | 15.1 (D2l) | 49.7 (L2m) |
+| slow_cold | 25.8 / 25.4 / 28.4 | 0 | 1.523 V | 0.912 V | 0.32 V | 18.7 (D2l) | 50.7 (L2m) |
+| fast | 16.5 / 17.1 / 19.1 | 0 | 1.422 V | 1.154 V | 0.65 V | 28.8 (D3m) | 54.3 (L2m) |
+
+The VCE and sg13_lv figures include the clock_buffer in sel_tb. The plan's budget for a line margin
+is 12 ps.
+
+| Corner | cmos_tb window errors | switch drain | cascode VCE | out_tb full swing (Vppd) | code steps 1 to 50 | output VCE, sg13_lv drain | return loss at 8 GHz | bias_tb vbt, 1 µm tail |
+|---|---|---|---|---|---|---|---|---|
+| slow_cold_high | 0 of 320 | 1.24 V | 1.51 V | 0.815 | 1.89 to 2.20%, 0 reversed | 1.27 V, 1.04 V | 8.5 dB | 0.902 V, 103 µA |
+| fast_hot_low | 0 of 320 | 1.10 V | 1.40 V | 0.789 | 1.85 to 2.18%, 0 reversed | 1.16 V, 0.81 V | 10.2 dB | 0.872 V, 103 µA |
+| fast_slow_passives | 0 of 320 | 1.17 V | 1.45 V | 0.852 | 1.87 to 2.22%, 0 reversed | 1.24 V, 0.84 V | 8.3 dB | 0.801 V, 105 µA |
+| slow_fast_passives | 0 of 320 | 1.18 V | 1.43 V | 0.743 | 1.89 to 2.20%, 0 reversed | 1.23 V, 1.03 V | 10.6 dB | 0.931 V, 102 µA |
+| fast_hot_high | 0 of 320 | 1.21 V | 1.56 V | 0.807 | 1.85 to 2.18%, 0 reversed | 1.16 V, 0.82 V | 10.3 dB | 0.873 V, 104 µA |
+
+sel_tb found no wrong symbol and cmos_tb no wrong sample at any crossed corner, and no device went
+past its limit. The closest are the window followers of selector_main at slow_cold_high (VCE
+1.546 V), the level shifter's npn13G2 cascode at fast_hot_high (VCE 1.56 V) and the select
+followers' tails in clock_buffer at fast_hot_high (1.280 V). cmlser_tb measures line timing only,
+not the order of the data. At slow_fast_passives the full swing is 0.743 Vppd, 7% under 0.8 Vppd,
+and the cause was not traced. The code steps are shares of each corner's own full swing and stay
+inside 2% ±1%. With slow passives the return loss at 8 GHz is 8.3 to 8.5 dB, as at the locked slow
+corners. bias_tb's start-up ran 10 ns and, as at the locked corners, vbt and vbd had not settled by
+then. The cmlser_tb run at slow_cold_high was stopped before it finished, so that corner has no
+line margin.

@@ -55,26 +55,26 @@ The trim ladder and comparator ports of the plan are not built yet.
 | Pad capacitance a side | 267 fF (slow 292 fF), of which 200 fF pad and ESD | | benches/blocks/out_tb.spice | schematic |
 | Largest output-stage VCE | 1.33 V | PAM4 pattern, fast corner (limit 1.6 V) | benches/blocks/out_tb.spice | schematic |
 | Bias settling after power-up | vbt 78 to 82 ns, vbd 252 to 273 ns, to 1% | typical and slow_cold | benches/blocks/bias_tb.spice | schematic |
-| Smallest D-line margin to its reading windows | 21.9 ps (fast) to 28.4 ps (slow_cold) | plan budget 12 ps | benches/blocks/cmlser_tb.py | schematic |
+| Smallest D-line margin to its reading windows | 15.1 ps (slow) to 28.8 ps (fast); L lines 49.7 ps or more | plan budget 12 ps, real selector and latch loads, 6 ns runs with 2 to 7 transitions a line | benches/blocks/cmlser_tb.py | schematic |
 | Pre-driver (selector) output | 0.42 to 0.48 V below vcc, swing 0.28 to 0.32 V | all four corners | benches/blocks/sel_tb.py | schematic |
-| Selector settling to 5% in its 62.5 ps window | 19 to 38 ps, but 62.5 ps at slow | slow misses, see doc/failures.md | benches/blocks/sel_tb.py | schematic |
+| Selector settling to 5% in its 62.5 ps window | side 16.5 to 45.8 ps, main tap msb 17.1 to 36.7 ps and lsb 19.1 to 37.7 ps (slowest at slow) | real tap and far-end loads, 64 symbols a selector, all four corners | benches/blocks/sel_tb.py | schematic |
 
 ## Lane, short preset, short channel
 
 PRBS13 from d[] through every transistor block, the pads and the short channel into the 100 Ω bench
-receiver, with the short preset's codes (0, 0, 2, 48, 0). Each figure comes from one standalone run
-of `python3 benches/lane.py --corner C` (schematic), comparing 128 symbols.
+receiver, with the short preset's codes (0, 0, 2, 48, 0), comparing 128 symbols at each corner.
+The figures come from the clean-clone `signoff run signoff/lane.toml` (bench lane, schematic; the
+selector is the schematic one, because the drawn selector is not built yet).
 
 | Corner | Symbol errors | Smallest eye | Line margin | Largest output VCE | CPU time |
 |---|---|---|---|---|---|
-| typical | 0 of 128 | 28.0 mV, 0.312 UI | 23.1 ps | 1.263 V | 1651 s |
-| slow_cold | 0 of 128 | 32.2 mV, 0.363 UI | 17.2 ps | 1.332 V | 2233 s |
-| fast | 0 of 128 | 28.1 mV, 0.312 UI | 28.8 ps | 1.270 V | 2460 s |
-| slow | ngspice stops 141 ps after the clocks start | | | | |
+| typical | 0 of 128 | 28.0 mV, 0.312 UI | 23.1 ps | 1.263 V | 1759 s |
+| slow | 0 of 128 | 27.1 mV, 0.318 UI | 13.7 ps | 1.211 V | 1653 s |
+| slow_cold | 0 of 128 | 32.0 mV, 0.363 UI | 17.2 ps | 1.331 V | 2048 s |
+| fast | 0 of 128 | 28.1 mV, 0.313 UI | 28.8 ps | 1.272 V | 2242 s |
 
-The eye misses the specification's 40 mV at slow_cold. The typical run used the lane's final step
-limiter (two 40 GHz sines in quadrature); slow_cold and fast ran with one 60 GHz sine, which takes
-about 20% more steps, hence their CPU time. The slow corner's stop is described in doc/failures.md.
+The eye misses the specification's 40 mV at slow and slow_cold. The lane carries no trim ladder or
+comparator yet (signoff/pending).
 
 ## FIR code steps
 
@@ -192,8 +192,21 @@ Each row is one run of `python3 benches/rlm.py --corner CORNER` (schematic, no m
 meets the specification's 0.95 at every corner. Without mismatch the untrimmed part is already
 within 0.2% of equal spacing, so these runs show that the loop closes and where it lands, not how
 much it corrects. At slow_cold and fast the trim lands one code above trim 8, which costs about
-1.2% of RLM. No mismatch sample has finished a run yet, and signoff does not run the
-bench yet, because its 24 runs would cost CI too much (signoff/pending).
+1.2% of RLM. The mismatch samples are in the table below.
+
+| Typical, mismatch sample | rlm_untrimmed | rlm_trimmed | Trim code (flips) | CPU |
+|---|---|---|---|---|
+| 1 | 0.9809 | 0.9900 | 7 (5, 6) | 421 s |
+| 2 | run stopped, no figure | | | |
+| 3 | 0.9941 | 0.9985 | 9 (7, 10) | 455 s |
+| 4 | 0.9818 | 0.9941 | 7 (4, 7) | 462 s |
+| 5 | 0.9828 | 0.9939 | 11 (10, 12) | 523 s |
+
+These come from `signoff sim signoff/lane.toml rlm --corner typical --samples 5` (schematic,
+the run's own nominal point gave 0.9996 and 0.9996 as above). Sample 2 stopped on a late pause of
+the transient, since fixed in the bench (doc/failures.md); only sample 5 ran with that fix.
+Mismatch samples at slow, slow_cold and fast were not run. signoff does not run the rlm bench yet, because its 24 runs
+(four corners and five samples at each) would take CI past its time limit on two cores.
 
 The bench runs with settle_cycles 8 and tap_cycles 4, because the comparator inputs need about
 48 ns to settle after a trim or ladder step in this deck. One sample costs 6.5 to 7.2 CPU minutes, and

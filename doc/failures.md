@@ -68,13 +68,15 @@ seconds (11,920 time points, 2,618 of them rejected, 0.17 s of device evaluation
 over 21 symbols, which cut the run to 13.5 ns after the clocks' start: 2233 s at slow_cold and
 2460 s at fast with the 60 GHz limiter, before the change to the quadrature pair.
 
-**The slow corner stops 141 ps after the clocks start.** At slow (110 °C) the lane stops with
-"timestep too small" while ck0 falls for the first time, with steps already bounded near 2.5 ps.
-ngspice first reports NaN in the npn13G2 self-heating, then singular matrices, so it is the same
-Newton failure as above, at a smaller step. A limiter started 1 ns before the clocks, Sparse, gmin
-of 1e-10 and bleeds on every tail node all stopped at the same instant. Steps bounded near 1.7 ps
-(an 80 GHz quadrature pair) ran through the first 0.5 ns, but would double the cost of the run,
-and were not run to the end. The same design stopped the model's block decks at slow. Still open.
+**The slow corner stopped 141 ps after the clocks start.** At slow (110 °C), with one 60 GHz sine
+bounding the steps, the lane stopped with "timestep too small" while ck0 fell for the first time,
+with steps already near 2.5 ps. ngspice first reported NaN in the npn13G2 self-heating, then
+singular matrices, so it is the same Newton failure as above. A limiter started 1 ns before the
+clocks, Sparse, gmin of 1e-10 and bleeds on every tail node all stopped at the same instant. The
+quadrature pair of 40 GHz sines takes steps of the same size on average but in another sequence,
+and with it the slow lane runs through (0 errors in 128 symbols, 1653 CPU seconds). That passes,
+but it shows that the ceiling has little margin at slow: a step that lands badly on a latch's
+regeneration can still stop a run.
 
 ## CML clocking and 4:1
 

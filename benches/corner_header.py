@@ -52,6 +52,25 @@ def write(name, folder):
     write_spiceinit(folder)
 
 
+def standalone_setup(corner_name, folder, cells, label):
+    """Header, .spiceinit and the listed leaf cells for a bench run outside signoff."""
+    write(corner_name, folder)
+    netlist = Path(folder) / "cells.spice"
+    text = [f"* leaf cells of {label}, copied from circuits/ for corner {corner_name}"]
+    for cell in cells:
+        text.append((ROOT / "circuits" / f"{cell}.spice").read_text())
+    netlist.write_text("\n".join(text))
+    entry = corner(corner_name)
+    return Path(folder) / "corner.spice", netlist, entry["vdd"], entry["params"]["vcc"]
+
+
+def signoff_setup(folder):
+    """Header, netlist and supplies that signoff hands a command bench."""
+    write_spiceinit(folder)
+    return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+            float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VCC"]))
+
+
 def main():
     if len(sys.argv) != 3:
         raise SystemExit("usage: corner_header.py CORNER RUN_FOLDER")

@@ -52,23 +52,6 @@ def bench_cells():
     raise SystemExit("fir: no [[bench]] named fir in signoff/lane.toml")
 
 
-def standalone_setup(corner, folder):
-    corner_header.write(corner, folder)
-    netlist = folder / "cells.spice"
-    text = [f"* leaf cells of the fir bench, copied from circuits/ for corner {corner}"]
-    for cell in bench_cells():
-        text.append((ROOT / "circuits" / f"{cell}.spice").read_text())
-    netlist.write_text("\n".join(text))
-    entry = corner_header.corner(corner)
-    return folder / "corner.spice", netlist, entry["vdd"], entry["params"]["vcc"]
-
-
-def signoff_setup(folder):
-    corner_header.write_spiceinit(folder)
-    return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
-            float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VCC"]))
-
-
 def code_settle(previous, code):
     """Plateau length after a code change; previous is None at the first code of a tap."""
     top = 5 if previous is None else (previous ^ code).bit_length() - 1
@@ -208,11 +191,11 @@ def main():
 
     if "SIGNOFF_DIR" in os.environ:
         folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist, vdd, vcc = signoff_setup(folder)
+        header, netlist, vdd, vcc = corner_header.signoff_setup(folder)
     else:
         folder = ROOT / "build" / "fir" / args.corner
         folder.mkdir(parents=True, exist_ok=True)
-        header, netlist, vdd, vcc = standalone_setup(args.corner, folder)
+        header, netlist, vdd, vcc = corner_header.standalone_setup(args.corner, folder, bench_cells(), "the fir bench")
 
     taps_codes = dict(firmeasure.RANGES) if args.codes == "range" else {tap: CODES - 1 for tap in TAPS}
     plateaus, stop = schedule(taps_codes)

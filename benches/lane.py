@@ -57,23 +57,6 @@ def leaf_cells():
     return config["library"]["cells"]
 
 
-def standalone_setup(corner, folder):
-    corner_header.write(corner, folder)
-    netlist = folder / "cells.spice"
-    text = [f"* leaf cells of the lane, copied from circuits/ for corner {corner}"]
-    for cell in leaf_cells():
-        text.append((ROOT / "circuits" / f"{cell}.spice").read_text())
-    netlist.write_text("\n".join(text))
-    entry = corner_header.corner(corner)
-    return folder / "corner.spice", netlist, entry["vdd"], entry["params"]["vcc"]
-
-
-def signoff_setup(folder):
-    corner_header.write_spiceinit(folder)
-    return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
-            float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VCC"]))
-
-
 def pwl(times_values):
     return " ".join(f"{time:.4e} {value}" for time, value in times_values)
 
@@ -363,11 +346,11 @@ def main():
 
     if "SIGNOFF_DIR" in os.environ:
         folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist, vdd, vcc = signoff_setup(folder)
+        header, netlist, vdd, vcc = corner_header.signoff_setup(folder)
     else:
         folder = ROOT / "build" / "lane" / args.corner
         folder.mkdir(parents=True, exist_ok=True)
-        header, netlist, vdd, vcc = standalone_setup(args.corner, folder)
+        header, netlist, vdd, vcc = corner_header.standalone_setup(args.corner, folder, leaf_cells(), "the lane")
 
     # The last word only feeds the compared symbols' pre-cursors
     word_count = -(-(FIRST_COMPARED + COMPARED) // 64) + 1

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Transistor lane: PRBS13 from d[] through pads and channel to the far-end bench receiver."""
 import argparse
+import json
 import os
 import resource
 import subprocess
@@ -21,12 +22,24 @@ WORD_NS = 4.0
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 STDCELL = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 
-# Tail codes and swing bit of each preset
-PRESETS = {
-    "short": {"swing": 1, "codes": {"m3": 0, "m2": 0, "m1": 2, "0": 48, "p1": 0}},
-    "long": {"swing": 0, "codes": {"m3": 0, "m2": 1, "m1": 10, "0": 35, "p1": 4}},
-}
 TAPS = ["m3", "m2", "m1", "0", "p1"]
+TRAINED_CODES = ROOT / "model" / "trained_codes.json"
+
+
+def trained_presets(path=TRAINED_CODES):
+    """Swing bit and the codes that training reached, for each preset."""
+    presets = json.loads(Path(path).read_text())["presets"]
+    swing = {"short": 1, "long": 0}
+    result = {}
+    for name in swing:
+        codes = presets[name]["codes"]
+        if sorted(codes) != sorted(TAPS) or not all(isinstance(codes[tap], int) for tap in TAPS):
+            raise SystemExit(f"lane: {path} gives no integer code for every tap of the {name} preset")
+        result[name] = {"swing": swing[name], "codes": {tap: codes[tap] for tap in TAPS}}
+    return result
+
+
+PRESETS = trained_presets()
 TRIM_ZERO = 8
 
 # No operating point of the whole lane converges, so the run starts from uic with the supplies
@@ -36,20 +49,31 @@ SETTLE = 360e-9
 
 # Steps of 6 ps or more across a CML latch's regeneration make Newton throw its nodes tens of volts
 # off, and ngspice never recovers from that iterate. A fixed TMAX would also hold the static
-# settling to that step, so from the clocks' start two capacitors on their own 40 GHz sines in
-# quadrature bound the truncation-error steps to about 3.4 ps instead (2.4 ps on average).
-STEP_LIMIT_HZ = 40e9
+# settling to that step, so from the clocks' start two capacitors on their own 50 GHz sines in
+# quadrature bound the truncation-error steps to about 2.7 ps instead. A 40 GHz pair (3.4 ps)
+# stopped the slow corner 78 ps after the clocks' start once the c(1) tap carried current.
+STEP_LIMIT_HZ = 50e9
 
 # Launch to far pad, in symbols: CMOS 4:1, CML 4:1, latch, selector, output and channel.
-# 48 at typical and 52 at slow_cold, searched a few symbols either side.
-LATENCY_SEARCH = range(40, 61)
+# 48 at typical and fast, 52 at slow and slow_cold, searched four symbols either side.
+LATENCY_SEARCH = range(44, 57)
 
 # Launch to the main tap's pre-drivers and to the pads, which lead the far end by the channel
-STAGE_SEARCH = range(16, 61)
+# (35 to 40 symbols). The top stays within LATENCY_SEARCH, because the run stops there.
+STAGE_SEARCH = range(24, 57)
 
-# The first half word fills the framing and the pipeline, so 128 symbols are compared from here
-FIRST_COMPARED = 32
+# Symbols 0 to 15, the first 1 ns window of the first word, come out wrong on every D line at
+# typical, slow_cold and fast, and every stage carries the right data from symbol 16 on.
+FIRST_COMPARED = 16
 COMPARED = 128
+
+# Each d bit comes from a PWL source through the drive resistance of a kit sg13g2_buf_2. In the
+# kit's typical Liberty its rise and fall delays grow by 1.40 and 1.13 ns/pF of load, and its
+# 20-80% transitions by 2.02 and 1.52 ns/pF, which an RC edge gives with 1.46 and 1.10 kohm.
+# Both readings average 1.3 kohm.
+DATA_SOURCE_OHM = 1300
+DATA_EDGE = 30e-12
+DATA_LAUNCH = 0.3e-9
 
 
 def leaf_cells():
@@ -62,20 +86,12 @@ def pwl(times_values):
 
 
 def data_sources(words, vdd, settle):
-    """One PWL source and one kit buffer per d bit; each word is launched 0.3 ns after its clk250 edge."""
-    lines = []
-    edge = 30e-12
+    """One PWL source and series resistor per d bit, each word launched after its clk250 edge."""
+    lines = [f"* d[] through {DATA_SOURCE_OHM} ohm, the drive of sg13g2_buf_2"]
     for index in range(words.shape[1]):
-        points = [(0.0, 0.0)]
-        level = 0.0
-        for word, bits in enumerate(words[:, index]):
-            start = settle + word * WORD_NS * 1e-9 + 0.3e-9
-            target = vdd * float(bits)
-            if target != level:
-                points += [(start, level), (start + edge, target)]
-                level = target
-        lines.append(f"vd{index} ds{index} 0 PWL({pwl(points)})")
-        lines.append(f"xdrv{index} d{index} ds{index} vdd 0 sg13g2_buf_2")
+        corners = stimulus.line_corners(words[:, index], vdd, settle + DATA_LAUNCH, WORD_NS * 1e-9, DATA_EDGE)
+        lines.append(f"vd{index} ds{index} 0 PWL({pwl(corners)})")
+        lines.append(f"rd{index} ds{index} d{index} {DATA_SOURCE_OHM}")
     return lines
 
 
@@ -111,27 +127,30 @@ def static_pins(preset):
     return pins + [("swing", settings["swing"])]
 
 
-def tie_cells(preset):
-    # Every static pin has its own net and kit tie cell. A pin tied to vdd in the slice's call
-    # would float: ngspice detaches nodes named like a .param past the call's 100th node.
-    lines = ["* static pins through kit tie cells"]
-    for net, level in static_pins(preset):
-        cell = "sg13g2_tiehi" if level else "sg13g2_tielo"
-        lines.append(f"xtie_{net} {net} vdd 0 {cell}")
-    return lines
+TIE_NETS = ("tie_low", "tie_high")
+
+
+def tie_cells():
+    # Static pins sit on two named nets, one kit tie cell each. A pin tied to vdd in the slice's
+    # call would float: ngspice detaches nodes named like a .param past the call's 100th node.
+    return ["* static pins through kit tie cells",
+            f"xtie_low {TIE_NETS[0]} vdd 0 sg13g2_tielo",
+            f"xtie_high {TIE_NETS[1]} vdd 0 sg13g2_tiehi"]
 
 
 def slice_instance(preset):
     ports = ["vcc", "vdd", "0"] + [f"d{index}" for index in range(128)]
     ports += ["clk250", "clk1g", "ck0p", "ck0n", "ck90p", "ck90n"]
-    ports += [net for net, _ in static_pins(preset)]
+    ports += [TIE_NETS[level] for _, level in static_pins(preset)]
     ports += ["iref", "padp", "padn"]
     lines = ["xslice " + " ".join(ports[:3])]
     for start in range(3, len(ports), 16):
         lines.append("+ " + " ".join(ports[start:start + 16]))
     lines[-1] += " tx_slice"
-    return tie_cells(preset) + lines
+    return tie_cells() + lines
 
+
+LISTING = "listing.txt"
 
 SAVED_LINES = [f"{kind}{side}{line}{bit}" for kind in ("d", "l") for line in range(4)
                for bit in ("m", "l") for side in ("p", "n")]
@@ -139,12 +158,16 @@ SAVED_TAILS = [f"{kind}{tap}" for tap in TAPS for kind in ("tm", "tl")]
 SAVED_PREDRIVERS = ["pp0m", "pn0m", "pp0l", "pn0l"]
 
 
-def deck(header, netlist, channel_file, words, vdd, vcc, preset, stop):
+def saved_vectors():
     vectors = ["v(farp)", "v(farn)", "v(padp)", "v(padn)"]
     vectors += [f"v(xslice.w{window})" for window in range(4)]
     vectors += [f"v(xslice.{name})" for name in SAVED_LINES]
     vectors += [f"v(xslice.xdriver.{name})" for name in SAVED_TAILS + SAVED_PREDRIVERS]
-    vectors += ["v(xslice.vbd)", "v(xslice.vbt)"]
+    return vectors + ["v(xslice.vbd)", "v(xslice.vbt)"]
+
+
+def deck(header, netlist, channel_file, words, vdd, vcc, preset, stop):
+    vectors = saved_vectors()
     text = [
         f"* ingtapdriver lane, {preset} preset, PRBS13 through the short channel",
         f".include {header}",
@@ -172,11 +195,16 @@ def deck(header, netlist, channel_file, words, vdd, vcc, preset, stop):
         "climit limit 0 1p",
         f"vlimitq limitq 0 SIN(0 1 {STEP_LIMIT_HZ:.4e} {SETTLE:.4e} 0 90)",
         "climitq limitq 0 1p",
+        "* only the measured nodes are kept, not every node at every time point",
+        f".save {' '.join(vectors)}",
         f".tran 1p {stop:.4e} {SETTLE:.4e} 1n uic",
         ".control",
         "set num_threads=1",
         "* KLU is safe here because the run starts from uic, with no operating point",
         "option klu",
+        "* the expanded netlist is checked for braced nodes after the run, to spare a second parse.",
+        "* ngspice cuts listed lines at 4 kB, which shortens only the kit's model cards.",
+        f"listing expand > {LISTING}",
         "run",
         "rusage everything",
         "* steps well under 1 ps at 360 ns need more than wrdata's six digits to keep time rising",
@@ -189,18 +217,16 @@ def deck(header, netlist, channel_file, words, vdd, vcc, preset, stop):
     return "\n".join(text) + "\n"
 
 
-def check_static_pins(folder, text):
+def check_static_pins(folder):
     """Fail when the expanded netlist holds a node in braces, which nothing drives."""
-    listing = text.replace("\nrun\n", "\nlisting expand\nquit\n", 1)
-    if listing == text:
-        raise SystemExit("lane: no run line to replace in the deck")
-    (folder / "listing.sp").write_text(listing)
-    result = subprocess.run(["ngspice", "-b", "listing.sp"], cwd=folder, capture_output=True, text=True,
-                            errors="replace")
-    if result.returncode != 0:
-        sys.exit(f"lane: ngspice could not list the netlist: {result.stderr[-2000:]}")
-    found = lanemeasure.braced_nodes(result.stdout.splitlines())
-    (folder / "listing.sp").unlink()
+    listing = folder / LISTING
+    if not listing.is_file():
+        sys.exit(f"lane: ngspice wrote no netlist listing {listing}")
+    try:
+        found = lanemeasure.braced_nodes(listing.read_text(errors="replace").splitlines())
+    except ValueError as error:
+        sys.exit(f"lane: {listing}: {error}")
+    listing.unlink()
     if found:
         device, node = found[0]
         sys.exit(f"lane: {len(found)} device pins on undriven nodes in braces, first {node} on {device}")
@@ -208,7 +234,10 @@ def check_static_pins(folder, text):
 
 def run_ngspice(folder, deck_name, output):
     log = (folder / f"{Path(deck_name).stem}.log").resolve()
+    (folder / LISTING).unlink(missing_ok=True)
     result = subprocess.run(["ngspice", "-b", deck_name, "-o", str(log)], cwd=folder)
+    if result.returncode == 0 or (folder / LISTING).is_file():
+        check_static_pins(folder)
     text = log.read_text(errors="replace") if log.exists() else ""
     if result.returncode != 0 or "simulation(s) aborted" in text or "Error" in text:
         sys.exit(f"lane: ngspice failed, see {log}")
@@ -337,11 +366,29 @@ def measure(folder, symbols, start_time, stop, vcc, plot, label):
     return figures
 
 
+def model_agreement(header, netlist, vcc, folder, preset, eye_height_mv):
+    """The model's short-channel eye from the driver's block decks, and its error against the lane's."""
+    from model import agreement
+
+    codes = dict(PRESETS[preset]["codes"])
+    (folder / "model").mkdir(exist_ok=True)
+    eye_model = agreement.model_eye_mv(header, netlist, vcc, folder / "model", codes)
+    return eye_model, lanemeasure.eye_error_pct(eye_model, eye_height_mv)
+
+
+def cpu_seconds():
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return children.ru_utime + children.ru_stime, own.ru_utime + own.ru_stime
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="typical", help="corner when run outside signoff")
     parser.add_argument("--preset", default="short", choices=sorted(PRESETS))
     parser.add_argument("--plot", help="write the far-end eye to this PNG")
+    parser.add_argument("--agreement", action="store_true",
+                        help="run the model's block decks after the deck and print model_eye_error_pct")
     args = parser.parse_args()
 
     if "SIGNOFF_DIR" in os.environ:
@@ -364,16 +411,36 @@ def main():
     span = slice(FIRST_COMPARED, FIRST_COMPARED + COMPARED)
     compared = np.asarray(levels[span])
     stop = start_time + (LATENCY_SEARCH[-1] + len(compared) + 2) * UI
-    text = deck(header, netlist, channel_file, words, vdd, vcc, args.preset, stop)
-    (folder / "lane.sp").write_text(text)
-    check_static_pins(folder, text)
+    (folder / "lane.sp").write_text(deck(header, netlist, channel_file, words, vdd, vcc, args.preset, stop))
     run_ngspice(folder, "lane.sp", "lane.dat")
-    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    print(f"# ngspice CPU time {seconds:.0f} s", file=sys.stderr)
+    lane_children, _ = cpu_seconds()
+    print(f"# lane deck CPU time {lane_children:.0f} s", file=sys.stderr)
+
     corner = os.environ.get("SIGNOFF_CORNER", args.corner)
     symbols = (np.asarray(msb[span]), np.asarray(lsb[span]), compared)
     figures = measure(folder, symbols, start_time, stop, vcc, args.plot, f"{args.preset} preset, {corner}")
     lanemeasure.print_figures(figures)
+    sys.stdout.flush()
+
+    # The block decks add 8 to 10 CPU minutes a corner, more than CI's budget carries, so the
+    # signoff runs leave model_eye_error_pct out and its row stays open
+    if not args.agreement:
+        print("# model agreement not run (python3 benches/lane.py --agreement runs it)", file=sys.stderr)
+        return
+
+    # A model failure leaves its row without a value and keeps the lane's own figures
+    children, own = cpu_seconds()
+    try:
+        eye_model, error_pct = model_agreement(header, netlist, vcc, folder, args.preset, figures["eye_height_mv"])
+    except (Exception, SystemExit) as error:
+        print(f"# model agreement not measured: {type(error).__name__}: {error}", file=sys.stderr)
+        return
+    finally:
+        after_children, after_own = cpu_seconds()
+        print(f"# model part CPU time {after_children - children + after_own - own:.0f} s", file=sys.stderr)
+    print(f"# model eye height {eye_model:.2f} mV against {figures['eye_height_mv']:.2f} mV on transistors",
+          file=sys.stderr)
+    lanemeasure.print_figures({"model_eye_error_pct": error_pct})
 
 
 if __name__ == "__main__":

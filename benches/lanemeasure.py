@@ -443,6 +443,19 @@ def vce_max(arrays):
     return best
 
 
+# Model agreement
+
+def eye_error_pct(model_mv, transistor_mv):
+    """Distance of the model's eye height from the transistor lane's, in percent of the lane's."""
+    for name, value in (("model", model_mv), ("transistor", transistor_mv)):
+        if value is None or isinstance(value, bool) or not isinstance(value, numbers.Real) \
+                or not math.isfinite(value):
+            raise ValueError(f"{name} eye height {value!r} is not a finite number")
+    if transistor_mv <= 0:
+        raise ValueError(f"transistor eye height {transistor_mv} mV is closed, so no relative error exists")
+    return 100.0 * abs(model_mv - transistor_mv) / transistor_mv
+
+
 # Figures
 
 def print_figures(figures):

@@ -150,9 +150,10 @@ def main(argv=None):
     for name in failed:
         print(f"failed: {name}", file=sys.stderr)
     for name, value in sorted(figures.items()):
-        if name.startswith("com_shortfall_"):
-            preset = name.removeprefix("com_shortfall_").removesuffix("_mdb")
-            print(f"training, {preset} preset: COM {value / 1000:.2f} dB below the grid optimum",
+        if name.startswith("shortfall_"):
+            preset, unit = name.removeprefix("shortfall_").split("_milli_")
+            what = "eye" if unit == "mV" else "COM"
+            print(f"training, {preset} preset: {what} {value / 1000:.2f} {unit} below the grid optimum",
                   file=sys.stderr)
     print(f"failures = {len(failed)}")
     print(f"untrimmable_timeout = {figures['untrimmable_timeout']}")

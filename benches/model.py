@@ -2,6 +2,7 @@
 """Model bench: the driver's block simulations at one corner, then COM on the long channel."""
 import argparse
 import os
+import resource
 import sys
 import time
 from pathlib import Path
@@ -37,13 +38,27 @@ def check_figures(checks):
     }
 
 
+def line_checks_only(args, folder, jobs):
+    """Pulse decks of some taps alone; fail when their lines disagree."""
+    header, netlist, vcc, corner = blocks.corner_setup(args.corner, folder)
+    waves, _ = blocks.run_decks(header, netlist, vcc, folder, args.taps, static=(), jobs=jobs)
+    checks = [blocks.line_check(tap, blocks.pulse_axis(), waves[tap]) for tap in args.taps]
+    lanemeasure.print_figures(check_figures(checks))
+    return [text for check in checks for text in check.failures()]
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="typical", help="corner when run outside signoff")
     parser.add_argument("--jobs", type=int, help="ngspice runs at once (default 2, or 1 under signoff)")
     parser.add_argument("--bathtub", help="write the long channel's bathtub to this PNG")
     parser.add_argument("--pulses", help="take the block figures from a pulses.npz of an earlier run")
+    parser.add_argument("--taps", nargs="+", choices=blocks.TAPS,
+                        help="run only these taps' pulse decks and fail when their lines disagree")
+    parser.add_argument("--step-limiter", action="store_true",
+                        help="bound the pulse runs' steps with the quadrature limiter, which slow needs")
     args = parser.parse_args()
+    blocks.STEP_LIMITER = args.step_limiter
     jobs = args.jobs or (1 if "SIGNOFF_DIR" in os.environ else 2)
 
     started = time.process_time()
@@ -51,6 +66,18 @@ def main():
         folder = Path(os.environ["SIGNOFF_DIR"])
     else:
         folder = ROOT / "build" / "model" / args.corner
+
+    # Taps alone: a cheap check of the lines, with no figure for the link
+    if args.taps:
+        try:
+            failures = line_checks_only(args, folder, jobs)
+        except (blocks.BlockError, ValueError, OSError) as error:
+            sys.exit(f"model: {error}")
+        report_cpu(started)
+        if failures:
+            sys.exit("model: the driver's lines disagree\n" + "\n".join(failures))
+        return
+
     try:
         if args.pulses:
             pulses = blocks.Pulses.load(args.pulses)
@@ -60,24 +87,30 @@ def main():
             header, netlist, vcc, corner = blocks.corner_setup(args.corner, folder)
             pulses, checks = blocks.simulate(header, netlist, vcc, folder, corner, jobs)
             pulses.save(folder / "pulses.npz")
+        result = link.search(pulses, "long")
+        figures = figures_of(pulses, result)
+        figures.update(check_figures(checks))
+        lanemeasure.print_figures(figures)
     except (blocks.BlockError, ValueError, OSError) as error:
         sys.exit(f"model: {error}")
 
-    result = link.search(pulses, "long")
-    figures = figures_of(pulses, result)
-    figures.update(check_figures(checks))
-    lanemeasure.print_figures(figures)
-    print(f"# corner {corner}, long channel, codes {result.codes}, g_DC {result.g_dc_db:g} dB, "
-          f"model CPU {time.process_time() - started:.0f} s (ngspice runs not counted)", file=sys.stderr)
+    # The line figures are judged by their own rows, so a disagreement is reported, not fatal
+    for check in checks:
+        for text in check.failures():
+            print(f"# {text}", file=sys.stderr)
+    print(f"# corner {corner}, long channel, codes {result.codes}, g_DC {result.g_dc_db:g} dB", file=sys.stderr)
+    report_cpu(started)
 
     if args.bathtub:
         moments, probability = link.bathtub(pulses, "long", result)
         link.plot_bathtub(moments, probability, args.bathtub,
                           f"Long channel, {corner}, model on transistor pulses")
 
-    failures = [text for check in checks for text in check.failures()]
-    if failures:
-        sys.exit("model: the driver's lines disagree\n" + "\n".join(failures))
+
+def report_cpu(started):
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"# CPU: ngspice {children.ru_utime + children.ru_stime:.0f} s, "
+          f"model {time.process_time() - started:.0f} s", file=sys.stderr)
 
 
 if __name__ == "__main__":

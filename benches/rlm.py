@@ -17,6 +17,7 @@ STDCELL = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 OSDI = KIT / "libs.tech" / "ngspice" / "osdi"
 CELLS = ("bias", "tail_dac", "tap_output", "output_network", "trim_ladder", "trim_comparator")
 RTL = ("rtl/tx_trim.sv", "rtl/tx_lambda.sv")
+VENV_PYTHON = ROOT / ".venv" / "bin" / "python3"
 RECORD = "rlm_record.txt"
 
 MAIN_CODE = 50
@@ -26,14 +27,15 @@ P_HIGH = -0.45
 P_LOW = -0.75
 
 # Waits of the trim logic. In this deck at typical the comparator inputs settle to 0.03 mV
-# within 48 ns of a trim step (0.8 mV off after 16 ns) and to 0.01 mV within 48 ns of a ladder
-# step (3.3 mV off after 16 ns). A ladder step is followed by the clock's low time as well.
+# within 48 ns of a trim step (0.8 mV off after 16 ns). After a search step of up to 32 ladder
+# taps they were within 0.11 mV, a thirtieth of a tap, when the next decision came 56 ns later
+# (the clock's low time and then tap_cycles), in a run with Gear integration, which does not ring.
 SETTLE_CYCLES = 8
 TAP_CYCLES = 4
 VOTES = 1
 TIME_LIMIT = 64
-# A run takes at most about 32 + 128 + 2 x 17 decisions
-DECISION_LIMIT = 220
+# A run takes at most 6 + 8 + 2 x (9 + 17) decisions
+DECISION_LIMIT = 80
 RUN_LIMIT = 1e-3
 STEP_LIMIT = 50e-9
 CLOCK_PERIOD = 8e-9
@@ -41,10 +43,8 @@ CLOCK_PERIOD = 8e-9
 # before the bench lowers cmp_clk there
 DECISION_DELAY = 16e-9
 # second breakpoint after each stop, and the latest pause accepted after the first run
-PAUSE_GUARD = 10e-12
+PAUSE_GUARD = 100e-12
 LATE_LIMIT = 100e-12
-# breakpoints after any change of the sources
-CHANGE_POINTS = (100e-12, 1e-9)
 # breakpoints after each rising cmp_clk
 REGENERATION_STEP = 100e-12
 REGENERATION_POINTS = 8
@@ -119,9 +119,13 @@ def bits(value, count):
 
 
 def static_pin(name, level):
-    """A named source with a 20 ps RC edge behind a kit buffer, never a node named like a parameter."""
-    return [f"vpin_{name} pin_{name} 0 dc {level}", f"rpin_{name} pin_{name} edge_{name} 1k",
-            f"cpin_{name} edge_{name} 0 20f", f"xpin_{name} {name} edge_{name} vdd 0 sg13g2_buf_1"]
+    """A named source behind 1 kohm and 20 fF, a 20 ps edge into the pin.
+
+    A kit buffer for each of the 27 pins made an eighth of the deck's MOS devices, and every
+    iteration evaluates them all.
+    """
+    return [f"vpin_{name} pin_{name} 0 dc {level}", f"rpin_{name} pin_{name} {name} 1k",
+            f"cpin_{name} {name} 0 20f"]
 
 
 def deck(header, netlist, vdd, vcc):
@@ -192,10 +196,10 @@ def deck(header, netlist, vdd, vcc):
         "",
     ]
     text += [
-        "* KLU: the ladder makes about 7900 equations, and Sparse's fill-in made every iteration",
+        "* KLU: the ladder makes about 7500 equations, and Sparse's fill-in made every iteration",
         "* ten times dearer",
         ".option klu",
-        ".save v(padp) v(padn) v(cmp_out)",
+        ".save v(padp) v(padn) v(cmp_out) v(xcmp.out_a) v(xcmp.out_b)",
         "* one transient for the whole run, stopped and resumed by the bench",
         f".tran 20p {RUN_LIMIT:.0e} 0 {STEP_LIMIT:.0e}",
         ".end",
@@ -204,6 +208,11 @@ def deck(header, netlist, vdd, vcc):
 
 
 # ngspice as a shared library
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime
+
 
 class SpiceError(Exception):
     pass
@@ -280,6 +289,10 @@ class Spice:
             raise SpiceError(f"no vector {name}")
         return info.contents.v_realdata[info.contents.v_length - 1]
 
+    def points(self):
+        info = self.library.ngGet_Vec_Info(b"time")
+        return info.contents.v_length if info and self.started else 0
+
     def time(self):
         return self.last("time") if self.started else 0.0
 
@@ -290,11 +303,12 @@ class Spice:
     def advance(self, until):
         """Run the transient on to the time until, with every source as it now stands.
 
-        An altered source gets no breakpoint of its own, so each stop is a breakpoint: the
-        solver lands on it exactly and takes a short step after the change that follows.
-        ngspice pauses one step after the stop condition holds, and that step is a tenth of the
-        gap to the next breakpoint, so a second breakpoint 10 ps later keeps it under 1 ps;
-        without it a pause came up to 43 ns late.
+        An altered source gets no breakpoint of its own, so each stop is a breakpoint, and the
+        bench changes sources only at stops. ngspice pauses one step after the stop condition
+        holds, and that step is a tenth of the gap to the next breakpoint, so a second
+        breakpoint 100 ps later brings the pause within 10 ps; without it a pause came up to
+        43 ns late. The same breakpoint keeps the steps after the change short: a step of
+        several ns across a change sent the output devices' VBIC model to NaN.
         """
         resuming = self.started
         self.command("delete all")
@@ -309,33 +323,25 @@ class Spice:
             raise SpiceError(f"the transient ended at {self.time():.3e} s, before {until:.3e} s")
         if resuming and self.time() > until + LATE_LIMIT:
             raise SpiceError(f"the transient paused at {self.time():.4e} s, after {until:.4e} s")
+        self.trace.write(f"{self.time():.6e} points {self.points()} cpu {cpu_seconds():.2f}\n")
 
-    def after_change(self):
-        """Start short after a change of the sources.
-
-        The first step after a breakpoint is a tenth of the gap to the next one, which may be a
-        microsecond away, and a step of several ns across a change sent the output devices'
-        VBIC model to NaN.
-        """
-        now = self.time()
-        for delay in CHANGE_POINTS:
-            self.breakpoint(now + delay)
-
-    def resolve(self):
+    def resolve(self, edge):
         """Hold the steps short while the comparator regenerates after a rising cmp_clk.
 
-        The latch resolves in well under a nanosecond, and steps of a few hundred ps from the
-        clock edge carry both latch outputs to their metastable level, where they stay.
+        The latch splits 0.4 to 0.6 ns after the edge. Left to itself the solver takes 45 to
+        100 ps steps there, and a decision one cmp_offset code from the threshold then changed
+        with the step history. Breakpoints every 100 ps up to 0.8 ns hold the steps near 40 ps
+        and gave the decisions of a run with breakpoints every 50 ps. With breakpoints from 0.3
+        to 0.7 ns only, a pass B decision at slow with about 1 mV of input went the other way.
         """
-        now = self.time()
         for step in range(1, REGENERATION_POINTS + 1):
-            self.breakpoint(now + step * REGENERATION_STEP)
+            self.breakpoint(edge + step * REGENERATION_STEP)
 
     def set_source(self, name, value):
         self.command(f"alter {name} dc = {value}")
 
     def close(self):
-        self.command("rusage totiter")
+        self.command("rusage all")
         self.log.close()
         self.trace.close()
 
@@ -374,9 +380,26 @@ class Slice:
                 self.spice.set_source("vpin_cmp_clk", self.vdd * value)
             else:
                 self.pins(name, value, widths[name])
-        if changed and self.spice.started:
-            self.spice.after_change()
         return changed
+
+    def decision(self):
+        """cmp_out as the logic reads it.
+
+        Long steps after the clock edge can hold both latch outputs at their metastable level,
+        which leaves the output latch on the last decision, so the latch outputs must have split
+        and cmp_out must agree with them.
+        """
+        names = ("cmp_out", "xcmp.out_a", "xcmp.out_b")
+        output, side_a, side_b = (self.spice.last(name) for name in names)
+        if abs(side_a - side_b) < self.vdd / 2:
+            raise SpiceError(f"comparator latch unresolved at {self.spice.time():.4e} s: "
+                             f"out_a {side_a:.3f} V, out_b {side_b:.3f} V")
+        if min(output, self.vdd - output) > 0.1 * self.vdd:
+            raise SpiceError(f"cmp_out at {output:.3f} V, between the rails, at {self.spice.time():.4e} s")
+        decided = output > self.vdd / 2
+        if decided != (side_a < side_b):
+            raise SpiceError(f"cmp_out {output:.3f} V disagrees with the latch at {self.spice.time():.4e} s")
+        return int(decided)
 
     def level(self):
         return self.spice.last("padp") - self.spice.last("padn")
@@ -384,8 +407,10 @@ class Slice:
     def four_levels(self, trim):
         """The four static differential levels in mission mode at one trim code."""
         if not self.spice.started:
-            # operating point with the strings on, from the deck's own start values
+            # Operating point with the strings on, from the deck's own start values. The first
+            # stop has no guard breakpoint, so stop once more before the first change.
             self.spice.advance(CLOCK_PERIOD)
+            self.spice.advance(2 * CLOCK_PERIOD)
         self.apply(tap_select=0, trim_mode=0, cmp_offset=16, trim=trim, cmp_clk=0, symbol=0)
         self.spice.advance(self.spice.time() + TRIM_SETTLE)
         result = [self.level()]
@@ -441,17 +466,20 @@ if cocotb is not None:
         periods = -(-(spice.time() - get_sim_time("ns") * 1e-9) // CLOCK_PERIOD)
         offset = periods * CLOCK_PERIOD
         decisions = 0
-        while int(dut.done.value) == 0:
+        while True:
             await RisingEdge(dut.clk)
+            # The parked ladder is mission mode, which the trimmed levels set at once
+            if int(dut.done.value):
+                break
             outputs = {name: int(getattr(dut, name).value) for name in OUTPUTS}
             clock_rises = outputs["cmp_clk"] == 1 and bench.state.get("cmp_clk") == 0
             now = get_sim_time("ns") * 1e-9 + offset
             if outputs != bench.state and now > spice.time() + 1e-12:
                 spice.advance(now)
             if bench.apply(**outputs) and clock_rises:
-                spice.resolve()
+                spice.resolve(now)
                 spice.advance(now + DECISION_DELAY)
-                dut.cmp_out.value = 1 if spice.last("cmp_out") > vdd / 2 else 0
+                dut.cmp_out.value = bench.decision()
                 decisions += 1
                 if decisions > DECISION_LIMIT:
                     raise SpiceError(f"no result after {DECISION_LIMIT} decisions")
@@ -467,25 +495,12 @@ if cocotb is not None:
 
 # Runner
 
-def leaf_netlist(corner, folder):
-    text = [f"* cells of the rlm bench, copied from circuits/ for corner {corner}"]
-    for cell in CELLS:
-        text.append((ROOT / "circuits" / f"{cell}.spice").read_text())
-    path = folder / "cells.spice"
-    path.write_text("\n".join(text))
-    return path
-
-
 def setup(corner):
     if "SIGNOFF_DIR" in os.environ:
         folder = Path(os.environ["SIGNOFF_DIR"])
-        corner_header.write_spiceinit(folder)
-        return (folder, Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
-                float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VCC"]))
+        return (folder, *corner_header.signoff_setup(folder))
     folder = ROOT / "build" / "rlm" / corner
-    corner_header.write(corner, folder)
-    entry = corner_header.corner(corner)
-    return folder, folder / "corner.spice", leaf_netlist(corner, folder), entry["vdd"], entry["params"]["vcc"]
+    return (folder, *corner_header.standalone_setup(corner, folder, CELLS, "the rlm bench"))
 
 
 def run_cocotb(folder, vdd, vcc):
@@ -507,6 +522,12 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="typical", help="corner when run outside signoff")
     args = parser.parse_args()
+    try:
+        import cocotb_tools  # noqa: F401
+    except ImportError:
+        if VENV_PYTHON.is_file() and Path(sys.prefix).resolve() != VENV_PYTHON.parents[1].resolve():
+            os.execv(VENV_PYTHON, [str(VENV_PYTHON), __file__] + sys.argv[1:])
+        sys.exit("rlm: cocotb is not installed; run make venv")
     folder, header, netlist, vdd, vcc = setup(args.corner)
     (folder / "rlm.sp").write_text(deck(header, netlist, vdd, vcc))
     run_cocotb(folder, vdd, vcc)

@@ -64,3 +64,27 @@ def prbs7(count, state=0x7F):
         state = ((state << 1) | new) & 0x7F
         bits.append(new)
     return bits
+
+
+def line_corners(bits, high, first_launch, period, edge):
+    """PWL corners (time, volts) of one line that moves to bits[k] at first_launch + k period.
+
+    The line rests at 0 V before the first launch and ramps linearly over edge on every change.
+    """
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or not len(bits) or np.any((bits != 0) & (bits != 1)):
+        raise ValueError("bits must be a flat, non-empty list of 0 and 1")
+    if not 0 < edge < period:
+        raise ValueError(f"edge {edge} must be positive and shorter than the period {period}")
+    if first_launch <= 0:
+        raise ValueError(f"first launch {first_launch} must come after time zero")
+
+    corners = [(0.0, 0.0)]
+    level = 0.0
+    for index, bit in enumerate(bits):
+        target = high * float(bit)
+        if target != level:
+            start = first_launch + index * period
+            corners += [(start, level), (start + edge, target)]
+            level = target
+    return corners

@@ -48,6 +48,12 @@ TIME_STEP = 1e-12
 # 0.35 mV rms against 3 ps, while 1 ps steps cost three times as much
 MAX_STEP = 4e-12
 STOP = CLOCK_START + (FIRST_SYMBOL + SPACING * PULSE_COUNT + 4) * UI
+# At slow a fixed 4 ps limit stops Newton at the first clock edge, as in the lane. Two 1 pF
+# capacitors on their own 40 GHz sines in quadrature bound the steps by truncation error instead
+# (about 3.4 ps at most) and carry slow through, but add about 40% time points, and a slow corner
+# then takes 77 CPU minutes. So the limiter is an option (benches/model.py --step-limiter).
+STEP_LIMIT_HZ = 40e9
+STEP_LIMITER = False
 
 # Window in which each tap's cursor falls, counted from the symbol's own D window. A pulse is cut
 # from 2 UI before that window to 4 UI after it, on a common axis from BEFORE to AFTER, and its
@@ -103,9 +109,11 @@ class Pulses:
             if wave.shape != (4, 2, self.time.size) or not np.all(np.isfinite(wave)):
                 raise ValueError(f"tap {tap}: expected finite pulses of shape (4, 2, {self.time.size})")
             self.taps[tap] = wave
-        self.levels = np.asarray(self.levels, dtype=float)
-        if self.levels.shape != (4,) or not np.all(np.diff(self.levels) > 0):
-            raise ValueError("the four static levels must rise with the symbol")
+        # levels may be missing where only the pulses and the impedance were simulated
+        if self.levels is not None:
+            self.levels = np.asarray(self.levels, dtype=float)
+            if self.levels.shape != (4,) or not np.all(np.diff(self.levels) > 0):
+                raise ValueError("the four static levels must rise with the symbol")
         if not (self.output_resistance > 0 and self.output_capacitance >= 0):
             raise ValueError("output impedance must be a positive resistance and a capacitance")
 
@@ -115,6 +123,8 @@ class Pulses:
         return 0.5 * (wave[:, 0] + wave[:, 1])
 
     def save(self, path):
+        if self.levels is None:
+            raise ValueError("pulses without static levels are not saved")
         np.savez(path, corner=self.corner, time=self.time, levels=self.levels,
                  output_resistance=self.output_resistance, output_capacitance=self.output_capacitance,
                  load_ohms=self.load_ohms, **{f"tap_{tap}": self.taps[tap] for tap in TAPS})
@@ -297,7 +307,8 @@ def common_lines(header, netlist, codes, title, clock=True, windows=None):
     return text
 
 
-def pulse_deck(header, netlist, tap, max_step=MAX_STEP):
+def pulse_deck(header, netlist, tap, max_step=MAX_STEP, step_limiter=None):
+    step_limiter = STEP_LIMITER if step_limiter is None else step_limiter
     codes = probe_codes(tap)
     kind = driven_lines(tap)
     text = common_lines(header, netlist, codes, f"tap {tap} pulses at code {codes[tap]}, one isolated symbol a line and bit")
@@ -305,10 +316,14 @@ def pulse_deck(header, netlist, tap, max_step=MAX_STEP):
     text += clock_leg("ck0p", CLOCK_START, False) + clock_leg("ck0n", CLOCK_START, True)
     text += clock_leg("ck90p", CLOCK_START + UI, False) + clock_leg("ck90n", CLOCK_START + UI, True)
     text += ["* lines"] + line_sources("d", kind == "d") + line_sources("l", kind == "l")
+    if step_limiter:
+        text += ["* step limiter, connected to nothing else",
+                 f"vlimit limit 0 sin(0 1 {STEP_LIMIT_HZ:.4e} 0)", "climit limit 0 1p",
+                 f"vlimitq limitq 0 sin(0 1 {STEP_LIMIT_HZ:.4e} 0 0 90)", "climitq limitq 0 1p"]
     text += [
         ".control",
         "set num_threads=1",
-        f"tran {TIME_STEP * 1e12:g}p {STOP * 1e9:.4f}n 0 {max_step * 1e12:g}p",
+        f"tran {TIME_STEP * 1e12:g}p {stop_time(tap) * 1e9:.4f}n 0 {max_step * 1e12:g}p",
         "let vdiff = v(padp) - v(padn)",
         "linearize vdiff",
         "set wr_singlescale",
@@ -325,6 +340,8 @@ def pulse_deck(header, netlist, tap, max_step=MAX_STEP):
 SYMBOL_BITS = [(0, 0), (0, 1), (1, 0), (1, 1)]
 AC_FREQUENCIES = (1e8, 2e9, 4e9, 6e9, 8e9)
 AC_SYMBOL = 1
+# One sweep in 100 MHz steps holds every frequency above
+AC_STEP = 1e8
 
 
 def held_clocks(vcc):
@@ -351,25 +368,23 @@ def static_deck(header, netlist, vcc, symbol):
     """Pad levels of one held symbol at full swing, and at AC_SYMBOL the output impedance as well.
 
     Each symbol has a deck and a seed of its own, because after an alter of the line sources the
-    operating point failed gmin and source stepping at slow_cold. The levels are the first point
-    of a 2 ps transient, whose operating point converges there from the same nodesets.
+    operating point failed gmin and source stepping at slow_cold. The levels are the operating
+    point itself: at slow a 2 ps transient after it stopped at its first step.
     """
     msb, lsb = SYMBOL_BITS[symbol]
     text = common_lines(header, netlist, STATIC_CODES, f"static level of symbol {symbol} at full swing")
     text += held_clocks(vcc) + held_lines(vcc, msb, lsb)
     text += ["* differential test current for the output impedance", "itest padn padp dc 0 ac 1"]
     text += [".control", "set num_threads=1", "option numdgt=7",
-             "tran 1p 2p", "let levelp = v(padp)[0]", "let leveln = v(padn)[0]",
+             "op", "let levelp = v(padp)", "let leveln = v(padn)",
              f"echo level_{symbol} = $&levelp $&leveln"]
     if symbol == AC_SYMBOL:
-        text += [f"ac lin 1 {AC_FREQUENCIES[0]:g} {AC_FREQUENCIES[0]:g}",
-                 "let zre = real(v(padp) - v(padn))", "let zim = imag(v(padp) - v(padn))",
-                 "echo impedance_0 = $&zre $&zim",
-                 f"ac lin {len(AC_FREQUENCIES) - 1} {AC_FREQUENCIES[1]:g} {AC_FREQUENCIES[-1]:g}",
+        count = int(round((AC_FREQUENCIES[-1] - AC_FREQUENCIES[0]) / AC_STEP)) + 1
+        text += [f"ac lin {count} {AC_FREQUENCIES[0]:g} {AC_FREQUENCIES[-1]:g}",
                  "let zre = real(v(padp) - v(padn))", "let zim = imag(v(padp) - v(padn))"]
-        for number in range(1, len(AC_FREQUENCIES)):
-            text += [f"let zr = zre[{number - 1}]", f"let zi = zim[{number - 1}]",
-                     f"echo impedance_{number} = $&zr $&zi"]
+        for number, frequency in enumerate(AC_FREQUENCIES):
+            index = int(round((frequency - AC_FREQUENCIES[0]) / AC_STEP))
+            text += [f"let zr = zre[{index}]", f"let zi = zim[{index}]", f"echo impedance_{number} = $&zr $&zi"]
     text += [".endc", ".end"]
     return "\n".join(text) + "\n"
 
@@ -425,12 +440,14 @@ def read_values(path):
     return values
 
 
-def nodeset_text(values):
+def nodeset_text(values, held=False):
     """The operating point would not converge from scratch (gmin and source stepping both fail on
-    clock_buffer with the driver), so every node gets the seed decks' voltage as a nodeset."""
+    clock_buffer with the driver), so every node gets the seed decks' voltage as a nodeset, or as
+    an initial condition that the transient's operating point holds when held is set."""
     items = [f"v({name})={value:.7g}" for name, value in sorted(values.items())]
+    card = ".ic" if held else ".nodeset"
     lines = ["* seed of the operating point, written by model/blocks.py"]
-    lines += [".nodeset " + " ".join(items[start:start + 8]) for start in range(0, len(items), 8)]
+    lines += [f"{card} " + " ".join(items[start:start + 8]) for start in range(0, len(items), 8)]
     return "\n".join(lines) + "\n"
 
 
@@ -462,17 +479,18 @@ def clock_seed(header, netlist, vcc, folder):
     return {name: value for name, value in clock.items() if name not in ("vbt", "vcc")}
 
 
-def seed(header, netlist, vcc, folder, codes, clock, symbol=0):
+def seed(header, netlist, vcc, folder, codes, clock, symbol=0, held=False):
     """Write nodeset.spice for a deck with these codes: a driver seed of its own plus the clock seed.
 
     The tail DACs' gate nodes follow the codes, and a seed taken at other codes stops Newton. The
-    driver seed holds its windows at the clock seed's levels, so that the two agree.
+    driver seed holds its windows at the clock seed's levels, so that the two agree. With held the
+    seed becomes initial conditions (see nodeset_text).
     """
     windows = {name: clock[name] for name in ("w0", "w1", "w2", "w3")}
     run_ngspice(folder, "seed_driver.sp", driver_seed_deck(header, netlist, vcc, codes, windows, symbol))
     values = read_values(Path(folder) / "seed_driver.values")
     values.update(clock)
-    (Path(folder) / "nodeset.spice").write_text(nodeset_text(values))
+    (Path(folder) / "nodeset.spice").write_text(nodeset_text(values, held))
 
 
 # Reading results
@@ -493,9 +511,12 @@ def read_named(output, name, count):
     return values[0]
 
 
-def static_figures(output):
-    """Four differential levels and the driver's output resistance (differential) and capacitance (a leg)."""
-    levels = np.array([np.subtract(*read_named(output, f"level_{index}", 2)) for index in range(4)])
+def static_figures(output, symbols=range(4)):
+    """Differential levels, the driver's output resistance (differential) and capacitance (a leg).
+
+    The levels are returned only when all four symbols ran, and are None otherwise.
+    """
+    levels = np.array([np.subtract(*read_named(output, f"level_{index}", 2)) for index in symbols])
     impedance = np.array([complex(*read_named(output, f"impedance_{number}", 2))
                           for number in range(len(AC_FREQUENCIES))])
     admittance = 1 / impedance - 1 / LOAD_OHMS
@@ -503,7 +524,9 @@ def static_figures(output):
     capacitance = 2 * np.mean(admittance[1:].imag / (2 * np.pi * np.array(AC_FREQUENCIES[1:])))
     if not np.all(np.isfinite(levels)):
         raise BlockError("static levels are not finite")
-    return levels, float(resistance), float(capacitance)
+    if not (np.isfinite(resistance) and np.isfinite(capacitance)):
+        raise BlockError("output impedance is not finite")
+    return (levels if list(symbols) == list(range(4)) else None), float(resistance), float(capacitance)
 
 
 def read_pulse_run(path):
@@ -530,6 +553,11 @@ def pulse_axis():
 def cut(tap, symbol):
     start = window_start(symbol) + CURSOR_WINDOW[tap] * UI
     return start + CUT[0], start + CUT[1]
+
+
+def stop_time(tap):
+    """End of a tap's pulse run: one UI after the cut of its last pulse."""
+    return cut(tap, pulse_symbols()[-1][0])[1] + UI
 
 
 def ripple(time, wave, tap):
@@ -637,37 +665,52 @@ def line_check(tap, time, wave):
 
 # One corner
 
-def simulate(header, netlist, vcc, folder, corner, jobs=1):
-    """Run the seed, static and five pulse decks of one corner and return its Pulses and S1 checks."""
+def run_decks(header, netlist, vcc, folder, taps=TAPS, static=range(4), jobs=1):
+    """Seeds, then the pulse decks of the given taps and the static decks of the given symbols.
+
+    Returns each tap's pulses per code, (4 lines, 2 bits, samples) on pulse_axis(), and the
+    static figures (levels, resistance, capacitance), with levels None unless all four symbols
+    ran, or None without static decks. The static symbols must include AC_SYMBOL.
+    """
+    static = list(static)
+    if static and (AC_SYMBOL not in static or not set(static) <= set(range(4))):
+        raise BlockError(f"static symbols must be out of 0 to 3 and include {AC_SYMBOL}, not {static}")
+    taps = list(taps)
+    if not taps or any(tap not in TAPS for tap in taps) or len(set(taps)) != len(taps):
+        raise BlockError(f"taps must be distinct names out of {TAPS}, not {taps}")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     clock = clock_seed(header, netlist, vcc, folder)
 
-    def prepared(name, codes, symbol=0):
+    def prepared(name, codes, symbol=0, held=False):
         sub = folder / name
         sub.mkdir(exist_ok=True)
         (sub / ".spiceinit").write_text((folder / ".spiceinit").read_text())
-        seed(header, netlist, vcc, sub, codes, clock, symbol)
+        seed(header, netlist, vcc, sub, codes, clock, symbol, held)
         return sub
 
-    def static():
+    def levels():
         output = ""
-        for symbol in range(len(SYMBOL_BITS)):
+        for symbol in static:
             sub = prepared(f"static_{symbol}", STATIC_CODES, symbol)
             output += run_ngspice(sub, "static.sp", static_deck(header, netlist, vcc, symbol))
-        return static_figures(output)
+        return static_figures(output, static)
 
+    # At slow (110 C) the first Newton iteration from the nodesets meets NaN in the npn13G2
+    # self-heating, and gmin stepping takes 7 to 10 minutes. Held at the seed, where only the
+    # devices' internal nodes are solved, it takes about 4, and the nodes settle after the release.
     def pulse(tap):
-        sub = prepared(f"tap_{tap}", probe_codes(tap))
-        # The first clock edges stall Newton at 4 ps steps at slow. 1 ps passes, but a corner then
-        # takes over an hour, more than the bench's time limit, so the stop is reported as it is.
+        sub = prepared(f"tap_{tap}", probe_codes(tap), held=True)
         run_ngspice(sub, "pulse.sp", pulse_deck(header, netlist, tap))
         time, wave = read_pulse_run(sub / "pulse.txt")
         return extract_pulses(time, wave, tap, probe_codes(tap)[tap])
 
+    # Pulses first: at slow their fixed steps stop within minutes, before the static decks'
+    # long operating points
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        runs = {pool.submit(pulse, tap): tap for tap in TAPS}
-        runs[pool.submit(static)] = "static"
+        runs = {pool.submit(pulse, tap): tap for tap in taps}
+        if static:
+            runs[pool.submit(levels)] = "static"
         results = {}
         for done in as_completed(runs):
             if done.exception() is not None:
@@ -675,8 +718,12 @@ def simulate(header, netlist, vcc, folder, corner, jobs=1):
                     other.cancel()
                 raise done.exception()
             results[runs[done]] = done.result()
-    levels, resistance, capacitance = results["static"]
-    waves = {tap: results[tap] for tap in TAPS}
+    return {tap: results[tap] for tap in taps}, results.get("static")
+
+
+def simulate(header, netlist, vcc, folder, corner, jobs=1):
+    """Run the seed, static and five pulse decks of one corner and return its Pulses and S1 checks."""
+    waves, (levels, resistance, capacitance) = run_decks(header, netlist, vcc, folder, TAPS, range(4), jobs)
     checks = [line_check(tap, pulse_axis(), waves[tap]) for tap in TAPS]
     pulses = Pulses(corner, pulse_axis(), waves, levels, resistance, capacitance)
     return pulses, checks

@@ -101,6 +101,8 @@ def codes_dict(row):
 
 def level_mismatch(levels):
     """R_LM of four levels, the level separation mismatch ratio that IEEE Std 802.3 uses for PAM4."""
+    if levels is None:
+        raise ModelError("level mismatch needs the static levels, which were not simulated")
     levels = np.sort(np.asarray(levels, dtype=float))
     if levels.shape != (4,) or not np.all(np.isfinite(levels)) or levels[3] <= levels[0]:
         raise ModelError("level mismatch needs four finite, distinct levels")
@@ -571,49 +573,61 @@ def _relative_levels(levels):
     return (levels - middle) / ((levels[3] - levels[0]) / 2)
 
 
-def pattern_eyes(msb, lsb, symbols, first_line=0):
-    """Heights of the three eyes at the best phase for one periodic pattern of PAM4 levels 0..3.
+def pattern_eyes(msb, lsb, symbols, first_line=0, compared=None):
+    """Heights of the three eyes at the best phase for a pattern of PAM4 levels 0..3.
 
     msb and lsb are the far-end bit pulses of each line, (4, points). Symbol p rides line
-    (first_line + p) mod 4, and the sequence repeats, so every symbol has a full history.
+    (first_line + p) mod 4. Without compared the sequence repeats, so every symbol has a full
+    history. With compared (a slice of positions) only those symbols are judged, and the
+    sequence is sent once: before its first symbol and after its last the lines carry level 0.
     """
     symbols = np.asarray(symbols)
     if symbols.ndim != 1 or symbols.size < 8 or np.any((symbols < 0) | (symbols > 3) | (symbols != np.round(symbols))):
         raise ModelError("a pattern is a flat list of at least 8 PAM4 levels 0..3")
     symbols = symbols.astype(int)
-    if set(symbols.tolist()) != {0, 1, 2, 3}:
-        raise ModelError("a pattern must hold all four levels")
-    bits = np.stack([symbols >> 1, symbols & 1])
     count = symbols.size
     position = np.arange(count)
+    if compared is not None:
+        position = position[compared]
+    judged = symbols[position]
+    if position.size < 8 or set(judged.tolist()) != {0, 1, 2, 3}:
+        raise ModelError("the judged symbols must be at least 8 and hold all four levels")
     n = cursor_offsets()
-    source = (position[:, None] - n[None, :]) % count
+    source = position[:, None] - n[None, :]
+    if compared is None:
+        source %= count
+    sent = (source >= 0) & (source < count)
+    source = np.clip(source, 0, count - 1)
+    bits = np.stack([symbols >> 1, symbols & 1])[:, source] * sent
     line = (first_line + source) % 4
     best = None
     for index in _phases((msb + lsb).mean(axis=0)):
-        value = np.zeros(count)
+        value = np.zeros(position.size)
         for bit, pulse in enumerate((msb, lsb)):
             cursors = sampled(pulse[None], np.array([index]))[0]
-            value += (bits[bit][source] * cursors[line, np.arange(n.size)[None, :]]).sum(axis=1)
-        heights = np.array([value[symbols == level + 1].min() - value[symbols == level].max() for level in range(3)])
+            value += (bits[bit] * cursors[line, np.arange(n.size)[None, :]]).sum(axis=1)
+        heights = np.array([value[judged == level + 1].min() - value[judged == level].max() for level in range(3)])
         if best is None or heights.min() > best.min():
             best = heights
     return best
 
 
-def eye_height_mv(pulses, codes, channel="short", symbols=None, swing=None, first_line=0):
+def eye_height_mv(pulses, codes, channel="short", symbols=None, swing=None, first_line=0, compared=None):
     """Smallest of the three far-end eyes in mV for given codes, at the best sampling phase.
 
-    With symbols (PAM4 levels 0..3, as the lane sends them) the eye is that of the periodic
-    pattern, built from each line's msb and lsb pulses. Without, it is the worst case of any
-    pattern. swing defaults to the short preset's 60% on the short channel.
+    With symbols (PAM4 levels 0..3, as the lane sends them) the eye is that of the pattern,
+    built from each line's msb and lsb pulses: periodic, or sent once with only the compared
+    positions judged. Without symbols it is the worst case of any pattern. swing defaults to
+    the short preset's 60% on the short channel.
     """
     if symbols is None:
+        if pulses.levels is None:
+            raise ModelError("the worst-case eye needs the static levels, which were not simulated")
         _, per_line = far_end_pulses(pulses, channel, codes, swing)
         return 1e3 * float(worst_case_eyes(per_line, pulses.levels).min())
     _, msb = far_end_pulses(pulses, channel, codes, swing, bit=0)
     _, lsb = far_end_pulses(pulses, channel, codes, swing, bit=1)
-    return 1e3 * float(pattern_eyes(msb, lsb, symbols, first_line).min())
+    return 1e3 * float(pattern_eyes(msb, lsb, symbols, first_line, compared).min())
 
 
 # Bathtub

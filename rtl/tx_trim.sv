@@ -1,9 +1,9 @@
-// Level-mismatch trim with the pad held static. We zero the comparator offset, read the load ratio
-// rho off the ladder at the outer symbol, then step the main tap's LSB trim at the inner symbol
-// until the comparator flips against a ladder tap beside lambda(rho), once for each polarity
-// with the ladder side and comparator inputs swapped. The result is the mean of the two flips,
-// corrected for the ladder's rounding, and timeout is set when it lies outside the trim range or
-// the run outlasts its limit.
+// Level-mismatch trim with the pad held static. We zero the comparator offset and read the load
+// ratio rho off the ladder at the outer symbol, both by successive approximation, then step the
+// main tap's LSB trim at the inner symbol until the comparator flips against a ladder tap beside
+// lambda(rho), once for each polarity with the ladder side and comparator inputs swapped. The
+// result is the mean of the two flips, corrected for the ladder's rounding, and timeout is set
+// when it lies outside the trim range or the run outlasts its limit.
 module tx_trim (
   input  logic        clk,
   input  logic        rst_n,
@@ -45,6 +45,8 @@ module tx_trim (
   localparam logic [4:0] OFFSET_MID = 5'd16;
   localparam logic [4:0] TRIM_MID = 5'd8;
   localparam logic [4:0] TRIM_TOP = 5'd16;
+  localparam logic [6:0] OFFSET_FIRST = 7'd16;
+  localparam logic [6:0] TAP_FIRST = 7'd64;
 
   typedef enum logic [2:0] {IDLE, ZERO, RHO, PASS_A, PASS_B} phase_t;
   typedef enum logic [1:0] {WAITING, CLOCK_HIGH, CLOCK_LOW} step_t;
@@ -53,7 +55,6 @@ module tx_trim (
   step_t       step;
   logic        running;
   logic        first;
-  logic        load_lambda;
   logic        start_decision;
   logic        step_up;
   logic [15:0] wait_count;
@@ -70,12 +71,19 @@ module tx_trim (
   logic signed [8:0] estimate;
   logic signed [9:0] estimate_sum;
   logic signed [9:0] result;
+  logic [6:0]  search_bit;
+  logic        checking_zero;
 
   logic [3:0] vote_total;
   logic       decided;
   logic       decision;
   logic [4:0] ones_next;
   logic       go_up;
+  logic       under;
+  logic [6:0] trial;
+  logic [6:0] kept;
+  logic [6:0] trial_top;
+  logic [6:0] rho_found;
 
   assign vote_total = (votes == 4'd0) ? 4'd1 : votes;
   assign ones_next = {1'b0, ones} + {4'd0, cmp_out};
@@ -89,8 +97,19 @@ module tx_trim (
 
   assign active = running;
 
+  // Successive approximation over cmp_offset and the ladder tap. A trial keeps its bit while
+  // the threshold lies above it: the offset still decides 0, or the tap still reads above padp.
+  // The search ends on the highest code below the threshold, so the code above it is the first
+  // that flips. Code 0 is never a trial, so it is tried last when no trial kept its bit.
+  assign under = (phase == ZERO) ? !decision : decision;
+  assign trial = (phase == ZERO) ? {2'b00, cmp_offset} : tap_select;
+  assign kept = under ? trial : trial & ~search_bit;
+  assign trial_top = (phase == ZERO) ? 7'd31 : 7'd127;
+  assign rho_found = checking_zero ? {6'd0, under} : kept + 7'd1;
+
+  // The table reads the search's result while rho is found, so the ladder moves to lambda at once
   tx_lambda lambda_table (
-    .rho_tap    (rho_tap),
+    .rho_tap    (phase == RHO ? rho_found : rho_tap),
     .lambda_tap (table_tap),
     .below      (below),
     .above      (above),
@@ -113,8 +132,9 @@ module tx_trim (
       step <= WAITING;
       running <= 1'b0;
       first <= 1'b0;
-      load_lambda <= 1'b0;
       retried <= 1'b0;
+      search_bit <= 7'd0;
+      checking_zero <= 1'b0;
       estimate_a <= 9'sd0;
       start_decision <= 1'b0;
       step_up <= 1'b0;
@@ -160,7 +180,9 @@ module tx_trim (
         elapsed <= 26'd0;
         tap_select <= ZERO_TAP;
         trim_mode <= MODE_ZERO;
-        cmp_offset <= 5'd0;
+        cmp_offset <= OFFSET_FIRST[4:0];
+        search_bit <= OFFSET_FIRST;
+        checking_zero <= 1'b0;
         trim <= TRIM_MID;
         symbol <= SYMBOL_OUTER;
         done <= 1'b0;
@@ -214,52 +236,55 @@ module tx_trim (
         end
       endcase
 
-      // Ladder tap of the inner-symbol threshold, once rho is registered
-      if (load_lambda) begin
-        load_lambda <= 1'b0;
-        tap_select <= table_tap;
-        lambda_tap <= table_tap;
-        if (!fits) begin
-          phase <= IDLE;
-          out_of_range <= 1'b1;
-        end
-      end
-
       // Act on each decision. A new wait is loaded here and counted only after the
       // comparator clock's low time.
       if (decided) begin
         case (phase)
-          ZERO: begin
-            if (decision && cmp_offset != 5'd0) begin
+          ZERO, RHO: begin
+            if (!checking_zero && search_bit != 7'd1) begin
+              search_bit <= search_bit >> 1;
+              if (phase == ZERO) begin
+                cmp_offset <= kept[4:0] | search_bit[5:1];
+              end else begin
+                tap_select <= kept | (search_bit >> 1);
+              end
+              wait_count <= {8'd0, tap_cycles};
+            end else if (!checking_zero && kept == 7'd0) begin
+              checking_zero <= 1'b1;
+              if (phase == ZERO) begin
+                cmp_offset <= 5'd0;
+              end else begin
+                tap_select <= 7'd0;
+              end
+              wait_count <= {8'd0, tap_cycles};
+            end else if (checking_zero ? (phase == ZERO && !under) : (kept == trial_top)) begin
+              // No flip inside the range, or a comparator that flips at offset code 0
+              phase <= IDLE;
+              out_of_range <= 1'b1;
+            end else if (phase == ZERO) begin
               phase <= RHO;
-              wait_count <= settle_cycles;
-              tap_select <= 7'd0;
+              checking_zero <= 1'b0;
+              search_bit <= TAP_FIRST;
+              cmp_offset <= checking_zero ? 5'd1 : kept[4:0] + 5'd1;
+              tap_select <= TAP_FIRST;
               trim_mode <= MODE_A;
-            end else if (decision || cmp_offset == 5'd31) begin
-              phase <= IDLE;
-              out_of_range <= 1'b1;
-            end else begin
-              cmp_offset <= cmp_offset + 5'd1;
-              wait_count <= {8'd0, tap_cycles};
-            end
-          end
-
-          RHO: begin
-            if (!decision) begin
-              phase <= PASS_A;
-              rho_tap <= tap_select;
-              load_lambda <= 1'b1;
-              retried <= 1'b0;
-              first <= 1'b1;
-              symbol <= SYMBOL_INNER_A;
-              trim <= TRIM_MID;
               wait_count <= settle_cycles;
-            end else if (tap_select == 7'd127) begin
-              phase <= IDLE;
-              out_of_range <= 1'b1;
             end else begin
-              tap_select <= tap_select + 7'd1;
-              wait_count <= {8'd0, tap_cycles};
+              checking_zero <= 1'b0;
+              rho_tap <= rho_found;
+              tap_select <= table_tap;
+              lambda_tap <= table_tap;
+              if (!fits) begin
+                phase <= IDLE;
+                out_of_range <= 1'b1;
+              end else begin
+                phase <= PASS_A;
+                retried <= 1'b0;
+                first <= 1'b1;
+                symbol <= SYMBOL_INNER_A;
+                trim <= TRIM_MID;
+                wait_count <= settle_cycles;
+              end
             end
           end
 

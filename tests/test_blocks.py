@@ -55,7 +55,30 @@ def test_cuts_of_neighbouring_pulses_never_overlap():
         cuts = [blocks.cut(tap, symbol) for symbol, _, _ in blocks.pulse_symbols()]
         for (_, end), (begin, _) in zip(cuts, cuts[1:]):
             assert begin - blocks.BASELINE >= end - 1e-15
-        assert cuts[-1][1] < blocks.STOP
+        assert cuts[-1][1] < blocks.stop_time(tap) <= blocks.STOP
+
+
+def test_runs_end_after_the_last_cut_of_their_tap():
+    stops = {tap: blocks.stop_time(tap) for tap in blocks.TAPS}
+    # cursor windows 0 to 4 put c(1)'s run four UI after c(-3)'s
+    assert stops["p1"] - stops["m3"] == pytest.approx(4 * UI)
+    text = blocks.pulse_deck("h", "n", "m2")
+    tran = next(line for line in text.splitlines() if line.startswith("tran "))
+    assert float(tran.split()[2].rstrip("n")) * 1e-9 == pytest.approx(stops["m2"], abs=1e-13)
+
+
+def test_step_limiter_only_when_asked():
+    assert "limit" not in blocks.pulse_deck("h", "n", "0", step_limiter=False)
+
+
+def test_step_limiter_is_isolated_and_in_quadrature():
+    text = blocks.pulse_deck("h", "n", "0", step_limiter=True)
+    lines = [line.split() for line in text.splitlines() if line[:1] in "vcrx" and not line.startswith("*")]
+    limiter = [words for words in lines if "limit" in words or "limitq" in words]
+    assert sorted(words[0] for words in limiter) == ["climit", "climitq", "vlimit", "vlimitq"]
+    sines = {words[0]: " ".join(words[3:]) for words in limiter if words[0].startswith("v")}
+    assert sines["vlimit"].endswith("0)") and sines["vlimitq"].endswith("0 0 90)")
+    assert all("4.0000e+10" in sine for sine in sines.values())
 
 
 def test_d_line_moves_inside_the_window_before_its_symbol():
@@ -219,6 +242,21 @@ def test_static_figures_read_levels_and_impedance():
     assert capacitance == pytest.approx(270e-15, rel=1e-3)
 
 
+def test_impedance_alone_gives_no_levels():
+    text = "\n".join(line for line in static_log(resistance=80.0).splitlines()
+                     if not line.startswith("level_") or line.startswith(f"level_{blocks.AC_SYMBOL}"))
+    levels, resistance, _ = blocks.static_figures(text, (blocks.AC_SYMBOL,))
+    assert levels is None and resistance == pytest.approx(80.0, rel=1e-4)
+    with pytest.raises(blocks.BlockError):
+        blocks.static_figures(text)
+
+
+@pytest.mark.parametrize("taps, static", [(["m1", "x"], ()), ([], ()), (["0", "0"], ()), (["0"], (0, 2))])
+def test_run_plan_refuses_unknown_taps_and_static_decks_without_the_impedance(taps, static, tmp_path):
+    with pytest.raises(blocks.BlockError):
+        blocks.run_decks("h", "n", 2.5, tmp_path, taps, static)
+
+
 @pytest.mark.parametrize("damage", ["drop", "garble", "twice"])
 def test_static_figures_fail_on_damaged_logs(damage):
     text = static_log()
@@ -273,3 +311,97 @@ def test_static_deck_holds_its_symbol_on_every_line(symbol, msb_high, lsb_high):
         assert level[f"vdp{line}m"] == (2.5 if msb_high else 2.2)
         assert level[f"vln{line}l"] == (2.2 if lsb_high else 2.5)
     assert ("ac lin" in text) == (symbol == blocks.AC_SYMBOL)
+
+
+# Model bench: line figures are printed, and only the taps-alone run fails on them
+
+from benches import model as bench  # noqa: E402
+
+
+def test_line_figures_take_the_worst_tap_in_either_order():
+    good = blocks.LineCheck("m2", 0.02, 0.004, 1.99)
+    bad = blocks.LineCheck("m1", 1.5, 0.98, 1.6)
+    for checks in ([good, bad], [bad, good]):
+        figures = bench.check_figures(checks)
+        assert figures["line_cursor_spread_ui"] == pytest.approx(1.5)
+        assert figures["line_amplitude_spread_pct"] == pytest.approx(98.0)
+        assert figures["msb_lsb_ratio_min"] == pytest.approx(1.6)
+        assert figures["msb_lsb_ratio_max"] == pytest.approx(1.99)
+
+
+@pytest.fixture
+def stub_bench(monkeypatch, tmp_path):
+    """The bench around stand-in decks: lines of c(-1) late by `late` UI on line 2, or a failed run."""
+    state = {"late": 0.0, "fail": False, "asked": []}
+
+    def run_decks(header, netlist, vcc, folder, taps=blocks.TAPS, static=range(4), jobs=1):
+        state["asked"].append((list(taps), list(static)))
+        if state["fail"]:
+            raise blocks.StepError("timestep too small")
+        waves = {tap: tap_pulses(shift=(2, 0, state["late"]) if tap == "m1" else None) for tap in taps}
+        return waves, ((np.array([-0.4, -0.4 / 3, 0.4 / 3, 0.4]), 100.0, 270e-15) if list(static) else None)
+
+    class Found:
+        codes = {"m3": 0, "m2": 0, "m1": 4, "0": 43, "p1": 3}
+        com_db, fom_db, g_dc_db, line_com_db = 11.9, 22.9, -16.0, (11.9, 12.0, 12.0, 12.0)
+
+    monkeypatch.setattr(blocks, "run_decks", run_decks)
+    monkeypatch.setattr(blocks, "corner_setup", lambda corner, folder: ("h", "n", 2.5, corner))
+    monkeypatch.setattr(bench.link, "search", lambda pulses, channel: Found)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+    def run(*options):
+        monkeypatch.setattr(sys, "argv", ["model.py", *options])
+        bench.main()
+
+    state["run"] = run
+    return state
+
+
+def printed(capsys):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines()}
+
+
+def test_taps_alone_pass_when_lines_agree(stub_bench, capsys):
+    stub_bench["run"]("--taps", "m1")
+    assert stub_bench["asked"] == [(["m1"], [])]
+    assert printed(capsys)["line_cursor_spread_ui"] == pytest.approx(0, abs=1e-6)
+
+
+def test_taps_alone_fail_when_a_line_is_late(stub_bench, capsys):
+    stub_bench["late"] = 1.0
+    with pytest.raises(SystemExit) as stop:
+        stub_bench["run"]("--taps", "m1", "m2")
+    assert "the driver's lines disagree" in str(stop.value.code)
+    assert printed(capsys)["line_cursor_spread_ui"] == pytest.approx(1.0, abs=0.02)
+
+
+def test_full_run_prints_disagreeing_lines_and_exits_cleanly(stub_bench, capsys, tmp_path):
+    stub_bench["late"] = 1.0
+    stub_bench["run"]()
+    figures = printed(capsys)
+    assert figures["line_cursor_spread_ui"] == pytest.approx(1.0, abs=0.02)
+    assert figures["com_db"] == pytest.approx(11.9)
+    assert stub_bench["asked"] == [(blocks.TAPS, [0, 1, 2, 3])]
+    assert (tmp_path / "pulses.npz").exists()
+
+
+@pytest.mark.parametrize("options", [(), ("--taps", "0")])
+def test_a_failed_run_exits_non_zero(stub_bench, capsys, options):
+    stub_bench["fail"] = True
+    with pytest.raises(SystemExit) as stop:
+        stub_bench["run"](*options)
+    assert stop.value.code not in (0, None) and "timestep too small" in str(stop.value.code)
+    assert capsys.readouterr().out == ""
+
+
+def test_a_figure_that_cannot_be_computed_exits_non_zero(stub_bench, capsys, monkeypatch):
+    def flat_topped(*args, **kwargs):
+        waves = {tap: np.ones((4, 2, AXIS.size)) for tap in blocks.TAPS}
+        return waves, (np.array([-0.4, -0.4 / 3, 0.4 / 3, 0.4]), 100.0, 270e-15)
+
+    monkeypatch.setattr(blocks, "run_decks", flat_topped)
+    with pytest.raises(SystemExit) as stop:
+        stub_bench["run"]()
+    assert stop.value.code not in (0, None) and "half height" in str(stop.value.code)
+    assert capsys.readouterr().out == ""

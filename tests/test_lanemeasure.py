@@ -7,8 +7,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 from lanemeasure import (  # noqa: E402
-    align_and_compare, bit_errors, braced_nodes, clusters, crossings, eye, first_wrong_stage, line_margin,
-    print_figures, read_wrdata, vce_max)
+    align_and_compare, bit_errors, braced_nodes, clusters, crossings, eye, eye_error_pct, first_wrong_stage,
+    line_margin, print_figures, read_wrdata, vce_max)
 
 CASES = Path(__file__).resolve().parent / "cases"
 UI = 62.5e-12
@@ -456,3 +456,25 @@ def test_vce_max_picks_the_larger_value_in_either_order():
     high = (np.array([2.0, 2.4]), np.array([0.9, 1.0]))    # 1.4 V
     assert vce_max({"q_low": low, "q_high": high}) == pytest.approx((1.4, "q_high"))
     assert vce_max({"q_high": high, "q_low": low}) == pytest.approx((1.4, "q_high"))
+
+
+# Model agreement
+
+def test_eye_error_relative_to_the_transistor_eye():
+    # 10 mV off a 40 mV eye is 25%, whichever side the model lies
+    assert eye_error_pct(50.0, 40.0) == pytest.approx(25.0, abs=1e-12)
+    assert eye_error_pct(30.0, 40.0) == pytest.approx(25.0, abs=1e-12)
+    # the lane's eye is the reference: swapping the two gives 20%, not 25%
+    assert eye_error_pct(40.0, 50.0) == pytest.approx(20.0, abs=1e-12)
+    assert eye_error_pct(32.2, 32.2) == 0.0
+
+
+def test_eye_error_of_a_closed_model_eye():
+    assert eye_error_pct(-10.0, 40.0) == pytest.approx(125.0, abs=1e-12)
+
+
+def test_eye_error_refuses_missing_or_closed_eyes():
+    for model, transistor in [(None, 40.0), (30.0, None), (math.nan, 40.0), (30.0, math.inf),
+                              ("30", 40.0), (True, 40.0), (30.0, 0.0), (30.0, -5.0)]:
+        with pytest.raises(ValueError):
+            eye_error_pct(model, transistor)

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from benches.rlm import RecordError, Spice, figures, read_record, rlm
+from benches.rlm import RecordError, Slice, Spice, SpiceError, figures, read_record, rlm
 
 CASES = Path(__file__).parent / "cases"
 
@@ -94,3 +94,35 @@ def test_recovered_warning_is_not_a_failure(line):
     session = _session()
     session._print(line, 0, None)
     assert not session.errors
+
+
+class _Latch:
+    def __init__(self, cmp_out, out_a, out_b):
+        self.values = {"cmp_out": cmp_out, "xcmp.out_a": out_a, "xcmp.out_b": out_b}
+
+    def last(self, name):
+        return self.values[name]
+
+    def time(self):
+        return 1e-6
+
+
+@pytest.mark.parametrize("cmp_out, out_a, out_b, expected", [
+    (1.2, 0.0, 1.2, 1),
+    (0.0, 1.2, 0.0, 0),
+    (1.19, 0.05, 1.18, 1),
+])
+def test_decision_follows_the_latch(cmp_out, out_a, out_b, expected):
+    assert Slice(_Latch(cmp_out, out_a, out_b), 1.2, 2.5).decision() == expected
+
+
+@pytest.mark.parametrize("cmp_out, out_a, out_b", [
+    (1.2, 0.6, 0.6),      # latch held at its metastable level
+    (1.2, 0.5, 0.9),      # split by less than half the supply
+    (0.6, 0.0, 1.2),      # cmp_out between the rails
+    (1.2, 1.2, 0.0),      # output latch kept the other decision
+    (0.0, 0.0, 1.2),
+])
+def test_unresolved_or_stale_decision_fails(cmp_out, out_a, out_b):
+    with pytest.raises(SpiceError):
+        Slice(_Latch(cmp_out, out_a, out_b), 1.2, 2.5).decision()

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-from stimulus import gray_symbols, prbs7, prbs13, word_bits  # noqa: E402
+from stimulus import gray_symbols, line_corners, prbs7, prbs13, word_bits  # noqa: E402
 
 
 def test_prbs13_first_bits_all_ones_seed():
@@ -87,3 +87,38 @@ def test_prbs7_refuses_the_zero_state():
         prbs7(10, 0)
     with pytest.raises(ValueError):
         prbs7(10, 0x80)
+
+
+def test_line_corners_follow_the_bits():
+    corners = line_corners([0, 1, 1, 0, 1], 1.2, 10e-9, 4e-9, 30e-12)
+    expected = [(0.0, 0.0),
+                (14e-9, 0.0), (14.03e-9, 1.2),
+                (22e-9, 1.2), (22.03e-9, 0.0),
+                (26e-9, 0.0), (26.03e-9, 1.2)]
+    assert len(corners) == len(expected)
+    for (time, value), (want_time, want_value) in zip(corners, expected):
+        assert time == pytest.approx(want_time, abs=1e-15)
+        assert value == want_value
+
+
+def test_line_corners_first_bit_high():
+    # a line that starts high rises at the first launch, not at time zero
+    corners = line_corners([1, 1], 1.14, 360e-9, 4e-9, 30e-12)
+    assert corners == [(0.0, 0.0), (360e-9, 0.0), (pytest.approx(360.03e-9, abs=1e-15), 1.14)]
+
+
+def test_line_corners_times_rise():
+    bits = prbs13(200)
+    times = [time for time, _ in line_corners(bits, 1.2, 1e-9, 4e-9, 30e-12)]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+
+
+def test_line_corners_bad_input():
+    with pytest.raises(ValueError):
+        line_corners([], 1.2, 1e-9, 4e-9, 30e-12)
+    with pytest.raises(ValueError):
+        line_corners([0, 2], 1.2, 1e-9, 4e-9, 30e-12)
+    with pytest.raises(ValueError):
+        line_corners([0, 1], 1.2, 1e-9, 4e-9, 4e-9)
+    with pytest.raises(ValueError):
+        line_corners([0, 1], 1.2, 0.0, 4e-9, 30e-12)

@@ -9,12 +9,16 @@ from partner import Partner, single_pole_pulses
 from model import link  # noqa: I001, support puts the project on the path
 
 CODES_FILE = ROOT / "model" / "trained_codes.json"
-PRESETS = {"short": ("short", 0), "long": ("long", CONTROL_LONG)}
+
+# The short channel ends in the bench receiver with no equaliser, so its partner raises the far-end
+# eye; the long channel's partner raises COM behind the reference receiver.
+PRESETS = {"short": ("short", 0, "eye_mv"), "long": ("long", CONTROL_LONG, "com_db")}
 ABOUT = ("Tap codes that training reaches from each preset, written by the logic bench "
          "(python3 benches/logic.py --write-codes, tests/logic/cases_training.py) and compared on "
-         "every later run. The partner reads COM from model/link.py over the project's channels, "
-         "with the single-pole stand-in pulses of tests/logic/partner.py in place of the transistor "
-         "block pulses.")
+         "every later run. On the short channel the partner raises the far-end eye height (worst "
+         "case of any pattern), on the long channel COM, both from model/link.py over the project's "
+         "channels, with the single-pole stand-in pulses of tests/logic/partner.py in place of the "
+         "transistor block pulses.")
 
 
 def stored_codes(preset):
@@ -24,16 +28,32 @@ def stored_codes(preset):
     return data["presets"][preset]["codes"]
 
 
-def store_codes(preset, channel, codes, com_db):
+def store_codes(preset, channel, codes, figure, value):
     data = json.loads(CODES_FILE.read_text()) if CODES_FILE.is_file() else {}
     data["generated_by"] = ABOUT
     data.setdefault("presets", {})[preset] = {"channel": channel, "codes": codes,
-                                              "com_db": round(com_db, 2), "pulses": "single_pole"}
+                                              figure: round(value, 2), "pulses": "single_pole"}
     CODES_FILE.write_text(json.dumps(data, indent=2, sort_keys=True) + "\n")
 
 
+def eye_mv(pulses, channel, codes):
+    return link.eye_height_mv(pulses, codes, channel)
+
+
+def eye_grid_search(pulses, channel):
+    """Far-end eye of every code combination, with the tap pulses through the channel taken once."""
+    basis = link.SWING[channel] * link.tap_pulses(pulses, link._transfer(channel, pulses))
+    best = None
+    for row in link.code_grid():
+        per_line = link.combine(basis, row[None, :])[0]
+        height = 1e3 * float(link.worst_case_eyes(per_line, pulses.levels).min())
+        if best is None or height > best[1]:
+            best = (link.codes_dict(row), height)
+    return best
+
+
 async def train(dut, preset):
-    channel, control = PRESETS[preset]
+    channel, control, figure = PRESETS[preset]
     pulses = single_pole_pulses()
     await start(dut)
     await write(dut, "control", control)
@@ -44,18 +64,25 @@ async def train(dut, preset):
         assert not int(dut.timeout.value), "handshake time-out during training"
         return status
 
-    partner = Partner(send, lambda: slice_codes(dut), lambda codes: link.com_db(pulses, channel, codes))
-    codes, com = await partner.train()
-    optimum, optimum_com = link.grid_search(pulses, channel)
-    difference = optimum_com - com
-    dut._log.info("%s: trained %s, COM %.2f dB after %d requests; grid optimum %s, %.2f dB",
-                  preset, codes, com, partner.requests, optimum, optimum_com)
-    record_figure(f"com_shortfall_{preset}_mdb", int(round(1000 * difference)))
-    print(f"training {preset}: COM {com:.2f} dB, grid optimum {optimum_com:.2f} dB, "
-          f"difference {difference:.2f} dB", file=sys.stderr)
+    if figure == "eye_mv":
+        measure = lambda codes: eye_mv(pulses, channel, codes)  # noqa: E731
+        optimum, optimum_value = eye_grid_search(pulses, channel)
+        unit = "mV"
+    else:
+        measure = lambda codes: link.com_db(pulses, channel, codes)  # noqa: E731
+        optimum, optimum_value = link.grid_search(pulses, channel)
+        unit = "dB"
+    partner = Partner(send, lambda: slice_codes(dut), measure)
+    codes, value = await partner.train()
+    difference = optimum_value - value
+    dut._log.info("%s: trained %s, %s %.2f after %d requests; grid optimum %s, %.2f",
+                  preset, codes, figure, value, partner.requests, optimum, optimum_value)
+    record_figure(f"shortfall_{preset}_milli_{unit}", int(round(1000 * difference)))
+    print(f"training {preset}: {figure} {value:.2f}, grid optimum {optimum_value:.2f}, "
+          f"difference {difference:.2f} {unit}", file=sys.stderr)
 
     if os.environ.get("LOGIC_WRITE_CODES"):
-        store_codes(preset, channel, codes, com)
+        store_codes(preset, channel, codes, figure, value)
     else:
         assert codes == stored_codes(preset), (
             f"training reached {codes}, not the stored {stored_codes(preset)}")

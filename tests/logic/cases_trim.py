@@ -232,3 +232,31 @@ async def trim_load_mismatch(dut):
     result = await run_trim(dut, pad_model, pads.Comparator(offset=1e-3, seed=51))
     ratio = check_trimmed(result, pad_model, 4.0, DC_SETTLE)
     dut._log.info("load mismatch: trim %d, RLM %.4f", result["trim"], ratio)
+
+
+@cocotb.test()
+async def trim_offset_search_ends(dut):
+    """Offsets that zero at cmp_offset 10, 23, 1 and 31 trim; one that flips at code 0 and one
+    that never flips end with the flag."""
+    for offset, expected in ((3.25e-3, 10), (-3.25e-3, 23), (7.75e-3, 1), (-7.25e-3, 31),
+                             (8.25e-3, None), (-7.75e-3, None)):
+        pad_model = pads.Pads()
+        result = await run_trim(dut, pad_model, pads.Comparator(offset=offset, noise=0.0))
+        if expected is None:
+            assert result["timeout"] and result["out_of_range"], f"offset {offset * 1e3} mV: {result}"
+            assert result["trim"] == pads.TRIM_ZERO, f"offset {offset * 1e3} mV left trim {result['trim']}"
+        else:
+            assert result["offset"] == expected, f"offset {offset * 1e3} mV zeroed at {result['offset']}"
+            check_trimmed(result, pad_model, 0.0, DC_SETTLE)
+
+
+@cocotb.test()
+async def trim_lambda_off_the_ladder(dut):
+    """A 40 ohm far end puts lambda past tap 126: the run ends with the flag right after rho."""
+    pad_model = pads.Pads(far_end=40.0)
+    result = await run_trim(dut, pad_model, pads.Comparator(seed=61))
+    assert result["timeout"] and result["out_of_range"], result
+    assert result["rho_tap"] in (89, 90), f"rho tap {result['rho_tap']} for rho 0.556"
+    assert result["trim"] == pads.TRIM_ZERO, f"trim {result['trim']} left after the flag"
+    modes = {mode for _, _, mode, _ in result["bench"].decisions}
+    assert pads.MODE_B not in modes, "pass B ran after lambda fell off the ladder"

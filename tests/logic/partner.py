@@ -1,4 +1,4 @@
-"""Far-end training partner: moves the transmitter's side taps through the handshake while COM rises."""
+"""Far-end training partner: moves the transmitter's side taps through the handshake while its figure rises."""
 import numpy as np
 
 SIDE_TAPS = ("m3", "m2", "m1", "p1")
@@ -6,8 +6,9 @@ HOLD, INCREMENT, DECREMENT = 0, 1, 2
 UPDATED = 1
 OPPOSITE = {INCREMENT: DECREMENT, DECREMENT: INCREMENT}
 
-# A step must gain this much to be kept, so the partner never wanders on a flat figure
-GAIN_DB = 0.01
+# A step must gain this much (dB of COM or mV of eye) to be kept, so the partner never wanders
+# on a flat figure
+GAIN = 0.01
 
 UI = 62.5e-12
 CURSOR = {"m3": 0, "m2": 1, "m1": 2, "0": 3, "p1": 4}
@@ -26,7 +27,7 @@ class PartnerError(RuntimeError):
 class Partner:
     """Search over the side taps, one code step at a time. request(tap, kind) is awaited and returns the status
     bits that the transmitter answered (None when it did not answer); codes() reads the codes that
-    the far end sees; figure(codes) gives COM in dB."""
+    the far end sees; figure(codes) gives the figure to raise (COM in dB or eye height in mV)."""
 
     def __init__(self, request, codes, figure, request_limit=400):
         self.request = request
@@ -64,7 +65,7 @@ class Partner:
                         continue
                     value = self.value(self.codes())
                     await self.undo(tap, kind, current)
-                    if value > best + GAIN_DB and (choice is None or value > choice[0]):
+                    if value > best + GAIN and (choice is None or value > choice[0]):
                         choice = (value, tap, kind)
             if choice is None:
                 return current, best

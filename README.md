@@ -27,25 +27,29 @@ and no crosstalk. A short transistor run proves no low error rate, so the symbol
 
 | Row of the specification | Limit | Result | Run | Source |
 |---|---|---|---|---|
-| PRBS13 through pads and short channel, typical | 0 errors | 0 errors in 128 symbols | `signoff run signoff/lane.toml`, bench lane | schematic |
-| PRBS13, every corner | 0 errors, 127 symbols or more | 0 in 128 at typical, slow, slow_cold and fast (schematic selector, the drawn one is not built) | as above | schematic |
-| Smallest far-end eye, short preset, slow | ≥ 40 mV, ≥ 0.3 UI | slow 27.1 mV, 0.318 UI; slow_cold 32.0 mV, 0.363 UI (typical 28.0 mV, 0.312 UI): width met, height not | as above | schematic |
-| Line margin to the reading windows (plan budget 12 ps) | | 23.1 ps typical, 13.7 ps slow, 17.2 ps slow_cold, 28.8 ps fast | as above | schematic |
-| Largest output-stage VCE (kit limit 1.6 V) | | 1.263 V typical, 1.211 V slow, 1.331 V slow_cold, 1.272 V fast | as above | schematic |
+| PRBS13 through pads and short channel, typical | 0 errors | 0 errors in 128 symbols | `python3 benches/lane.py --corner typical` | schematic |
+| PRBS13, every corner | 0 errors, 127 symbols or more | 0 in 128 at typical, slow, slow_cold and fast (schematic selector, the drawn one is not built) | `python3 benches/lane.py --corner C` | schematic |
+| Smallest far-end eye, short preset, slow | ≥ 40 mV, ≥ 0.3 UI | slow 56.4 mV, 0.521 UI; slow_cold 46.3 mV, 0.536 UI (typical 59.4 mV, 0.531 UI; fast 58.8 mV, 0.535 UI) | as above, trained codes 0, 0, 4, 41, 5 | schematic |
+| Line margin to the reading windows (plan budget 12 ps) | | 23.1 ps typical, 13.5 ps slow, 17.2 ps slow_cold, 28.8 ps fast | as above | schematic |
+| Largest output-stage VCE (kit limit 1.6 V) | | 1.250 V typical, 1.194 V slow, 1.309 V slow_cold, 1.256 V fast | as above | schematic |
 | FIR code step, every code of every tap | 2% ±1%, monotonic | 1.84 to 2.22% at the four corners, 1.65 to 2.36% over 5 mismatch samples at typical, no reversal | `signoff sim signoff/lane.toml fir` | schematic |
-| COM, long channel, DER 1e-4 | ≥ 3 dB | 11.95 dB typical, 12.09 dB fast, 11.94 dB slow_cold; slow stops | `python3 benches/model.py --corner C` | model estimate |
-| Level mismatch after trim | ≥ 0.95 | 0.9863 to 0.9996 at the four corners without mismatch; 0.990 to 0.9985 in 4 of 5 mismatch samples at typical (the fifth stopped); the bench is not in signoff yet (cost) | `python3 benches/rlm.py --corner C`; the samples through `signoff sim` with the bench listed | schematic |
-| Model against transistor eye | ≤ 20% | not compared by the lane yet | | |
+| COM, long channel, DER 1e-4 | ≥ 3 dB | 11.94 dB typical, 12.11 dB fast, 11.94 dB slow_cold; slow 11.77 dB only with the step limiter (77 CPU minutes), so CI's run stops there | `python3 benches/model.py --corner C` | model estimate |
+| Level mismatch after trim | ≥ 0.95 | 0.9860 to 0.9996 at the four corners without mismatch; 0.9959 to 0.9998 in two mismatch samples each at typical and slow_cold | `python3 benches/rlm.py --corner C`; the samples through `signoff sim` | schematic |
+| Model against transistor eye | ≤ 20% | not run by CI (cost); with the plan's preset codes 8.6% typical, 10.7% fast, 35.8% slow_cold | `python3 benches/lane.py --corner C --agreement` | model against schematic |
 | Energy, long preset | ≤ 14 pJ/bit | not measured, the power bench is not built | | |
 | Logic bench | 0 failures, time-out on an untrimmable part, no unknown output after reset | 0 failures, time-out raised, 0 unknown outputs | `python3 benches/logic.py` | RTL in Icarus |
 | Return loss to 8 GHz (stretch) | ≥ 10 dB | 9.5 dB at 8 GHz at typical, 8.0 dB at slow, estimated from the pad capacitance | benches/blocks/out_tb.spice | schematic |
 
-The lane figures come from the clean-clone `signoff run` of the lane bench. One lane run costs 28 to
-38 CPU minutes (1653 s at slow, 1759 s at typical, 2048 s at slow_cold, 2242 s at fast). The far-end eye at
-typical, written by `make lane` from the same deck, is doc/plots/eye_short_typical.png. Every row that is not met, and every part not built,
-stands in signoff/pending with its measured figure and reason. The channels are the project's own
-RLGC models (doc/plots/channel_loss.png, from `python3 -m model.channel plot --out doc/plots/channel_loss.png`), 6.0 dB (short) and
-16.0 dB (long) at 8 GHz, and no compliance with any standard is claimed.
+The lane figures come from standalone runs of `benches/lane.py` with the trained codes of
+model/trained_codes.json, each comparing 128 PRBS13 symbols (symbols 16 to 143 of the pattern);
+a short run proves no low error rate. The lane deck of one run costs 1387 to 1793 CPU seconds
+(23 to 30 minutes). Before training aimed at the far-end eye, the plan's short preset (no c(1))
+gave 27.1 mV at slow (doc/failures.md). The far-end eye at typical, written by `make lane` from
+the same deck, is doc/plots/eye_short_typical.png. Every row that is not met, and every part not
+built, stands in signoff/pending with its measured figure and reason. The channels are the
+project's own RLGC models (doc/plots/channel_loss.png, from `python3 -m model.channel plot --out
+doc/plots/channel_loss.png`), 6.0 dB (short) and 16.0 dB (long) at 8 GHz, and no compliance with
+any standard is claimed.
 
 ## Running
 

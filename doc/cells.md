@@ -126,7 +126,7 @@ listed for comparison, from the same testbenches and the same settings.
 
 | Corner | sel_tb 5% settling, side / main msb / main lsb (ps) | symbol errors | largest npn13G2 VCE | largest sg13_lv difference | lowest selector tail | cmlser_tb smallest D margin (ps) | smallest L margin (ps) |
 |---|---|---|---|---|---|---|---|
-| slow_cold_high | 26.1 / 24.3 / 28.3 | 0 | 1.546 V | 1.013 V | 0.55 V | not run | not run |
+| slow_cold_high | 26.1 / 24.3 / 28.3 | 0 | 1.546 V | 1.013 V | 0.55 V | 19.0 (D2l) | 50.9 (L2m) |
 | fast_hot_low | 23.0 / 22.5 / 24.5 | 0 | 1.270 V | 1.045 V | 0.63 V | 29.0 (D2l) | 53.4 (L2m) |
 | fast_slow_passives | 28.9 / 26.6 / 29.6 | 0 | 1.468 V | 0.944 V | 0.52 V | 17.7 (D2l) | 50.3 (L2m) |
 | slow_fast_passives | 17.7 / 18.6 / 20.6 | 0 | 1.380 V | 1.076 V | 0.60 V | 29.6 (D3m) | 53.9 (L2m) |
@@ -155,5 +155,5 @@ not the order of the data. At slow_fast_passives the full swing is 0.743 Vppd, 7
 and the cause was not traced. The code steps are shares of each corner's own full swing and stay
 inside 2% ±1%. With slow passives the return loss at 8 GHz is 8.3 to 8.5 dB, as at the locked slow
 corners. bias_tb's start-up ran 10 ns and, as at the locked corners, vbt and vbd had not settled by
-then. The cmlser_tb run at slow_cold_high was stopped before it finished, so that corner has no
-line margin.
+then. The cmlser_tb run at slow_cold_high was run to its end separately, with the same 6 ns and
+2 ps ceiling (clock_buffer 36.9 mA, mux4_cml 2.8 mA from 3 to 6 ns).

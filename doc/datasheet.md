@@ -17,13 +17,17 @@ Tap weights are shares of the full swing (0.8 Vppd into 100 Ω at 16 mA of tail 
 step is 2% of the full swing. The main tap's code is 50 less the sum of the others, so the total tail
 current and the swing stay fixed while the taps move.
 
-| Preset | Swing | c(-3) | c(-2) | c(-1) | c(0) | c(1) | Codes (c(-3), c(-2), c(-1), c(0), c(1)) |
-|---|---|---|---|---|---|---|---|
-| short | 60% | 0 | 0 | -0.04 | 0.96 | 0 | 0, 0, 2, 48, 0 |
-| long | 100% | 0 | 0.02 | -0.20 | 0.70 | -0.08 | 0, 1, 10, 35, 4 |
+| Preset | Swing | Starting codes (c(-3), c(-2), c(-1), c(0), c(1)) | Trained codes | Training figure |
+|---|---|---|---|---|
+| short | 60% | 0, 0, 2, 48, 0 | 0, 0, 4, 41, 5 | far-end eye height (worst case of any pattern) on the short channel |
+| long | 100% | 0, 1, 10, 35, 4 | 0, 1, 6, 39, 4 | COM on the long channel |
 
-Training moves these starting points. The logic's training loop runs around the link model, but
-so far on stand-in pulses (doc/logic.md), so the lane and the model still use the codes above.
+Training starts from the plan's codes and moves them through the tap handshake. The far-end partner
+of the logic bench (`python3 benches/logic.py --write-codes`, doc/logic.md) runs around the link
+model with single-pole stand-in pulses in place of the transistor pulses, and writes the codes it
+reaches to model/trained_codes.json, which the lane reads. On the short channel, which ends in the
+bench receiver with no equaliser, the partner raises the far-end eye. The stand-in pulses are a
+limit of this training (signoff/pending, trained_codes).
 
 ## Ports of tx_slice
 
@@ -62,19 +66,21 @@ The trim ladder and comparator ports of the plan are not built yet.
 ## Lane, short preset, short channel
 
 PRBS13 from d[] through every transistor block, the pads and the short channel into the 100 Ω bench
-receiver, with the short preset's codes (0, 0, 2, 48, 0), comparing 128 symbols at each corner.
-The figures come from the clean-clone `signoff run signoff/lane.toml` (bench lane, schematic; the
-selector is the schematic one, because the drawn selector is not built yet).
+receiver, with the short preset's trained codes (0, 0, 4, 41, 5) at 60% swing, comparing 128
+symbols (16 to 143 of the pattern) at each corner. Each row is one standalone run of
+`python3 benches/lane.py --corner C` (schematic; the selector is the schematic one, because the
+drawn selector is not built yet). A short run proves no low error rate.
 
-| Corner | Symbol errors | Smallest eye | Line margin | Largest output VCE | CPU time |
+| Corner | Symbol errors | Smallest eye | Line margin | Largest output VCE | Lane deck CPU |
 |---|---|---|---|---|---|
-| typical | 0 of 128 | 28.0 mV, 0.312 UI | 23.1 ps | 1.263 V | 1759 s |
-| slow | 0 of 128 | 27.1 mV, 0.318 UI | 13.7 ps | 1.211 V | 1653 s |
-| slow_cold | 0 of 128 | 32.0 mV, 0.363 UI | 17.2 ps | 1.331 V | 2048 s |
-| fast | 0 of 128 | 28.1 mV, 0.313 UI | 28.8 ps | 1.272 V | 2242 s |
+| typical | 0 of 128 | 59.4 mV, 0.531 UI | 23.1 ps | 1.250 V | 1439 s |
+| slow | 0 of 128 | 56.4 mV, 0.521 UI | 13.5 ps | 1.194 V | 1387 s |
+| slow_cold | 0 of 128 | 46.3 mV, 0.536 UI | 17.2 ps | 1.309 V | 1716 s |
+| fast | 0 of 128 | 58.8 mV, 0.535 UI | 28.8 ps | 1.256 V | 1793 s |
 
-The eye misses the specification's 40 mV at slow and slow_cold. The lane carries no trim ladder or
-comparator yet (signoff/pending).
+The specification's 40 mV and 0.3 UI at slow are met at both slow temperatures. With the plan's
+preset (no c(1)) the eye was 27.1 mV at slow, which is why training on the short channel now aims
+at the far-end eye. The lane carries no trim ladder or comparator yet (signoff/pending).
 
 ## FIR code steps
 
@@ -107,13 +113,16 @@ CTLE and DFE, and computes COM at DER 1e-4 with SNR_TX 33 dB, eta_0 8.2e-9 V²/G
 
 | Corner | COM | Codes c(-3), c(-2), c(-1), c(0), c(1) | g_DC |
 |---|---|---|---|
-| typical | 11.95 dB | 0, 0, 4, 43, 3 | -16 dB |
-| fast | 12.09 dB | 0, 0, 3, 47, 0 | -18 dB |
+| typical | 11.94 dB | 0, 0, 4, 43, 3 | -16 dB |
+| fast | 12.11 dB | 0, 0, 3, 47, 0 | -18 dB |
 | slow_cold | 11.94 dB | 0, 0, 4, 44, 2 | -16 dB |
-| slow | the block decks stop at the first clock edge | | |
+| slow | 11.77 dB, with the step limiter only | 0, 0, 4, 46, 0 | -20 dB |
 
 Each comes from one run of `python3 benches/model.py --corner C`, and is an estimate with no
-crosstalk. The long preset's starting codes give 6.83 dB at typical. doc/plots/bathtub_long_typical.png
+crosstalk. At slow the pulse runs stop at the first clock edge with fixed 4 ps steps, and run
+through only with the lane's quadrature step limiter (`--step-limiter`, 77 CPU minutes), which CI
+does not carry, so CI's model run stops there (signoff/pending). The fast and slow_cold rows were
+run with the limiter as well; at typical the fixed 4 ps steps and the limiter both give 11.94 dB. The long preset's starting codes give 6.83 dB at typical. doc/plots/bathtub_long_typical.png
 shows the bathtub at typical.
 
 ## Level-mismatch trim
@@ -181,36 +190,30 @@ the ladder and the comparator. The pre-drivers are bench sources at the selector
 150 Ω and 20 fF. The untrimmed levels are read at trim 8 before the run, and the trimmed levels at
 the code that the run found.
 
-| Corner | rlm_untrimmed | rlm_trimmed | Trim code (flips) | rho tap, lambda tap | Decisions | CPU |
+| Run | rlm_untrimmed | rlm_trimmed | Trim code (flips) | rho tap, lambda tap | Decisions | CPU |
 |---|---|---|---|---|---|---|
-| typical | 0.9996 | 0.9996 | 8 (6, 9) | 54, 114 | 74 | 400 s |
-| slow | 0.9987 | 0.9987 | 8 (6, 7) | 58, 116 | 78 | 433 s |
-| slow_cold | 0.9988 | 0.9863 | 9 (7, 10) | 57, 116 | 77 | 433 s |
-| fast | 0.9992 | 0.9876 | 9 (6, 10) | 51, 112 | 72 | 390 s |
+| typical | 0.9996 | 0.9996 | 8 (6, 9) | 54, 114 | 17 | 119 s |
+| slow | 0.9985 | 0.9985 | 8 (6, 7) | 58, 116 | 17 | 124 s |
+| slow_cold | 0.9990 | 0.9860 | 9 (7, 10) | 57, 116 | 17 | 125 s |
+| fast | 0.9992 | 0.9876 | 9 (6, 10) | 51, 112 | 18 | 121 s |
+| typical, mismatch sample 1 | 0.9962 | 0.9960 | 7 (6, 6) | 54, 114 | 18 | 128 s |
+| typical, mismatch sample 2 | 0.9997 | 0.9998 | 8 (7, 7) | 54, 114 | 16 | 123 s |
+| slow_cold, mismatch sample 1 | 0.9994 | 0.9959 | 8 (7, 9) | 57, 116 | 16 | 121 s |
+| slow_cold, mismatch sample 2 | 0.9985 | 0.9980 | 8 (7, 9) | 57, 116 | 16 | 124 s |
 
-Each row is one run of `python3 benches/rlm.py --corner CORNER` (schematic, no mismatch), which
-meets the specification's 0.95 at every corner. Without mismatch the untrimmed part is already
-within 0.2% of equal spacing, so these runs show that the loop closes and where it lands, not how
-much it corrects. At slow_cold and fast the trim lands one code above trim 8, which costs about
-1.2% of RLM. The mismatch samples are in the table below.
-
-| Typical, mismatch sample | rlm_untrimmed | rlm_trimmed | Trim code (flips) | CPU |
-|---|---|---|---|---|
-| 1 | 0.9809 | 0.9900 | 7 (5, 6) | 421 s |
-| 2 | run stopped, no figure | | | |
-| 3 | 0.9941 | 0.9985 | 9 (7, 10) | 455 s |
-| 4 | 0.9818 | 0.9941 | 7 (4, 7) | 462 s |
-| 5 | 0.9828 | 0.9939 | 11 (10, 12) | 523 s |
-
-These come from `signoff sim signoff/lane.toml rlm --corner typical --samples 5` (schematic,
-the run's own nominal point gave 0.9996 and 0.9996 as above). Sample 2 stopped on a late pause of
-the transient, since fixed in the bench (doc/failures.md); only sample 5 ran with that fix.
-Mismatch samples at slow, slow_cold and fast were not run. signoff does not run the rlm bench yet, because its 24 runs
-(four corners and five samples at each) would take CI past its time limit on two cores.
+The rows without mismatch are runs of `python3 benches/rlm.py --corner CORNER`, the mismatch
+samples runs of `signoff sim` on the rlm bench with two samples (schematic). Every run meets the
+specification's 0.95. Without mismatch the untrimmed part is already within 0.2% of equal spacing,
+so these runs show that the loop closes and where it lands, not how much it corrects. At slow_cold
+and fast the trim lands one code above trim 8, which costs about 1.2% of RLM; the trapezoidal
+rule rings by 1 to 2 mV on the comparator inputs during long steps, which sets decisions that
+close to the threshold (doc/failures.md). signoff runs the rlm bench at every corner and with five
+mismatch samples at each, and its report holds those figures.
 
 The bench runs with settle_cycles 8 and tap_cycles 4, because the comparator inputs need about
-48 ns to settle after a trim or ladder step in this deck. One sample costs 6.5 to 7.2 CPU minutes, and
-the rho search, one decision a tap from tap 0, makes 51 to 58 of the 72 to 78 decisions.
+48 ns to settle after a trim or ladder step in this deck. tx_trim finds the comparator offset and
+rho by successive approximation (5 and 7 decisions), so a run takes 16 to 18 decisions and about
+2 CPU minutes.
 
 ## Supply current by block
 

@@ -78,6 +78,25 @@ and with it the slow lane runs through (0 errors in 128 symbols, 1653 CPU second
 but it shows that the ceiling has little margin at slow: a step that lands badly on a latch's
 regeneration can still stop a run.
 
+**The short-channel eye was 27 mV at slow, against 40 mV.** The lane ran the plan's short preset
+(c(-1) 2 codes, c(0) 48, c(1) 0), and the training partner raised COM behind the reference receiver
+on both channels. COM counts on the receiver's CTLE and DFE, but the short channel ends in the bench
+receiver with no equaliser, so the codes were never aimed at the far-end eye. The link model on the
+schematic pulses of typical, slow_cold and fast showed why: with c(1) at 0 no code set opens the
+worst-case eye (best -10 mV at slow_cold), while c(1) at 4 or 5 codes opens it to 24 to 31 mV, and
+the eye of the lane's 128 PRBS13 symbols rises from 29 to about 63 mV. The short-channel partner
+now raises the far-end eye height (worst case of any pattern) and reaches c(-1) 4, c(0) 41, c(1) 5
+from the preset, which the lane reads from model/trained_codes.json. With those codes the slow
+lane gave 0 errors in 128 symbols and an eye of 56.4 mV and 0.521 UI.
+
+**With c(1) on, the slow lane stopped 78 ps after the clocks start.** The first run with the trained
+codes stopped with "timestep too small" on the c(1) tap's output device (xtapp1.xqln), whose tail
+had been off with the preset. Runs of the first nanosecond at slow showed that the 40 GHz pair stops
+there every time, while a 60 GHz pair, a 40 GHz pair with a decaying 60 GHz pair beside it, and a
+50 GHz pair all pass (2.5 ns run for the last two). The 50 GHz pair costs about 18% more time points
+than the 40 GHz one in the clocked part and is the cheaper of the two that passed 2.5 ns, so the
+lane now bounds its steps with it (about 2.7 ps at most).
+
 ## CML clocking and 4:1
 
 **D moved only 16 ps into its window.** The first retiming clock path was as fast as the window
@@ -306,7 +325,7 @@ breakpoint on every clock edge of the trim logic.
 **The output devices stop the transient at a level change.** With a 20 ps or a 5 ns edge on the
 pre-driver legs, and also from a ramped start with uic, ngspice stops with "timestep too small" on
 xout.xqmp or xout.xqln within 5 ns of the change, after VBIC's temperature limiting received NaN.
-This is open, and it is why benches/rlm.py has not finished a run.
+The breakpoints after each change (below) and later a 100 ps pause guard cured it.
 
 **The comparator's offset step came out at 2 mV.** The hv nmos input pair sits 1.2 to 1.7 V above its
 bulk, and body effect gives about half the gm that tables/hv_nmos_gmid.csv (source at gnd) predicts.
@@ -351,7 +370,9 @@ short of its stop.
 **Steps of a few ns after a change stopped the output devices.** Without the clock grid source,
 the only breakpoint after a stop was the end of the run, so the first step after a source change
 was a tenth of the last step, up to 5 ns, and xout.xqmp's VBIC model went to NaN 2.4 ns after the
-first change of the held symbol. The bench now sets breakpoints 0.1 and 1 ns after every change.
+first change of the held symbol. The bench then set breakpoints 0.1 and 1 ns after every change
+(since replaced by a single breakpoint 100 ps after each pause, which lands the stop and starts the
+next step short).
 That carried one typical run through. With trtol raised to 20 the same stop came back 1.35 ns after
 a ladder step at typical and 4 ns after the trim's first mode change at slow, and a replay of the
 slow run's events stopped there with Sparse as with KLU. A 1 ns step limit without the two
@@ -374,6 +395,23 @@ after each rising cmp_clk (ngspice shared library, ngSpice_SetBkpt). Over cmp_of
 where the decision changes at typical, 50 ps breakpoints gave the same decisions. An isolated sine source for step control did not work here,
 because the steps aliased to its period, and altering a pulse source's parameters moves its
 waveform but not its breakpoints.
+
+**An rlm run cost 6.5 to 7.2 CPU minutes.** Every pause of the transient costs 20 to 30 time
+points, whatever the wait, and a run had 72 to 78 decisions: the comparator offset and rho were
+found by stepping one code or tap at a time. tx_trim now finds both by successive approximation
+(5 and 7 decisions), the 27 static pins are driven through 1 kohm and 20 fF instead of a kit
+buffer each (one eighth of the deck's MOS devices), and one 100 ps pause guard replaces the two
+change breakpoints. A run now takes 16 to 18 decisions and about 2 CPU minutes. Keeping the 100 ps
+breakpoints only from 0.3 to 0.7 ns after each comparator clock saved 8% but read one decision at
+slow wrong (1.15 mV from the threshold) against a reference run with Gear and 50 ps breakpoints,
+so the full set stays.
+
+**The trapezoidal rule rings on the comparator inputs.** During long steps the difference of the
+comparator inputs alternates between -0.85 and +1.63 mV at typical with both inputs on one ladder
+tap, and by about 0.5 to 1.5 mV on the pads' taps. Gear removes it at about 12% more iterations a
+decision and is not used, so a decision within 1 to 2 mV of the threshold is partly set by the
+numerics. This fits the trim landing one code off the best at slow_cold and fast (0.986 and 0.988
+against 0.9996 at typical), both still above 0.95.
 
 **The clock grid source cut every step at 8 ns.** The 125 MHz triangle that put a breakpoint on
 every clock edge of the trim logic also cut the step size back every 8 ns during long waits. It
@@ -405,7 +443,10 @@ keep-alive current of 1.7 or 27 µA in each tail_dac half did not help either, s
 left unchanged. The bench now steps the codes and polarities in one transient staircase started
 from an operating point. Newton needs about 4 iterations a time point there, and the levels are
 read at the plateau ends, where the circuit is settled. This takes about 3 CPU minutes a corner
-and sample, against the plan's 1 minute.
+and sample, against the plan's 1 minute. A second DC-sweep bench, one sweep a tap with each state
+held for two points and the polarity flips ramped, gave the same levels as the transient to within
+1e-5% of full swing, but every segment turn-off still fell back to gmin stepping (4 to 5 s each,
+about 80 in a sweep), so it cost more than the 167 s transient at typical and was dropped.
 
 **Code changes settle slowly, most of all at slow_cold.** After the change from code 31 to 32 of
 the main tap the differential level falls from 257 to 74 mV and takes about 300 ns at typical to

@@ -107,25 +107,30 @@ for HANDSHAKE_LIMIT cycles and falls when it is released.
 
 ## Training
 
-The far-end partner (tests/logic/partner.py) sees the codes on the slice pins and reads COM for
-them from the link model (model/link.py, com_db with the CTLE and DFE and the best g_DC). Starting
-from a preset, it tries every single step of the four side taps through the handshake, undoes
-each, then keeps the step that raised COM most, and stops when no step gains 0.01 dB. The codes it
-ends with are kept in model/trained_codes.json, which the bench writes with --write-codes and
-compares on every other run. The partner reads the model through these calls:
+The far-end partner (tests/logic/partner.py) sees the codes on the slice pins and reads a figure
+for them from the link model (model/link.py). On the long channel the figure is COM (com_db, with
+the CTLE and DFE and the best g_DC). The short channel ends in the bench receiver with no
+equaliser, so there the figure is the far-end eye height, the worst case of any pattern at the
+short preset's 60% swing (eye_height_mv). Starting from a preset, the partner tries every single
+step of the four side taps through the handshake, undoes each, then keeps the step that raised the
+figure most, and stops when no step gains 0.01 (dB or mV). The codes it ends with are kept in
+model/trained_codes.json, which the bench writes with --write-codes and compares on every other
+run, and which the lane reads. The partner reads the model through these calls:
 
 | Call | Returns |
 |---|---|
-| link.com_db(pulses, channel, codes) | COM in dB of the codes on "short" or "long" |
+| link.com_db(pulses, channel, codes) | COM in dB of the codes on "long" |
 | link.grid_search(pulses, channel) | the best codes of the full grid and their COM |
+| link.eye_height_mv(pulses, codes, channel) | the smallest far-end eye in mV of the codes on "short" |
 | blocks.Pulses(corner, time, taps, levels, output_resistance, output_capacitance) | a pulse set |
 
 The pulses used today are a stand-in (single_pole_pulses): each tap is a one-UI symbol through a
 13.4 ps single pole at its cursor and polarity, 8 mV a code for a full-swing symbol step, with a
 100 Ω output and 267 fF a side. The transistor pulse sets of model/blocks.py need block simulations
 at a corner, which the logic bench (no corners) does not run. Until a pulse set from the blocks is
-available to it, the trained codes are not the transistors' codes. Note also that com_db takes no
-swing, so the short preset is judged as if at full swing.
+available to it, the trained codes are not the transistors' codes. For the short channel the
+eye of every code combination is computed as well (about 25 s), and the partner's shortfall
+against that grid optimum is printed.
 
 ## Level-mismatch trim (tx_trim)
 
@@ -136,11 +141,15 @@ rho. The far end does not track our rppd loads, so a fixed threshold would be wr
 
 A run goes through these steps, each after a wait:
 
-1. Offset zeroing. Both comparator inputs go on one ladder tap (tap 96) and cmp_offset steps up
-   from 0 until the comparator decides 1. That code stays applied.
+1. Offset zeroing. Both comparator inputs go on one ladder tap (tap 96) and cmp_offset is found
+   by successive approximation, starting at 16. A trial keeps its bit while the comparator
+   decides 0, so the search ends on the highest code that decides 0, and the code above it, the
+   first that decides 1, stays applied. When every trial decides 1, code 0 is tried last.
 2. rho. At the outer symbol (msb and lsb high) the ladder is on the padn string and the
-   comparator reads padp. The tap steps up from 0 until the decision falls to 0. That tap is
-   rho_tap, and rho is taken as (rho_tap - 0.5)/160 (0 for tap 0).
+   comparator reads padp. The tap is found the same way, starting at 64, with a trial keeping its
+   bit while the decision is 1. The tap above the highest tap deciding 1, the first that decides
+   0, is rho_tap (tap 0 when tap 0 itself decides 0), and rho is taken as (rho_tap - 0.5)/160
+   (0 for tap 0).
 3. Pass A. At the inner symbol (msb high, lsb low) the ladder goes to the tap just below
    lambda(rho) = (1 + 2 rho)/(2 + rho), from the table in tx_lambda. Trim starts at 8 and steps, up
    or down as the first decision says, until the decision changes. The code at which it changed is
@@ -157,8 +166,11 @@ end rho is 0 and lambda is 1/2 (tap 80).
 
 The wait after a change of symbol, mode or trim code is settle_cycles clock cycles. It must cover
 4.2 τ of the far end, where τ is 100 Ω times the largest coupling capacitor (5250 cycles for
-100 nF at 125 MHz). After a ladder tap or cmp_offset step the wait is tap_cycles. Each decision is
-the majority of `votes` comparator clocks (use an odd count).
+100 nF at 125 MHz). After a ladder tap or cmp_offset step the wait is tap_cycles. A search step
+moves the ladder by up to 32 taps or cmp_offset by up to 8 codes, so tap_cycles must cover the
+settling of such a step, not of a single tap. Each decision is the majority of `votes` comparator
+clocks (use an odd count). The offset search takes 5 decisions and the rho search 7, each one more
+when code 0 is tried.
 
 The run ends with timeout set in either of two ways. out_of_range is set when a search reaches the
 end of its range without a flip (trim 16, trim 0 at both taps, ladder tap 127, cmp_offset 31, or a
@@ -257,16 +269,18 @@ From one run of `python3 benches/logic.py` (RTL in Icarus 13, cocotb 2.1):
 | registers: reset presets, saturating writes, c(0) answer, handshake walk on every tap of both presets, handshake time-out | pass |
 | data path: word order and PRBS13 against benches/stimulus.py, checker (0 clean, 5 for one bit, garbled), generator looped back | pass |
 | reset: outputs unknown after reset | 0 |
-| trim, needs +7.5%, +3 mV offset | pass, trim 15, RLM 0.994 (model) |
-| trim, needs -7.5%, -3 mV offset | pass, trim 0 (both passes repeated at the tap above), RLM 0.993 |
+| trim, needs +7.5%, +3 mV offset | pass, trim 16, RLM 0.994 (model) |
+| trim, needs -7.5%, -3 mV offset | pass, trim 1, RLM 0.993 |
 | trim, slow loads 55.95 Ω, needs +3% | pass, trim 11, RLM 1.000 |
 | trim, fast loads 44.7 Ω, needs -3% | pass, trim 5, RLM 1.000 |
-| trim, AC-coupled far end, needs +5%, waits of 4.2 τ | pass, trim 14, rho tap 1, lambda tap 80, RLM 0.987 |
+| trim, AC-coupled far end, needs +5%, waits of 4.2 τ | pass, trim 13, rho tap 1, lambda tap 80, RLM 1.000 |
 | trim, loads 50.5 and 49.5 Ω, needs +4% | pass, trim 12, RLM 1.000 |
 | trim, needs +9.5% and -9.5% | time-out flag on both (logic.untrimmable_timeout = 1) |
 | trim sweep, loads 44.7 and 55.95 Ω, offsets -3, 0, +3 mV, needs -9% to +9% (60 runs) | up to ±7.5% trimmed with RLM 0.986 or better, ±8.5% and beyond flagged |
 | trim, run limit of 4 × 1024 cycles with the AC far end | ends on time with out_of_time |
-| training, short preset, short channel | closes after 27 requests at c(-1) code 3, COM 12.80 dB, the grid optimum |
+| trim, comparator offsets that zero at cmp_offset 10, 23, 1 and 31, and two beyond the ends | the four zeroed at those codes and trimmed, both beyond the ends flagged |
+| trim, 40 Ω far end, lambda past tap 126 | flagged after the rho search, pass B not run |
+| training, short preset, short channel | closes after 115 requests at codes 0, 0, 4, 41, 5, far-end eye 16.38 mV on the stand-in pulses, 3.95 mV below the grid optimum (1, 2, 8, 34, 5) |
 | training, long preset, long channel | closes after 79 requests at codes 0, 1, 6, 39, 4, COM 11.50 dB, 0.27 dB below the grid |
 
 The COM figures are model estimates on the stand-in pulses, with the noise and jitter of the

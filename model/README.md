@@ -21,26 +21,38 @@ is in these decks, and the latch windows of clock_buffer are left unloaded.
 
 | Deck | What it gives |
 |---|---|
-| seed_driver, seed_clock | operating points of bias with tx_driver (windows held) and of clock_buffer alone, used only as nodesets |
-| static_0 ... static_3 | the pad level of each symbol at full swing (c(0) at 50 codes, clocks held), one deck a symbol, and the output impedance at symbol 1 from 100 MHz to 8 GHz |
+| seed_driver, seed_clock | operating points of bias with tx_driver (windows held) and of clock_buffer alone, used only as seeds |
+| static_0 ... static_3 | the pad level of each symbol at full swing (c(0) at 50 codes, clocks held), one deck a symbol, and the output impedance at symbol 1 from 100 MHz to 8 GHz in one sweep |
 | tap_m3 ... tap_p1 | one isolated symbol on each of the four lines, first msb alone and then lsb alone, with one tap at its largest code |
 
 The operating point does not converge from scratch once clock_buffer and the driver share a deck,
-so every deck starts from the two seeds as nodesets. The transient then starts from that operating
-point, with the clocks running from window 0, and runs two clock periods before the first pulse.
+so every deck starts from the two seeds. A static deck takes them as nodesets, and its levels are
+the operating point itself. A pulse deck holds every named node at its seed value while the
+operating point solves the devices' internal nodes, and lets go when the transient starts. At slow
+(110 °C) the first Newton iteration from the nodesets meets NaN in the npn13G2 self-heating, as it
+does with the nodes held, and those nodes cannot take nodesets. Gmin stepping then costs 7 to 10
+minutes from nodesets and about 4 minutes held. At typical both converge in about ten
+iterations, and the held start moved the c(-3) pulses by at most 0.1% of their peak. The clocks
+run from window 0 at time zero, and two clock periods pass before the first pulse.
 
 In a pulse run the probed tap carries its largest code (3, 6, 17, 50 or 5) and the rest of the 50
 codes sits on taps that read the other kind of line, which the bench holds. The pads therefore
 sit near their working common mode. For c(1) only 26 codes of D taps are available, so that run
 has 31 codes in all. Pulses are seven symbols apart and each is cut from 2 UI before its cursor
-window to 4 UI after it. The time step is held to 4 ps. Each window hand-over leaves a glitch of a few mV at the pads, which
-is the same in every clock period, so it is averaged over the quiet stretches and taken out
-before the pulses are cut.
+window to 4 UI after it, and a run ends one UI after its last cut. Two 1 pF capacitors on their
+own 40 GHz sines in quadrature, connected to nothing else, bound the time step by truncation
+error to about 3.4 ps, as in the lane, when the bench runs with --step-limiter. Without it the
+steps are held to 4 ps, which is cheaper by about 40% of the time points. At slow the fixed 4 ps
+limit stops Newton at the first clock edge, on clock_buffer from nodesets and on the c(1) output
+stage with the seed held, so slow needs the limiter. Each
+window hand-over leaves a glitch of a few mV at the pads, which is the same in every clock
+period, so it is averaged over the quiet stretches and taken out before the pulses are cut.
 
 The pulses of one tap must agree across the four lines and the two bits (design review S1). The
-check fails when the centres of the eight pulses (midpoint of the half-height crossings) spread
-by more than 0.25 UI, when one line's peak lies more than 5% from the mean of the four, or when
-msb over lsb is outside 2 ± 15%. A mis-rotated selector input or an msb/lsb swap fails it.
+bench prints the worst tap's figures: the spread of the eight pulse centres (midpoint of the
+half-height crossings) in UI, the largest distance of one line's peak from the four-line mean in
+percent, and the smallest and largest msb over lsb. The tolerances are 0.25 UI, 5% and 2 ± 15%.
+A mis-rotated selector input or an msb/lsb swap breaks them.
 
 ## Link and receiver (link.py)
 
@@ -90,7 +102,10 @@ wins, and only the winner's COM is computed from the full distribution. It takes
 | `com_db(pulses, channel, codes)` | COM in dB of given codes, with the best g_DC |
 | `evaluate`, `search` | the same with g_DC, FOM, each line's COM and the DFE taps |
 | `eye_height_mv(pulses, codes, channel="short", symbols=None)` | the smallest of the three far-end eyes in mV at the best phase, with no receiver: of a periodic pattern of PAM4 levels 0..3 from each line's msb and lsb pulses, or the worst case of any pattern without `symbols`. The short channel defaults to the short preset's 60% swing |
+| `eye_height_mv(..., symbols, compared=slice)` | the same for a pattern sent once, with level 0 on the lines before and after it, judged only at the compared positions |
 | `blocks.simulate(header, netlist, vcc, folder, corner)` | `(pulses, checks)`: the `Pulses` of the corner and the S1 check of each tap |
+| `blocks.run_decks(header, netlist, vcc, folder, taps, static)` | the pulses of some taps and the static figures of some symbols (levels only with all four) |
+| `agreement.model_eye_mv(header, netlist, vcc, folder, codes)` | the model's short-channel eye in mV for the lane's codes and PRBS13 pattern, from the pulse decks of the taps with a code and the static deck of symbol 1 |
 
 `channel` is "short" or "long", or a transfer on the model's frequency grid. Codes must satisfy
 c(0) = 50 less the side codes, and any other input fails with `ModelError`.
@@ -98,42 +113,63 @@ c(0) = 50 less the side codes, and any other input fails with `ModelError`.
 ## Running
 
 `python3 benches/model.py --corner typical` runs the block decks in build/model/typical (two
-ngspice runs at once) and prints COM, the codes found and the S1 figures, and exits 1 when a run
-fails or the line check does. Under signoff the same script is the model bench, with one run at a
-time, in the folder that signoff gives it. `--pulses build/model/typical/pulses.npz` repeats the
-model part on the pulses of an earlier run, and `--bathtub FILE` draws the bathtub. The tests are
-tests/test_link.py and tests/test_blocks.py.
+ngspice runs at once) and prints COM, the codes found and the S1 figures. It exits non-zero when a
+run fails or a figure cannot be computed, and leaves the S1 figures to their rows. Under signoff
+the same script is the model bench, with one run at a time, in the folder that signoff gives it.
+`--taps m1` runs only the seeds and the pulse decks of the named taps, prints their S1 figures and
+exits 1 with "the driver's lines disagree" when one is out of tolerance. `--pulses
+build/model/typical/pulses.npz` repeats the model part on the pulses of an earlier run, and
+`--bathtub FILE` draws the bathtub. The tests are tests/test_link.py, tests/test_blocks.py and
+tests/test_agreement.py.
+
+The lane runs `agreement.model_eye_mv` after its own deck. It judges the same 128 PRBS13 symbols
+as the lane, with the symbols before them sent on the lines as the lane sends them, so the eye
+depends on the lane's pattern and not on a periodic repeat of it. The model's eye is the best
+common phase for the three eyes on a 1/32 UI grid, where the lane takes each eye at its own best
+phase on a 1/64 UI grid.
 
 ## Results
 
 Model estimates on the transistor schematic's pulses (no layout), from `python3 benches/model.py
---corner CORNER` on this machine. COM is on the long channel with the grid-searched codes.
-Typical and fast were run while the four static levels still came from one deck, before each
-symbol got its own deck (see doc/failures.md); their operating points converged there.
+--corner CORNER --step-limiter` on this machine. COM is on the long channel with the
+grid-searched codes. Without the limiter, as signoff runs the bench, typical gives the same 11.94
+dB and line figures within 0.003 UI and 0.03 points (848 s of ngspice CPU), and slow stops at the
+first clock edge.
 
-| Corner | COM (dB) | Codes c(-3), c(-2), c(-1), c(0), c(1) | g_DC (dB) | R_LM | Line check: centre spread, peak spread, msb/lsb | CPU |
+| Corner | COM (dB) | Codes c(-3), c(-2), c(-1), c(0), c(1) | g_DC (dB) | R_LM | Line figures: centre spread, peak spread, msb/lsb | ngspice CPU |
 |---|---|---|---|---|---|---|
-| typical | 11.95 | 0, 0, 4, 43, 3 | -16 | 0.9999 | 0.022 UI, 0.64%, 1.955 to 1.999 | 14 min |
-| fast | 12.09 | 0, 0, 3, 47, 0 | -18 | 0.9999 | 0.021 UI, 0.37%, 1.962 to 2.000 | 14 min |
-| slow_cold | 11.94 | 0, 0, 4, 44, 2 | -16 | 0.9998 | 0.029 UI, 0.64%, 1.946 to 1.998 | 15 min |
-| slow | not finished | | | | see below | |
+| typical | 11.94 | 0, 0, 4, 43, 3 | -16 | 0.9999 | 0.024 UI, 0.68%, 1.951 to 2.000 | 19 min |
+| fast | 12.11 | 0, 0, 3, 47, 0 | -18 | 0.9999 | 0.022 UI, 0.40%, 1.954 to 1.999 | 20 min |
+| slow_cold | 11.94 | 0, 0, 4, 44, 2 | -16 | 0.9998 | 0.030 UI, 0.94%, 1.945 to 1.997 | 20 min |
+| slow | 11.77 | 0, 0, 4, 46, 0 | -20 | 0.9949 | 0.024 UI, 8.1%, 1.943 to 2.004 | 77 min |
 
-At typical the long preset's starting codes (c(-2) 1, c(-1) 10, c(1) 4) give 6.8 dB, and the
-search moves c(-1) down to 4 codes. The short-channel eye of the short preset, built from the same
-pulses for 128 PRBS13 symbols (`eye_height_mv` with `symbols`), is 31.8 mV at typical. The bathtub
-of the typical corner is in doc/plots/bathtub_long_typical.png (written with `--bathtub`). Its
-samples on the 1/32 UI grid stay below DER 1e-4 from -0.16 to +0.16 UI.
+At typical the present decks moved COM from 11.95 to 11.94 dB and the line figures by at most
+0.003 UI, 0.04 points of peak spread and 0.004 in msb/lsb against the earlier decks. The long
+preset's starting codes (c(-2) 1, c(-1) 10, c(1) 4) give 6.8 dB, and the search moves c(-1) down
+to 4 codes. The bathtub of the typical corner is in doc/plots/bathtub_long_typical.png (written
+with `--bathtub`). Its samples on the 1/32 UI grid stay below DER 1e-4 from -0.16 to +0.16 UI.
 
-With the mis-rotated c(-1) input of tests/faults/c_m1_rotation.patch the bench fails at typical on
-its line check (centre spread 1.53 UI, one line's peak 98% off the mean), and COM falls from
-11.95 to 8.44 dB. It does not fall below the specification's 3 dB, because the grid search turns
-c(-1) down to one code, where the wrong line costs little.
+The short preset's eye for the lane (`agreement.model_eye_mv`) is 30.3 mV at typical, and those
+decks cost 7.9 CPU minutes (the c(-1) and c(0) pulse runs, the static deck of symbol 1 and the
+seeds).
 
-At slow (110 °C) the operating point of every deck needs gmin stepping (about 5 minutes), and
-with 4 ps steps the transient stops with 'timestep too small' on clock_buffer's ck0p follower
-(xclock.xqe0p) at the first clock edge, with cshunt=1e-16 as well. With 1 ps steps the c(-3) run
-went through (804 s), so after the first such stop the bench keeps 1 ps for the rest of the corner.
-At that pace a slow corner takes more than an hour, and none has been run to the end.
+With the mis-rotated c(-1) input of tests/faults/c_m1_rotation.patch at typical the bench prints
+a centre spread of 1.53 UI and a peak spread of 97.9%, and COM falls to 8.45 dB. It does not fall
+below the specification's 3 dB, because the grid search turns c(-1) down to one code, where the
+wrong line costs little. `--taps m1` on the patched tree exits 1 after 228 s of ngspice CPU, and
+passes on the clean tree (0.017 UI, 0.11%, msb/lsb 1.993).
 
-One corner other than slow costs 14 to 15 CPU minutes (five pulse runs of 125 to 160 s, the
-static decks and the seeds), or about 8 minutes of wall time with two runs at once.
+At slow the corner runs through in 77 CPU minutes (42 minutes of wall time with two runs at
+once), more than the bench's 40-minute limit under signoff, where it runs one deck at a time.
+Every operating point there needs gmin stepping: 7 to 10 minutes from nodesets for a static deck,
+twice for symbol 1, whose ac sweep needs its own, and about 4 minutes with the seed held for a
+pulse deck, whose transient then takes 3.5 to 4 minutes. The peaks of c(-3) spread by 8.1% over
+the lines at slow, against a 5% tolerance, with its lsb pulse 16% larger on line 0 than on line 1.
+A 1 ps run of that deck from nodesets, which ran to 4.75 ns, gave 5.3% with the same pattern, and
+a held start with one clock period of warm-up gave 5.5%. c(-2) spreads by 4.5% and the other taps
+by less than 1%.
+
+At typical a corner costs 19 CPU minutes: the five pulse transients take 187 to 206 s each
+(2140 to 2220 time points, about 4 Newton iterations a point and 15 to 24 ms an iteration,
+three quarters of it in loading the PSP and r3_cmc devices), and the seeds and static decks 2.4
+minutes. The limiter costs about 40% more time points than the fixed 4 ps limit did.

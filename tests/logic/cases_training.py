@@ -2,6 +2,7 @@
 import json
 import os
 import sys
+from pathlib import Path
 
 import cocotb
 from support import CONTROL_LONG, ROOT, record_figure, request, slice_codes, start, write
@@ -34,6 +35,15 @@ def store_codes(preset, channel, codes, figure, value):
     data.setdefault("presets", {})[preset] = {"channel": channel, "codes": codes,
                                               figure: round(value, 2), "pulses": "single_pole"}
     CODES_FILE.write_text(json.dumps(data, indent=2, sort_keys=True) + "\n")
+
+
+def write_trace(preset, figure, trace):
+    """Codes after each kept step, for benches/plot_training.py."""
+    folder = os.environ.get("LOGIC_FIGURES")
+    if not folder:
+        return
+    steps = [{"requests": requests, "codes": codes, figure: round(value, 3)} for requests, codes, value in trace]
+    (Path(folder) / f"training_{preset}.json").write_text(json.dumps(steps, indent=1) + "\n")
 
 
 def eye_mv(pulses, channel, codes):
@@ -78,6 +88,7 @@ async def train(dut, preset):
     dut._log.info("%s: trained %s, %s %.2f after %d requests; grid optimum %s, %.2f",
                   preset, codes, figure, value, partner.requests, optimum, optimum_value)
     record_figure(f"shortfall_{preset}_milli_{unit}", int(round(1000 * difference)))
+    write_trace(preset, figure, partner.trace)
     print(f"training {preset}: {figure} {value:.2f}, grid optimum {optimum_value:.2f}, "
           f"difference {difference:.2f} {unit}", file=sys.stderr)
 

@@ -36,6 +36,8 @@ class Partner:
         self.request_limit = request_limit
         self.requests = 0
         self.evaluated = {}
+        # (requests sent so far, codes, figure) after each kept step, from the start
+        self.trace = []
 
     def value(self, codes):
         key = tuple(sorted(codes.items()))
@@ -56,6 +58,7 @@ class Partner:
         """Steepest ascent: try every single step, keep the best one that gains, stop when none does."""
         current = self.codes()
         best = self.value(current)
+        self.trace.append((self.requests, dict(current), best))
         while True:
             choice = None
             for tap in SIDE_TAPS:
@@ -75,6 +78,7 @@ class Partner:
             if not status & UPDATED:
                 raise PartnerError(f"tap {tap} refused a step it took a moment ago")
             current = self.codes()
+            self.trace.append((self.requests, dict(current), best))
 
     async def undo(self, tap, kind, current):
         status = await self.send(tap, OPPOSITE[kind])

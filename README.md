@@ -35,7 +35,7 @@ and no crosstalk. A short transistor run proves no low error rate, so the symbol
 | FIR code step, every code of every tap | 2% ±1%, monotonic | 1.84 to 2.22% at the four corners, 1.65 to 2.36% over 5 mismatch samples at typical, no reversal | `signoff sim signoff/lane.toml fir` | schematic |
 | COM, long channel, DER 1e-4 | ≥ 3 dB | 11.94 dB typical, 12.11 dB fast, 11.94 dB slow_cold; slow 11.77 dB only with the step limiter (77 CPU minutes), so CI's run stops there | `python3 benches/model.py --corner C` | model estimate |
 | Level mismatch after trim | ≥ 0.95 | 0.9860 to 0.9996 at the four corners without mismatch; 0.9959 to 0.9998 in two mismatch samples each at typical and slow_cold | `python3 benches/rlm.py --corner C`; the samples through `signoff sim` | schematic |
-| Model against transistor eye | ≤ 20% | not run by CI (cost); with the plan's preset codes 8.6% typical, 10.7% fast, 35.8% slow_cold | `python3 benches/lane.py --corner C --agreement` | model against schematic |
+| Model against transistor eye | ≤ 20% | not run by CI (cost); trained codes 9.7% typical, 9.2% fast, slow corners not run; the plan's preset codes gave 35.8% at slow_cold | `python3 benches/lane.py --corner C --agreement` | model against schematic |
 | Energy, long preset | ≤ 14 pJ/bit | not measured, the power bench is not built | | |
 | Logic bench | 0 failures, time-out on an untrimmable part, no unknown output after reset | 0 failures, time-out raised, 0 unknown outputs | `python3 benches/logic.py` | RTL in Icarus |
 | Return loss to 8 GHz (stretch) | ≥ 10 dB | 9.5 dB at 8 GHz at typical, 8.0 dB at slow, estimated from the pad capacitance | benches/blocks/out_tb.spice | schematic |
@@ -45,7 +45,9 @@ model/trained_codes.json, each comparing 128 PRBS13 symbols (symbols 16 to 143 o
 a short run proves no low error rate. The lane deck of one run costs 1387 to 1793 CPU seconds
 (23 to 30 minutes). Before training aimed at the far-end eye, the plan's short preset (no c(1))
 gave 27.1 mV at slow (doc/failures.md). The far-end eye at typical, written by `make lane` from
-the same deck, is doc/plots/eye_short_typical.png. Every row that is not met, and every part not
+the same deck, is doc/plots/eye_short_typical.png, and the training trace of both presets (logic
+bench, codes against handshake requests) is doc/plots/training_trace.png, drawn by
+`python3 benches/plot_training.py` after `python3 benches/logic.py`. Every row that is not met, and every part not
 built, stands in signoff/pending with its measured figure and reason. The channels are the
 project's own RLGC models (doc/plots/channel_loss.png, from `python3 -m model.channel plot --out
 doc/plots/channel_loss.png`), 6.0 dB (short) and 16.0 dB (long) at 8 GHz, and no compliance with

@@ -80,7 +80,11 @@ drawn selector is not built yet). A short run proves no low error rate.
 
 The specification's 40 mV and 0.3 UI at slow are met at both slow temperatures. With the plan's
 preset (no c(1)) the eye was 27.1 mV at slow, which is why training on the short channel now aims
-at the far-end eye. The lane carries no trim ladder or comparator yet (signoff/pending).
+at the far-end eye. The link model's eye for the same codes and symbols, from the driver's block
+decks (`python3 benches/lane.py --corner C --agreement`, model estimate), is 65.2 mV at typical and
+64.3 mV at fast, 9.7% and 9.2% above the transistors. The slow corners were not run that way, and
+CI leaves the model out of the lane because of its cost. The lane carries no trim ladder or
+comparator yet (signoff/pending).
 
 ## FIR code steps
 
@@ -208,7 +212,8 @@ so these runs show that the loop closes and where it lands, not how much it corr
 and fast the trim lands one code above trim 8, which costs about 1.2% of RLM; the trapezoidal
 rule rings by 1 to 2 mV on the comparator inputs during long steps, which sets decisions that
 close to the threshold (doc/failures.md). signoff runs the rlm bench at every corner and with five
-mismatch samples at each, and its report holds those figures.
+mismatch samples at each. In the clean-clone run 17 of the 20 samples trimmed to 0.9912 or better,
+and three found no operating point (signoff/pending).
 
 The bench runs with settle_cycles 8 and tap_cycles 4, because the comparator inputs need about
 48 ns to settle after a trim or ladder step in this deck. tx_trim finds the comparator offset and

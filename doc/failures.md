@@ -97,6 +97,12 @@ there every time, while a 60 GHz pair, a 40 GHz pair with a decaying 60 GHz pair
 than the 40 GHz one in the clocked part and is the cheaper of the two that passed 2.5 ns, so the
 lane now bounds its steps with it (about 2.7 ps at most).
 
+**The slow_cold lane stopped 100 ps into the power-up under signoff.** The supplies ramped from 0
+over 100 ps, and at the ramp's end ngspice stopped with "timestep too small" on the c(-3) output
+pair (xtapm3.xqmp). The same deck had run through standalone; signoff's netlist numbers the devices
+in another order, which is enough to change the solver's path through such a start. The
+supplies now ramp over 2 ns, and the signoff deck of slow_cold then runs through its first 20 ns.
+
 ## CML clocking and 4:1
 
 **D moved only 16 ps into its window.** The first retiming clock path was as fast as the window
@@ -412,6 +418,12 @@ tap, and by about 0.5 to 1.5 mV on the pads' taps. Gear removes it at about 12% 
 decision and is not used, so a decision within 1 to 2 mV of the threshold is partly set by the
 numerics. This fits the trim landing one code off the best at slow_cold and fast (0.986 and 0.988
 against 0.9996 at typical), both still above 0.95.
+
+**Three mismatch samples found no operating point.** In the first signoff run with the rlm bench,
+typical sample 4, slow sample 5 and slow_cold sample 3 stopped before the first decision: gmin and
+source stepping failed and the transient op stopped on the main tap's output pair (xout.xqmp).
+The other 17 samples trimmed to 0.9912 or better. The lane avoids its operating point with a
+supply ramp from uic, which the rlm bench has not tried yet.
 
 **The clock grid source cut every step at 8 ns.** The 125 MHz triangle that put a breakpoint on
 every clock edge of the trim logic also cut the step size back every 8 ns during long waits. It

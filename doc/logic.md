@@ -132,6 +132,13 @@ available to it, the trained codes are not the transistors' codes. For the short
 eye of every code combination is computed as well (about 25 s), and the partner's shortfall
 against that grid optimum is printed.
 
+The bench also leaves each preset's trace (codes and figure after every kept step) in
+build/logic/training_short.json and training_long.json, and `python3 benches/plot_training.py`
+draws them into doc/plots/training_trace.png. The committed plot comes from the logic bench run of
+the results table below. From the short preset the eye on the stand-in pulses rises from -38.6 to
+16.4 mV as c(1) climbs to 5 codes and c(-1) to 4, and on the long channel COM rises from 6.65 to
+11.50 dB as c(-1) falls from 10 to 6 codes.
+
 ## Level-mismatch trim (tx_trim)
 
 The trim runs with the pad held at a static symbol, c(0) at code 50, the other taps at code 0 and

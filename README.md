@@ -27,23 +27,24 @@ and no crosstalk. A short transistor run proves no low error rate, so the symbol
 
 | Row of the specification | Limit | Result | Run | Source |
 |---|---|---|---|---|
-| PRBS13 through pads and short channel, typical | 0 errors | 0 errors in 128 symbols | `python3 benches/lane.py --corner typical` | schematic |
-| PRBS13, every corner | 0 errors, 127 symbols or more | 0 in 128 at typical, slow, slow_cold and fast (schematic selector, the drawn one is not built) | `python3 benches/lane.py --corner C` | schematic |
-| Smallest far-end eye, short preset, slow | ≥ 40 mV, ≥ 0.3 UI | slow 56.4 mV, 0.521 UI; slow_cold 46.3 mV, 0.536 UI (typical 59.4 mV, 0.531 UI; fast 58.8 mV, 0.535 UI) | as above, trained codes 0, 0, 4, 41, 5 | schematic |
-| Line margin to the reading windows (plan budget 12 ps) | | 23.1 ps typical, 13.5 ps slow, 17.2 ps slow_cold, 28.8 ps fast | as above | schematic |
-| Largest output-stage VCE (kit limit 1.6 V) | | 1.250 V typical, 1.194 V slow, 1.309 V slow_cold, 1.256 V fast | as above | schematic |
-| FIR code step, every code of every tap | 2% ±1%, monotonic | 1.84 to 2.22% at the four corners, 1.65 to 2.36% over 5 mismatch samples at typical, no reversal | `signoff sim signoff/lane.toml fir` | schematic |
-| COM, long channel, DER 1e-4 | ≥ 3 dB | 11.94 dB typical, 12.11 dB fast, 11.94 dB slow_cold; slow 11.77 dB only with the step limiter (77 CPU minutes), so CI's run stops there | `python3 benches/model.py --corner C` | model estimate |
-| Level mismatch after trim | ≥ 0.95 | 0.9860 to 0.9996 at the four corners without mismatch; 0.9959 to 0.9998 in two mismatch samples each at typical and slow_cold | `python3 benches/rlm.py --corner C`; the samples through `signoff sim` | schematic |
+| PRBS13 through pads and short channel, typical | 0 errors | 0 errors in 128 symbols | `signoff run signoff/lane.toml`, bench lane | schematic |
+| PRBS13, every corner | 0 errors, 127 symbols or more | 0 in 128 at typical, slow, slow_cold and fast (schematic selector, the drawn one is not built) | as above | schematic |
+| Smallest far-end eye, short preset, slow | ≥ 40 mV, ≥ 0.3 UI | slow 52.7 mV, 0.530 UI; slow_cold 46.5 mV, 0.536 UI (typical 58.5 mV, 0.528 UI; fast 57.3 mV, 0.532 UI) | as above, trained codes 0, 0, 4, 41, 5 | schematic |
+| Line margin to the reading windows (plan budget 12 ps) | | 23.1 ps typical, 13.7 ps slow, 17.2 ps slow_cold, 28.8 ps fast | as above | schematic |
+| Largest output-stage VCE (kit limit 1.6 V) | | 1.248 V typical, 1.191 V slow, 1.306 V slow_cold, 1.254 V fast | as above | schematic |
+| FIR code step, every code of every tap | 2% ±1%, monotonic | 1.84 to 2.22% at the four corners, 1.65 to 2.36% over 5 mismatch samples at typical, no reversal | `signoff run signoff/lane.toml`, bench fir | schematic |
+| COM, long channel, DER 1e-4 | ≥ 3 dB | 11.94 dB typical, 12.09 dB fast, 11.94 dB slow_cold; slow 11.77 dB only with the step limiter (77 CPU minutes), so CI's run stops there | `signoff run signoff/lane.toml`, bench model; slow from `python3 benches/model.py --corner slow --step-limiter` | model estimate |
+| Level mismatch after trim | ≥ 0.95 | 0.9860 to 0.9996 at the four corners without mismatch; 17 of 20 mismatch samples 0.9912 to 0.9998, three found no operating point | `signoff run signoff/lane.toml`, bench rlm | schematic |
 | Model against transistor eye | ≤ 20% | not run by CI (cost); trained codes 9.7% typical, 9.2% fast, slow corners not run; the plan's preset codes gave 35.8% at slow_cold | `python3 benches/lane.py --corner C --agreement` | model against schematic |
 | Energy, long preset | ≤ 14 pJ/bit | not measured, the power bench is not built | | |
 | Logic bench | 0 failures, time-out on an untrimmable part, no unknown output after reset | 0 failures, time-out raised, 0 unknown outputs | `python3 benches/logic.py` | RTL in Icarus |
 | Return loss to 8 GHz (stretch) | ≥ 10 dB | 9.5 dB at 8 GHz at typical, 8.0 dB at slow, estimated from the pad capacitance | benches/blocks/out_tb.spice | schematic |
 
-The lane figures come from standalone runs of `benches/lane.py` with the trained codes of
-model/trained_codes.json, each comparing 128 PRBS13 symbols (symbols 16 to 143 of the pattern);
-a short run proves no low error rate. The lane deck of one run costs 1387 to 1793 CPU seconds
-(23 to 30 minutes). Before training aimed at the far-end eye, the plan's short preset (no c(1))
+The lane figures come from the clean-clone `signoff run` of the final commit, with the trained
+codes of model/trained_codes.json, each run comparing 128 PRBS13 symbols (symbols 16 to 143 of the
+pattern); a short run proves no low error rate. The lane deck of one run costs 1278 to 1756 CPU
+seconds (21 to 29 minutes). Standalone runs of `benches/lane.py` read up to 3.7 mV more eye, because
+signoff's netlist orders the devices differently and the start-up takes another path. Before training aimed at the far-end eye, the plan's short preset (no c(1))
 gave 27.1 mV at slow (doc/failures.md). The far-end eye at typical, written by `make lane` from
 the same deck, is doc/plots/eye_short_typical.png, and the training trace of both presets (logic
 bench, codes against handshake requests) is doc/plots/training_trace.png, drawn by
@@ -65,10 +66,11 @@ Each command installs the Python packages it needs into `.venv` on first use.
 | `make check` | the tests, then `signoff run` on every configuration in signoff/ |
 
 `.ci/run` installs the Debian packages it uses and then runs `make check`. On a clean clone with an
-empty HOME it took 48.5 minutes of wall time on 8 cores and 245 CPU minutes, most of them the lane
-at four corners (about 130), the model bench (about 50) and the fir bench with its fault (about 40).
-On a 2-core machine that would exceed CI's 120 minutes, so the model and lane benches must get
-cheaper before the project moves to one.
+empty HOME it took 46.0 minutes of wall time on 8 cores and 255 CPU minutes, and ended SIGNOFF
+OPEN. The lane at four corners takes about 100 of them (21 to 29 a corner), the model bench about
+55, the rlm bench with its 20 mismatch samples about 50, the fir bench with its fault about 40,
+and the rest about 10. On a 2-core machine that is over two hours, beyond CI's 120-minute limit,
+so the lane, model and rlm runs must get cheaper before the project moves to one.
 
 The project needs these tools on PATH: ngspice 45, Icarus Verilog, and `signoff`, the project's
 sign-off command. signoff runs the benches at the typical, slow, slow_cold and fast corners and

@@ -67,22 +67,25 @@ The trim ladder and comparator ports of the plan are not built yet.
 
 PRBS13 from d[] through every transistor block, the pads and the short channel into the 100 Ω bench
 receiver, with the short preset's trained codes (0, 0, 4, 41, 5) at 60% swing, comparing 128
-symbols (16 to 143 of the pattern) at each corner. Each row is one standalone run of
-`python3 benches/lane.py --corner C` (schematic; the selector is the schematic one, because the
-drawn selector is not built yet). A short run proves no low error rate.
+symbols (16 to 143 of the pattern) at each corner. The figures come from the lane bench of the
+clean-clone `signoff run signoff/lane.toml` (schematic; the selector is the schematic one, because
+the drawn selector is not built yet). A short run proves no low error rate.
 
 | Corner | Symbol errors | Smallest eye | Line margin | Largest output VCE | Lane deck CPU |
 |---|---|---|---|---|---|
-| typical | 0 of 128 | 59.4 mV, 0.531 UI | 23.1 ps | 1.250 V | 1439 s |
-| slow | 0 of 128 | 56.4 mV, 0.521 UI | 13.5 ps | 1.194 V | 1387 s |
-| slow_cold | 0 of 128 | 46.3 mV, 0.536 UI | 17.2 ps | 1.309 V | 1716 s |
-| fast | 0 of 128 | 58.8 mV, 0.535 UI | 28.8 ps | 1.256 V | 1793 s |
+| typical | 0 of 128 | 58.5 mV, 0.528 UI | 23.1 ps | 1.248 V | 1352 s |
+| slow | 0 of 128 | 52.7 mV, 0.530 UI | 13.7 ps | 1.191 V | 1278 s |
+| slow_cold | 0 of 128 | 46.5 mV, 0.536 UI | 17.2 ps | 1.306 V | 1607 s |
+| fast | 0 of 128 | 57.3 mV, 0.532 UI | 28.8 ps | 1.254 V | 1756 s |
+
+Standalone runs of `python3 benches/lane.py` read 59.4, 56.4, 46.3 and 58.8 mV, because signoff's
+netlist orders the devices differently and the start-up takes another numerical path.
 
 The specification's 40 mV and 0.3 UI at slow are met at both slow temperatures. With the plan's
 preset (no c(1)) the eye was 27.1 mV at slow, which is why training on the short channel now aims
 at the far-end eye. The link model's eye for the same codes and symbols, from the driver's block
 decks (`python3 benches/lane.py --corner C --agreement`, model estimate), is 65.2 mV at typical and
-64.3 mV at fast, 9.7% and 9.2% above the transistors. The slow corners were not run that way, and
+64.3 mV at fast, 9.7% and 9.2% above the standalone transistor eyes of the same runs. The slow corners were not run that way, and
 CI leaves the model out of the lane because of its cost. The lane carries no trim ladder or
 comparator yet (signoff/pending).
 
@@ -104,7 +107,7 @@ tap at code 50). The codes covered are the register ranges: c(-3) 0 to 3, c(-2) 
 | fast | 1.889% | 2.206% | 0 | 0.795 Vppd |
 | typical, 5 mismatch samples | 1.646% to 1.815% | 2.211% to 2.355% | 0 | 0.764 to 0.859 Vppd |
 
-These come from `signoff sim signoff/lane.toml fir` (schematic). Without mismatch the smallest step
+These come from the fir bench of the clean-clone `signoff run signoff/lane.toml` (schematic). Without mismatch the smallest step
 is c(0)'s last (49 to 50) and the largest its first. No row of the specification covers the spread
 of the full swing under mismatch, which the trim does not correct.
 
@@ -118,15 +121,15 @@ CTLE and DFE, and computes COM at DER 1e-4 with SNR_TX 33 dB, eta_0 8.2e-9 V²/G
 | Corner | COM | Codes c(-3), c(-2), c(-1), c(0), c(1) | g_DC |
 |---|---|---|---|
 | typical | 11.94 dB | 0, 0, 4, 43, 3 | -16 dB |
-| fast | 12.11 dB | 0, 0, 3, 47, 0 | -18 dB |
+| fast | 12.09 dB | 0, 0, 3, 47, 0 | -18 dB |
 | slow_cold | 11.94 dB | 0, 0, 4, 44, 2 | -16 dB |
 | slow | 11.77 dB, with the step limiter only | 0, 0, 4, 46, 0 | -20 dB |
 
-Each comes from one run of `python3 benches/model.py --corner C`, and is an estimate with no
-crosstalk. At slow the pulse runs stop at the first clock edge with fixed 4 ps steps, and run
+Each comes from the model bench of the clean-clone `signoff run` (slow from a standalone run of
+`python3 benches/model.py --corner slow --step-limiter`), and is an estimate with no crosstalk. At slow the pulse runs stop at the first clock edge with fixed 4 ps steps, and run
 through only with the lane's quadrature step limiter (`--step-limiter`, 77 CPU minutes), which CI
-does not carry, so CI's model run stops there (signoff/pending). The fast and slow_cold rows were
-run with the limiter as well; at typical the fixed 4 ps steps and the limiter both give 11.94 dB. The long preset's starting codes give 6.83 dB at typical. doc/plots/bathtub_long_typical.png
+does not carry, so CI's model run stops there (signoff/pending). At typical the fixed 4 ps steps
+and the limiter both give 11.94 dB. The long preset's starting codes give 6.83 dB at typical. doc/plots/bathtub_long_typical.png
 shows the bathtub at typical.
 
 ## Level-mismatch trim

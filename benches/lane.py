@@ -76,6 +76,15 @@ DATA_EDGE = 30e-12
 DATA_LAUNCH = 0.3e-9
 
 
+def sent_symbols():
+    """msb, lsb and PAM4 level of every symbol sent: Gray-coded PRBS13 in 64-symbol words.
+
+    The last word only feeds the compared symbols' pre-cursors.
+    """
+    word_count = -(-(FIRST_COMPARED + COMPARED) // 64) + 1
+    return stimulus.gray_symbols(stimulus.prbs13(2 * 64 * word_count))
+
+
 def leaf_cells():
     config = tomllib.loads((ROOT / "signoff" / "lane.toml").read_text())
     return config["library"]["cells"]
@@ -400,10 +409,7 @@ def main():
         folder.mkdir(parents=True, exist_ok=True)
         header, netlist, vdd, vcc = corner_header.standalone_setup(args.corner, folder, leaf_cells(), "the lane")
 
-    # The last word only feeds the compared symbols' pre-cursors
-    word_count = -(-(FIRST_COMPARED + COMPARED) // 64) + 1
-    bits = stimulus.prbs13(2 * 64 * word_count)
-    msb, lsb, levels = stimulus.gray_symbols(bits)
+    msb, lsb, levels = sent_symbols()
     words = stimulus.word_bits(msb, lsb)
     channel_file = folder / "channel_short.spice"
     channel.write_spice("short", channel_file)

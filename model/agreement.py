@@ -3,10 +3,8 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import corner_header, stimulus
+from benches import corner_header
 from model import blocks, link
-
-WORD_SYMBOLS = 64
 
 
 def lane_symbols():
@@ -14,8 +12,7 @@ def lane_symbols():
     64-symbol words from symbol 0), and the slice of those it judges."""
     from benches import lane
 
-    words = -(-(lane.FIRST_COMPARED + lane.COMPARED) // WORD_SYMBOLS) + 1
-    _, _, levels = stimulus.gray_symbols(stimulus.prbs13(2 * WORD_SYMBOLS * words))
+    _, _, levels = lane.sent_symbols()
     return np.asarray(levels), slice(lane.FIRST_COMPARED, lane.FIRST_COMPARED + lane.COMPARED)
 
 

@@ -2,7 +2,7 @@
 VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv build tables lane logic test signoff check clean
+.PHONY: all venv build layout layout-plot tables lane logic test signoff check clean
 
 all: build
 
@@ -14,9 +14,16 @@ $(VENV)/installed: requirements.txt
 	touch $@
 
 # Generated sources must match their generators
-build: venv
+build: venv layout
 	python3 circuits/tx_slice.py
 	git diff --exit-code -- circuits/tx_slice.spice
+
+# The drawn selector is built from its script on every run, and never committed
+layout: venv
+	python3 layout/selector_main.py build/layout/selector_main.gds
+
+layout-plot: layout
+	python3 layout/plot.py build/layout/selector_main.gds doc/plots/selector_main_layout.png
 
 tables: venv
 	python3 tables/sweep.py --run build/tables

@@ -71,6 +71,25 @@ def signoff_setup(folder):
             float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VCC"]))
 
 
+def listed_cells(bench):
+    """The leaf cells that signoff/lane.toml lists for a bench."""
+    config = tomllib.loads((ROOT / "signoff" / "lane.toml").read_text())
+    for entry in config.get("bench", []):
+        if entry["name"] == bench:
+            return entry["cell"]
+    raise SystemExit(f"{bench}: no [[bench]] named {bench} in signoff/lane.toml")
+
+
+def bench_setup(bench, corner_name, cells):
+    """Run folder, header, netlist and supplies: signoff's when it runs the bench, else build/BENCH/CORNER."""
+    if "SIGNOFF_DIR" in os.environ:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        return (folder, *signoff_setup(folder))
+    folder = ROOT / "build" / bench / corner_name
+    folder.mkdir(parents=True, exist_ok=True)
+    return (folder, *standalone_setup(corner_name, folder, cells, f"the {bench} bench"))
+
+
 def main():
     if len(sys.argv) != 3:
         raise SystemExit("usage: corner_header.py CORNER RUN_FOLDER")

@@ -5,7 +5,6 @@ import os
 import resource
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -45,11 +44,7 @@ MAX_STEP = 100e-9
 
 
 def bench_cells():
-    config = tomllib.loads((ROOT / "signoff" / "lane.toml").read_text())
-    for bench in config.get("bench", []):
-        if bench["name"] == "fir":
-            return bench["cell"]
-    raise SystemExit("fir: no [[bench]] named fir in signoff/lane.toml")
+    return corner_header.listed_cells("fir")
 
 
 def code_settle(previous, code):
@@ -189,13 +184,7 @@ def main():
                         help="each tap's register range, or every code of the 6-bit DAC")
     args = parser.parse_args()
 
-    if "SIGNOFF_DIR" in os.environ:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist, vdd, vcc = corner_header.signoff_setup(folder)
-    else:
-        folder = ROOT / "build" / "fir" / args.corner
-        folder.mkdir(parents=True, exist_ok=True)
-        header, netlist, vdd, vcc = corner_header.standalone_setup(args.corner, folder, bench_cells(), "the fir bench")
+    folder, header, netlist, vdd, vcc = corner_header.bench_setup("fir", args.corner, bench_cells())
 
     taps_codes = dict(firmeasure.RANGES) if args.codes == "range" else {tap: CODES - 1 for tap in TAPS}
     plateaus, stop = schedule(taps_codes)

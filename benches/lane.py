@@ -401,13 +401,7 @@ def main():
                         help="run the model's block decks after the deck and print model_eye_error_pct")
     args = parser.parse_args()
 
-    if "SIGNOFF_DIR" in os.environ:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist, vdd, vcc = corner_header.signoff_setup(folder)
-    else:
-        folder = ROOT / "build" / "lane" / args.corner
-        folder.mkdir(parents=True, exist_ok=True)
-        header, netlist, vdd, vcc = corner_header.standalone_setup(args.corner, folder, leaf_cells(), "the lane")
+    folder, header, netlist, vdd, vcc = corner_header.bench_setup("lane", args.corner, leaf_cells())
 
     msb, lsb, levels = sent_symbols()
     words = stimulus.word_bits(msb, lsb)

@@ -496,11 +496,7 @@ if cocotb is not None:
 # Runner
 
 def setup(corner):
-    if "SIGNOFF_DIR" in os.environ:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        return (folder, *corner_header.signoff_setup(folder))
-    folder = ROOT / "build" / "rlm" / corner
-    return (folder, *corner_header.standalone_setup(corner, folder, CELLS, "the rlm bench"))
+    return corner_header.bench_setup("rlm", corner, CELLS)
 
 
 def run_cocotb(folder, vdd, vcc):

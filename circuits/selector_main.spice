@@ -79,7 +79,7 @@ xrl1 vcc l1 gnd rppd w=2u l=1.03u
 xrl2 vcc l2 gnd rppd w=2u l=1.03u
 xrl3 vcc l3 gnd rppd w=2u l=1.03u
 
-* window followers, 1.5 mA (337 GHz fT), as in clock_buffer, for both selectors and 20 fF of wire
+* window followers, 1.5 mA (337 GHz fT), as in clock_buffer, for both selectors
 * A falling window clock slews at the follower's tail current over its load, about 20 mV/ps.
 * The 400 ohm above the tail keeps its drain under 1.32 V at vcc 2.625 V and 110 C.
 xqw0 vcc l0 w0 gnd npn13G2 Nx=1
@@ -94,10 +94,6 @@ xmw2 dw2 vbt gnd gnd sg13_lv_nmos w=15u l=0.5u ng=1 as=5.1p ad=5.1p ps=30.68u pd
 xqw3 vcc l3 w3 gnd npn13G2 Nx=1
 xrw3 w3 dw3 gnd rppd w=2u l=2.82u
 xmw3 dw3 vbt gnd gnd sg13_lv_nmos w=15u l=0.5u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u
-xcw_w0 w0 gnd cap_cmim w=3.65u l=3.65u
-xcw_w1 w1 gnd cap_cmim w=3.65u l=3.65u
-xcw_w2 w2 gnd cap_cmim w=3.65u l=3.65u
-xcw_w3 w3 gnd cap_cmim w=3.65u l=3.65u
 
 .ends selector_main_windows
 
@@ -138,9 +134,6 @@ xtail tail vbt gnd gnd sg13_lv_nmos w={wtail} l=0.5u ng={ngtail} as={astail} ad=
 xrcm vcc cm gnd rppd w={wload} l={lcm}
 xrlp cm outp gnd rppd w={wload} l={lload}
 xrln cm outn gnd rppd w={wload} l={lload}
-
-xcw_p outp gnd cap_cmim w=3.65u l=3.65u
-xcw_n outn gnd cap_cmim w=3.65u l=3.65u
 
 .ends selector_main_mux
 

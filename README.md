@@ -20,10 +20,11 @@ preset, full swing).
 
 ## Results
 
-Figures from the transistor schematic (nothing is laid out yet) with estimated wire loads, or from
-the link model where the table says so. A model figure is an estimate, which assumes the noise and
-jitter of the specification (SNR_TX 33 dB, eta_0 8.2e-9 V²/GHz, sigma_RJ 0.01 UI, A_DD 0.02 UI)
-and no crosstalk. A short transistor run proves no low error rate, so the symbol counts are given.
+Figures come from transistors, with the main tap's selector (selector_main) as extracted from its
+drawn layout and every other block as a schematic with estimated wire loads, or from the link model
+where the table says so. A model figure is an estimate, which assumes the noise and jitter of the
+specification (SNR_TX 33 dB, eta_0 8.2e-9 V²/GHz, sigma_RJ 0.01 UI, A_DD 0.02 UI) and no
+crosstalk. A short transistor run proves no low error rate, so the symbol counts are given.
 
 | Row of the specification | Limit | Result | Run | Source |
 |---|---|---|---|---|
@@ -60,6 +61,8 @@ Each command installs the Python packages it needs into `.venv` on first use.
 
 | Command | What it does |
 |---|---|
+| `make layout` | draws the main-tap selector (layout/selector_main.py) into build/layout/selector_main.gds; `make build` does this too |
+| `make layout-plot` | draws doc/plots/selector_main_layout.png from that GDS |
 | `make lane` | the transistor lane at the typical corner: PRBS13 through pads and the short channel, printing symbols, symbol errors and the far-end eye, and writing doc/plots/eye_short_typical.png |
 | `make test` | the tests only |
 | `make logic` | the logic's cocotb bench in Icarus |
@@ -79,7 +82,8 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 listed in signoff/pending, which the check prints first.
 
 The Python packages are those the specification names (numpy, scipy, scikit-rf, cocotb, gdstk),
-with matplotlib for plots and pytest for tests.
+with matplotlib for plots, pytest for tests, and klayout, whose Python module runs the kit's
+PCells for the layout script. signoff's own DRC, LVS and extraction use KLayout, Magic and Netgen.
 
 ## Repository
 
@@ -89,6 +93,7 @@ with matplotlib for plots and pytest for tests.
 | rtl/ | tx_logic and its modules (SystemVerilog) |
 | benches/ | the lane, fir, rlm, model and logic benches with their measurement code, block testbenches in benches/blocks/ |
 | model/ | the channel models and their ngspice fit, the link model and its block simulations |
+| layout/ | the main-tap selector's layout script and the layout plot script |
 | tables/ | the device tables (gm/ID, fT against current density) and their generator |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | cell contract, datasheet, design review, failure notes, plots |

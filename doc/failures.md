@@ -480,3 +480,29 @@ through, with 0 errors in 320 samples.
 values when the transient fails, so both failed runs above printed "0 of 320 samples". The deck now
 checks that the transient reached 26 ns and otherwise stops with exit status 1 before printing any
 figure.
+
+## Drawn selector
+
+**Window clocks and outputs coupled by their neighbours.** The first drawing ran the four window
+clocks on M3 tracks 0.8 µm apart in the order w0, w1, w2, w3, and the output pairs side by side out
+to the block's far end. DRC and LVS passed at once, but on the extraction the lsb selector settled
+only at 63.7 ps at slow, against 28.2 ps on the schematic and the specification's 50 ps. Removing
+capacitors from the extracted netlist showed the cause: with no coupling capacitors the lsb settled
+in 32.9 ps, with no capacitors to the supplies in 61.2 ps. Adjacent window clocks coupled 22 fF a
+pair and the output pair 14 fF, and each pair switches in opposite directions at once. Larger
+speed-up capacitors in the lsb dividers (checked on the extracted netlist) changed nothing. The
+tracks now run 2 µm apart in the order w0, w2, w1, w3, with gnd between w2 and w1, and the outputs
+end past the last data device with a vcc line between them, which gives 43.0 ps at slow. Shields
+between every pair of window clocks were tried first, and gave 49.5 to 51.0 ps, because they
+doubled the clocks' capacitance to gnd (41 to 48 fF).
+
+**Return loss at the pads.** The rl bench, with the extracted selector and the long preset's
+trained codes, gives 9.73 dB at typical, 8.45 dB at slow, 8.76 dB at slow_cold and 10.80 dB at fast,
+each lowest at 8 GHz. That is about 275 fF a pad, over the 248 to 266 fF that 10 dB allows. Series
+peaking was tried on a scratch copy of output_network, with a coil between the pad node (pad
+capacitor and ESD) and the core node (50 Ω loads and tap collectors). An ideal 350 pH gave 15.7 dB
+at typical, and 500 pH 19.0 dB. A two-turn 75 µm square spiral in TopMetal2 (6 µm lines, 2.1 µm
+apart) modelled from the kit's sheet resistance and extraction coefficients as 438 pH with 1.34 Ω
+(1.82 Ω at slow) and about 20 fF to substrate at each end gave 15.3 dB at typical, 12.2 dB at slow
+and 12.6 dB at slow_cold. The kit has no inductor model, the coil's effect on the eye was not
+simulated and no coil is drawn, so the design keeps no peaking and the stretch row stays unmet.

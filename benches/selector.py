@@ -163,7 +163,7 @@ def run_ngspice(folder):
         sys.exit(f"selector: ngspice wrote no {OUTPUT}, see {log}")
 
 
-# ---------------------------------------------------------------- measurement
+# Measurement
 
 def read_waves(path):
     """Window clocks and outputs of a run, keyed v(name), with time; any defect raises ValueError."""

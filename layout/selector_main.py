@@ -50,8 +50,6 @@ def write_devices(variants, path):
     layout.write(str(path))
 
 
-
-
 def box_of(polygon):
     (x1, y1), (x2, y2) = polygon.bounding_box()
     return x1, y1, x2, y2
@@ -75,23 +73,20 @@ class Device:
 class Drawing:
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
-        self.nets = []  # (layer, box, net) of every metal piece, for a short check while drawing
 
-    def rect(self, layer, x1, y1, x2, y2, net=None):
+    def rect(self, layer, x1, y1, x2, y2):
         x1, x2 = sorted((x1, x2))
         y1, y2 = sorted((y1, y2))
         number, kind = LAYERS[layer]
         self.cell.add(gdstk.rectangle((x1, y1), (x2, y2), layer=number, datatype=kind))
-        if layer in METALS:
-            self.nets.append((layer, (x1, y1, x2, y2), net))
 
-    def wire(self, layer, points, width, net):
+    def wire(self, layer, points, width):
         half = width / 2
         for (x1, y1), (x2, y2) in zip(points, points[1:]):
             self.rect(layer, min(x1, x2) - half, min(y1, y2) - half,
-                      max(x1, x2) + half, max(y1, y2) + half, net)
+                      max(x1, x2) + half, max(y1, y2) + half)
 
-    def via(self, x, y, low, high, net, columns=1, rows=1, pad=0.4):
+    def via(self, x, y, low, high, columns=1, rows=1, pad=0.4):
         """Stacked vias from metal low to metal high, with square pads on each metal."""
         first, last = METALS.index(low), METALS.index(high)
         for level in range(first, last):
@@ -107,9 +102,9 @@ class Drawing:
             below = 0.62 if cut == "TopVia1" else pad
             above = 1.64 if cut == "TopVia1" else pad
             self.rect(METALS[level], x - width / 2 - below / 2, y - height / 2 - below / 2,
-                      x + width / 2 + below / 2, y + height / 2 + below / 2, net)
+                      x + width / 2 + below / 2, y + height / 2 + below / 2)
             self.rect(METALS[level + 1], x - width / 2 - above / 2, y - height / 2 - above / 2,
-                      x + width / 2 + above / 2, y + height / 2 + above / 2, net)
+                      x + width / 2 + above / 2, y + height / 2 + above / 2)
 
     def label(self, layer, text, x, y):
         number, kind = TEXT[layer]
@@ -140,8 +135,8 @@ LOAD_Y = [45.6, 48.0, 50.4, 52.8]
 CASCODE_Y = 55.2
 LOAD_BODY_Y = 57.0
 COLUMN = 7.6
-SUMMING = [("0a", "0n", "0p", 0, 2), ("0b", "0n", "0p", 1, 3),
-           ("90a", "90n", "90p", 1, 3), ("90b", "90n", "90p", 2, 0)]
+# summing cells: the phase pair on their bases, and the window loads of the a and b cascodes
+SUMMING = [("0n", "0p", 0, 2), ("0n", "0p", 1, 3), ("90n", "90p", 1, 3), ("90n", "90p", 2, 0)]
 
 MUX_WINDOW_Y = 42.0
 MUX_DATA_Y = 51.0
@@ -216,35 +211,35 @@ class Block(Drawing):
         device.emitter = device.shapes["Metal2"][0]
         return device
 
-    def bar_via(self, x, y, net):
+    def bar_via(self, x, y):
         """Via1 on an npn bar, with an M2 pad that clears the emitter's M2."""
         self.rect("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        self.rect("Metal2", x - 0.145, y - 0.1, x + 0.145, y + 0.1, net)
+        self.rect("Metal2", x - 0.145, y - 0.1, x + 0.145, y + 0.1)
 
-    def base_to(self, device, x, y_to, net, cut_layer="Metal3"):
+    def base_to(self, device, x, y_to, cut_layer="Metal3"):
         """M2 from the base bar at x down or up to a track, and a via to the track's metal."""
         y = (device.base[1] + device.base[3]) / 2
-        self.bar_via(x, y, net)
+        self.bar_via(x, y)
         start = y - 0.05 if y_to < y else y + 0.05
-        self.wire("Metal2", [(x, start), (x, y_to)], TRACK, net)
-        self.via(x, y_to, "Metal2", cut_layer, net)
+        self.wire("Metal2", [(x, start), (x, y_to)], TRACK)
+        self.via(x, y_to, "Metal2", cut_layer)
 
-    def collector_to(self, device, x, y_to, net, cut_layer="Metal3"):
+    def collector_to(self, device, x, y_to, cut_layer="Metal3"):
         y = (device.collector[1] + device.collector[3]) / 2
-        self.bar_via(x, y, net)
+        self.bar_via(x, y)
         start = y - 0.05 if y_to < y else y + 0.05
-        self.wire("Metal2", [(x, start), (x, y_to)], TRACK, net)
+        self.wire("Metal2", [(x, start), (x, y_to)], TRACK)
         if cut_layer != "Metal2":
-            self.via(x, y_to, "Metal2", cut_layer, net)
+            self.via(x, y_to, "Metal2", cut_layer)
 
-    def nmos(self, w, ng, x, y, gate_net, drain_net, gate_side=-1.0):
+    def nmos(self, w, ng, x, y, gate_side=-1.0):
         """An nmos with its sources down to gnd and its gate contacts on top, returned with its drain strips."""
         device = self.device(*nmos(w, ng), x, y)
         strips = device.shapes["Metal1"]
         gates = device.shapes["GatPoly"]
         sources, drains = strips[0::2], strips[1::2]
         for strip in sources:
-            self.rect("Metal1", strip[0], GND_TOP - 0.2, strip[2], strip[1] + 0.2, "gnd")
+            self.rect("Metal1", strip[0], GND_TOP - 0.2, strip[2], strip[1] + 0.2)
         top = gates[0][3]
         for gate in gates:
             self.rect("GatPoly", gate[0], top - 0.1, gate[2], top + 0.55)
@@ -254,15 +249,10 @@ class Block(Drawing):
         left = min(gate[0] for gate in gates)
         right = max(gate[2] for gate in gates)
         riser = left - 0.6 if gate_side < 0 else right + 0.6
-        self.rect("Metal1", min(left, riser - 0.2), contact_y - 0.15, max(right, riser + 0.2), contact_y + 0.15, gate_net)
+        self.rect("Metal1", min(left, riser - 0.2), contact_y - 0.15, max(right, riser + 0.2), contact_y + 0.15)
         device.gate = (riser, contact_y)
         device.drains = drains
-        for strip in drains:
-            self.tag(strip, "Metal1", drain_net)
         return device
-
-    def tag(self, box, layer, net):
-        self.nets.append((layer, tuple(box), net))
 
     def rppd(self, w, l, x, y):
         device = self.device(*rppd(w, l), x, y)
@@ -275,75 +265,64 @@ def centre(box):
 
 
 # Window-clock generator, centred on x = 0
-def follower(block, xc, kind, index, net_in, net_out, labels):
+def follower(block, xc, kind, index, labels, clock=None):
     """Phase or window follower: nmos tail, rppd above it and the npn13G2 at the row."""
     w, l, width = ("4u", "5.53u", 1.0) if kind == "phase" else ("15u", "2.82u", 2.0)
-    tail = f"d{net_out}"
-    tail_device = block.nmos(w, 1, xc - 2.5, FINGER_BOTTOM, "vbt", tail)
-    block.via(*tail_device.gate, "Metal1", "Metal2", "vbt")
-    block.wire("Metal2", [tail_device.gate, (tail_device.gate[0], VBT_Y)], TRACK, "vbt")
-    block.via(tail_device.gate[0], VBT_Y, "Metal2", "Metal3", "vbt")
+    tail_device = block.nmos(w, 1, xc - 2.5, FINGER_BOTTOM)
+    block.via(*tail_device.gate, "Metal1", "Metal2")
+    block.wire("Metal2", [tail_device.gate, (tail_device.gate[0], VBT_Y)], TRACK)
+    block.via(tail_device.gate[0], VBT_Y, "Metal2", "Metal3")
     resistor = block.rppd(f"{width:g}u", l, xc + 0.5, 6.2)
     drain = tail_device.drains[0]
-    block.rect("Metal1", drain[0], resistor.bottom[1], resistor.bottom[0] + 0.2, resistor.bottom[3], tail)
+    block.rect("Metal1", drain[0], resistor.bottom[1], resistor.bottom[0] + 0.2, resistor.bottom[3])
 
     device = block.npn(xc, ROW_Y)
     x, y = centre(resistor.top)
-    block.via(x, y, "Metal1", "Metal2", net_out)
-    block.wire("Metal2", [(x, y), (x, ROW_Y)], TRACK, net_out)
-    block.wire("Metal2", [(x, ROW_Y), (xc, ROW_Y)], TRACK, net_out)
-    block.tag(device.emitter, "Metal2", net_out)
+    block.via(x, y, "Metal1", "Metal2")
+    block.wire("Metal2", [(x, y), (x, ROW_Y)], TRACK)
+    block.wire("Metal2", [(x, ROW_Y), (xc, ROW_Y)], TRACK)
     track = PHASE_Y[index] if kind == "phase" else WINDOW_Y[index]
-    block.via(x, track, "Metal2", "Metal3", net_out)
+    block.via(x, track, "Metal2", "Metal3")
 
     base_y = centre(device.base)[1]
-    block.tag(device.base, "Metal1", net_in)
-    block.bar_via(xc - 0.6, base_y, net_in)
-    block.wire("Metal2", [(xc - 0.6, base_y), (xc - 2.4, base_y)], 0.2, net_in)
+    block.bar_via(xc - 0.6, base_y)
+    block.wire("Metal2", [(xc - 0.6, base_y), (xc - 2.4, base_y)], 0.2)
     if kind == "phase":
-        block.via(xc - 2.4, base_y, "Metal2", "Metal4", net_in)
-        block.wire("Metal4", [(xc - 2.4, base_y), (xc - 2.4, HEIGHT - 0.3)], 0.4, net_in)
-        labels.append(("Metal4", net_in, xc - 2.4, HEIGHT - 0.5))
+        block.via(xc - 2.4, base_y, "Metal2", "Metal4")
+        block.wire("Metal4", [(xc - 2.4, base_y), (xc - 2.4, HEIGHT - 0.3)], 0.4)
+        labels.append(("Metal4", clock, xc - 2.4, HEIGHT - 0.5))
     else:
-        block.wire("Metal2", [(xc - 2.4, base_y), (xc - 2.4, LOAD_Y[index])], TRACK, net_in)
-        block.via(xc - 2.4, LOAD_Y[index], "Metal2", "Metal3", net_in)
+        block.wire("Metal2", [(xc - 2.4, base_y), (xc - 2.4, LOAD_Y[index])], TRACK)
+        block.via(xc - 2.4, LOAD_Y[index], "Metal2", "Metal3")
         load = block.rppd("2u", "1.03u", xc + 0.5, LOAD_BODY_Y)
         lx, ly = centre(load.bottom)
-        block.via(lx, ly, "Metal1", "Metal2", net_in)
-        block.wire("Metal2", [(lx, ly), (lx, LOAD_Y[index])], TRACK, net_in)
-        block.via(lx, LOAD_Y[index], "Metal2", "Metal3", net_in)
-        block.rect("Metal1", load.top[0], load.top[1], load.top[2], VCC_BOTTOM + 0.5, "vcc")
-    block.tag(device.collector, "Metal1", "vcc")
-    block.collector_to(device, xc, VCC_BOTTOM + 0.5, "vcc", cut_layer="Metal2")
+        block.via(lx, ly, "Metal1", "Metal2")
+        block.wire("Metal2", [(lx, ly), (lx, LOAD_Y[index])], TRACK)
+        block.via(lx, LOAD_Y[index], "Metal2", "Metal3")
+        block.rect("Metal1", load.top[0], load.top[1], load.top[2], VCC_BOTTOM + 0.5)
+    block.collector_to(device, xc, VCC_BOTTOM + 0.5, cut_layer="Metal2")
 
 
-def summing(block, xs, name, base_a, base_b, load_a, load_b):
+def summing(block, xs, base_a, base_b, load_a, load_b):
     """One summing pair with its cascodes and tail, two columns wide."""
     xa, xb = xs + COLUMN / 2, xs + 1.5 * COLUMN
     xm = (xa + xb) / 2
-    tail = f"tail{name}"
-    tail_device = block.nmos("12u", 1, xm - 1.03, FINGER_BOTTOM, "vbt", tail)
-    block.via(*tail_device.gate, "Metal1", "Metal2", "vbt")
-    block.wire("Metal2", [tail_device.gate, (tail_device.gate[0], VBT_Y)], TRACK, "vbt")
-    block.via(tail_device.gate[0], VBT_Y, "Metal2", "Metal3", "vbt")
+    tail_device = block.nmos("12u", 1, xm - 1.03, FINGER_BOTTOM)
+    block.via(*tail_device.gate, "Metal1", "Metal2")
+    block.wire("Metal2", [tail_device.gate, (tail_device.gate[0], VBT_Y)], TRACK)
+    block.via(tail_device.gate[0], VBT_Y, "Metal2", "Metal3")
     drain = tail_device.drains[0]
-    block.via(xm, drain[3] - 0.6, "Metal1", "Metal2", tail, rows=2)
-    block.wire("Metal2", [(xm, drain[3] - 0.6), (xm, ROW_Y)], 0.6, tail)
+    block.via(xm, drain[3] - 0.6, "Metal1", "Metal2", rows=2)
+    block.wire("Metal2", [(xm, drain[3] - 0.6), (xm, ROW_Y)], 0.6)
 
     for x, base, load, side in ((xa, base_a, load_a, "a"), (xb, base_b, load_b, "b")):
         lower = block.npn(x, ROW_Y)
         upper = block.npn(x, CASCODE_ROW_Y)
-        block.tag(lower.emitter, "Metal2", tail)
-        block.tag(lower.base, "Metal1", f"e{base}")
-        block.tag(lower.collector, "Metal1", f"n{name}{side}")
-        block.tag(upper.emitter, "Metal2", f"n{name}{side}")
-        block.tag(upper.base, "Metal1", "cascode")
-        block.tag(upper.collector, "Metal1", f"l{load}")
         via_x = x + 0.6 if side == "a" else x - 0.6
-        block.base_to(lower, via_x, PHASE_Y[base], f"e{base}")
-        block.collector_to(lower, x, CASCODE_ROW_Y - 0.5, f"n{name}{side}", cut_layer="Metal2")
-        block.collector_to(upper, x, LOAD_Y[load], f"l{load}")
-    block.wire("Metal2", [(xa + 0.6, ROW_Y), (xb - 0.6, ROW_Y)], 0.6, tail)
+        block.base_to(lower, via_x, PHASE_Y[base])
+        block.collector_to(lower, x, CASCODE_ROW_Y - 0.5, cut_layer="Metal2")
+        block.collector_to(upper, x, LOAD_Y[load])
+    block.wire("Metal2", [(xa + 0.6, ROW_Y), (xb - 0.6, ROW_Y)], 0.6)
 
 
 def generator(block, labels):
@@ -359,63 +338,61 @@ def generator(block, labels):
     for kind in kinds:
         width = widths[kind]
         if kind == "sum":
-            name, base_a, base_b, load_a, load_b = next(cells)
-            summing(block, x, name, base_a, base_b, load_a, load_b)
+            summing(block, x, *next(cells))
             cascode_lines.append((x, x + width))
         elif kind == "phase":
             phase, clock = next(phases)
-            follower(block, x + width / 2, "phase", phase, clock, f"e{phase}", labels)
+            follower(block, x + width / 2, "phase", phase, labels, clock)
         elif kind == "window":
             index = next(windows)
-            follower(block, x + width / 2, "window", index, f"l{index}", f"w{index}", labels)
+            follower(block, x + width / 2, "window", index, labels)
         else:
             cascode_bias(block, x + width / 2)
-            cascode_x = x + width / 2
         x += width
 
     # cascode bases, one M1 line a pair of cells, up to the cascode track
     line_y = CASCODE_ROW_Y - 1.14
     for first, second in ((cascode_lines[0], cascode_lines[1]), (cascode_lines[2], cascode_lines[3])):
-        block.wire("Metal1", [(first[0] + COLUMN / 2, line_y), (second[1] - COLUMN / 2, line_y)], 0.24, "cascode")
+        block.wire("Metal1", [(first[0] + COLUMN / 2, line_y), (second[1] - COLUMN / 2, line_y)], 0.24)
         riser = first[1]
-        block.via(riser, line_y, "Metal1", "Metal2", "cascode")
-        block.wire("Metal2", [(riser, line_y), (riser, CASCODE_Y)], TRACK, "cascode")
-        block.via(riser, CASCODE_Y, "Metal2", "Metal3", "cascode")
-    block.wire("Metal3", [(-total / 2 + COLUMN, CASCODE_Y), (total / 2 - COLUMN, CASCODE_Y)], TRACK, "cascode")
+        block.via(riser, line_y, "Metal1", "Metal2")
+        block.wire("Metal2", [(riser, line_y), (riser, CASCODE_Y)], TRACK)
+        block.via(riser, CASCODE_Y, "Metal2", "Metal3")
+    block.wire("Metal3", [(-total / 2 + COLUMN, CASCODE_Y), (total / 2 - COLUMN, CASCODE_Y)], TRACK)
 
     # generator tracks
     for index, phase in enumerate(("0n", "0p")):
-        block.wire("Metal3", [(-total / 2 + 1, PHASE_Y[phase]), (-total / 2 + 2 * 2 * COLUMN + 2 * COLUMN - 1, PHASE_Y[phase])], TRACK, f"e{phase}")
+        block.wire("Metal3", [(-total / 2 + 1, PHASE_Y[phase]), (-total / 2 + 2 * 2 * COLUMN + 2 * COLUMN - 1, PHASE_Y[phase])], TRACK)
     for index, phase in enumerate(("90n", "90p")):
-        block.wire("Metal3", [(total / 2 - 1, PHASE_Y[phase]), (total / 2 - (2 * 2 * COLUMN + 2 * COLUMN) + 1, PHASE_Y[phase])], TRACK, f"e{phase}")
+        block.wire("Metal3", [(total / 2 - 1, PHASE_Y[phase]), (total / 2 - (2 * 2 * COLUMN + 2 * COLUMN) + 1, PHASE_Y[phase])], TRACK)
     for index, y in enumerate(LOAD_Y):
-        block.wire("Metal3", [(-total / 2 + 1, y), (total / 2 - 1, y)], TRACK, f"l{index}")
+        block.wire("Metal3", [(-total / 2 + 1, y), (total / 2 - 1, y)], TRACK)
     return total
 
 
 def cascode_bias(block, xc):
-    device = block.nmos("2u", 1, xc - 1.5, FINGER_BOTTOM, "vbt", "cascodetail")
-    block.via(*device.gate, "Metal1", "Metal2", "vbt")
-    block.wire("Metal2", [device.gate, (device.gate[0], VBT_Y)], TRACK, "vbt")
-    block.via(device.gate[0], VBT_Y, "Metal2", "Metal3", "vbt")
+    device = block.nmos("2u", 1, xc - 1.5, FINGER_BOTTOM)
+    block.via(*device.gate, "Metal1", "Metal2")
+    block.wire("Metal2", [device.gate, (device.gate[0], VBT_Y)], TRACK)
+    block.via(device.gate[0], VBT_Y, "Metal2", "Metal3")
     drop = block.rppd("1u", "25u", xc + 0.3, 6.2)
     drain = device.drains[0]
-    block.rect("Metal1", drain[0], drop.bottom[1], drop.bottom[0] + 0.2, drop.bottom[3], "cascodetail")
+    block.rect("Metal1", drain[0], drop.bottom[1], drop.bottom[0] + 0.2, drop.bottom[3])
     upper = block.rppd("1u", "5.2u", xc + 0.3, LOAD_BODY_Y)
     x, y = centre(drop.top)
     top_y = centre(upper.bottom)[1]
-    block.via(x, y, "Metal1", "Metal2", "cascode")
-    block.via(x, top_y, "Metal1", "Metal2", "cascode")
-    block.wire("Metal2", [(x, y), (x, top_y)], TRACK, "cascode")
-    block.via(x, CASCODE_Y, "Metal2", "Metal3", "cascode")
-    block.rect("Metal1", upper.top[0], upper.top[1], upper.top[2], VCC_BOTTOM + 0.5, "vcc")
+    block.via(x, y, "Metal1", "Metal2")
+    block.via(x, top_y, "Metal1", "Metal2")
+    block.wire("Metal2", [(x, y), (x, top_y)], TRACK)
+    block.via(x, CASCODE_Y, "Metal2", "Metal3")
+    block.rect("Metal1", upper.top[0], upper.top[1], upper.top[2], VCC_BOTTOM + 0.5)
 
     # bypass capacitor over the window followers, plate on the cascode track and top on vcc
     capacitor = block.device(*cmim("15u"), xc - 7.5, LOAD_Y[0] - 0.6)
-    block.via(x, CASCODE_Y, "Metal3", "Metal5", "cascode")
+    block.via(x, CASCODE_Y, "Metal3", "Metal5")
     top = capacitor.shapes["TopMetal1"][0]
-    block.rect("TopMetal1", xc - 2.0, top[3] - 1.0, xc + 2.0, VCC_BOTTOM + 2.0 + 0.82, "vcc")
-    block.via(xc, VCC_BOTTOM + 2.0, "Metal3", "TopMetal1", "vcc")
+    block.rect("TopMetal1", xc - 2.0, top[3] - 1.0, xc + 2.0, VCC_BOTTOM + 2.0 + 0.82)
+    block.via(xc, VCC_BOTTOM + 2.0, "Metal3", "TopMetal1")
 
 
 # Selectors, the lsb to the right of the generator and the msb mirrored to its left
@@ -439,46 +416,37 @@ def mux(block, side, spec, labels):
 
     # tail
     tail_width = {1: 1.18, 2: 1.94, 4: 3.82}[spec["tail"]["ng"]]
-    tail = block.nmos(spec["tail"]["w"], spec["tail"]["ng"], side.left(1.5, tail_width), FINGER_BOTTOM,
-                      "vbt", f"tail{name}", gate_side=-side.sign)
-    block.via(*tail.gate, "Metal1", "Metal2", "vbt")
-    block.wire("Metal2", [tail.gate, (tail.gate[0], VBT_Y)], TRACK, "vbt")
-    block.via(tail.gate[0], VBT_Y, "Metal2", "Metal3", "vbt")
+    tail = block.nmos(spec["tail"]["w"], spec["tail"]["ng"], side.left(1.5, tail_width), FINGER_BOTTOM, gate_side=-side.sign)
+    block.via(*tail.gate, "Metal1", "Metal2")
+    block.wire("Metal2", [tail.gate, (tail.gate[0], VBT_Y)], TRACK)
+    block.via(tail.gate[0], VBT_Y, "Metal2", "Metal3")
     drain_y = tail.drains[0][3] - 0.6
     for strip in tail.drains:
-        block.via((strip[0] + strip[2]) / 2, drain_y, "Metal1", "Metal2", f"tail{name}", rows=2)
+        block.via((strip[0] + strip[2]) / 2, drain_y, "Metal1", "Metal2", rows=2)
     xs = [(strip[0] + strip[2]) / 2 for strip in tail.drains]
     riser = sum(xs) / len(xs)
-    block.wire("Metal2", [(min(xs), drain_y), (max(xs), drain_y)], 0.6, f"tail{name}")
-    block.wire("Metal2", [(riser, drain_y), (riser, MUX_WINDOW_Y)], 0.6, f"tail{name}")
-    block.via(riser, MUX_WINDOW_Y, "Metal2", "Metal3", f"tail{name}", columns=2, rows=2)
-    block.wire("Metal3", [(riser, MUX_WINDOW_Y), (X(MUX_FIRST + 3 * pitch), MUX_WINDOW_Y)], 1.2, f"tail{name}")
+    block.wire("Metal2", [(min(xs), drain_y), (max(xs), drain_y)], 0.6)
+    block.wire("Metal2", [(riser, drain_y), (riser, MUX_WINDOW_Y)], 0.6)
+    block.via(riser, MUX_WINDOW_Y, "Metal2", "Metal3", columns=2, rows=2)
+    block.wire("Metal3", [(riser, MUX_WINDOW_Y), (X(MUX_FIRST + 3 * pitch), MUX_WINDOW_Y)], 1.2)
 
     tiles = tile_row(block, side, spec, labels)
     for k in range(4):
         xk = X(MUX_FIRST + k * pitch)
         window = block.npn(xk, MUX_WINDOW_Y, nx)
-        block.tag(window.emitter, "Metal2", f"tail{name}")
-        block.via(xk, MUX_WINDOW_Y, "Metal2", "Metal3", f"tail{name}")
-        block.tag(window.base, "Metal1", f"w{k}")
-        block.base_to(window, xk, WINDOW_Y[k], f"w{k}")
-        emitter = f"e{name}{k}"
-        block.tag(window.collector, "Metal1", emitter)
-        block.collector_to(window, xk, MUX_DATA_Y, emitter, cut_layer="Metal2")
-        block.wire("Metal2", [(xk - MUX_PITCH / 2, MUX_DATA_Y), (xk + MUX_PITCH / 2, MUX_DATA_Y)], 0.6, emitter)
-        for polarity, offset, track, out in (("p", -MUX_PITCH / 2, k, "n"), ("n", MUX_PITCH / 2, 4 + k, "p")):
+        block.via(xk, MUX_WINDOW_Y, "Metal2", "Metal3")
+        block.base_to(window, xk, WINDOW_Y[k])
+        block.collector_to(window, xk, MUX_DATA_Y, cut_layer="Metal2")
+        block.wire("Metal2", [(xk - MUX_PITCH / 2, MUX_DATA_Y), (xk + MUX_PITCH / 2, MUX_DATA_Y)], 0.6)
+        for offset, track, out in ((-MUX_PITCH / 2, k, "n"), (MUX_PITCH / 2, 4 + k, "p")):
             x = xk + side.sign * offset
             data = block.npn(x, MUX_DATA_Y, nx)
-            base = f"b{name}{k}{polarity}"
-            block.tag(data.emitter, "Metal2", emitter)
-            block.tag(data.base, "Metal1", base)
-            block.tag(data.collector, "Metal1", f"out{name}{out}")
-            block.base_to(data, x, BASE_Y[track], base)
+            block.base_to(data, x, BASE_Y[track])
             tile_x, tile_y = tiles[track]
-            block.wire("Metal3", [(x, BASE_Y[track]), (tile_x, BASE_Y[track])], TRACK, base)
-            block.via(tile_x, BASE_Y[track], "Metal2", "Metal3", base)
-            block.wire("Metal2", [(tile_x, BASE_Y[track]), (tile_x, tile_y)], TRACK, base)
-            block.collector_to(data, x, OUT_Y[out], f"out{name}{out}")
+            block.wire("Metal3", [(x, BASE_Y[track]), (tile_x, BASE_Y[track])], TRACK)
+            block.via(tile_x, BASE_Y[track], "Metal2", "Metal3")
+            block.wire("Metal2", [(tile_x, BASE_Y[track]), (tile_x, tile_y)], TRACK)
+            block.collector_to(data, x, OUT_Y[out])
 
     # loads
     width = spec["load_w"]
@@ -489,28 +457,27 @@ def mux(block, side, spec, labels):
     for out, left in (("p", first), ("n", second)):
         load = block.rppd(w, spec["load_l"], left, MUX_LOAD_Y)
         x, y = centre(load.bottom)
-        block.via(x, y, "Metal1", "Metal2", f"out{name}{out}")
-        block.wire("Metal2", [(x, y), (x, OUT_Y[out])], TRACK, f"out{name}{out}")
-        block.via(x, OUT_Y[out], "Metal2", "Metal3", f"out{name}{out}")
+        block.via(x, y, "Metal1", "Metal2")
+        block.wire("Metal2", [(x, y), (x, OUT_Y[out])], TRACK)
+        block.via(x, OUT_Y[out], "Metal2", "Metal3")
         loads[out] = load
-    common = f"cm{name}"
     top_p, top_n = loads["p"].top, loads["n"].top
-    block.rect("Metal1", min(top_p[0], top_n[0]), top_p[1], max(top_p[2], top_n[2]), top_p[3], common)
+    block.rect("Metal1", min(top_p[0], top_n[0]), top_p[1], max(top_p[2], top_n[2]), top_p[3])
     middle = (min(top_p[0], top_n[0]) + max(top_p[2], top_n[2])) / 2
     upper = block.rppd(w, spec["cm_l"], middle - width / 2, MUX_COMMON_Y)
-    block.rect("Metal1", middle - 0.5, top_p[1], middle + 0.5, upper.bottom[3], common)
-    block.rect("Metal1", upper.top[0], upper.top[1], upper.top[2], VCC_BOTTOM + 0.5, "vcc")
+    block.rect("Metal1", middle - 0.5, top_p[1], middle + 0.5, upper.bottom[3])
+    block.rect("Metal1", upper.top[0], upper.top[1], upper.top[2], VCC_BOTTOM + 0.5)
 
     # output tracks out to the far edge
     end = X(MUX_FIRST + 3 * pitch + MUX_PITCH / 2 + 3.0)
     for out in ("p", "n"):
-        block.wire("Metal3", [(X(MUX_FIRST - MUX_PITCH / 2), OUT_Y[out]), (end, OUT_Y[out])], 0.8, f"out{name}{out}")
+        block.wire("Metal3", [(X(MUX_FIRST - MUX_PITCH / 2), OUT_Y[out]), (end, OUT_Y[out])], 0.8)
         labels.append(("Metal3", f"{name}out{out}", end - side.sign * 0.5, OUT_Y[out]))
     shield = (X(MUX_FIRST - MUX_PITCH / 2 - 1.5), end + side.sign * 1.0)
-    block.wire("Metal3", [(shield[0], OUT_SHIELD_Y), (shield[1], OUT_SHIELD_Y)], TRACK, "vcc")
+    block.wire("Metal3", [(shield[0], OUT_SHIELD_Y), (shield[1], OUT_SHIELD_Y)], TRACK)
     for x in shield:
-        block.via(x, OUT_SHIELD_Y, "Metal2", "Metal3", "vcc")
-        block.wire("Metal2", [(x, OUT_SHIELD_Y), (x, VCC_BOTTOM + 0.5)], 0.4, "vcc")
+        block.via(x, OUT_SHIELD_Y, "Metal2", "Metal3")
+        block.wire("Metal2", [(x, OUT_SHIELD_Y), (x, VCC_BOTTOM + 0.5)], 0.4)
 
     return X(TILE_X + 4 * tile_width(spec) + 1.0), tail.gate[0]
 
@@ -532,7 +499,6 @@ def tile_row(block, side, spec, labels):
     for row, bottom in enumerate(TILE_ROWS):
         for k in range(4):
             polarity = "p" if row == 0 else "n"
-            base = f"b{name}{k}{polarity}"
             pin = f"{name}i{k}{polarity}"
             local = TILE_X + k * width
             strips = []
@@ -542,43 +508,42 @@ def tile_row(block, side, spec, labels):
             for index in range(len(strips) - 1):
                 end = "top" if index % 2 == 0 else "bottom"
                 first, second = getattr(strips[index], end), getattr(strips[index + 1], end)
-                net = base if index == 1 else f"{base}_{index}"
-                block.rect("Metal1", min(first[0], second[0]), first[1], max(first[2], second[2]), first[3], net)
+                block.rect("Metal1", min(first[0], second[0]), first[1], max(first[2], second[2]), first[3])
             last = strips[-1].bottom
-            block.rect("Metal1", last[0], bottom - 0.5, last[2], last[3], "gnd")
+            block.rect("Metal1", last[0], bottom - 0.5, last[2], last[3])
 
             # base: stack to M5 and the island that takes the capacitor's top plate
             first, second = strips[1].bottom, strips[2].bottom
             bx, by = (first[0] + second[2]) / 2, centre(first)[1]
-            block.via(bx, by, "Metal1", "TopMetal1", base)
+            block.via(bx, by, "Metal1", "TopMetal1")
             base_x[k if row == 0 else 4 + k] = (bx, by)
 
             # input: stack to M5 under the plate
             ix, iy = centre(strips[0].bottom)
-            block.via(ix, iy, "Metal1", "Metal5", pin)
-            block.rect("Metal5", ix - 0.2, iy, ix + 0.2, bottom + 1.6, pin)
+            block.via(ix, iy, "Metal1", "Metal5")
+            block.rect("Metal5", ix - 0.2, iy, ix + 0.2, bottom + 1.6)
             labels.append(("Metal3", pin, ix, iy))
 
             capacitor = block.device(*cmim(cap), side.left(local + 1.0, cap_side), bottom + 1.9)
             top = capacitor.shapes["TopMetal1"][0]
-            block.rect("TopMetal1", bx - 0.82, by, bx + 0.82, top[1] + 1.0, base)
+            block.rect("TopMetal1", bx - 0.82, by, bx + 0.82, top[1] + 1.0)
 
     # gnd rail under the upper row, tied to the strap at the far edge
     far = TILE_X + 4 * width + 0.5
     rail = TILE_ROWS[1] - 0.45
-    block.rect("Metal1", side.x(TILE_X), rail - 0.15, side.x(far + 0.5), rail + 0.15, "gnd")
-    block.rect("Metal1", side.x(far - 0.5), GND_TOP - 0.2, side.x(far + 0.5), rail + 0.15, "gnd")
+    block.rect("Metal1", side.x(TILE_X), rail - 0.15, side.x(far + 0.5), rail + 0.15)
+    block.rect("Metal1", side.x(far - 0.5), GND_TOP - 0.2, side.x(far + 0.5), rail + 0.15)
     return base_x
 
 
 def straps(block, left, right):
     for layer in ("Metal1", "Metal2", "Metal3"):
-        block.rect(layer, left, 0.0, right, GND_TOP, "gnd")
-        block.rect(layer, left, VCC_BOTTOM, right, HEIGHT, "vcc")
+        block.rect(layer, left, 0.0, right, GND_TOP)
+        block.rect(layer, left, VCC_BOTTOM, right, HEIGHT)
     x = left + 1.0
     while x < right - 1.0:
         for y in (1.0, 3.0, VCC_BOTTOM + 1.0, VCC_BOTTOM + 3.0):
-            block.via(x, y, "Metal1", "Metal3", None, columns=2, rows=2)
+            block.via(x, y, "Metal1", "Metal3", columns=2, rows=2)
         x += 5.0
     x = left + 3.5
     while x < right - 3.0:
@@ -599,18 +564,18 @@ def draw(cells):
     # All four run out to the last window stage, so that every window clock carries the same wire
     reach = half + 1.0 + MUX_FIRST + 3 * 2 * MUX_PITCH
     for k, y in enumerate(WINDOW_Y):
-        block.wire("Metal3", [(-reach, y), (reach, y)], TRACK, f"w{k}")
+        block.wire("Metal3", [(-reach, y), (reach, y)], TRACK)
         labels.append(("Metal3", f"w{k}", half + 1.0 + MUX_FIRST + k * 2 * MUX_PITCH, y))
 
     # shields, dropped to the strap at both ends
     drop = reach + 2.4
     for y in SHIELD_Y:
-        block.wire("Metal3", [(-drop, y), (drop, y)], TRACK, "gnd")
+        block.wire("Metal3", [(-drop, y), (drop, y)], TRACK)
         for x in (-drop, drop):
-            block.via(x, y, "Metal2", "Metal3", "gnd")
+            block.via(x, y, "Metal2", "Metal3")
     for x in (-drop, drop):
-        block.wire("Metal2", [(x, GND_TOP - 0.5), (x, SHIELD_Y[-1])], 0.4, "gnd")
-    block.wire("Metal3", [(gates["m"], VBT_Y), (gates["l"], VBT_Y)], TRACK, "vbt")
+        block.wire("Metal2", [(x, GND_TOP - 0.5), (x, SHIELD_Y[-1])], 0.4)
+    block.wire("Metal3", [(gates["m"], VBT_Y), (gates["l"], VBT_Y)], TRACK)
     labels.append(("Metal3", "vbt", 0.0, VBT_Y))
 
     left, right = ends["m"] - 2.0, ends["l"] + 2.0

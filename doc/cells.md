@@ -5,7 +5,8 @@ order. A private subcircuit may sit in the same file if its name starts with `NA
 wiring is circuits/tx_slice.spice. Every device is a kit device: npn13G2 (bn to gnd), sg13_lv or
 sg13_hv MOS with as, ad, ps and pd given, rppd, cap_cmim and the ESD diodes. Each output that leaves a
 cell carries its estimated wire load as a cap_cmim or a kit parasitic capacitor beside the driver,
-named cw_*.
+named cw_*. selector_main is the exception: it is drawn (doc/layout.md), so its wiring comes from
+the extraction and its schematic carries none.
 
 ## Supplies and levels
 

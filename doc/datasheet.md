@@ -8,8 +8,9 @@ their delayed copies of the data by reading other lines in each window, plus one
 no tap needs a delay line.
 
 Every figure below names the run that made it and whether it comes from the transistor schematic,
-the model or an extracted layout. Nothing has been laid out yet, so every transistor figure is
-from the schematic with estimated wire loads.
+the model or an extracted layout. The main tap's selector (selector_main) is drawn, and every
+bench that lists it simulates its extraction. Every other block is a schematic with estimated wire
+loads.
 
 ## Presets
 
@@ -61,33 +62,55 @@ The trim ladder and comparator ports of the plan are not built yet.
 | Bias settling after power-up | vbt 78 to 82 ns, vbd 252 to 273 ns, to 1% | typical and slow_cold | benches/blocks/bias_tb.spice | schematic |
 | Smallest D-line margin to its reading windows | 15.1 ps (slow) to 28.8 ps (fast); L lines 49.7 ps or more | plan budget 12 ps, real selector and latch loads, 6 ns runs with 2 to 7 transitions a line | benches/blocks/cmlser_tb.py | schematic |
 | Pre-driver (selector) output | 0.42 to 0.48 V below vcc, swing 0.28 to 0.32 V | all four corners | benches/blocks/sel_tb.py | schematic |
-| Selector settling to 5% in its 62.5 ps window | side 16.5 to 45.8 ps, main tap msb 17.1 to 36.7 ps and lsb 19.1 to 37.7 ps (slowest at slow) | real tap and far-end loads, 64 symbols a selector, all four corners | benches/blocks/sel_tb.py | schematic |
+| Selector settling to 5% in its 62.5 ps window | side 16.5 to 45.8 ps, main tap msb 17.1 to 36.7 ps and lsb 19.1 to 37.7 ps (slowest at slow) | real tap and far-end loads, 64 symbols a selector, all four corners, before the main selector was drawn | benches/blocks/sel_tb.py | schematic |
+| Main-tap selector settling to 5%, latest of msb and lsb | 21.3 ps typical, 46.2 ps slow, 22.6 ps slow_cold, 16.0 ps fast (limit 50 ps) | selector_main alone, latch-driven lines, main tap with its tail DAC at code 50, 40 PRBS7 symbols a selector | `signoff run signoff/selector_main.toml`, bench selector | extracted layout |
+| Differential return loss, 10 MHz to 8 GHz | 9.73 dB typical, 8.45 dB slow, 8.76 dB slow_cold, 10.80 dB fast, lowest at 8 GHz (stretch goal 10 dB) | long preset's trained codes, symbol 0 held, 50 Ω ports | `signoff run signoff/lane.toml`, bench rl | schematic, extracted selector |
 
 ## Lane, short preset, short channel
 
 PRBS13 from d[] through every transistor block, the pads and the short channel into the 100 Ω bench
 receiver, with the short preset's trained codes (0, 0, 4, 41, 5) at 60% swing, comparing 128
 symbols (16 to 143 of the pattern) at each corner. The figures come from the lane bench of the
-clean-clone `signoff run signoff/lane.toml` (schematic; the selector is the schematic one, because
-the drawn selector is not built yet). A short run proves no low error rate.
+clean-clone `signoff run signoff/lane.toml`, with the extracted main-tap selector and every other
+block as a schematic. A short run proves no low error rate.
 
 | Corner | Symbol errors | Smallest eye | Line margin | Largest output VCE | Lane deck CPU |
 |---|---|---|---|---|---|
-| typical | 0 of 128 | 58.5 mV, 0.528 UI | 23.1 ps | 1.248 V | 1352 s |
-| slow | 0 of 128 | 52.7 mV, 0.530 UI | 13.7 ps | 1.191 V | 1278 s |
-| slow_cold | 0 of 128 | 46.5 mV, 0.536 UI | 17.2 ps | 1.306 V | 1607 s |
-| fast | 0 of 128 | 57.3 mV, 0.532 UI | 28.8 ps | 1.254 V | 1756 s |
+| typical | 0 of 128 | 57.0 mV, 0.522 UI | 23.1 ps | 1.232 V | 1211 s |
+| slow | 0 of 128 | 52.1 mV, 0.527 UI | 13.7 ps | 1.181 V | 1155 s |
+| slow_cold | 0 of 128 | 46.7 mV, 0.534 UI | 17.2 ps | 1.292 V | 1446 s |
+| fast | 0 of 128 | 56.3 mV, 0.526 UI | 28.8 ps | 1.238 V | 1521 s |
 
-Standalone runs of `python3 benches/lane.py` read 59.4, 56.4, 46.3 and 58.8 mV, because signoff's
-netlist orders the devices differently and the start-up takes another numerical path.
+With the schematic selector and its estimated wire loads the same bench gave 58.5, 52.7, 46.5 and
+57.3 mV. Standalone runs of `python3 benches/lane.py` with the schematic selector read 59.4, 56.4,
+46.3 and 58.8 mV, because signoff's netlist orders the devices differently and the start-up takes
+another numerical path.
 
 The specification's 40 mV and 0.3 UI at slow are met at both slow temperatures. With the plan's
 preset (no c(1)) the eye was 27.1 mV at slow, which is why training on the short channel now aims
 at the far-end eye. The link model's eye for the same codes and symbols, from the driver's block
-decks (`python3 benches/lane.py --corner C --agreement`, model estimate), is 65.2 mV at typical and
-64.3 mV at fast, 9.7% and 9.2% above the standalone transistor eyes of the same runs. The slow corners were not run that way, and
+decks (`python3 benches/lane.py --corner C --agreement`, model estimate, run before the selector
+was drawn), is 65.2 mV at typical and 64.3 mV at fast, 9.7% and 9.2% above the standalone
+transistor eyes of the same runs. The slow corners were not run that way, and
 CI leaves the model out of the lane because of its cost. The lane carries no trim ladder or
 comparator yet (signoff/pending).
+
+## Drawn main-tap selector
+
+selector_main (the main tap's msb and lsb selectors with their own window-clock generator) is
+drawn by layout/selector_main.py (doc/layout.md). The figures come from the clean-clone
+`signoff run signoff/selector_main.toml`, which ended SIGNOFF PASS.
+
+| Figure | Value | Source |
+|---|---|---|
+| Size | 407.8 x 71.0 µm, 28954 µm² | drawn layout |
+| DRC, kit KLayout deck | no violation | drawn layout |
+| LVS | 132 devices and 27 ports match | drawn layout |
+| Wiring capacitance, all nets | 957 fF | extracted layout |
+| Settling to 5%, latest of msb and lsb | 21.3 ps typical, 46.2 ps slow, 22.6 ps slow_cold, 16.0 ps fast (limit 50 ps) | extracted layout |
+| Bench cost | 160 to 203 CPU s a corner | |
+
+The lane, the model's pulse runs and the rl bench all simulate this extraction.
 
 ## FIR code steps
 
@@ -120,16 +143,18 @@ CTLE and DFE, and computes COM at DER 1e-4 with SNR_TX 33 dB, eta_0 8.2e-9 V²/G
 
 | Corner | COM | Codes c(-3), c(-2), c(-1), c(0), c(1) | g_DC |
 |---|---|---|---|
-| typical | 11.94 dB | 0, 0, 4, 43, 3 | -16 dB |
-| fast | 12.09 dB | 0, 0, 3, 47, 0 | -18 dB |
-| slow_cold | 11.94 dB | 0, 0, 4, 44, 2 | -16 dB |
-| slow | 11.77 dB, with the step limiter only | 0, 0, 4, 46, 0 | -20 dB |
+| typical | 11.85 dB | 0, 0, 4, 46, 0 | -20 dB |
+| fast | 11.95 dB | 0, 0, 3, 43, 4 | -18 dB |
+| slow_cold | 11.72 dB | 0, 0, 4, 46, 0 | -20 dB |
+| slow | 11.77 dB, with the step limiter only, schematic selector | 0, 0, 4, 46, 0 | -20 dB |
 
-Each comes from the model bench of the clean-clone `signoff run` (slow from a standalone run of
-`python3 benches/model.py --corner slow --step-limiter`), and is an estimate with no crosstalk. At slow the pulse runs stop at the first clock edge with fixed 4 ps steps, and run
+Each comes from the model bench of the clean-clone `signoff run`, whose pulse runs use the
+extracted main-tap selector (slow from a standalone run of `python3 benches/model.py --corner slow
+--step-limiter` before the selector was drawn), and is an estimate with no crosstalk. With the
+schematic selector the same bench gave 11.94, 12.09 and 11.94 dB. At slow the pulse runs stop at the first clock edge with fixed 4 ps steps, and run
 through only with the lane's quadrature step limiter (`--step-limiter`, 77 CPU minutes), which CI
-does not carry, so CI's model run stops there (signoff/pending). At typical the fixed 4 ps steps
-and the limiter both give 11.94 dB. The long preset's starting codes give 6.83 dB at typical. doc/plots/bathtub_long_typical.png
+does not carry, so CI's model run stops there (signoff/pending). On the schematic selector at typical,
+the fixed 4 ps steps and the limiter both gave 11.94 dB. The long preset's starting codes give 6.83 dB at typical. doc/plots/bathtub_long_typical.png
 shows the bathtub at typical.
 
 ## Level-mismatch trim

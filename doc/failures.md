@@ -494,7 +494,8 @@ speed-up capacitors in the lsb dividers (checked on the extracted netlist) chang
 tracks now run 2 µm apart in the order w0, w2, w1, w3, with gnd between w2 and w1, and the outputs
 end past the last data device with a vcc line between them, which gives 43.0 ps at slow. Shields
 between every pair of window clocks were tried first, and gave 49.5 to 51.0 ps, because they
-doubled the clocks' capacitance to gnd (41 to 48 fF).
+doubled the clocks' capacitance to gnd (41 to 48 fF). All these runs fed the main tap's tails from
+ideal current sources. With the tail DAC in the bench, the clean-clone run gives 46.2 ps at slow.
 
 **Return loss at the pads.** The rl bench, with the extracted selector and the long preset's
 trained codes, gives 9.73 dB at typical, 8.45 dB at slow, 8.76 dB at slow_cold and 10.80 dB at fast,

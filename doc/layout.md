@@ -53,10 +53,15 @@ labelled on metal in the top cell, and so are the window clocks w0 to w3, which 
 
 The first drawing put the window clocks on tracks 0.8 µm apart in their natural order, and the
 outputs side by side out to the far end. The lsb then settled only at 63.7 ps at slow (the
-specification allows 50 ps), against 28.2 ps on the schematic. We removed groups of capacitors from
+specification allows 50 ps), against 28.2 ps on the schematic. These runs, and the ones below up
+to the final layout, fed the main tap's tails from ideal current sources. The bench now uses the
+tail DAC, which adds about 3 ps at slow. We removed groups of capacitors from
 the extracted netlist and reran the bench at slow. Without any wiring capacitance the lsb settled in
 28.2 ps, without the capacitors to gnd and vcc in 61.2 ps, and without the coupling capacitors
 between signals in 32.9 ps. The coupling between adjacent window clocks (22 fF a pair) and across
 the output pair (14 fF) came first, because both sides of each such capacitor move in opposite
 directions at once. The track order, spacing and shields above, and output tracks half as long,
-brought slow to 43.0 ps (`signoff sim signoff/selector_main.toml selector --corner slow`).
+brought slow to 43.0 ps (`signoff sim signoff/selector_main.toml selector --corner slow`), and
+46.2 ps with the tail DAC in the clean-clone signoff run. Shields between every pair of window
+clocks were tried first and gave 49.5 to 51.0 ps, because they doubled the clocks' capacitance to
+gnd (41 to 48 fF).

@@ -130,8 +130,10 @@ phase on a 1/64 UI grid.
 
 ## Results
 
-Model estimates on the transistor schematic's pulses (no layout), from `python3 benches/model.py
---corner CORNER --step-limiter` on this machine. COM is on the long channel with the
+Model estimates on the transistor schematic's pulses, from `python3 benches/model.py
+--corner CORNER --step-limiter` on this machine, run before the main-tap selector was drawn (a
+standalone run reads the schematic selector). With the extracted selector the signoff run of the
+model bench gives 11.85 dB at typical, 11.95 dB at fast and 11.72 dB at slow_cold (README). COM is on the long channel with the
 grid-searched codes. Without the limiter, as signoff runs the bench, typical gives the same 11.94
 dB and line figures within 0.003 UI and 0.03 points (848 s of ngspice CPU), and slow stops at the
 first clock edge.

@@ -57,7 +57,7 @@ def streams():
     return {"msb": msb, "lsb": lsb}
 
 
-# ---------------------------------------------------------------- deck
+# Deck
 
 def latch_line(name, events):
     """One latch_cml output pair: its switched tail current, its load to vcc and its wire.

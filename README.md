@@ -45,8 +45,8 @@ crosstalk. A short transistor run proves no low error rate, so the symbol counts
 
 The lane figures come from the clean-clone `signoff run` of the final commit, with the trained
 codes of model/trained_codes.json, each run comparing 128 PRBS13 symbols (symbols 16 to 143 of the
-pattern); a short run proves no low error rate. The lane deck of one run costs 1155 to 1521 CPU
-seconds (19 to 25 minutes). Standalone runs of `benches/lane.py`, which read the schematic selector, gave up to 3.7 mV more eye, because
+pattern); a short run proves no low error rate. The lane deck of one run cost 1182 to 1600 CPU
+seconds (20 to 27 minutes). Standalone runs of `benches/lane.py`, which read the schematic selector, gave up to 3.7 mV more eye, because
 signoff's netlist orders the devices differently and the start-up takes another path. Before training aimed at the far-end eye, the plan's short preset (no c(1))
 gave 27.1 mV at slow (doc/failures.md). The far-end eye at typical, written by `make lane` from
 the same deck run standalone with the schematic selector, is doc/plots/eye_short_typical.png, and the training trace of both presets (logic
@@ -90,10 +90,10 @@ Each command installs the Python packages it needs into `.venv` on first use.
 | `make check` | the tests, then `signoff run` on every configuration in signoff/ |
 
 `.ci/run` installs the Debian packages it uses and then runs `make check`. On a clean clone with an
-empty HOME it took 45.4 minutes of wall time on 8 cores and 242 CPU minutes. signoff/lane.toml
+empty HOME it took 47.3 minutes of wall time on 8 cores and 263 CPU minutes. signoff/lane.toml
 ended SIGNOFF OPEN and signoff/selector_main.toml SIGNOFF PASS. The lane at four corners takes
-about 89 of those minutes (19 to 25 a corner), the model bench about 50, the rlm bench with its 20
-mismatch samples about 50, the fir bench with its fault about 40, the selector bench 12, and the
+about 93 of those minutes (20 to 27 a corner), the model bench about 55, the rlm bench with its 20
+mismatch samples about 50, the fir bench with its fault about 40, the selector bench 14, and the
 rest (tests, DRC, LVS, extraction, the rl bench and the other faults) about 10. On a 2-core machine that is over two hours, beyond CI's 120-minute limit,
 so the lane, model and rlm runs must get cheaper before the project moves to one.
 

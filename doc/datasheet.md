@@ -76,10 +76,10 @@ block as a schematic. A short run proves no low error rate.
 
 | Corner | Symbol errors | Smallest eye | Line margin | Largest output VCE | Lane deck CPU |
 |---|---|---|---|---|---|
-| typical | 0 of 128 | 57.0 mV, 0.522 UI | 23.1 ps | 1.232 V | 1211 s |
-| slow | 0 of 128 | 52.1 mV, 0.527 UI | 13.7 ps | 1.181 V | 1155 s |
-| slow_cold | 0 of 128 | 46.7 mV, 0.534 UI | 17.2 ps | 1.292 V | 1446 s |
-| fast | 0 of 128 | 56.3 mV, 0.526 UI | 28.8 ps | 1.238 V | 1521 s |
+| typical | 0 of 128 | 57.0 mV, 0.522 UI | 23.1 ps | 1.232 V | 1252 s |
+| slow | 0 of 128 | 52.1 mV, 0.527 UI | 13.7 ps | 1.181 V | 1182 s |
+| slow_cold | 0 of 128 | 46.7 mV, 0.534 UI | 17.2 ps | 1.292 V | 1533 s |
+| fast | 0 of 128 | 56.3 mV, 0.526 UI | 28.8 ps | 1.238 V | 1600 s |
 
 With the schematic selector and its estimated wire loads the same bench gave 58.5, 52.7, 46.5 and
 57.3 mV. Standalone runs of `python3 benches/lane.py` with the schematic selector read 59.4, 56.4,
@@ -108,7 +108,7 @@ drawn by layout/selector_main.py (doc/layout.md). The figures come from the clea
 | LVS | 132 devices and 27 ports match | drawn layout |
 | Wiring capacitance, all nets | 957 fF | extracted layout |
 | Settling to 5%, latest of msb and lsb | 21.3 ps typical, 46.2 ps slow, 22.6 ps slow_cold, 16.0 ps fast (limit 50 ps) | extracted layout |
-| Bench cost | 160 to 203 CPU s a corner | |
+| Bench cost | 181 to 237 CPU s a corner | |
 
 The lane, the model's pulse runs and the rl bench all simulate this extraction.
 

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Differential return loss at the pads, looking into the driver at the long preset's codes."""
 import argparse
-import json
 import resource
 import subprocess
 import sys
@@ -12,12 +11,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches import corner_header, lanemeasure  # noqa: E402
+from benches import corner_header, lane, lanemeasure  # noqa: E402
 from model import blocks  # noqa: E402
-
-TRAINED_CODES = ROOT / "model" / "trained_codes.json"
-TAPS = ["m3", "m2", "m1", "0", "p1"]
-TRIM_ZERO = 8
 
 # The long preset runs at full swing and gives the main tap more current than the short one
 # (code 39 against 41 at 60%)
@@ -125,11 +120,8 @@ def sweep_return_loss(path):
 
 # Deck
 
-def preset_codes(path=TRAINED_CODES, preset=PRESET):
-    codes = json.loads(Path(path).read_text())["presets"][preset]["codes"]
-    if sorted(codes) != sorted(TAPS) or not all(isinstance(codes[tap], int) for tap in TAPS):
-        raise SystemExit(f"rl: {path} gives no integer code for every tap of the {preset} preset")
-    return codes
+def preset_codes(preset=PRESET):
+    return lane.PRESETS[preset]["codes"]
 
 
 def bench_cells():
@@ -161,9 +153,8 @@ def deck(header, netlist, vcc, codes, symbol=SYMBOL):
         text += [f"vw{window} w{window}s 0 {{vcc-{0.9 if window == 0 else 1.175}}}",
                  f"rw{window} w{window}s w{window} 50"]
     text += blocks.held_clocks(vcc) + blocks.held_lines(vcc, msb, lsb)
-    nets = {f"code_{tap}_{bit}": "tiehi" if codes[tap] >> bit & 1 else "tielo" for tap in TAPS for bit in range(6)}
-    nets.update({f"trim{bit}": "tiehi" if TRIM_ZERO >> bit & 1 else "tielo" for bit in range(5)})
-    text += [""] + blocks.instance("xdriver", "tx_driver", ROOT / "circuits" / "tx_slice.spice", nets)
+    text += [""] + blocks.instance("xdriver", "tx_driver", ROOT / "circuits" / "tx_slice.spice",
+                                   blocks.code_nets(codes))
     text += [
         "",
         "* bench receiver behind its choke",

@@ -59,7 +59,6 @@ class Device:
     """A placed kit cell: its metal shapes, by layer, in block coordinates."""
 
     def __init__(self, cell, x, y):
-        self.x, self.y = x, y
         self.shapes = {}
         for polygon in cell.get_polygons():
             for metal in METALS + ["GatPoly"]:

@@ -67,6 +67,13 @@ STAGE_SEARCH = range(24, 57)
 FIRST_COMPARED = 16
 COMPARED = 128
 
+# The pads' level fit spans three symbols after each one, for c(-3) to c(-1), and three before it,
+# for c(1) and the pads' tail. At typical, spans of up to six a side took the 6.5 mV rms residual
+# down by 0.6 mV at most, so we keep the unknowns few. Every symbol from FIRST_COMPARED to the end
+# of the run is fitted.
+RLM_PRE = 3
+RLM_POST = 3
+
 # Each d bit comes from a PWL source through the drive resistance of a kit sg13g2_buf_2. In the
 # kit's typical Liberty its rise and fall delays grow by 1.40 and 1.13 ns/pF of load, and its
 # 20-80% transitions by 2.02 and 1.52 ns/pF, which an RC edge gives with 1.46 and 1.10 kohm.
@@ -161,6 +168,9 @@ def slice_instance(preset):
 
 LISTING = "listing.txt"
 
+SIDE_WINDOWS = "xslice.w"
+MAIN_WINDOWS = "xslice.xdriver.xselmain.w"
+
 SAVED_LINES = [f"{kind}{side}{line}{bit}" for kind in ("d", "l") for line in range(4)
                for bit in ("m", "l") for side in ("p", "n")]
 SAVED_TAILS = [f"{kind}{tap}" for tap in TAPS for kind in ("tm", "tl")]
@@ -169,7 +179,9 @@ SAVED_PREDRIVERS = ["pp0m", "pn0m", "pp0l", "pn0l"]
 
 def saved_vectors():
     vectors = ["v(farp)", "v(farn)", "v(padp)", "v(padn)"]
-    vectors += [f"v(xslice.w{window})" for window in range(4)]
+    # selector_main's windows carry the names w0 to w3 in the schematic and, from the labels on
+    # their tracks, in the extraction
+    vectors += [f"v({prefix}{window})" for prefix in (SIDE_WINDOWS, MAIN_WINDOWS) for window in range(4)]
     vectors += [f"v(xslice.{name})" for name in SAVED_LINES]
     vectors += [f"v(xslice.xdriver.{name})" for name in SAVED_TAILS + SAVED_PREDRIVERS]
     return vectors + ["v(xslice.vbd)", "v(xslice.vbt)"]
@@ -255,11 +267,11 @@ def run_ngspice(folder, deck_name, output):
         sys.exit(f"lane: ngspice wrote no {output}, see {log}")
 
 
-def window_starts(time, waves, begin, end):
+def window_starts(time, waves, begin, end, prefix=SIDE_WINDOWS):
     starts = []
     for window in range(4):
         previous = (window - 1) % 4
-        difference = waves[f"v(xslice.w{window})"] - waves[f"v(xslice.w{previous})"]
+        difference = waves[f"v({prefix}{window})"] - waves[f"v({prefix}{previous})"]
         rising = lanemeasure.crossings(time, difference, 0.0, +1)
         moments = [group[0] for group in lanemeasure.clusters(rising, 0.25 * UI)]
         starts += [(moment, window) for moment in moments if begin <= moment <= end]
@@ -314,7 +326,8 @@ def plot_eye(time, far, first_time, symbols, path, title):
 
 
 def stage_errors(time, waves, msb, lsb, levels, start_time):
-    """Wrong bits or symbols at each stage in signal order: D lines, L lines, main-tap pre-drivers, pads."""
+    """Wrong bits or symbols at each stage in signal order (D lines, L lines, main-tap pre-drivers,
+    pads), and the pads' alignment."""
     line_search = range(0, 12)
     stages = []
     for kind, name in (("d", "D lines"), ("l", "L lines")):
@@ -330,9 +343,9 @@ def stage_errors(time, waves, msb, lsb, levels, start_time):
         errors += lanemeasure.bit_errors(time, wave, UI, sent, start_time, STAGE_SEARCH).errors
     stages.append(("pre-drivers", errors))
     near = waves["v(padp)"] - waves["v(padn)"]
-    stages.append(("pads", lanemeasure.align_and_compare(time, near, UI, levels, start_time,
-                                                         STAGE_SEARCH).symbol_errors))
-    return stages
+    pads = lanemeasure.align_and_compare(time, near, UI, levels, start_time, STAGE_SEARCH)
+    stages.append(("pads", pads.symbol_errors))
+    return stages, pads
 
 
 def start_state(time, waves, vcc, start_time):
@@ -343,7 +356,37 @@ def start_state(time, waves, vcc, start_time):
             f"vbd {at('v(xslice.vbd)'):.4f} V, vbt {at('v(xslice.vbt)'):.4f} V")
 
 
-def measure(folder, symbols, start_time, stop, vcc, plot, label):
+def d_lines(time, waves):
+    lines = {}
+    for line in range(4):
+        for bit in ("m", "l"):
+            wave = waves[f"v(xslice.dp{line}{bit})"] - waves[f"v(xslice.dn{line}{bit})"]
+            lines[f"D{line}{bit}"] = (time, wave)
+    return lines
+
+
+def pad_levels(time, waves, pads, sent, start_time):
+    """Fit of the pads' levels on every symbol from FIRST_COMPARED whose sampling instant the run holds."""
+    near = waves["v(padp)"] - waves["v(padn)"]
+    last = min(len(sent) - 1 - RLM_PRE,
+               FIRST_COMPARED + int((time[-1] - start_time) / UI - pads.latency - pads.phase))
+    symbols = np.arange(FIRST_COMPARED, last + 1)
+    instants = start_time + (symbols - FIRST_COMPARED + pads.latency + pads.phase) * UI
+    samples = np.interp(instants, time, near)
+    return lanemeasure.fit_levels(samples, sent, FIRST_COMPARED, RLM_PRE, RLM_POST)
+
+
+def tightest_line(starts, main_starts, transitions):
+    """Line margin on the side taps' windows and, for c(0)'s L reads, on selector_main's."""
+    side = lanemeasure.line_margin(starts, UI, transitions)
+    latched = {name: moments for name, moments in transitions.items() if name.startswith("L")}
+    main = lanemeasure.line_margin(main_starts, UI, latched, lanemeasure.MAIN_FREE)
+    if main.margin_ps < side.margin_ps:
+        return main._replace(line=f"{main.line} on selector_main's windows")
+    return side
+
+
+def measure(folder, symbols, sent, start_time, stop, vcc, plot, label):
     msb, lsb, levels = symbols
     time, waves = lanemeasure.read_wrdata(folder / "lane.dat")
     print(f"# at data start: {start_state(time, waves, vcc, start_time)}", file=sys.stderr)
@@ -351,14 +394,22 @@ def measure(folder, symbols, start_time, stop, vcc, plot, label):
     result = lanemeasure.align_and_compare(time, far, UI, levels, start_time, LATENCY_SEARCH)
     opening = lanemeasure.eye(time, far, UI, result.aligned_levels, result.first_time)
 
-    stages = stage_errors(time, waves, msb, lsb, levels, start_time) + [("far end", result.symbol_errors)]
+    stages, pads = stage_errors(time, waves, msb, lsb, levels, start_time)
+    stages.append(("far end", result.symbol_errors))
     print("# wrong bits or symbols: " + ", ".join(f"{name} {count}" for name, count in stages)
           + f"; first wrong stage: {lanemeasure.first_wrong_stage(stages) or 'none'}", file=sys.stderr)
 
     # Lines and windows are judged once the pipeline has filled
     starts = window_starts(time, waves, start_time, stop - UI)
+    main_starts = window_starts(time, waves, start_time, stop - UI, MAIN_WINDOWS)
     begin, end = starts[4][0], starts[-5][0]
-    margin = lanemeasure.line_margin(starts, UI, line_transitions(time, waves, begin, end))
+    judged = [start for start in starts if begin <= start[0] <= end]
+    margin = tightest_line(starts, main_starts, line_transitions(time, waves, begin, end))
+    lengths = lanemeasure.window_lengths(judged, UI)
+    skew = lanemeasure.window_skew(judged, main_starts, UI)
+    settling = lanemeasure.d_settle_margin(judged, UI, d_lines(time, waves))
+
+    fit = pad_levels(time, waves, pads, sent, start_time)
     vce = lanemeasure.vce_max(output_vce(waves))
     figures = {
         "symbols": result.symbols,
@@ -367,9 +418,21 @@ def measure(folder, symbols, start_time, stop, vcc, plot, label):
         "eye_width_ui": opening.smallest_width,
         "line_margin_ps": margin.margin_ps,
         "vce_max_v": vce.value,
+        "window_min_ps": lengths.shortest_ps,
+        "window_max_ps": lengths.longest_ps,
+        "main_window_skew_ps": skew.largest_ps,
+        "d_settle_margin_ps": settling.margin_ps,
+        "rlm_pads": fit.ratio,
     }
     print(f"# latency {result.latency} symbols, phase {result.phase:.3f} UI, "
           f"tightest line {margin.line}, largest VCE on {vce.device}", file=sys.stderr)
+    print(f"# shortest window w{lengths.shortest_window}, longest w{lengths.longest_window}; "
+          f"selector_main's windows {skew.signed_ps:+.2f} ps from the side taps' at the start of w{skew.window}; "
+          f"latest D settling {settling.line} before its {settling.read} read", file=sys.stderr)
+    print(f"# rlm_pads at trim code {TRIM_ZERO}, no trim run in the lane: pad levels "
+          + ", ".join(f"{1e3 * level:.1f}" for level in fit.levels)
+          + f" mV fitted on {fit.samples} symbols (pads latency {pads.latency}, phase {pads.phase:.3f} UI), "
+          f"residual {1e3 * fit.residual:.2f} mV rms", file=sys.stderr)
     if plot:
         plot_eye(time, far, result.first_time + result.phase * UI, result.symbols, plot,
                  f"Far-end eye, short channel, {label}, transistor schematic, {result.symbols} symbols")
@@ -419,7 +482,8 @@ def main():
 
     corner = os.environ.get("SIGNOFF_CORNER", args.corner)
     symbols = (np.asarray(msb[span]), np.asarray(lsb[span]), compared)
-    figures = measure(folder, symbols, start_time, stop, vcc, args.plot, f"{args.preset} preset, {corner}")
+    figures = measure(folder, symbols, np.asarray(levels), start_time, stop, vcc, args.plot,
+                      f"{args.preset} preset, {corner}")
     lanemeasure.print_figures(figures)
     sys.stdout.flush()
 

@@ -50,6 +50,32 @@ class Peak(NamedTuple):
     device: str
 
 
+class WindowSpan(NamedTuple):
+    shortest_ps: float
+    shortest_window: int
+    longest_ps: float
+    longest_window: int
+
+
+class WindowSkew(NamedTuple):
+    largest_ps: float
+    signed_ps: float
+    window: int
+
+
+class Settling(NamedTuple):
+    margin_ps: float
+    line: str
+    read: str
+
+
+class LevelFit(NamedTuple):
+    levels: tuple
+    ratio: float
+    residual: float
+    samples: int
+
+
 # ngspice wrdata
 
 def read_wrdata(path, names=None):
@@ -331,11 +357,19 @@ def _open_width(opening, peak):
 
 # Line timing
 
-def line_margin(window_starts, ui, transitions):
+# Windows in which a line may move, as offsets from its number: the windows in which no tap reads
+# it. On the side taps' windows c(-3), c(-2) and c(-1) read D_l in windows l to l+2 and c(1) reads
+# L_l in window l. On selector_main's own windows c(0) reads L_l in window l-1.
+SIDE_FREE = {"D": (-1, -1), "L": (1, 2)}
+MAIN_FREE = {"L": (0, 2)}
+
+
+def line_margin(window_starts, ui, transitions, free=SIDE_FREE):
     """Return the smallest margin (ps) of any D or L transition to its allowed region, and its line.
 
-    window_starts lists (time, j) for consecutive windows. D line l may move in window l-1,
-    L line l in windows l+1 and l+2 taken together. Outside them the margin is negative.
+    window_starts lists (time, j) for consecutive windows. free gives, for each kind of line, the
+    first and last window (offsets from the line number) of the region in which it may move.
+    Outside that region the margin is negative.
     """
     starts, ends, numbers = _windows(window_starts, ui)
     if not transitions:
@@ -344,7 +378,7 @@ def line_margin(window_starts, ui, transitions):
     worst = None
     for name, times in transitions.items():
         times = np.asarray(times, dtype=float)
-        lows, highs = _allowed(starts, ends, numbers, name)
+        lows, highs = _allowed(starts, ends, numbers, name, free)
         margins = _margins(times, lows, highs, name)
         k = int(np.argmin(margins))
         if worst is None or margins[k] * 1e12 < worst.margin_ps:
@@ -368,18 +402,22 @@ def _windows(window_starts, ui):
     return starts, ends, numbers
 
 
-def _allowed(starts, ends, numbers, name):
+def _line(name):
     match = LINE_NAME.fullmatch(name)
     if not match:
         raise ValueError(f"line name {name!r} must be D or L, a digit 0 to 3 and an optional suffix")
-    kind, line = match[1], int(match[2])
+    return match[1], int(match[2])
 
-    if kind == "D":
-        first = np.flatnonzero(numbers == (line - 1) % 4)
-        last = first
-    else:
-        first = np.flatnonzero(numbers[:-1] == (line + 1) % 4)
-        last = first + 1
+
+def _allowed(starts, ends, numbers, name, free):
+    kind, line = _line(name)
+    if kind not in free:
+        raise ValueError(f"{name}: no tap reads {kind} lines on these windows")
+
+    low, high = free[kind]
+    span = high - low
+    first = np.flatnonzero(numbers[:len(numbers) - span] == (line + low) % 4)
+    last = first + span
     if not len(first):
         raise ValueError(f"{name}: no allowed window in the window data")
     return starts[first], ends[last]
@@ -397,6 +435,170 @@ def _margins(times, lows, highs, name):
     following = lows[np.minimum(k + 1, len(lows) - 1)]
     gap = np.minimum(times - highs[k], following - times)
     return np.where(inside, depth, -gap)
+
+
+# Windows
+
+def window_lengths(window_starts, ui):
+    """Shortest and longest window (ps) with their numbers, each from its start to the next start."""
+    starts, _, numbers = _windows(window_starts, ui)
+    lengths = np.diff(starts) * 1e12
+    shortest = int(np.argmin(lengths))
+    longest = int(np.argmax(lengths))
+    return WindowSpan(float(lengths[shortest]), int(numbers[shortest]),
+                      float(lengths[longest]), int(numbers[longest]))
+
+
+def window_skew(side_starts, main_starts, ui):
+    """Largest skew (ps) of selector_main's window starts against the side taps' at the same boundary.
+
+    Every side start is paired with the main start of the same window number nearest to it, which
+    must lie within half a UI. The skew is main minus side, so a main window that leads is negative.
+    """
+    side, _, side_numbers = _windows(side_starts, ui)
+    main, _, main_numbers = _windows(main_starts, ui)
+
+    worst = None
+    for time, number in zip(side, side_numbers):
+        partners = main[main_numbers == number]
+        if not len(partners):
+            raise ValueError(f"no main window {number} in the window data")
+        skew = partners[np.argmin(np.abs(partners - time))] - time
+        if abs(skew) > ui / 2:
+            raise ValueError(f"side window {number} at {time:.6g} s has no main window within half a UI")
+        if worst is None or abs(skew) > abs(worst[0]):
+            worst = (skew, int(number))
+    return WindowSkew(abs(worst[0]) * 1e12, worst[0] * 1e12, worst[1])
+
+
+# D line settling
+
+# Taps that read D_l, with the offset from l of the window in which each reads it
+D_READS = {"c(-3)": 0, "c(-2)": 1}
+SETTLE_SHARE = 0.05
+
+
+def d_settle_margin(window_starts, ui, lines, share=SETTLE_SHARE):
+    """Smallest time (ps) from a D line settling to within share of its step to the start of a read.
+
+    lines maps a D line's name (D0m) to its time and differential voltage. D_l moves in window
+    l-1 and holds its value until the next window l-1 starts, where the voltage is taken as the
+    value's settled level. A step is a change of sign between two such levels. Where the line is
+    within share of the step at the start of a read, it settled where that stay in the band
+    began, and the margin is positive. Otherwise the margin is minus the time from the start of
+    the read to the line's first entry into the band.
+    """
+    starts, _, numbers = _windows(window_starts, ui)
+    if not lines:
+        raise ValueError("no D lines given")
+
+    worst = None
+    for name, (t, v) in lines.items():
+        kind, line = _line(name)
+        if kind != "D":
+            raise ValueError(f"{name} is not a D line")
+        t, v = _trace(t, v)
+        launches = np.flatnonzero(numbers[:-4] == (line - 1) % 4)
+        if not len(launches) or starts[0] < t[0] or starts[-1] > t[-1]:
+            raise ValueError(f"{name}: the waveform does not cover a whole value in the window data")
+
+        steps = 0
+        for index in launches:
+            old, new = np.interp(starts[[index, index + 4]], t, v)
+            if (old > 0) == (new > 0):
+                continue
+            steps += 1
+            reads = {read: starts[index + 1 + offset] for read, offset in D_READS.items()}
+            for read, margin in _settle_margins(t, v, starts[index], starts[index + 4], old, new,
+                                                share, reads).items():
+                if worst is None or margin < worst.margin_ps:
+                    worst = Settling(margin, name, read)
+        if not steps:
+            raise ValueError(f"{name}: no step in the window data")
+    return worst
+
+
+def _settle_margins(t, v, begin, end, old, new, share, reads):
+    inside = (t > begin) & (t < end)
+    times = np.union1d(np.r_[begin, end, list(reads.values())], t[inside])
+    error = np.abs(np.interp(times, t, v) - new) / abs(new - old) - share
+
+    # error starts a whole step less the band above zero and ends at minus the band, so the
+    # searches below always find a sample
+    margins = {}
+    for read, moment in reads.items():
+        at = int(np.searchsorted(times, moment))
+        if error[at] <= 0:
+            k = np.flatnonzero(error[:at] > 0)[-1]
+        else:
+            k = at + np.flatnonzero(error[at:] <= 0)[0] - 1
+        settled = times[k] + (times[k + 1] - times[k]) * error[k] / (error[k] - error[k + 1])
+        margins[read] = float(moment - settled) * 1e12
+    return margins
+
+
+# Level mismatch
+
+PAM4_VALUES = np.array([-3.0, -1.0, 1.0, 3.0])
+
+
+def level_mismatch_ratio(levels):
+    """R_LM of IEEE Std 802.3 from the means of PAM4 levels 0 to 3, in the order sent.
+
+    The levels are not sorted, so an inner pair that is swapped gives a negative ratio.
+    """
+    levels = np.asarray(levels, dtype=float)
+    if levels.shape != (4,) or not np.all(np.isfinite(levels)):
+        raise ValueError(f"need four finite levels, got {levels}")
+    v0, v1, v2, v3 = levels
+    if not v3 > v0:
+        raise ValueError(f"outer levels {v0:.4g} and {v3:.4g} are not in rising order")
+
+    middle = (v0 + v3) / 2
+    es1 = (v1 - middle) / (v0 - middle)
+    es2 = (v2 - middle) / (v3 - middle)
+    return min(3 * es1, 3 * es2, 2 - 3 * es1, 2 - 3 * es2)
+
+
+def fit_levels(samples, sent, first, pre, post):
+    """Level means with inter-symbol interference removed by a least-squares fit.
+
+    samples[i] is the waveform at the sampling instant of symbol n = first + i of sent (PAM4
+    levels 0 to 3). The model is the mean of the level of x[n] plus c(k, p) x[n - k] for every k
+    from -pre to post but 0, with x the PAM4 value (-3, -1, 1, 3) and one coefficient set for
+    each position p = n mod 4. The residual is the fit's rms error.
+    """
+    samples = np.asarray(samples, dtype=float)
+    sent = np.asarray(sent)
+    if samples.ndim != 1 or not np.all(np.isfinite(samples)):
+        raise ValueError("samples must be a flat list of finite values")
+    if sent.ndim != 1 or np.any((sent < 0) | (sent > 3) | (sent != np.round(sent))):
+        raise ValueError("sent levels must be a flat list of 0, 1, 2 and 3")
+    if pre < 0 or post < 0:
+        raise ValueError(f"cursor spans {pre} and {post} must not be negative")
+    symbols = first + np.arange(len(samples))
+    if first - post < 0 or symbols[-1] + pre >= len(sent):
+        raise ValueError(f"symbols {first} to {symbols[-1]} need sent symbols {first - post} "
+                         f"to {symbols[-1] + pre}, {len(sent)} were sent")
+
+    sent = sent.astype(int)
+    levels = sent[symbols]
+    _levels(levels)
+    values = PAM4_VALUES[sent]
+    offsets = [k for k in range(-pre, post + 1) if k]
+    columns = [(levels == level).astype(float) for level in range(4)]
+    for position in range(4):
+        here = symbols % 4 == position
+        columns += [np.where(here, values[symbols - k], 0.0) for k in offsets]
+    matrix = np.column_stack(columns)
+
+    coefficients, _, rank, _ = np.linalg.lstsq(matrix, samples, rcond=None)
+    if rank < matrix.shape[1]:
+        raise ValueError(f"{len(samples)} samples leave the fit's {matrix.shape[1]} coefficients "
+                         f"undetermined (rank {rank})")
+    residual = float(np.sqrt(np.mean((samples - matrix @ coefficients) ** 2)))
+    means = tuple(float(value) for value in coefficients[:4])
+    return LevelFit(means, level_mismatch_ratio(means), residual, len(samples))
 
 
 # Netlist

@@ -7,8 +7,9 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 from lanemeasure import (  # noqa: E402
-    align_and_compare, bit_errors, braced_nodes, clusters, crossings, eye, eye_error_pct, first_wrong_stage,
-    line_margin, print_figures, read_wrdata, vce_max)
+    MAIN_FREE, align_and_compare, bit_errors, braced_nodes, clusters, crossings, d_settle_margin, eye,
+    eye_error_pct, first_wrong_stage, fit_levels, level_mismatch_ratio, line_margin, print_figures,
+    read_wrdata, vce_max, window_lengths, window_skew)
 
 CASES = Path(__file__).resolve().parent / "cases"
 UI = 62.5e-12
@@ -478,3 +479,322 @@ def test_eye_error_refuses_missing_or_closed_eyes():
                               ("30", 40.0), (True, 40.0), (30.0, 0.0), (30.0, -5.0)]:
         with pytest.raises(ValueError):
             eye_error_pct(model, transistor)
+
+
+# c(0)'s reads on selector_main's windows
+
+@pytest.mark.parametrize("line", range(4))
+def test_l_line_margin_on_main_windows(line):
+    # c(0) reads L_l in window l-1, so the line may move anywhere in windows l to l+2
+    read = 4 + (line - 1) % 4
+    before = line_margin(WINDOWS, UI, {f"L{line}m": [read * UI - 10 * PS]}, MAIN_FREE)
+    assert before.margin_ps == pytest.approx(10.0)
+    inside = line_margin(WINDOWS, UI, {f"L{line}m": [read * UI + 15 * PS]}, MAIN_FREE)
+    assert inside.margin_ps == pytest.approx(-15.0)
+
+    # 20 ps into window l is free for c(0), though c(1) reads the line there, 42.5 ps before its
+    # free windows on the side taps' windows
+    free = line_margin(WINDOWS, UI, {f"L{line}m": [(read + 1) * UI + 20 * PS]}, MAIN_FREE)
+    assert free.margin_ps == pytest.approx(20.0)
+    assert line_margin(WINDOWS, UI, {f"L{line}m": [(read + 1) * UI + 20 * PS]}).margin_ps == pytest.approx(-42.5)
+
+
+def test_d_lines_are_not_read_on_main_windows():
+    with pytest.raises(ValueError, match="no tap reads D"):
+        line_margin(WINDOWS, UI, {"D1m": [4.5 * UI]}, MAIN_FREE)
+
+
+# Window lengths and skew
+
+def starts_from_lengths(lengths_ps, first=1e-9, first_number=0):
+    times = first + np.concatenate([[0.0], np.cumsum(lengths_ps)]) * PS
+    return [(time, (first_number + k) % 4) for k, time in enumerate(times)]
+
+
+@pytest.mark.parametrize("even, odd", [(60.0, 65.0), (65.0, 60.0)])
+def test_window_lengths_alternate(even, odd):
+    starts = starts_from_lengths([even, odd] * 8)
+    span = window_lengths(starts, UI)
+    assert span.shortest_ps == pytest.approx(min(even, odd))
+    assert span.longest_ps == pytest.approx(max(even, odd))
+    assert span.shortest_window % 2 == (0 if even < odd else 1)
+    assert span.longest_window % 2 == (1 if even < odd else 0)
+
+
+def test_window_lengths_single_outlier():
+    lengths = [62.5] * 12
+    lengths[6] = 61.0
+    lengths[9] = 63.8
+    span = window_lengths(starts_from_lengths(lengths, first_number=3), UI)
+    assert span == pytest.approx((61.0, 1, 63.8, 0))
+
+
+@pytest.mark.parametrize("starts", [
+    [],
+    [(1e-9, 0)],
+    [(1e-9, 0), (1e-9 + UI, 2)],
+    [(1e-9, 0), (1e-9 + 0.3 * UI, 1), (1e-9 + UI, 2)],
+    [(1e-9, 0), (1e-9 + 2 * UI, 1)],
+])
+def test_window_lengths_garbled(starts):
+    with pytest.raises(ValueError):
+        window_lengths(starts, UI)
+
+
+@pytest.mark.parametrize("skews, largest, signed, window", [
+    ([1.0, -2.5, 0.5, 0.0], 2.5, -2.5, 1),
+    ([-1.0, 2.5, -0.5, 0.0], 2.5, 2.5, 1),
+    ([-4.0, 0.0, 3.0, 0.0], 4.0, -4.0, 0),
+    ([3.0, 0.0, -4.0, 0.0], 4.0, -4.0, 2),
+])
+def test_window_skew(skews, largest, signed, window):
+    side = starts_from_lengths([62.5] * 15)
+    main = [(time + skews[number] * PS, number) for time, number in side]
+    skew = window_skew(side[2:-2], main, UI)
+    assert skew == pytest.approx((largest, signed, window))
+
+
+def test_window_skew_rotated_main_windows_fail():
+    # main windows named one place off sit a whole UI from the side window of their number
+    side = starts_from_lengths([62.5] * 15)
+    rotated = [(time, (number + 1) % 4) for time, number in side]
+    with pytest.raises(ValueError, match="half a UI"):
+        window_skew(side[4:-4], rotated, UI)
+
+
+@pytest.mark.parametrize("main", [
+    [],
+    [(1e-9, 0)],
+    starts_from_lengths([62.5] * 4, first=2e-9),
+])
+def test_window_skew_missing_main_windows(main):
+    side = starts_from_lengths([62.5] * 8)
+    with pytest.raises(ValueError):
+        window_skew(side, main, UI)
+
+
+# D line settling
+
+def d_line(line, values, tau, delay, windows=24, first=1e-9, swing=0.3, step=0.1 * PS):
+    """A D line whose value k starts moving delay after the start of window 4k + l - 1 and settles
+    exponentially with tau. Windows are one UI long and window 0 starts at first."""
+    t = np.arange(first - UI, first + windows * UI, step)
+    v = np.full_like(t, swing * (2 * values[0] - 1))
+    for k in range(1, len(values)):
+        launch = first + (4 * k + (line - 1) % 4) * UI + delay
+        after = t >= launch
+        start = np.interp(launch, t, v)
+        target = swing * (2 * values[k] - 1)
+        v[after] = target + (start - target) * np.exp(-(t[after] - launch) / tau)
+    return t, v
+
+
+SETTLE_WINDOWS = starts_from_lengths([62.5] * 23)
+ALTERNATE = [0, 1, 0, 1, 0, 1]
+
+
+@pytest.mark.parametrize("line", range(4))
+@pytest.mark.parametrize("tau, delay", [(12 * PS, 10 * PS), (24 * PS, 10 * PS), (15 * PS, 30 * PS)])
+def test_d_settle_margin_exponential(line, tau, delay):
+    # within 5% after tau ln 20, against the c(-3) read one window after the launch window starts
+    lines = {f"D{line}m": d_line(line, ALTERNATE, tau, delay)}
+    result = d_settle_margin(SETTLE_WINDOWS, UI, lines)
+    expected = (UI - delay - tau * math.log(20)) / PS
+    assert result.margin_ps == pytest.approx(expected, abs=0.2)
+    assert result.read == "c(-3)"
+    assert result.line == f"D{line}m"
+
+    # the sign of the line does not matter
+    t, v = lines[f"D{line}m"]
+    assert d_settle_margin(SETTLE_WINDOWS, UI, {f"D{line}m": (t, -v)}).margin_ps == pytest.approx(expected, abs=0.2)
+
+
+def test_d_settle_margin_late_is_negative():
+    # 25 ps to the 50% point and tau 20 ps: 5% at 84.9 ps, 22.4 ps into the read
+    lines = {"D2l": d_line(2, ALTERNATE, 20 * PS, 25 * PS)}
+    assert d_settle_margin(SETTLE_WINDOWS, UI, lines).margin_ps == pytest.approx(62.5 - 25 - 20 * math.log(20), abs=0.2)
+    assert d_settle_margin(SETTLE_WINDOWS, UI, lines).margin_ps < 0
+
+
+@pytest.mark.parametrize("slow_line, fast_line", [("D0m", "D3l"), ("D3l", "D0m")])
+def test_d_settle_margin_picks_the_slowest_line(slow_line, fast_line):
+    lines = {}
+    for name, tau in ((slow_line, 18 * PS), (fast_line, 9 * PS)):
+        lines[name] = d_line(int(name[1]), ALTERNATE, tau, 10 * PS)
+    for order in (list(lines), list(reversed(lines))):
+        result = d_settle_margin(SETTLE_WINDOWS, UI, {name: lines[name] for name in order})
+        assert result.line == slow_line
+        assert result.margin_ps == pytest.approx(52.5 - 18 * math.log(20), abs=0.2)
+
+
+def test_d_settle_margin_counts_a_late_bump():
+    # a bump of 10% of the step from 40 to 45 ps after the launch puts settling at its end
+    t, v = d_line(1, ALTERNATE, 5 * PS, 10 * PS)
+    for k in range(1, len(ALTERNATE)):
+        launch = 1e-9 + 4 * k * UI + 10 * PS
+        bump = (t >= launch + 40 * PS) & (t < launch + 45 * PS)
+        v[bump] -= 0.1 * 0.6 * (2 * ALTERNATE[k] - 1)
+    result = d_settle_margin(SETTLE_WINDOWS, UI, {"D1m": (t, v)})
+    assert result.margin_ps == pytest.approx(52.5 - 45, abs=0.2)
+
+
+def test_d_settle_margin_ignores_a_bump_after_the_read_starts():
+    # a kick 70 to 80 ps into the launch window comes after c(-3)'s read has started and ends
+    # 45 ps before c(-2)'s, so the line's own settling stays the worst
+    t, v = d_line(1, ALTERNATE, 5 * PS, 10 * PS)
+    for k in range(1, len(ALTERNATE)):
+        kick = 1e-9 + 4 * k * UI
+        bump = (t >= kick + 70 * PS) & (t < kick + 80 * PS)
+        v[bump] -= 0.1 * 0.6 * (2 * ALTERNATE[k] - 1)
+    result = d_settle_margin(SETTLE_WINDOWS, UI, {"D1m": (t, v)})
+    assert result.read == "c(-3)"
+    assert result.margin_ps == pytest.approx(52.5 - 5 * math.log(20), abs=0.2)
+
+
+def test_d_settle_margin_of_the_c_m2_read():
+    # a kick across the start of c(-2)'s read, from 120 to 135 ps, puts the line outside the band
+    # for the first 10 ps of that read
+    t, v = d_line(1, ALTERNATE, 5 * PS, 10 * PS)
+    for k in range(1, len(ALTERNATE)):
+        kick = 1e-9 + 4 * k * UI
+        bump = (t >= kick + 120 * PS) & (t < kick + 135 * PS)
+        v[bump] -= 0.1 * 0.6 * (2 * ALTERNATE[k] - 1)
+    result = d_settle_margin(SETTLE_WINDOWS, UI, {"D1m": (t, v)})
+    assert result.read == "c(-2)"
+    assert result.margin_ps == pytest.approx(-10.0, abs=0.2)
+
+
+def test_d_settle_margin_without_steps_fails():
+    t, v = d_line(1, [1, 1, 1, 1, 1, 1], 10 * PS, 10 * PS)
+    with pytest.raises(ValueError, match="no step"):
+        d_settle_margin(SETTLE_WINDOWS, UI, {"D1m": (t, v)})
+
+
+@pytest.mark.parametrize("windows, lines", [
+    (SETTLE_WINDOWS, {}),
+    (SETTLE_WINDOWS, {"L1m": d_line(1, ALTERNATE, 10 * PS, 10 * PS)}),
+    (SETTLE_WINDOWS, {"D5m": d_line(1, ALTERNATE, 10 * PS, 10 * PS)}),
+    (SETTLE_WINDOWS[:4], {"D1m": d_line(1, ALTERNATE, 10 * PS, 10 * PS)}),
+    (SETTLE_WINDOWS, {"D1m": d_line(1, ALTERNATE, 10 * PS, 10 * PS, windows=8)}),
+    (SETTLE_WINDOWS, {"D1m": (np.linspace(0, 2e-9, 50), np.full(50, math.nan))}),
+])
+def test_d_settle_margin_garbled(windows, lines):
+    with pytest.raises(ValueError):
+        d_settle_margin(windows, UI, lines)
+
+
+# Level mismatch at the pads
+
+REVIEW_LEVELS = [-0.1197, -0.0364, 0.0297, 0.1143]
+
+
+def test_level_mismatch_ratio_known_levels():
+    # middle -2.7 mV: 3 ES2 = 3 x 32.4 / 117 is the smallest of the four terms
+    assert level_mismatch_ratio(REVIEW_LEVELS) == pytest.approx(3 * 32.4 / 117, abs=1e-9)
+    assert round(level_mismatch_ratio(REVIEW_LEVELS), 2) == 0.83
+    assert level_mismatch_ratio([-3, -1, 1, 3]) == pytest.approx(1.0)
+    assert level_mismatch_ratio([0.5, 1.5, 2.5, 3.5]) == pytest.approx(1.0)
+
+    # inner levels at half and at twice their distance from the middle
+    assert level_mismatch_ratio([-3, -0.5, 0.5, 3]) == pytest.approx(0.5)
+    assert level_mismatch_ratio([-3, -2, 2, 3]) == pytest.approx(0.0)
+    # an inner level too far out counts like one too far in
+    assert level_mismatch_ratio([-3, -1.2, 1, 3]) == pytest.approx(0.8)
+    assert level_mismatch_ratio([-3, -0.8, 1, 3]) == pytest.approx(0.8)
+
+
+def test_level_mismatch_ratio_swapped_levels():
+    assert level_mismatch_ratio([-3, 1, -1, 3]) == pytest.approx(-1.0)
+    with pytest.raises(ValueError, match="rising"):
+        level_mismatch_ratio([3, 1, -1, -3])
+    with pytest.raises(ValueError):
+        level_mismatch_ratio([0.1, 0.1, 0.1, 0.1])
+
+
+@pytest.mark.parametrize("levels", [[-3, -1, 1], [-3, -1, 1, math.nan], None, "abcd"])
+def test_level_mismatch_ratio_garbled(levels):
+    with pytest.raises((ValueError, TypeError)):
+        level_mismatch_ratio(levels)
+
+
+def interfered(sent, first, count, levels, coefficients):
+    """Samples of symbols first to first + count - 1: level plus sum of c[p][k] x[n - k]."""
+    values = np.array([-3.0, -1.0, 1.0, 3.0])[sent]
+    symbols = first + np.arange(count)
+    samples = np.asarray(levels)[sent[symbols]]
+    for position, taps in enumerate(coefficients):
+        here = symbols % 4 == position
+        for k, c in taps.items():
+            samples = samples + np.where(here, c * values[symbols - k], 0.0)
+    return samples
+
+
+# Interference differs by position, as the four windows' paths do, and reaches two symbols ahead
+# and three behind
+POSITION_TAPS = [
+    {-2: 0.002, -1: -0.011, 1: 0.009, 2: -0.004, 3: 0.001},
+    {-2: -0.001, -1: -0.008, 1: 0.014, 2: -0.002, 3: 0.002},
+    {-2: 0.003, -1: -0.012, 1: 0.006, 2: -0.005, 3: -0.001},
+    {-2: 0.000, -1: -0.006, 1: 0.011, 2: -0.001, 3: 0.003},
+]
+
+
+def test_fit_levels_removes_interference():
+    sent = random_levels(220, seed=5)
+    samples = interfered(sent, 8, 200, REVIEW_LEVELS, POSITION_TAPS)
+    fit = fit_levels(samples, sent, 8, 2, 3)
+    assert fit.levels == pytest.approx(REVIEW_LEVELS, abs=1e-9)
+    assert fit.ratio == pytest.approx(3 * 32.4 / 117, abs=1e-6)
+    assert fit.residual < 1e-9
+    assert fit.samples == 200
+
+    # plain level means keep enough interference to miss the ratio
+    plain = [samples[sent[8:208] == level].mean() for level in range(4)]
+    assert abs(level_mismatch_ratio(plain) - fit.ratio) > 0.01
+
+
+def test_fit_levels_needs_the_right_side():
+    # interference from the symbol three before must be fitted as a post-cursor
+    sent = random_levels(220, seed=6)
+    taps = [{3: 0.02}, {3: 0.03}, {3: 0.01}, {3: 0.025}]
+    samples = interfered(sent, 8, 200, [-0.3, -0.1, 0.1, 0.3], taps)
+    assert fit_levels(samples, sent, 8, 0, 3).residual < 1e-9
+    assert fit_levels(samples, sent, 8, 3, 0).residual > 0.01
+    assert fit_levels(samples, sent, 8, 0, 3).ratio == pytest.approx(1.0, abs=1e-9)
+
+
+def test_fit_levels_needs_a_set_per_position():
+    sent = random_levels(220, seed=7)
+    samples = interfered(sent, 8, 200, [-0.3, -0.1, 0.1, 0.3], POSITION_TAPS)
+    shared = [dict(POSITION_TAPS[0]) for _ in range(4)]
+    assert fit_levels(samples, sent, 8, 2, 3).residual < 1e-9
+    assert fit_levels(interfered(sent, 8, 200, [-0.3, -0.1, 0.1, 0.3], shared), sent, 8, 2, 3).residual < 1e-9
+    # the four sets differ, so one of them alone leaves a residual
+    one_set = samples - interfered(sent, 8, 200, [0, 0, 0, 0], shared)
+    assert np.sqrt(np.mean((one_set - np.array([-0.3, -0.1, 0.1, 0.3])[sent[8:208]]) ** 2)) > 1e-3
+
+
+def test_fit_levels_swapped_inner_levels():
+    sent = random_levels(220, seed=8)
+    samples = interfered(sent, 8, 200, [-0.3, 0.1, -0.1, 0.3], POSITION_TAPS)
+    assert fit_levels(samples, sent, 8, 2, 3).ratio == pytest.approx(-1.0, abs=1e-9)
+
+
+def test_fit_levels_garbled():
+    sent = random_levels(220, seed=9)
+    samples = interfered(sent, 8, 200, REVIEW_LEVELS, POSITION_TAPS)
+    with pytest.raises(ValueError, match="need sent symbols"):
+        fit_levels(samples, sent, 2, 2, 3)
+    with pytest.raises(ValueError, match="need sent symbols"):
+        fit_levels(samples, sent, 8, 13, 3)
+    with pytest.raises(ValueError, match="finite"):
+        fit_levels(np.where(np.arange(200) == 7, math.nan, samples), sent, 8, 2, 3)
+    with pytest.raises(ValueError, match="0, 1, 2 and 3"):
+        fit_levels(samples, np.where(np.arange(220) == 50, 4, sent), 8, 2, 3)
+    with pytest.raises(ValueError, match="never sent"):
+        fit_levels(samples[:40], np.minimum(sent, 2), 8, 2, 3)
+    # 20 samples against 24 coefficients
+    with pytest.raises(ValueError, match="undetermined"):
+        fit_levels(samples[:20], sent, 8, 2, 3)
+    with pytest.raises(ValueError):
+        fit_levels(samples, sent, 8, -1, 3)

@@ -68,9 +68,9 @@ FIRST_COMPARED = 16
 COMPARED = 128
 
 # The pads' level fit spans three symbols after each one, for c(-3) to c(-1), and three before it,
-# for c(1) and the pads' tail. At typical, spans of up to six a side took the 6.5 mV rms residual
-# down by 0.6 mV at most, so we keep the unknowns few. Every symbol from FIRST_COMPARED to the end
-# of the run is fitted.
+# for c(1) and the pads' tail. At typical, spans of two to six a side moved the ratio by 0.007 at
+# most and the 5.8 mV rms residual by 0.6 mV, so we keep the unknowns few. Every symbol from
+# FIRST_COMPARED to the end of the run is fitted.
 RLM_PRE = 3
 RLM_POST = 3
 
@@ -366,14 +366,15 @@ def d_lines(time, waves):
 
 
 def pad_levels(time, waves, pads, sent, start_time):
-    """Fit of the pads' levels on every symbol from FIRST_COMPARED whose sampling instant the run holds."""
+    """Fit of the pads' levels on every symbol from FIRST_COMPARED whose sampling instant the run
+    holds, and that instant in UI from start_time."""
     near = waves["v(padp)"] - waves["v(padn)"]
-    last = min(len(sent) - 1 - RLM_PRE,
-               FIRST_COMPARED + int((time[-1] - start_time) / UI - pads.latency - pads.phase))
+    position = lanemeasure.centred_position(time, near, UI, pads, start_time)
+    last = min(len(sent) - 1 - RLM_PRE, FIRST_COMPARED + int((time[-1] - start_time) / UI - position))
     symbols = np.arange(FIRST_COMPARED, last + 1)
-    instants = start_time + (symbols - FIRST_COMPARED + pads.latency + pads.phase) * UI
+    instants = start_time + (symbols - FIRST_COMPARED + position) * UI
     samples = np.interp(instants, time, near)
-    return lanemeasure.fit_levels(samples, sent, FIRST_COMPARED, RLM_PRE, RLM_POST)
+    return lanemeasure.fit_levels(samples, sent, FIRST_COMPARED, RLM_PRE, RLM_POST), position
 
 
 def tightest_line(starts, main_starts, transitions):
@@ -409,7 +410,7 @@ def measure(folder, symbols, sent, start_time, stop, vcc, plot, label):
     skew = lanemeasure.window_skew(judged, main_starts, UI)
     settling = lanemeasure.d_settle_margin(judged, UI, d_lines(time, waves))
 
-    fit = pad_levels(time, waves, pads, sent, start_time)
+    fit, position = pad_levels(time, waves, pads, sent, start_time)
     vce = lanemeasure.vce_max(output_vce(waves))
     figures = {
         "symbols": result.symbols,
@@ -431,7 +432,8 @@ def measure(folder, symbols, sent, start_time, stop, vcc, plot, label):
           f"latest D settling {settling.line} before its {settling.read} read", file=sys.stderr)
     print(f"# rlm_pads at trim code {TRIM_ZERO}, no trim run in the lane: pad levels "
           + ", ".join(f"{1e3 * level:.1f}" for level in fit.levels)
-          + f" mV fitted on {fit.samples} symbols (pads latency {pads.latency}, phase {pads.phase:.3f} UI), "
+          + f" mV fitted on {fit.samples} symbols, sampled at {position:.3f} UI in the middle of their "
+          f"error-free span (search: latency {pads.latency}, phase {pads.phase:.3f} UI), "
           f"residual {1e3 * fit.residual:.2f} mV rms", file=sys.stderr)
     if plot:
         plot_eye(time, far, result.first_time + result.phase * UI, result.symbols, plot,

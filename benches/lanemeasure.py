@@ -255,6 +255,37 @@ def align_and_compare(t, v, ui, levels_sent, start_time, search=range(128)):
     return Alignment(len(sent), errors, latency, phase, start_time + latency * ui, sent, decided)
 
 
+def centred_position(t, v, ui, alignment, start_time):
+    """Middle of the run of sampling positions, in UI from start_time, around an alignment's own.
+
+    The run holds the positions on the alignment's 1/32 UI grid, up to one UI either way, that
+    decide as few symbols wrong as the alignment does. The search picks the widest eye, which
+    at the pads can sit at a symbol's edge, while a level belongs in its middle.
+    """
+    t, v = _trace(t, v)
+    sent = _levels(alignment.aligned_levels)
+    groups = [sent == level for level in range(4)]
+    steps = np.arange(-PHASE_STEPS, PHASE_STEPS + 1)
+    positions = alignment.latency + alignment.phase + steps / PHASE_STEPS
+
+    errors = []
+    for position in positions:
+        samples = _sample(t, v, start_time + (np.arange(len(sent)) + position) * ui)
+        decided, _ = _decide(samples, groups)
+        errors.append(int(np.count_nonzero(decided != sent)))
+    errors = np.array(errors)
+    own = errors[PHASE_STEPS]
+    if own != alignment.symbol_errors:
+        raise ValueError(f"the alignment counts {alignment.symbol_errors} errors, its position here {own}")
+
+    worse = np.flatnonzero(errors > own)
+    before = worse[worse < PHASE_STEPS]
+    after = worse[worse > PHASE_STEPS]
+    if not len(before) or not len(after):
+        raise ValueError("no symbol edge within one UI of the alignment")
+    return float((positions[before[-1] + 1] + positions[after[0] - 1]) / 2)
+
+
 def _decide(samples, groups):
     means = np.array([samples[group].mean() for group in groups])
     thresholds = (means[:-1] + means[1:]) / 2

@@ -7,7 +7,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 from lanemeasure import (  # noqa: E402
-    MAIN_FREE, align_and_compare, bit_errors, braced_nodes, clusters, crossings, d_settle_margin, eye,
+    MAIN_FREE, Alignment, align_and_compare, bit_errors, braced_nodes, centred_position, clusters, crossings,
+    d_settle_margin, eye,
     eye_error_pct, first_wrong_stage, fit_levels, level_mismatch_ratio, line_margin, print_figures,
     read_wrdata, vce_max, window_lengths, window_skew)
 
@@ -798,3 +799,63 @@ def test_fit_levels_garbled():
         fit_levels(samples[:20], sent, 8, 2, 3)
     with pytest.raises(ValueError):
         fit_levels(samples, sent, 8, -1, 3)
+
+
+# Sampling position for the pads' levels
+
+def flat_top_wave(levels, values, start, delay, edge=0.25, before=4, after=24):
+    """Symbol n holds values[x[n]] from start + (n + delay + edge / 2) UI to start + (n + 1 + delay
+    - edge / 2) UI, with linear edges of edge UI between symbols."""
+    x = np.asarray(values)[levels]
+    corners_t = []
+    corners_v = []
+    for n, value in enumerate(x):
+        corners_t += [start + (n + delay + edge / 2) * UI, start + (n + 1 + delay - edge / 2) * UI]
+        corners_v += [value, value]
+    t = np.arange(start - before * UI, start + (len(levels) + after) * UI, UI / 64)
+    return t, np.interp(t, corners_t, corners_v)
+
+
+@pytest.mark.parametrize("delay", [6.0, 6.3, 6.8])
+def test_centred_position_is_the_middle_of_the_symbol(delay):
+    # the widest eye lies anywhere on the flat top; the middle is delay + 0.5 UI
+    levels = random_levels(200, seed=3)
+    t, v = flat_top_wave(levels, EQUAL, 1e-9, delay)
+    result = align_and_compare(t, v, UI, levels, 1e-9, search=range(10))
+    assert result.symbol_errors == 0
+    assert centred_position(t, v, UI, result, 1e-9) == pytest.approx(delay + 0.5, abs=1 / 32)
+
+
+@pytest.mark.parametrize("offset", [-0.3, -0.1, 0.2, 0.35])
+def test_centred_position_from_an_edge(offset):
+    # an alignment anywhere on the open span, early or late, gives the same middle
+    levels = random_levels(200, seed=4)
+    t, v = flat_top_wave(levels, [-0.3, -0.12, 0.08, 0.3], 1e-9, 6.0)
+    position = 6.5 + offset
+    latency = int(np.floor(position))
+    aligned = Alignment(len(levels), 0, latency, position - latency, 1e-9 + latency * UI, levels, levels)
+    assert centred_position(t, v, UI, aligned, 1e-9) == pytest.approx(6.5, abs=1 / 32)
+
+
+def test_centred_position_refuses_a_foreign_alignment():
+    levels = random_levels(200, seed=4)
+    t, v = flat_top_wave(levels, EQUAL, 1e-9, 6.0)
+    claimed = Alignment(len(levels), 0, 3, 0.0, 1e-9 + 3 * UI, levels, levels)
+    with pytest.raises(ValueError, match="errors"):
+        centred_position(t, v, UI, claimed, 1e-9)
+    with pytest.raises(ValueError):
+        centred_position(t, np.full_like(v, math.nan), UI, claimed, 1e-9)
+
+
+def test_centred_position_needs_symbol_edges():
+    # a flat waveform decides the same symbols wrong at every position, so no span ends
+    levels = np.array([0, 1, 2, 3] * 50)
+    t = np.arange(0, 300 * UI, UI / 16)
+    flat = np.zeros_like(t)
+    wrong = int(np.count_nonzero(levels != 0))
+    aligned = Alignment(len(levels), wrong, 6, 0.5, 6 * UI, levels, levels)
+    with pytest.raises(ValueError, match="edge"):
+        centred_position(t, flat, UI, aligned, 0.0)
+
+    v = np.interp(t, (np.arange(200) + 6.5) * UI, np.asarray(EQUAL)[levels])
+    assert centred_position(t, v, UI, Alignment(len(levels), 0, 6, 0.5, 6 * UI, levels, levels), 0.0) == pytest.approx(6.5, abs=1 / 32)

@@ -97,8 +97,13 @@ def leaf_cells():
     return config["library"]["cells"]
 
 
+def spice_time(seconds):
+    """A time for the deck in picoseconds to 0.01 ps, which the run's 360 ns start would lose in %e."""
+    return f"{seconds * 1e12:.2f}p"
+
+
 def pwl(times_values):
-    return " ".join(f"{time:.4e} {value}" for time, value in times_values)
+    return " ".join(f"{spice_time(time)} {value}" for time, value in times_values)
 
 
 def data_sources(words, vdd, settle):
@@ -114,18 +119,19 @@ def data_sources(words, vdd, settle):
 def clock_sources(settle):
     period = 4 * UI
     late = settle + UI
+    high = spice_time(period / 2 - 25e-12)
     lines = [
         "* 4 GHz clocks, 50 ohm source, 25 ps edges",
-        f"vck0p ck0ps vcc PULSE(-0.4 0 {settle:.4e} 25p 25p {period / 2 - 25e-12:.4e} {period:.4e})",
-        f"vck0n ck0ns vcc PULSE(0 -0.4 {settle:.4e} 25p 25p {period / 2 - 25e-12:.4e} {period:.4e})",
-        f"vck90p ck90ps vcc PULSE(-0.4 0 {late:.4e} 25p 25p {period / 2 - 25e-12:.4e} {period:.4e})",
-        f"vck90n ck90ns vcc PULSE(0 -0.4 {late:.4e} 25p 25p {period / 2 - 25e-12:.4e} {period:.4e})",
+        f"vck0p ck0ps vcc PULSE(-0.4 0 {spice_time(settle)} 25p 25p {high} {spice_time(period)})",
+        f"vck0n ck0ns vcc PULSE(0 -0.4 {spice_time(settle)} 25p 25p {high} {spice_time(period)})",
+        f"vck90p ck90ps vcc PULSE(-0.4 0 {spice_time(late)} 25p 25p {high} {spice_time(period)})",
+        f"vck90n ck90ns vcc PULSE(0 -0.4 {spice_time(late)} 25p 25p {high} {spice_time(period)})",
     ]
     lines += [f"rs{name} {name}s {name} 50" for name in ("ck0p", "ck0n", "ck90p", "ck90n")]
     lines += [
         "* CMOS clocks through kit buffers",
-        f"vclk250 clk250s 0 PULSE(0 {{vdd}} {settle:.4e} 30p 30p 1.97n 4n)",
-        f"vclk1g clk1gs 0 PULSE(0 {{vdd}} {settle:.4e} 30p 30p 0.47n 1n)",
+        f"vclk250 clk250s 0 PULSE(0 {{vdd}} {spice_time(settle)} 30p 30p 1.97n 4n)",
+        f"vclk1g clk1gs 0 PULSE(0 {{vdd}} {spice_time(settle)} 30p 30p 0.47n 1n)",
         "xbclk250 clk250 clk250s vdd 0 sg13g2_buf_4",
         "xbclk1g clk1g clk1gs vdd 0 sg13g2_buf_8",
     ]

@@ -1,0 +1,41 @@
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from benches import lane  # noqa: E402
+
+SETTLE = 360e-9
+
+
+def pulse_delays(lines):
+    """Delay of each 4 GHz clock leg's PULSE source, in seconds, by source name."""
+    delays = {}
+    for line in lines:
+        match = re.match(r"(vck\w+) \S+ \S+ PULSE\(\S+ \S+ ([0-9.]+)p ", line)
+        if match:
+            delays[match.group(1)] = float(match.group(2)) * 1e-12
+    return delays
+
+
+def test_clock_legs_are_in_exact_quadrature_after_a_long_hold():
+    delays = pulse_delays(lane.clock_sources(SETTLE))
+    assert set(delays) == {"vck0p", "vck0n", "vck90p", "vck90n"}
+    assert delays["vck0p"] == pytest.approx(SETTLE, abs=1e-15)
+    assert delays["vck0n"] == pytest.approx(SETTLE, abs=1e-15)
+    assert delays["vck90p"] - delays["vck0p"] == pytest.approx(lane.UI, abs=0.01e-12)
+    assert delays["vck90n"] - delays["vck0n"] == pytest.approx(lane.UI, abs=0.01e-12)
+
+
+@pytest.mark.parametrize("seconds, text", [(360.0625e-9, "360062.50p"), (62.5e-12, "62.50p"), (0.0, "0.00p")])
+def test_spice_time_keeps_hundredths_of_a_picosecond(seconds, text):
+    assert lane.spice_time(seconds) == text
+
+
+def test_pwl_corners_keep_their_order_and_resolution():
+    text = lane.pwl([(0.0, 0), (360.3e-9, 0), (360.3125e-9, 1.2)])
+    times = [float(token[:-1]) for token in text.split()[0::2]]
+    assert times == [0.0, 360300.0, 360312.5]

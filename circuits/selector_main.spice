@@ -21,8 +21,13 @@ xlsb vcc gnd vbt li0p li0n li1p li1n li2p li2n li3p li3n w0 w1 w2 w3 loutp loutn
 .ends selector_main
 
 * Window clocks, the generator of clock_buffer without its latch followers
-* Its followers see only the window devices of the two selectors here, so these windows run
-* about 5 ps ahead of the side taps' windows at slow.
+* Its followers see only the window devices of the two selectors here and its loads one follower
+* base, against eight selectors and two follower bases in clock_buffer. The drawn block adds what
+* this schematic leaves out, 27 to 36 fF of track on each window clock and about 14 fF on each load
+* with 2.5 fF between neighbouring loads. In benches/blocks/win_tb.py, with clock_buffer loaded as
+* in tx_slice, these windows start 0.9 ps ahead to 0.2 ps behind the side taps' windows on the
+* extraction (typical, slow, slow_cold and fast), but 4.2 to 6.0 ps ahead on this schematic, which
+* has no wiring: benches that run the schematic see the main tap's windows early.
 .subckt selector_main_windows vcc gnd vbt ck0p ck0n ck90p ck90n w0 w1 w2 w3
 
 * phase followers, 0.4 mA (225 GHz fT in tables/npn13g2_ft.csv), 1.5 kohm above the tail

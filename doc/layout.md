@@ -48,6 +48,8 @@ labelled on metal in the top cell, and so are the window clocks w0 to w3, which 
 | LVS, Magic and netgen | match | as above | drawn layout |
 | Window clocks w0 to w3 | 26.7, 33.0, 33.8, 35.6 fF of wire each | extracted netlist, summed by net | extracted layout |
 | Selector outputs | 10.4 to 12.6 fF of wire each | as above | extracted layout |
+| Window lengths w0 to w3 | 61.96 to 62.80 ps over typical, slow, slow_cold and fast (schematic 62.41 to 62.62) | `python3 benches/blocks/win_tb.py --corner C --main build/signoff/selector_main/netlists/selector_main.spice` after `signoff run signoff/selector_main.toml` | extracted layout, clock_buffer loaded as in tx_slice |
+| Window starts against the side taps' (clock_buffer) | -0.89 to +0.22 ps over the four corners (schematic -6.02 to -4.19 ps) | as above | extracted layout |
 
 ## How the coupling was found
 
@@ -65,3 +67,17 @@ brought slow to 43.0 ps (`signoff sim signoff/selector_main.toml selector --corn
 46.2 ps with the tail DAC in the clean-clone signoff run. Shields between every pair of window
 clocks were tried first and gave 49.5 to 51.0 ps, because they doubled the clocks' capacitance to
 gnd (41 to 48 fF).
+
+## Window timing against the side taps
+
+selector_main makes its own windows with a copy of clock_buffer's generator. Its window followers
+drive two selectors (Nx=2 and Nx=1) against eight in clock_buffer, and its loads carry one follower
+base against two, so on the schematic its windows start 4.2 to 6.0 ps before the side taps'. The
+drawn block puts that delay back: the window tracks that cross the block (26.7 to 35.6 fF each)
+slow the followers, and the load tracks (about 14 fF, 2.5 fF between neighbours) slow the loads,
+so that on the extraction the load crossings come 1.4 to 2.4 ps after clock_buffer's and the
+windows 0.9 ps before to 0.2 ps after the side taps' at every corner. Each window lasts 61.96 to
+62.80 ps there; w3 is the shortest, as its load track is the heaviest (14.3 fF with 2.9 fF to the
+cascode line) and w0 the longest with w2, its track the lightest (26.7 fF). The figures come from
+benches/blocks/win_tb.py, which drives clock_buffer and selector_main from 50 ohm sources in exact
+quadrature with every load of tx_slice on clock_buffer's outputs.

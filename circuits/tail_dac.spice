@@ -1,10 +1,10 @@
 * tail_dac: 6-bit tail current DAC with lsb trim
 
 * Gate switch of one segment group: the gate follows ref when sel is high, else gnd.
-.subckt tail_dac_switch vdd gnd sel ref gate
+.subckt tail_dac_switch vdd gnd sel ref gate passes=1
 xinv_p selb sel vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u
 xinv_n selb sel gnd gnd sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xpass_n ref sel gate gnd sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpass_n ref sel gate gnd sg13_lv_nmos w=0.5u l=0.13u m={passes} as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xpass_p ref selb gate vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xclamp gate selb gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends tail_dac_switch
@@ -14,22 +14,27 @@ xclamp gate selb gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u 
 .subckt tail_dac vcc vdd gnd vbd c0 c1 c2 c3 c4 c5 t0 t1 t2 t3 t4 tm tl wcas=600
 
 * msb reference
+* The msb line carries twice the lsb's segment gates and cascode, so its reference runs at
+* twice the current into twice the diode and capacitors, and both lines follow vbd with one
+* time constant at any code. With equal references the msb tail lagged, at slow_cold in the
+* short preset 9% low against 2% for the lsb 360 ns after power-up.
 * 100 units of 0.5 uA, the unit of the vbd diode; L = 6 um keeps DIBL out of the copy
 xref_m nm vbd gnd gnd sg13_lv_nmos w=0.3u l=6u m=100 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 * 1 uA/um, VGS 0.65 V in tables/hv_nmos_gmid.csv, so nm sits near the vbd diode's own VDS
 xshield_m pm vdd nm gnd sg13_hv_nmos w=50u l=0.45u ng=5 as=11p ad=11p ps=62.2u pd=62.2u
-* 3.3 uA units, 15 in, 16 out, for 53.3 uA into the two-unit diode
+* 3.3 uA units, 15 in, 32 out, for 107 uA into the four-unit diode
 xpm pm pm vcc vcc sg13_hv_pmos w=1u l=1u m=15 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpm_out vcas_m pm vcc vcc sg13_hv_pmos w=1u l=1u m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpm_out vcas_m pm vcc vcc sg13_hv_pmos w=1u l=1u m=32 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * The reference diode stands under a replica of the msb cascode at its code-50
 * density, so the segments and the diode see the same VDS at any swing or trim.
-* 21 uA/um against 18 uA/um in the cascode, which runs at a lower VDS
-xrep_m vcas_m vcas_m vgm gnd sg13_hv_nmos w=2.5u l=0.45u as=0.85p ad=0.85p ps=5.68u pd=5.68u
-* two segment units at 13.3 uA/um, VGS 0.49 V, gm/ID 8.7 in tables/nmos_gmid.csv
-xdiode_m vgm vgm gnd gnd sg13_lv_nmos w=2u l=0.5u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcvgm vgm gnd cap_cmim w=15u l=15u
-xcvcas_m vcas_m gnd cap_cmim w=15u l=15u
+* 21 uA/um against 18 uA/um in the cascode, which runs at a lower VDS. Two copies of the
+* lsb's device, since one 5 um device sat 40 mV higher and ran the msb tail 1.5% high.
+xrep_m vcas_m vcas_m vgm gnd sg13_hv_nmos w=2.5u l=0.45u m=2 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+* four segment units at 13.3 uA/um, VGS 0.49 V, gm/ID 8.7 in tables/nmos_gmid.csv
+xdiode_m vgm vgm gnd gnd sg13_lv_nmos w=2u l=0.5u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcvgm vgm gnd cap_cmim w=15u l=30u
+xcvcas_m vcas_m gnd cap_cmim w=15u l=30u
 
 * lsb reference, 92 + t units, so t = 8 matches the msb side
 xref_l nl vbd gnd gnd sg13_lv_nmos w=0.3u l=6u m=92 as=0.1p ad=0.1p ps=1.28u pd=1.28u
@@ -52,18 +57,20 @@ xcvgl vgl gnd cap_cmim w=15u l=15u
 xcvcas_l vcas_l gnd cap_cmim w=15u l=15u
 
 * code switches
-xsm0 vdd gnd c0 vgm gm0 tail_dac_switch
-xsm1 vdd gnd c1 vgm gm1 tail_dac_switch
-xsm2 vdd gnd c2 vgm gm2 tail_dac_switch
-xsm3 vdd gnd c3 vgm gm3 tail_dac_switch
-xsm4 vdd gnd c4 vgm gm4 tail_dac_switch
-xsm5 vdd gnd c5 vgm gm5 tail_dac_switch
-xsl0 vdd gnd c0 vgl gl0 tail_dac_switch
-xsl1 vdd gnd c1 vgl gl1 tail_dac_switch
-xsl2 vdd gnd c2 vgl gl2 tail_dac_switch
-xsl3 vdd gnd c3 vgl gl3 tail_dac_switch
-xsl4 vdd gnd c4 vgl gl4 tail_dac_switch
-xsl5 vdd gnd c5 vgl gl5 tail_dac_switch
+* One 0.5 um pass per 32 segment units. At slow_cold a single pass is about 35 kohm with its
+* gate line near 0.5 V, and the 2.6 pF of msb bit 5 settled with 89 ns behind it.
+xsm0 vdd gnd c0 vgm gm0 tail_dac_switch passes=1
+xsm1 vdd gnd c1 vgm gm1 tail_dac_switch passes=1
+xsm2 vdd gnd c2 vgm gm2 tail_dac_switch passes=1
+xsm3 vdd gnd c3 vgm gm3 tail_dac_switch passes=2
+xsm4 vdd gnd c4 vgm gm4 tail_dac_switch passes=4
+xsm5 vdd gnd c5 vgm gm5 tail_dac_switch passes=8
+xsl0 vdd gnd c0 vgl gl0 tail_dac_switch passes=1
+xsl1 vdd gnd c1 vgl gl1 tail_dac_switch passes=1
+xsl2 vdd gnd c2 vgl gl2 tail_dac_switch passes=1
+xsl3 vdd gnd c3 vgl gl3 tail_dac_switch passes=1
+xsl4 vdd gnd c4 vgl gl4 tail_dac_switch passes=2
+xsl5 vdd gnd c5 vgl gl5 tail_dac_switch passes=4
 
 * msb segments
 * 8 units of 26.7 uA (13.3 uA/um) make the 213 uA msb share of a code

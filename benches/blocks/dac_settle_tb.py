@@ -79,6 +79,8 @@ def deck(header, vdd, vcc):
         ".control",
         "set num_threads=1",
         "option klu",
+        "* Gear, because the trapezoidal rule rang point to point on the tail currents at fast",
+        "option method=gear",
         "run",
         "set wr_vecnames",
         "option numdgt=7",

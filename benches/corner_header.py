@@ -11,11 +11,21 @@ MODELS = KIT / "libs.tech" / "ngspice" / "models"
 
 
 def corner(name):
+    """A locked corner of signoff/lane.limits.toml, or else a crossed corner for hand runs."""
     limits = tomllib.loads((ROOT / "signoff" / "lane.limits.toml").read_text())
     for entry in limits["corner"]:
         if entry["name"] == name:
             return entry
-    raise SystemExit(f"unknown corner {name!r}")
+
+    # crossed.py imports this module, so it is read only here
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
+    from benches.blocks import crossed
+
+    if name in crossed.CROSSED:
+        return crossed.entry(name)
+    locked = [entry["name"] for entry in limits["corner"]]
+    raise SystemExit(f"unknown corner {name!r}, locked: {', '.join(locked)}; crossed: {', '.join(crossed.CROSSED)}")
 
 
 def header(entry):

@@ -4,7 +4,8 @@
     python3 benches/blocks/crossed.py                  lists the crossed corners
     python3 benches/blocks/crossed.py CORNER RUN       writes RUN/corner.spice and RUN/.spiceinit
 
-These corners sit outside the locked ones and outside sign-off.
+These corners sit outside the locked ones and outside sign-off. benches/corner_header.py accepts
+them too, so a bench that takes --corner runs at them by name.
 """
 import sys
 from pathlib import Path
@@ -19,10 +20,13 @@ CROSSED = {
     "fast_slow_passives": {"process": "ff", "temp": 25, "vdd": 1.2, "vcc": 2.5, "passives": "wcs"},
     "slow_fast_passives": {"process": "ss", "temp": 25, "vdd": 1.2, "vcc": 2.5, "passives": "bcs"},
     "fast_hot_high": {"process": "ff", "temp": 110, "vdd": 1.26, "vcc": 2.625, "passives": "bcs"},
+    "hot_high": {"process": "tt", "temp": 110, "vdd": 1.26, "vcc": 2.625, "passives": "typ"},
+    "slow_hot_high": {"process": "ss", "temp": 110, "vdd": 1.26, "vcc": 2.625, "passives": "wcs"},
 }
 
 
 def entry(name):
+    """The corner in the form of a locked [[corner]] entry."""
     if name not in CROSSED:
         raise SystemExit(f"unknown crossed corner {name!r}, one of {', '.join(CROSSED)}")
     corner = CROSSED[name]

@@ -13,8 +13,9 @@ xs3p i3p b3p gnd selector_shift
 xs3n i3n b3n gnd selector_shift
 
 * data pairs
-* 2.3 mA on Nx=1, near peak fT in tables/npn13g2_ft.csv. The small emitter node also
-* shortens the current that a pair keeps drawing after its window has passed.
+* 2.3 mA on Nx=1, 294 GHz fT (219 GHz at 110 C) in tables/npn13g2_ft_vce05.csv, since these and
+* the window devices run at VCE near 0.5 V. At that VCE the fT falls steeply above 2.5 mA. The
+* small emitter node also shortens the current that a pair keeps drawing after its window has passed.
 xu0p outn b0p e0 gnd npn13G2 Nx=1
 xu0n outp b0n e0 gnd npn13G2 Nx=1
 xu1p outn b1p e1 gnd npn13G2 Nx=1
@@ -44,12 +45,15 @@ xcw_n outn gnd cap_cmim w=3.65u l=3.65u
 
 .ends selector
 
-* Divider with a speed-up capacitor, which puts the base 16 % of the pin voltage (0.4 V) below
+* Divider with a speed-up capacitor, which puts the base 12 % of the pin voltage (0.3 V) below
 * the pin. With the base at the pin, the on data device would see VBC near 0.75 V against the
-* P-level collector and lose most of its fT at 110 C. The pin supplies 40 uA. The capacitor's
-* bottom plate is on the pin, so its parasitic loads the driver rather than the base.
+* P-level collector and lose most of its fT at 110 C. A larger shift starves the window devices
+* instead, since the window clocks follow vcc less one VBE while the base follows the pin: at 16 %
+* their VCE fell to 0.44 V at ss, 110 C and vcc 2.625 V, and the selector took 62 ps to settle.
+* The pin supplies 40 uA. The capacitor's bottom plate is on the pin, so its parasitic loads the
+* driver rather than the base.
 .subckt selector_shift pin base gnd
-xrs pin base gnd rppd w=0.5u l=19.4u
+xrs pin base gnd rppd w=0.5u l=14.7u
 xcs base pin cap_cmim w=8.2u l=8.2u
-xrg base gnd gnd rppd w=0.5u l=103.1u
+xrg base gnd gnd rppd w=0.5u l=107.8u
 .ends selector_shift

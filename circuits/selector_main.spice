@@ -137,7 +137,7 @@ xrln cm outn gnd rppd w={wload} l={lload}
 
 .ends selector_main_mux
 
-* Input divider, 16 % of the pin voltage, as in selector
+* Input divider, 16 % of the pin voltage
 .subckt selector_main_shift pin base gnd ls=19.4u lg=103.1u wc=8.2u
 xrs pin base gnd rppd w=0.5u l={ls}
 xcs base pin cap_cmim w={wc} l={wc}

@@ -158,3 +158,80 @@ inside 2% ±1%. With slow passives the return loss at 8 GHz is 8.3 to 8.5 dB, as
 corners. bias_tb's start-up ran 10 ns and, as at the locked corners, vbt and vbd had not settled by
 then. The cmlser_tb run at slow_cold_high was run to its end separately, with the same 6 ns and
 2 ps ceiling (clock_buffer 36.9 mA, mux4_cml 2.8 mA from 3 to 6 ns).
+
+## Hot corners with a high supply
+
+The data bases of a selector sit at a fixed share of the pin voltage, while the window clocks sit
+one VBE below vcc. So the window devices lose VCE as vcc and temperature rise, and no locked corner
+is hot with a high supply. Two crossed corners cover the case: hot_high (tt, 110 °C, vdd 1.26 V,
+vcc 2.625 V, typical passives) and slow_hot_high (ss with res, cap and hbt wcs as at slow, at the
+same temperature and supplies). benches/corner_header.py takes them by name, so
+`python3 benches/selector.py --corner hot_high` and `python3 benches/lane.py --corner hot_high` run
+there, and `python3 benches/blocks/crossed.py CORNER RUN` writes their header for a block testbench.
+
+At VCE 0.5 V the npn13G2 fT at the selectors' 2.3 mA is 294 GHz at 25 °C and 219 GHz at 110 °C,
+against 350 and 301 GHz at 1.0 V (tables/npn13g2_ft_vce05.csv and tables/npn13g2_ft.csv). Above
+2.5 mA it falls steeply at 0.5 V.
+
+The window device's VCE and the data device's add up to the low output level less the tail
+voltage. The low output is vcc less 0.7 V of load drop and the tail is vcc less two VBE, so the sum
+is about two VBE less 0.7 V whatever the supply, about 1.0 V at 110 °C. Both devices can't have
+0.7 V at once. Only lower window clocks or a higher P level would give them more, and clock_buffer
+and tap_output set those. The divider chooses the share between the two.
+
+With the divider at 16% of the pin voltage, the lane and the main tap's extracted selector met
+every limit at both hot corners (first table). The side selector in sel_tb, though, took 62.3 ps to
+settle at slow_hot_high, with its window devices at 0.44 V and its data devices at 0.55 V. The side
+taps' divider now takes 12% (selector_shift), which moves about 0.1 V from the data devices to the
+window devices. selector_main keeps 16%, since its figures meet their limits and its divider is
+drawn.
+
+| Figure, 16% divider | hot_high | slow_hot_high | Limit |
+|---|---|---|---|
+| selector_main settling to 5%, extracted | 29.3 ps | 41.3 ps | 50 ps |
+| selector_main window devices, smallest VCE while on, msb and lsb | 0.387 and 0.397 V | 0.402 and 0.413 V | |
+| selector_main data devices, smallest VCE while on, msb and lsb | 0.545 and 0.545 V | 0.537 and 0.538 V | |
+| lane, symbol errors | 0 in 128 | 0 in 128 | 0 |
+| lane, far-end eye | 61.9 mV, 0.517 UI | 59.8 mV, 0.530 UI | 40 mV, 0.3 UI |
+| lane, line margin | 21.4 ps (D1l) | 14.5 ps (D1m) | plan budget 12 ps |
+| lane, largest output VCE | 1.171 V | 1.219 V | 1.6 V |
+| lane, side selectors' window VCE while on | 0.347 to 0.397 V | 0.363 to 0.401 V | |
+| lane, side selectors' data VCE while on | 0.538 to 0.596 V | 0.496 to 0.570 V | |
+| sel_tb, side selector settling | 31.2 ps | 62.3 ps | |
+
+The selector_main figures come from benches/selector.py on the extraction of
+`signoff run signoff/selector_main.toml`, run by hand with the corner's header through the
+SIGNOFF_ variables. The same run at slow gave signoff's own 46.2 ps. The lane figures come from the
+schematic selector. At both hot corners the lane deck stopped 7.5 ps after the clocks' start (NaN
+in an output device's self-heating, then a time step too small), so these runs, and those in the
+next table, add a breakpoint every picosecond over the first 400 ps of clocks. A VCE while on is the
+smallest over the times when the device's window clock is the highest.
+
+With the 12% divider, sel_tb and the lane gave the figures below. The lane's figures barely moved.
+At hot_high sel_tb found no operating point (gmin and source stepping failed on a clock_buffer
+follower, with and without the old operating point as a start), so hot_high has the lane only. The
+16% figures at slow, slow_cold and fast are those of the crossed-corner table above.
+
+| sel_tb side selector | typical | slow | slow_cold | fast | slow_hot_high |
+|---|---|---|---|---|---|
+| settling, 16% divider | 22.7 ps | 45.8 ps | 25.8 ps | 16.5 ps | 62.3 ps |
+| settling, 12% divider | 22.0 ps | 40.4 ps | 24.9 ps | 17.6 ps | 38.9 ps |
+| window VCE while on, 12% | 0.576 V | 0.554 V | 0.649 V | 0.565 V | 0.526 V |
+| data VCE while on, 12% | 0.540 V | 0.468 V | 0.528 V | 0.599 V | 0.469 V |
+| symbol errors, 12% | 0 | 0 | 0 | 0 | 0 |
+
+| Lane with the 12% divider | hot_high | slow_hot_high | slow |
+|---|---|---|---|
+| symbol errors | 0 in 128 | 0 in 128 | 0 in 128 |
+| far-end eye | 61.7 mV, 0.518 UI | 59.7 mV, 0.530 UI | 56.1 mV, 0.535 UI |
+| line margin | 21.1 ps (D1l) | 14.0 ps (D1m) | 13.5 ps (D1m) |
+| largest output VCE | 1.171 V | 1.219 V | 1.185 V |
+| side selectors' window VCE while on | 0.422 to 0.489 V | 0.439 to 0.501 V | 0.469 to 0.532 V |
+| side selectors' data VCE while on | 0.457 to 0.509 V | 0.404 to 0.474 V | 0.416 to 0.479 V |
+
+The lane at slow was run standalone, so its eye is not comparable with signoff's 52.1 mV at 16%,
+which reads the extracted selector. The lanes at typical, slow_cold and fast were not rerun with
+the 12% divider. A lane deck cost 1218 to 1341 CPU seconds. selector_main's settling at the locked
+corners with the new dividers on its input lines, from the same extraction, is 21.3 ps at typical,
+46.3 ps at slow, 22.6 ps at slow_cold and 16.0 ps at fast, against 21.3, 46.2, 22.6 and 16.0 ps
+before.

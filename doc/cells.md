@@ -166,8 +166,9 @@ one VBE below vcc. So the window devices lose VCE as vcc and temperature rise, a
 is hot with a high supply. Two crossed corners cover the case: hot_high (tt, 110 °C, vdd 1.26 V,
 vcc 2.625 V, typical passives) and slow_hot_high (ss with res, cap and hbt wcs as at slow, at the
 same temperature and supplies). benches/corner_header.py takes them by name, so
-`python3 benches/selector.py --corner hot_high` and `python3 benches/lane.py --corner hot_high` run
-there, and `python3 benches/blocks/crossed.py CORNER RUN` writes their header for a block testbench.
+`python3 benches/selector.py --corner hot_high` and `python3 benches/lane.py --corner hot_high` set
+up there, and `python3 benches/blocks/crossed.py CORNER RUN` writes their header for a block
+testbench. The lane deck as it stands stops at the clocks' start at both corners (below).
 
 At VCE 0.5 V the npn13G2 fT at the selectors' 2.3 mA is 294 GHz at 25 °C and 219 GHz at 110 °C,
 against 350 and 301 GHz at 1.0 V (tables/npn13g2_ft_vce05.csv and tables/npn13g2_ft.csv). Above

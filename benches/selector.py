@@ -22,19 +22,30 @@ PERIOD = sel_tb.PERIOD
 # periods of warm-up the first measured lsb symbol at slow never came within 5%.
 WARMUP = 8
 SYMBOLS = 40
-FIRST_EDGE = sel_tb.CLOCK_START + WARMUP * PERIOD
+# No operating point was found with clock_buffer, the retiming stages and the latches powered,
+# even with gmin and source stepping. A first run starts them and selector_main unpowered on vccl,
+# ramps it with every source to its starting level, and hands its last node voltages to the
+# measured run as nodesets, from which that run finds its operating point at once.
+RAMP = 1e-9
+START_STOP = RAMP + 100e-12
+CLOCK_START = sel_tb.CLOCK_START
+FIRST_EDGE = CLOCK_START + WARMUP * PERIOD
 STOP = FIRST_EDGE + (SYMBOLS // 4 + 1) * PERIOD
 SETTLE = 0.05
 
 DECK = "selector.sp"
 OUTPUT = "selector.dat"
 LOG = "selector.log"
+START_DECK = "start.sp"
+START_OUTPUT = "start.raw"
+START_LOG = "start.log"
 
-# latch_cml output stage: its tail current into its own load and wire
-# With 20 ps current steps the line's 20-80% edge is 16 ps at typical, as at latch_cml's own output.
-LATCH_CURRENT = "2.05m"
-LATCH_LOAD = "w=3u l=1.37u"
-LATCH_WIRE = "w=4.47u l=4.47u"
+# select_c of mux4_cml as the retiming stage's source: its 0.3 V step behind its own load
+SELECT_LOAD = "w=1u l=3.3u"
+SELECT_SWING = 0.3
+# Each retiming stage's input moves this long after the edge that sampled the symbol before, as
+# the select tree's output does after its framing edge.
+SELECT_DELAY = 100e-12
 
 # main tap at its largest code, c(0) at 1.0 (16 mA, two thirds in the msb pair), trim at mid-range
 MAIN_CODE = 50
@@ -44,7 +55,11 @@ STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.re
 WINDOWS = [f"xdut.w{j}" for j in range(4)]
 OUTPUTS = ["moutp", "moutn", "loutp", "loutn"]
 SELECTORS = {"msb": ("moutp", "moutn"), "lsb": ("loutp", "loutn")}
-NEIGHBOURS = ("tap_output", "tail_dac", "output_network", "bias", "selector")
+NEIGHBOURS = ("tap_output", "tail_dac", "output_network", "bias", "selector", "clock_buffer", "mux4_cml", "latch_cml")
+# retiming clock of each line, as tx_slice wires mux4_cml: line l is launched on phase l-1
+LINE_CLOCKS = {0: "kn90 kp90", 1: "kp0 kn0", 2: "kp90 kn90", 3: "kn0 kp0"}
+# D lines feed c(-3), c(-2) and c(-1), L lines c(1) besides selector_main
+D_SIDE_INPUTS = 3
 
 
 def streams():
@@ -59,21 +74,91 @@ def streams():
 
 # Deck
 
-def latch_line(name, events):
-    """One latch_cml output pair: its switched tail current, its load to vcc and its wire.
+def main_line(k):
+    """The line that selector_main reads on its input k, as tx_slice wires it."""
+    return (k + 1) % 4
 
-    Each line also feeds one input of the c(1) selector, whose pair is held on."""
+
+def retime_input(symbols, k):
+    """(time, bit) at the retiming stage of the line read on main input k.
+
+    That stage samples symbol n = 4c + k on the phase k edge four windows before window n, and
+    the latch passes it on in window n - 1."""
+    events = [(0.0, symbols[k])]
+    for n in range(k + 4, len(symbols), 4):
+        events.append((CLOCK_START + (n - 8) * UI + SELECT_DELAY, symbols[n]))
+    return events
+
+
+def source(points, start):
+    """PWL text from (time, level) points, or in the start-up run a ramp from 0 V to the first level."""
+    if start:
+        points = [(0.0, "0"), (RAMP, points[0][1])]
+    return " ".join(f"{t * 1e12:.2f}p {v}" for t, v in points)
+
+
+def step_points(events, low, high, edge=sel_tb.EDGE):
+    """(time, level) points of a leg from (time, bit) pairs, with linear edges."""
+    points = [(0.0, high if events[0][1] else low)]
+    for time, bit in events[1:]:
+        level = high if bit else low
+        if level != points[-1][1]:
+            points += [(time - edge / 2, points[-1][1]), (time + edge / 2, level)]
+    return points + [(STOP, points[-1][1])]
+
+
+def clock(name, rise, invert, start=False):
+    """One 4 GHz leg through 50 ohm, from the middle level, rising (falling if inverted) at rise."""
+    low, high = ("{vcc}", "{vcc-0.4}") if invert else ("{vcc-0.4}", "{vcc}")
+    first = rise - PERIOD / 2
+    points = [(0.0, "{vcc-0.2}"), (first - sel_tb.CLOCK_EDGE / 2, "{vcc-0.2}")]
+    points += [(first + sel_tb.CLOCK_EDGE / 2, low)]
+    time, level = rise, low
+    while time < STOP:
+        after = high if level == low else low
+        points += [(time - sel_tb.CLOCK_EDGE / 2, level), (time + sel_tb.CLOCK_EDGE / 2, after)]
+        level = after
+        time += PERIOD / 2
+    return [f"vc{name} {name}s 0 pwl({source(points, start)})", f"rc{name} {name}s {name} 50"]
+
+
+def framing_clock(start=False):
+    """1 GHz pair from its level shifter through 150 ohm, 30 ps edges, rising 200 ps after ck0p."""
     lines = []
-    for leg, leg_events in (("p", events), ("n", [(t, 1 - b) for t, b in events])):
-        lines += [
-            f"i{name}{leg} {name}{leg} 0 pwl({sel_tb.pwl(leg_events, LATCH_CURRENT, '0')})",
-            f"xr{name}{leg} vcc {name}{leg} 0 rppd {LATCH_LOAD}",
-            f"xc{name}{leg} {name}{leg} 0 cap_cmim {LATCH_WIRE}",
-        ]
-    lines.append(f"x{name}side vcc 0 vbt {name}p {name}n side_input")
+    for leg, invert in (("c1gp", False), ("c1gn", True)):
+        events = [(0.0, int(invert))]
+        time = CLOCK_START + 200e-12
+        while time < STOP:
+            events.append((time, 1 - events[-1][1]))
+            time += 500e-12
+        points = step_points(events, "{vcc-0.3}", "{vcc}", 30e-12)
+        lines += [f"v{leg} {leg}s 0 pwl({source(points, start)})", f"r{leg} {leg}s {leg} 150"]
     return lines
 
 
+def data_line(name, line, events, start=False):
+    """One line of mux4_cml's retiming stage onwards, to the latch output and its loads.
+
+    The stage's input comes through select_c's load from a bench step. D carries three side
+    selector inputs and the latch, L the c(1) selector input and selector_main's."""
+    high, low = "{vcc}", f"{{vcc-{SELECT_SWING}}}"
+    windows = " ".join(f"wl{(line + step) % 4}" for step in (2, 3, 0, 1))
+    lines = [
+        f"vs{name}p s{name}p 0 pwl({source(step_points(events, low, high), start)})",
+        f"vs{name}n s{name}n 0 pwl({source(step_points([(t, 1 - b) for t, b in events], low, high), start)})",
+        f"xrs{name}p s{name}p m{name}p 0 rppd {SELECT_LOAD}",
+        f"xrs{name}n s{name}n m{name}n 0 rppd {SELECT_LOAD}",
+        f"xretime{name} vccl 0 vbt m{name}p m{name}n {LINE_CLOCKS[line]} d{name}p d{name}n mux4_cml_retime",
+    ]
+    lines += [f"xd{name}side{i} vcc 0 vbt d{name}p d{name}n side_input" for i in range(D_SIDE_INPUTS)]
+    lines += [
+        f"xlatch{name} vccl 0 vbt d{name}p d{name}n {windows} {name}p {name}n latch_cml",
+        f"x{name}side vcc 0 vbt {name}p {name}n side_input",
+    ]
+    return lines
+
+
+# A side selector's input pair, held on, as the load of a D or L line
 SIDE_INPUT = """\
 .subckt side_input vcc gnd vbt ip in
 xsp ip bp gnd selector_shift
@@ -89,11 +174,12 @@ def code_pins(code, bits):
     return " ".join("tiehi" if code >> bit & 1 else "tielo" for bit in range(bits))
 
 
-def deck_text(header, netlist):
+def deck_text(header, netlist, start=False, nodesets=None):
+    """The measured deck with its nodesets, or with start=True the start-up run that gives them."""
     data = streams()
     vectors = WINDOWS + OUTPUTS
     lines = [
-        "* selector bench: selector_main with the main tap as its load",
+        "* selector bench: selector_main with the main tap as its load" + (", start-up run" if start else ""),
         f".include {header}",
         f".include {netlist}",
     ]
@@ -103,6 +189,7 @@ def deck_text(header, netlist):
         "",
         "vvcc vcc 0 {vcc}",
         "vvdd vdd 0 {vdd}",
+        f"vvccl vccl 0 pwl(0 0 {RAMP * 1e9:g}n {{vcc}})" if start else "vvccl vccl 0 {vcc}",
         "",
         "* tail bias, 100 uA reference",
         "iref vcc iref 100u",
@@ -110,24 +197,32 @@ def deck_text(header, netlist):
         "xtiehi tiehi vdd 0 sg13g2_tiehi",
         "xtielo tielo vdd 0 sg13g2_tielo",
         "xbias vcc vdd 0 iref tielo vbt vbd bias",
-        ".nodeset v(vbt)=0.85",
         "",
         "* 4 GHz phases through 50 ohm, rising ck0p at the start of window 0",
     ]
-    lines += sel_tb.clock("ck0p", sel_tb.CLOCK_START, False)
-    lines += sel_tb.clock("ck0n", sel_tb.CLOCK_START, True)
-    lines += sel_tb.clock("ck90p", sel_tb.CLOCK_START + UI, False)
-    lines += sel_tb.clock("ck90n", sel_tb.CLOCK_START + UI, True)
-
-    lines += ["", "* latch lines, input k moving inside window k-1"]
-    for bit, stem in (("msb", "mi"), ("lsb", "li")):
-        for k, events in enumerate(sel_tb.selector_inputs(data[bit])):
-            lines += latch_line(f"{stem}{k}", events)
-
-    inputs = " ".join(f"{stem}{k}{leg}" for stem in ("mi", "li") for k in range(4) for leg in "pn")
+    lines += clock("ck0p", CLOCK_START, False, start)
+    lines += clock("ck0n", CLOCK_START, True, start)
+    lines += clock("ck90p", CLOCK_START + UI, False, start)
+    lines += clock("ck90n", CLOCK_START + UI, True, start)
+    lines += ["", "* 1 GHz framing clock from its level shifter"]
+    lines += framing_clock(start)
     lines += [
         "",
-        f"xdut vcc 0 vbt ck0p ck0n ck90p ck90n {inputs} moutp moutn loutp loutn selector_main",
+        "* clock_buffer for the latch window clocks and the retiming clocks",
+        "xclock vccl 0 vbt ck0p ck0n ck90p ck90n c1gp c1gn w0 w1 w2 w3 kp0 kn0 kp90 kn90",
+        "+ f1p0 f1n0 f2p0 f2n0 f1p1 f1n1 f2p1 f2n1 f1p2 f1n2 f2p2 f2n2 f1p3 f1n3 f2p3 f2n3 wl0 wl1 wl2 wl3 clock_buffer",
+    ]
+
+    lines += ["", "* lines from mux4_cml's retiming stage through latch_cml, main input k reading L k+1"]
+    for bit, tag in (("msb", "m"), ("lsb", "l")):
+        for k in range(4):
+            line = main_line(k)
+            lines += data_line(f"l{line}{tag}", line, retime_input(data[bit], k), start)
+
+    inputs = " ".join(f"l{main_line(k)}{tag}{leg}" for tag in "ml" for k in range(4) for leg in "pn")
+    lines += [
+        "",
+        f"xdut vccl 0 vbt ck0p ck0n ck90p ck90n {inputs} moutp moutn loutp loutn selector_main",
         "",
         "* main tap with its tail DAC, pads and the channel's 100 ohm",
         "xtap vcc 0 moutp moutn loutp loutn padp padn tm tl tap_output nx=4",
@@ -136,6 +231,25 @@ def deck_text(header, netlist):
         "rfar padp padn 100",
         "",
         SIDE_INPUT,
+    ]
+    if start:
+        lines += [
+            ".control",
+            "set filetype=ascii",
+            f"tran 0.5p {START_STOP * 1e9:.4f}n {(START_STOP - 10e-12) * 1e9:.4f}n 2p",
+            f"write {START_OUTPUT}",
+            "quit",
+            ".endc",
+            ".end",
+        ]
+        return "\n".join(lines) + "\n"
+
+    if not nodesets:
+        raise ValueError("the measured run needs the nodesets of the start-up run")
+    names = sorted(nodesets)
+    for i in range(0, len(names), 8):
+        lines.append(".nodeset " + " ".join(f"v({name})={nodesets[name]:.6g}" for name in names[i:i + 8]))
+    lines += [
         "* Against a 1 ps step limit, 2 ps moved the figure by less than 0.1 ps on the extracted netlist",
         "* at typical and by up to 0.5 ps on the schematic, for about 40% less CPU time.",
         ".control",
@@ -151,16 +265,45 @@ def deck_text(header, netlist):
     return "\n".join(lines) + "\n"
 
 
-def run_ngspice(folder):
-    log = folder / LOG
-    (folder / OUTPUT).unlink(missing_ok=True)
-    result = subprocess.run(["ngspice", "-b", DECK, "-o", LOG], cwd=folder, stdout=subprocess.DEVNULL)
+def run_ngspice(folder, deck, output, log):
+    log = folder / log
+    (folder / output).unlink(missing_ok=True)
+    result = subprocess.run(["ngspice", "-b", deck, "-o", log.name], cwd=folder, stdout=subprocess.DEVNULL)
     text = log.read_text(errors="replace") if log.exists() else ""
     failed = ("simulation(s) aborted", "Timestep too small", "Error", "error:")
     if result.returncode != 0 or any(word in text for word in failed):
         sys.exit(f"selector: ngspice failed, see {log}")
-    if not (folder / OUTPUT).is_file():
-        sys.exit(f"selector: ngspice wrote no {OUTPUT}, see {log}")
+    if not (folder / output).is_file():
+        sys.exit(f"selector: ngspice wrote no {output}, see {log}")
+
+
+def final_voltages(path):
+    """Node voltages at the last point of an ASCII raw file, keyed by node name."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        first = lines.index("Variables:") + 1
+        variables = [lines[first + i].split() for i in range(count)]
+        values = [line.split() for line in lines[lines.index("Values:") + 1:] if line.strip()]
+    except (StopIteration, ValueError, IndexError) as error:
+        raise ValueError(f"{path}: not an ASCII raw file ({error})") from None
+    if len(values) < count or len(values) % count:
+        raise ValueError(f"{path}: {len(values)} value lines for {count} variables")
+    last = values[-count:]
+    try:
+        numbers = [float(last[0][1])] + [float(fields[0]) for fields in last[1:]]
+    except (ValueError, IndexError):
+        raise ValueError(f"{path}: garbled last point") from None
+    voltages = {}
+    for (_, name, kind), value in zip(variables, numbers):
+        if kind == "voltage" and name.startswith("v(") and name.endswith(")"):
+            voltages[name[2:-1]] = value
+    if not voltages:
+        raise ValueError(f"{path}: no node voltages")
+    return voltages
 
 
 # Measurement
@@ -265,8 +408,15 @@ def main():
 
     folder, header, netlist, _, _ = corner_header.bench_setup("selector", args.corner, ["selector_main"])
 
-    (folder / DECK).write_text(deck_text(header, netlist))
-    run_ngspice(folder)
+    (folder / START_DECK).write_text(deck_text(header, netlist, start=True))
+    run_ngspice(folder, START_DECK, START_OUTPUT, START_LOG)
+    try:
+        nodesets = final_voltages(folder / START_OUTPUT)
+    except ValueError as error:
+        sys.exit(f"selector: no start-up state, {error}")
+
+    (folder / DECK).write_text(deck_text(header, netlist, nodesets=nodesets))
+    run_ngspice(folder, DECK, OUTPUT, LOG)
     try:
         results = measure(read_waves(folder / OUTPUT), streams())
     except (ValueError, SystemExit) as error:

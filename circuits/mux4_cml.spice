@@ -34,6 +34,15 @@ xqs2 upper_b sn tail gnd npn13G2 Nx=1
 xmt tail vbt gnd gnd sg13_lv_nmos w={wt} l=0.5u ng=1 as={wt*0.34e-6} ad={wt*0.34e-6} ps={2*(wt+0.34e-6)} pd={2*(wt+0.34e-6)}
 .ends mux4_cml_select
 
+* retiming flip-flop on the rising edge of ckp - ckn, with the D line's wire
+* 0.3 mA master and 0.6 mA (265 GHz fT) slave for the D load
+.subckt mux4_cml_retime vcc gnd vbt dp dn ckp ckn qp qn
+xmaster vcc gnd vbt dp dn ckn ckp mp mn mux4_cml_latch wt=3u rw=1u rl=3.3u
+xslave vcc gnd vbt mp mn ckp ckn qp qn mux4_cml_latch wt=6u rw=2u rl=3.1u
+xcw_outp qp gnd cap_cmim w=4.45u l=4.45u
+xcw_outn qn gnd cap_cmim w=4.45u l=4.45u
+.ends mux4_cml_retime
+
 .subckt mux4_cml vcc gnd vbt i0p i0n i1p i1n i2p i2n i3p i3n f1p f1n f2p f2n ckp ckn outp outn
 
 * input capture on the rising edge of f2
@@ -54,10 +63,8 @@ xselect_a vcc gnd vbt c0p c0n c1p c1n f1p f1n ap an mux4_cml_select wt=2u rw=0.5
 xselect_b vcc gnd vbt c3p c3n c2p c2n f1p f1n bp bn mux4_cml_select wt=2u rw=0.5u rl=2.4u
 xselect_c vcc gnd vbt ap an bp bn f2p f2n mp mn mux4_cml_select wt=3u rw=1u rl=3.3u
 
-* retiming on the line's phase, 0.3 mA master and 0.6 mA (265 GHz fT) slave for the D load
-xretime vcc gnd vbt mp mn ckp ckn outp outn mux4_cml_flop wt=3u rw=1u rl=3.3u wo=6u rwo=2u rlo=3.1u
-xcw_outp outp gnd cap_cmim w=4.45u l=4.45u
-xcw_outn outn gnd cap_cmim w=4.45u l=4.45u
+* retiming on the line's phase
+xretime vcc gnd vbt mp mn ckp ckn outp outn mux4_cml_retime
 
 * bias decoupling
 xcvbt vbt gnd cap_cmim w=10u l=10u

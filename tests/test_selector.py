@@ -199,3 +199,74 @@ def test_reads_run_output():
 def test_bad_run_output_fails(name):
     with pytest.raises(ValueError):
         selector.read_waves(CASES / name)
+
+
+# start-up run
+
+def test_start_state_is_the_last_point():
+    voltages = selector.final_voltages(CASES / "selector_start.raw")
+    assert voltages == {"vbt": pytest.approx(0.862519), "xdut.w0": pytest.approx(1.545)}
+
+
+@pytest.mark.parametrize("cut", [0, 12, 15, 19])
+def test_cut_start_state_fails(tmp_path, cut):
+    lines = (CASES / "selector_start.raw").read_text().splitlines()
+    path = tmp_path / "start.raw"
+    path.write_text("\n".join(lines[:cut]) + "\n")
+    with pytest.raises(ValueError):
+        selector.final_voltages(path)
+
+
+def test_garbled_start_state_fails(tmp_path):
+    text = (CASES / "selector_start.raw").read_text().replace("1.545000e+00", "1.5x5000e+00")
+    path = tmp_path / "start.raw"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        selector.final_voltages(path)
+
+
+def test_missing_start_state_fails():
+    with pytest.raises(ValueError):
+        selector.final_voltages(CASES / "no_such_file.raw")
+
+
+# decks
+
+def decks():
+    start = selector.deck_text(Path("corner.spice"), Path("cells.spice"), start=True)
+    measured = selector.deck_text(Path("corner.spice"), Path("cells.spice"), nodesets={"vbt": 0.86, "l1mp": 2.5})
+    return start, measured
+
+
+def instances(deck, cell):
+    return [line.split()[0] for line in deck.splitlines() if line.startswith("x") and line.split()[-1] == cell]
+
+
+def test_lines_come_from_latches_and_retiming_stages():
+    _, measured = decks()
+    assert len(instances(measured, "latch_cml")) == 8
+    assert len(instances(measured, "mux4_cml_retime")) == 8
+    assert len(instances(measured, "side_input")) == 8 * (selector.D_SIDE_INPUTS + 1)
+    assert not [line for line in measured.splitlines() if line.startswith("i") and "pwl" in line]
+    # latch_cml of line l is transparent in window l+2 on clock_buffer's latch window clocks
+    latch = next(line for line in measured.splitlines() if line.startswith("xlatchl1m "))
+    assert latch.split()[6:10] == ["wl3", "wl0", "wl1", "wl2"]
+    main = next(line for line in measured.splitlines() if line.startswith("xdut "))
+    assert main.split()[8:10] == ["l1mp", "l1mn"]
+
+
+def test_measured_run_needs_nodesets():
+    _, measured = decks()
+    assert ".nodeset v(l1mp)=2.5 v(vbt)=0.86" in measured
+    with pytest.raises(ValueError):
+        selector.deck_text(Path("corner.spice"), Path("cells.spice"))
+
+
+def test_start_up_run_holds_every_source():
+    start, measured = decks()
+    assert "vvccl vccl 0 pwl(0 0 1n {vcc})" in start
+    assert "vvccl vccl 0 {vcc}" in measured
+    for line in start.splitlines():
+        if "pwl(" in line and not line.startswith("vvccl"):
+            points = line.split("pwl(")[1].rstrip(")").split()
+            assert len(points) == 4 and points[1] == "0", line

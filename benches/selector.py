@@ -277,6 +277,17 @@ def run_ngspice(folder, deck, output, log):
         sys.exit(f"selector: ngspice wrote no {output}, see {log}")
 
 
+def start_nodesets(voltages):
+    """Nodesets from the start-up state, without the bias and tail DAC nodes and device-internal nodes.
+
+    The ramp pumps vbt about 0.1 V through the tails' gate capacitance, and the bias cell's filter
+    holds it there for many ns. A nodeset that far off kept Newton from the operating point at
+    slow, where the bias alone converges from scratch."""
+    skipped = ("vbt", "vbd", "iref", "xbias.", "xdac.")
+    return {name: value for name, value in voltages.items()
+            if "#" not in name and not name.startswith(skipped)}
+
+
 def final_voltages(path):
     """Node voltages at the last point of an ASCII raw file, keyed by node name."""
     path = Path(path)
@@ -415,7 +426,7 @@ def main():
     except ValueError as error:
         sys.exit(f"selector: no start-up state, {error}")
 
-    (folder / DECK).write_text(deck_text(header, netlist, nodesets=nodesets))
+    (folder / DECK).write_text(deck_text(header, netlist, nodesets=start_nodesets(nodesets)))
     run_ngspice(folder, DECK, OUTPUT, LOG)
     try:
         results = measure(read_waves(folder / OUTPUT), streams())

@@ -225,6 +225,11 @@ def test_garbled_start_state_fails(tmp_path):
         selector.final_voltages(path)
 
 
+def test_nodesets_leave_out_the_bias():
+    voltages = {"vbt": 0.9, "xbias.pb": 1.4, "xdac.sm": 0.5, "n.xbias.xcas.nsg13_hv_nmos#bi": 0.0, "l1mp": 2.5}
+    assert selector.start_nodesets(voltages) == {"l1mp": 2.5}
+
+
 def test_missing_start_state_fails():
     with pytest.raises(ValueError):
         selector.final_voltages(CASES / "no_such_file.raw")

@@ -8,6 +8,8 @@ import argparse
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from benches import lanemeasure  # noqa: E402
@@ -18,6 +20,9 @@ FRAME = 1000e-12
 EDGE = 40e-12
 UI = 62.5e-12
 OUTPUT = "cmlser_tb.txt"
+SETTLE = 0.05
+# c(-3) reads D l in window l, c(-2) in window l+1
+READS = {"c(-3)": 1, "c(-2)": 2}
 
 
 SEQUENCE = prbs7(127)
@@ -194,6 +199,85 @@ def line_transitions(time, waves, begin, end):
     return transitions
 
 
+def settled_levels(time, lines):
+    """Mean level of a 1 and of a 0 at the centre of the last read, after two equal values.
+
+    lines holds (diff, holds) of lines with one driver and one load, so that a short run still
+    finds both values twice in a row on one of them."""
+    levels = {}
+    for value in (0, 1):
+        samples = []
+        for diff, holds in lines:
+            at = [last for n, (_, _, last, bit) in enumerate(holds) if n >= 1 and bit == holds[n - 1][3] == value]
+            samples += list(np.interp(at, time, diff))
+        if not samples:
+            raise ValueError(f"no two equal values of {value} in a row on any line")
+        levels[value] = float(np.mean(samples))
+    if levels[1] - levels[0] <= 0:
+        raise ValueError("a 1 settles below a 0: the line is inverted or dead")
+    return levels
+
+
+def settled_since(time, signal, begin, centre, end, target, band):
+    """Moment from which signal stays within band of target up to centre, looked for from begin.
+
+    Out of band at centre, it is the first entry after centre, or end if there is none."""
+    inner = (time > begin) & (time < end)
+    t = np.union1d(np.r_[begin, centre, end], time[inner])
+    error = np.abs(np.interp(t, time, signal) - target) - band
+    at = int(np.searchsorted(t, centre))
+    if error[at] <= 0:
+        outside = np.flatnonzero(error[:at] > 0)
+        if not outside.size:
+            return begin
+        i = outside[-1]
+    else:
+        inside = np.flatnonzero(error[at:] <= 0)
+        if not inside.size:
+            return end
+        i = at + inside[0] - 1
+    return t[i] + (t[i + 1] - t[i]) * error[i] / (error[i] - error[i + 1])
+
+
+def d_holds(time, diff, starts, line):
+    """(window index, hold start, centre of the last read, value) of each hold of D line."""
+    bounds = [t for t, _ in starts]
+    holds = []
+    for n, (_, j) in enumerate(starts):
+        if j != (line - 1) % 4 or n + 4 >= len(bounds):
+            continue
+        last = (bounds[n + 3] + bounds[n + 4]) / 2
+        holds.append((n, bounds[n], last, int(np.interp(last, time, diff) > 0)))
+    if len(holds) < 4:
+        raise ValueError(f"D{line}: {len(holds)} holds in the judged span, 4 or more needed")
+    if len({bit for *_, bit in holds}) < 2:
+        raise ValueError(f"D{line} holds one value over the judged span")
+    return holds
+
+
+def d_settle(time, diff, starts, line, levels):
+    """Margin (s) of a D line's settling to each read, smallest over its moves, and its residual.
+
+    D l moves inside window l-1 and holds to the next window l-1. A hold is settled for a read
+    once it stays within SETTLE of its step around the final level of its value, judged at the
+    read window's centre. The margin is the read window's start less that moment, so it is
+    positive when the line settled before the read began."""
+    bounds = [t for t, _ in starts]
+    holds = d_holds(time, diff, starts, line)
+    band = SETTLE * (levels[1] - levels[0])
+    margins = {}
+    for tap, offset in READS.items():
+        worst = None
+        for n, begin, _, bit in holds:
+            start, end = bounds[n + offset], bounds[n + offset + 1]
+            moment = settled_since(time, diff, begin, (start + end) / 2, end, levels[bit], band)
+            residual = abs(np.interp(start, time, diff) - levels[bit]) / (levels[1] - levels[0])
+            if worst is None or start - moment < worst[0]:
+                worst = (start - moment, residual)
+        margins[tap] = worst
+    return margins
+
+
 def report(folder, stop):
     time, waves = lanemeasure.read_wrdata(Path(folder) / OUTPUT, probe_names())
     if time[-1] < stop - UI:
@@ -219,6 +303,24 @@ def report(folder, stop):
             raise SystemExit(f"no {kind} line moved in the judged span")
         smallest[kind] = lanemeasure.line_margin(starts, UI, chosen)
         print(f"smallest {kind} line margin {smallest[kind].margin_ps:.1f} ps on {smallest[kind].line}")
+
+    print(f"D lines settled to {SETTLE:.0%} of their step, margin to the start of each read (ps) "
+          "and the error left there (% of the step)")
+    print("| line | " + " | ".join(f"{tap} margin | {tap} error" for tap in READS) + " |")
+    print("|---|" + "---|---|" * len(READS))
+    for tag in ("m", "l"):
+        diffs = [waves[f"dp{line}{tag}"] - waves[f"dn{line}{tag}"] for line in range(4)]
+        levels = settled_levels(time, [(diffs[line], d_holds(time, diffs[line], starts, line)) for line in range(4)])
+        for line in range(4):
+            name = f"D{line}{tag}"
+            margins = d_settle(time, diffs[line], starts, line, levels)
+            print(f"| {name} | " + " | ".join(f"{margins[tap][0] * 1e12:.1f} | {margins[tap][1] * 100:.1f}"
+                                               for tap in READS) + " |")
+            for tap, (margin, _) in margins.items():
+                if tap not in smallest or margin * 1e12 < smallest[tap].margin_ps:
+                    smallest[tap] = lanemeasure.LineMargin(margin * 1e12, name)
+    for tap in READS:
+        print(f"smallest D settling margin at the {tap} read {smallest[tap].margin_ps:.1f} ps on {smallest[tap].line}")
     return smallest
 
 

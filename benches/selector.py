@@ -38,6 +38,7 @@ OUTPUT = "selector.dat"
 LOG = "selector.log"
 START_DECK = "start.sp"
 START_OUTPUT = "start.raw"
+START_OPERATING = "start_op.raw"
 START_LOG = "start.log"
 
 # select_c of mux4_cml as the retiming stage's source: its 0.3 V step behind its own load
@@ -236,6 +237,8 @@ def deck_text(header, netlist, start=False, nodesets=None):
         lines += [
             ".control",
             "set filetype=ascii",
+            "op",
+            f"write {START_OPERATING}",
             f"tran 0.5p {START_STOP * 1e9:.4f}n {(START_STOP - 10e-12) * 1e9:.4f}n 2p",
             f"write {START_OUTPUT}",
             "quit",
@@ -277,15 +280,24 @@ def run_ngspice(folder, deck, output, log):
         sys.exit(f"selector: ngspice wrote no {output}, see {log}")
 
 
-def start_nodesets(voltages):
-    """Nodesets from the start-up state, without the bias and tail DAC nodes and device-internal nodes.
+def start_nodesets(final, operating):
+    """Nodesets from the end of the start-up run, the bias and tail DAC from its operating point.
 
     The ramp pumps vbt about 0.1 V through the tails' gate capacitance, and the bias cell's filter
-    holds it there for many ns. A nodeset that far off kept Newton from the operating point at
-    slow, where the bias alone converges from scratch."""
-    skipped = ("vbt", "vbd", "iref", "xbias.", "xdac.")
-    return {name: value for name, value in voltages.items()
-            if "#" not in name and not name.startswith(skipped)}
+    holds it there for many ns. A nodeset that far off sent Newton into gmin stepping at slow,
+    and none at all for the bias did so at every corner. The bias carries no current of the
+    ramped blocks, so its operating point at the start is its final one."""
+    bias = ("vbt", "vbd", "iref", "xbias.", "xdac.")
+    nodesets = {}
+    for name, value in final.items():
+        if "#" in name:
+            continue
+        if name.startswith(bias):
+            if name not in operating:
+                raise ValueError(f"{name} missing from the start-up operating point")
+            value = operating[name]
+        nodesets[name] = value
+    return nodesets
 
 
 def final_voltages(path):
@@ -422,11 +434,11 @@ def main():
     (folder / START_DECK).write_text(deck_text(header, netlist, start=True))
     run_ngspice(folder, START_DECK, START_OUTPUT, START_LOG)
     try:
-        nodesets = final_voltages(folder / START_OUTPUT)
+        nodesets = start_nodesets(final_voltages(folder / START_OUTPUT), final_voltages(folder / START_OPERATING))
     except ValueError as error:
         sys.exit(f"selector: no start-up state, {error}")
 
-    (folder / DECK).write_text(deck_text(header, netlist, nodesets=start_nodesets(nodesets)))
+    (folder / DECK).write_text(deck_text(header, netlist, nodesets=nodesets))
     run_ngspice(folder, DECK, OUTPUT, LOG)
     try:
         results = measure(read_waves(folder / OUTPUT), streams())

@@ -35,10 +35,16 @@ xmt tail vbt gnd gnd sg13_lv_nmos w={wt} l=0.5u ng=1 as={wt*0.34e-6} ad={wt*0.34
 .ends mux4_cml_select
 
 * retiming flip-flop on the rising edge of ckp - ckn, with the D line's wire
-* 0.3 mA master and 0.6 mA (265 GHz fT) slave for the D load
 .subckt mux4_cml_retime vcc gnd vbt dp dn ckp ckn qp qn
+
+* master, 0.3 mA (202 GHz fT in tables/npn13g2_ft.csv)
 xmaster vcc gnd vbt dp dn ckn ckp mp mn mux4_cml_latch wt=3u rw=1u rl=3.3u
-xslave vcc gnd vbt mp mn ckp ckn qp qn mux4_cml_latch wt=6u rw=2u rl=3.1u
+
+* slave, 1.75 mA (338 GHz fT) into 150 ohm for the same 0.26 V
+* D carries three selector inputs with their speed-up dividers, a latch and wire. From 437 ohm
+* and 0.6 mA it took 70 ps from 10 to 90%, and c(-3) read it 50 ps before it was within 5%.
+xslave vcc gnd vbt mp mn ckp ckn qp qn mux4_cml_latch wt=17.5u rw=4u rl=2.04u
+
 xcw_outp qp gnd cap_cmim w=4.45u l=4.45u
 xcw_outn qn gnd cap_cmim w=4.45u l=4.45u
 .ends mux4_cml_retime

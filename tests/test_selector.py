@@ -225,9 +225,13 @@ def test_garbled_start_state_fails(tmp_path):
         selector.final_voltages(path)
 
 
-def test_nodesets_leave_out_the_bias():
-    voltages = {"vbt": 0.9, "xbias.pb": 1.4, "xdac.sm": 0.5, "n.xbias.xcas.nsg13_hv_nmos#bi": 0.0, "l1mp": 2.5}
-    assert selector.start_nodesets(voltages) == {"l1mp": 2.5}
+def test_nodesets_take_the_bias_from_the_operating_point():
+    final = {"vbt": 0.96, "xbias.pb": 1.3, "xdac.sm": 0.5, "n.xbias.xcas.nsg13_hv_nmos#bi": 0.0, "l1mp": 2.5}
+    operating = {"vbt": 0.86, "xbias.pb": 1.4, "xdac.sm": 0.48, "l1mp": 0.0}
+    assert selector.start_nodesets(final, operating) == {"vbt": 0.86, "xbias.pb": 1.4, "xdac.sm": 0.48, "l1mp": 2.5}
+    del operating["vbt"]
+    with pytest.raises(ValueError):
+        selector.start_nodesets(final, operating)
 
 
 def test_missing_start_state_fails():

@@ -141,3 +141,22 @@ def test_dead_d_line_fails(tmp_path):
     wave_file(tmp_path, moves)
     with pytest.raises(ValueError):
         report(tmp_path, STOP)
+
+
+def test_kick_after_the_read_starts_is_reported_apart(tmp_path):
+    from benches.blocks.cmlser_tb import d_holds, d_settle, settled_levels, window_starts
+    from benches import lanemeasure
+    wave_file(tmp_path, lines([20 * PS] * 4), tau=8 * PS)
+    time, waves = lanemeasure.read_wrdata(tmp_path / OUTPUT, probe_names())
+    starts = window_starts(time, waves, STOP / 2, STOP - UI)
+    diff = waves["dp1m"] - waves["dn1m"]
+    # 10% of the step for 6 ps, 5 ps into every window 2 (c(-2) of D1)
+    for start, j in starts:
+        if j == 2:
+            diff = np.where((time > start + 5 * PS) & (time < start + 11 * PS), diff + 0.06, diff)
+    levels = settled_levels(time, [(diff, d_holds(time, diff, starts, 1))])
+    figures = d_settle(time, diff, starts, 1, levels)
+    margin, error, kick = figures["c(-2)"]
+    assert margin * 1e12 == pytest.approx(125 - 20 - 8 * np.log(20), abs=1.0)
+    assert kick == pytest.approx(0.1, abs=0.02)
+    assert figures["c(-3)"][2] < 0.05

@@ -218,14 +218,14 @@ def settled_levels(time, lines):
     return levels
 
 
-def settled_since(time, signal, begin, centre, end, target, band):
-    """Moment from which signal stays within band of target up to centre, looked for from begin.
+def settled_since(time, signal, begin, start, end, target, band):
+    """Moment from which signal stays within band of target up to start, looked for from begin.
 
-    Out of band at centre, it is the first entry after centre, or end if there is none."""
+    Out of band at start, it is the first entry after start, or end if there is none."""
     inner = (time > begin) & (time < end)
-    t = np.union1d(np.r_[begin, centre, end], time[inner])
+    t = np.union1d(np.r_[begin, start, end], time[inner])
     error = np.abs(np.interp(t, time, signal) - target) - band
-    at = int(np.searchsorted(t, centre))
+    at = int(np.searchsorted(t, start))
     if error[at] <= 0:
         outside = np.flatnonzero(error[:at] > 0)
         if not outside.size:
@@ -256,26 +256,27 @@ def d_holds(time, diff, starts, line):
 
 
 def d_settle(time, diff, starts, line, levels):
-    """Margin (s) of a D line's settling to each read, smallest over its moves, and its residual.
+    """Settling margin (s) of a D line to each read, smallest over its holds, with the error left.
 
-    D l moves inside window l-1 and holds to the next window l-1. A hold is settled for a read
-    once it stays within SETTLE of its step around the final level of its value, judged at the
-    read window's centre. The margin is the read window's start less that moment, so it is
-    positive when the line settled before the read began."""
+    D l moves inside window l-1 and holds to the next window l-1. The margin is the read window's
+    start less the moment the line came within SETTLE of its step around the final level of its
+    value, so it is positive when the line settled before the read began. Each read also gives the
+    largest error over the first half of its window, where the selectors' hand-over kicks the line."""
     bounds = [t for t, _ in starts]
     holds = d_holds(time, diff, starts, line)
-    band = SETTLE * (levels[1] - levels[0])
-    margins = {}
+    step = levels[1] - levels[0]
+    figures = {}
     for tap, offset in READS.items():
-        worst = None
+        margin, residual, kick = None, 0.0, 0.0
         for n, begin, _, bit in holds:
             start, end = bounds[n + offset], bounds[n + offset + 1]
-            moment = settled_since(time, diff, begin, (start + end) / 2, end, levels[bit], band)
-            residual = abs(np.interp(start, time, diff) - levels[bit]) / (levels[1] - levels[0])
-            if worst is None or start - moment < worst[0]:
-                worst = (start - moment, residual)
-        margins[tap] = worst
-    return margins
+            moment = settled_since(time, diff, begin, start, end, levels[bit], SETTLE * step)
+            margin = start - moment if margin is None else min(margin, start - moment)
+            residual = max(residual, abs(np.interp(start, time, diff) - levels[bit]) / step)
+            half = (time >= start) & (time <= (start + end) / 2)
+            kick = max(kick, float(np.max(np.abs(diff[half] - levels[bit]), initial=0.0)) / step)
+        figures[tap] = (margin, residual, kick)
+    return figures
 
 
 def report(folder, stop):
@@ -304,19 +305,19 @@ def report(folder, stop):
         smallest[kind] = lanemeasure.line_margin(starts, UI, chosen)
         print(f"smallest {kind} line margin {smallest[kind].margin_ps:.1f} ps on {smallest[kind].line}")
 
-    print(f"D lines settled to {SETTLE:.0%} of their step, margin to the start of each read (ps) "
-          "and the error left there (% of the step)")
-    print("| line | " + " | ".join(f"{tap} margin | {tap} error" for tap in READS) + " |")
-    print("|---|" + "---|---|" * len(READS))
+    print(f"D lines settled to {SETTLE:.0%} of their step: margin to the start of each read (ps), the largest "
+          "error left there and the largest over the first half of the read window (% of the step)")
+    print("| line | " + " | ".join(f"{tap} margin | {tap} error | {tap} first half" for tap in READS) + " |")
+    print("|---|" + "---|---|---|" * len(READS))
     for tag in ("m", "l"):
         diffs = [waves[f"dp{line}{tag}"] - waves[f"dn{line}{tag}"] for line in range(4)]
         levels = settled_levels(time, [(diffs[line], d_holds(time, diffs[line], starts, line)) for line in range(4)])
         for line in range(4):
             name = f"D{line}{tag}"
             margins = d_settle(time, diffs[line], starts, line, levels)
-            print(f"| {name} | " + " | ".join(f"{margins[tap][0] * 1e12:.1f} | {margins[tap][1] * 100:.1f}"
-                                               for tap in READS) + " |")
-            for tap, (margin, _) in margins.items():
+            print(f"| {name} | " + " | ".join(f"{margins[tap][0] * 1e12:.1f} | {margins[tap][1] * 100:.1f} | "
+                                               f"{margins[tap][2] * 100:.1f}" for tap in READS) + " |")
+            for tap, (margin, *_) in margins.items():
                 if tap not in smallest or margin * 1e12 < smallest[tap].margin_ps:
                     smallest[tap] = lanemeasure.LineMargin(margin * 1e12, name)
     for tap in READS:

@@ -142,6 +142,7 @@ def data_line(name, line, events, start=False):
 
     The stage's input comes through select_c's load from a bench step. D carries three side
     selector inputs and the latch, L the c(1) selector input and selector_main's."""
+    tail = "vbts" if start else "vbt"
     high, low = "{vcc}", f"{{vcc-{SELECT_SWING}}}"
     windows = " ".join(f"wl{(line + step) % 4}" for step in (2, 3, 0, 1))
     lines = [
@@ -149,12 +150,12 @@ def data_line(name, line, events, start=False):
         f"vs{name}n s{name}n 0 pwl({source(step_points([(t, 1 - b) for t, b in events], low, high), start)})",
         f"xrs{name}p s{name}p m{name}p 0 rppd {SELECT_LOAD}",
         f"xrs{name}n s{name}n m{name}n 0 rppd {SELECT_LOAD}",
-        f"xretime{name} vccl 0 vbt m{name}p m{name}n {LINE_CLOCKS[line]} d{name}p d{name}n mux4_cml_retime",
+        f"xretime{name} vccl 0 {tail} m{name}p m{name}n {LINE_CLOCKS[line]} d{name}p d{name}n mux4_cml_retime",
     ]
-    lines += [f"xd{name}side{i} vcc 0 vbt d{name}p d{name}n side_input" for i in range(D_SIDE_INPUTS)]
+    lines += [f"xd{name}side{i} vcc 0 {tail} d{name}p d{name}n side_input" for i in range(D_SIDE_INPUTS)]
     lines += [
-        f"xlatch{name} vccl 0 vbt d{name}p d{name}n {windows} {name}p {name}n latch_cml",
-        f"x{name}side vcc 0 vbt {name}p {name}n side_input",
+        f"xlatch{name} vccl 0 {tail} d{name}p d{name}n {windows} {name}p {name}n latch_cml",
+        f"x{name}side vcc 0 {tail} {name}p {name}n side_input",
     ]
     return lines
 
@@ -179,6 +180,7 @@ def deck_text(header, netlist, start=False, nodesets=None):
     """The measured deck with its nodesets, or with start=True the start-up run that gives them."""
     data = streams()
     vectors = WINDOWS + OUTPUTS
+    tail = "vbts" if start else "vbt"
     lines = [
         "* selector bench: selector_main with the main tap as its load" + (", start-up run" if start else ""),
         f".include {header}",
@@ -198,6 +200,14 @@ def deck_text(header, netlist, start=False, nodesets=None):
         "xtiehi tiehi vdd 0 sg13g2_tiehi",
         "xtielo tielo vdd 0 sg13g2_tielo",
         "xbias vcc vdd 0 iref tielo vbt vbd bias",
+    ]
+    if start:
+        lines += [
+            "* The ramp would pump vbt through the tails' gate capacitance, so here the ramped blocks",
+            "* take their tail bias from a source set to the bias cell's vbt.",
+            "vvbts vbts 0 0.85",
+        ]
+    lines += [
         "",
         "* 4 GHz phases through 50 ohm, rising ck0p at the start of window 0",
     ]
@@ -210,7 +220,7 @@ def deck_text(header, netlist, start=False, nodesets=None):
     lines += [
         "",
         "* clock_buffer for the latch window clocks and the retiming clocks",
-        "xclock vccl 0 vbt ck0p ck0n ck90p ck90n c1gp c1gn w0 w1 w2 w3 kp0 kn0 kp90 kn90",
+        f"xclock vccl 0 {tail} ck0p ck0n ck90p ck90n c1gp c1gn w0 w1 w2 w3 kp0 kn0 kp90 kn90",
         "+ f1p0 f1n0 f2p0 f2n0 f1p1 f1n1 f2p1 f2n1 f1p2 f1n2 f2p2 f2n2 f1p3 f1n3 f2p3 f2n3 wl0 wl1 wl2 wl3 clock_buffer",
     ]
 
@@ -223,7 +233,7 @@ def deck_text(header, netlist, start=False, nodesets=None):
     inputs = " ".join(f"l{main_line(k)}{tag}{leg}" for tag in "ml" for k in range(4) for leg in "pn")
     lines += [
         "",
-        f"xdut vccl 0 vbt ck0p ck0n ck90p ck90n {inputs} moutp moutn loutp loutn selector_main",
+        f"xdut vccl 0 {tail} ck0p ck0n ck90p ck90n {inputs} moutp moutn loutp loutn selector_main",
         "",
         "* main tap with its tail DAC, pads and the channel's 100 ohm",
         "xtap vcc 0 moutp moutn loutp loutn padp padn tm tl tap_output nx=4",
@@ -239,6 +249,8 @@ def deck_text(header, netlist, start=False, nodesets=None):
             "set filetype=ascii",
             "op",
             f"write {START_OPERATING}",
+            "let bias = v(vbt)",
+            "alter vvbts dc = $&bias",
             f"tran 0.5p {START_STOP * 1e9:.4f}n {(START_STOP - 10e-12) * 1e9:.4f}n 2p",
             f"write {START_OUTPUT}",
             "quit",
@@ -283,14 +295,12 @@ def run_ngspice(folder, deck, output, log):
 def start_nodesets(final, operating):
     """Nodesets from the end of the start-up run, the bias and tail DAC from its operating point.
 
-    The ramp pumps vbt about 0.1 V through the tails' gate capacitance, and the bias cell's filter
-    holds it there for many ns. A nodeset that far off sent Newton into gmin stepping at slow,
-    and none at all for the bias did so at every corner. The bias carries no current of the
-    ramped blocks, so its operating point at the start is its final one."""
+    The bias carries no current of the ramped blocks, so its operating point at the start is its
+    final one, while the bias cell's filter would take many ns to settle after the ramp."""
     bias = ("vbt", "vbd", "iref", "xbias.", "xdac.")
     nodesets = {}
     for name, value in final.items():
-        if "#" in name:
+        if "#" in name or name == "vbts":
             continue
         if name.startswith(bias):
             if name not in operating:

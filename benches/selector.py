@@ -26,8 +26,9 @@ SYMBOLS = 40
 # even with gmin and source stepping. A first run starts them and selector_main unpowered on vccl,
 # ramps it with every source to its starting level, and hands its last node voltages to the
 # measured run as nodesets, from which that run finds its operating point at once.
+# The selector inputs' dividers settle about 1 ns after the ramp, so the run holds 2 ns more.
 RAMP = 1e-9
-START_STOP = RAMP + 100e-12
+START_STOP = RAMP + 2e-9
 CLOCK_START = sel_tb.CLOCK_START
 FIRST_EDGE = CLOCK_START + WARMUP * PERIOD
 STOP = FIRST_EDGE + (SYMBOLS // 4 + 1) * PERIOD

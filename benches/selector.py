@@ -25,7 +25,9 @@ SYMBOLS = 40
 # No operating point was found with clock_buffer, the retiming stages and the latches powered,
 # even with gmin and source stepping. A first run starts them and selector_main unpowered on vccl,
 # ramps it with every source to its starting level, and hands its last node voltages to the
-# measured run as nodesets, from which that run finds its operating point at once.
+# measured run as nodesets. From them the operating point comes at once at typical, slow_cold and
+# fast, but at slow (110 C) Newton still falls back to gmin stepping, which took longer than
+# signoff's 10 minutes on a loaded machine.
 # The selector inputs' dividers settle about 1 ns after the ramp, so the run holds 2 ns more.
 RAMP = 1e-9
 START_STOP = RAMP + 2e-9

@@ -16,8 +16,13 @@ steps: an operating point of bias, tail_dac, tap_output and output_network alone
 a short start-up run of the whole bench, from an operating point with only the bias cell and
 tail_dac powered (on a supply of their own), in which the CML cells' supply ramps with the clocks
 held; and the measured run, which finds its operating point from nodesets (the start-up run's last
-node voltages, the settled bias on the bias cell's and tail_dac's nodes). vbt and the tm and tl currents are checked
-against the settled bias over the measured periods.
+node voltages, the settled bias on the bias cell's and tail_dac's nodes). vbt and the tm and tl
+currents are checked against the settled bias over the measured periods.
+
+That operating point converged at once at typical (490 to 530 CPU s a corner), needed source
+stepping at fast (820 CPU s), and was not found at slow (gmin stepping, stopped after 10 CPU
+minutes) nor at slow_cold (every stepping failed): the 1 ns ramp pumps vbt 0.12 V up in the
+start-up state, so its nodesets disagree with the settled bias.
 
 The four bench phases are in exact quadrature, 0.4 V a leg, 25 ps edges, each through 50 ohm into
 clock_buffer and selector_main in parallel, as benches/lane.py drives the slice. The loads are those

@@ -7,7 +7,7 @@ only faults with a failing case. Every finding below changed the plan. No limit 
 
 A second reading of the plan later added S1 and S2. Both held for the plan as written.
 
-Rows whose covering test belongs to a part that is not built yet are open, and each stands in
+A row whose covering test belongs to a part that is not built yet is open, and stands in
 signoff/pending until that part lands.
 
 .. list-table::
@@ -25,28 +25,29 @@ signoff/pending until that part lands.
      - serious
      - Two-step trim: measure ρ at the outer symbol, then trim the inner symbol to
        λ = (1 + 2ρ)/(2 + ρ). Matched ladders on both pads, off in mission mode.
-     - rlm bench at every corner and with mismatch, a model test of λ(ρ). Open: trim_ladder,
-       trim_comparator and the rlm bench are not built.
+     - rlm bench (rlm_trimmed at every corner, rlm_trimmed_mismatch) and the logic bench's trim
+       cases at the slow and fast corners' loads.
    * - R2
      - The opposite-polarity pass keeps the ladder on Vn. Vp sits 229 mV below the tap and the
        whole trim range moves it 6 mV, so every good part times out.
      - serious
      - The second pass swaps the comparator inputs and the ladder side with the pad polarity
        and keeps the mean of the two flip codes.
-     - logic bench case in which both polarities flip, rlm bench. Open: not built.
+     - logic bench trim cases, in which both polarities flip, and the rlm bench.
    * - R3
      - With 2 mV comparator offset at 60% swing a part needing +7% flips at 12.8 and 17.2, the
        second search never flips, and a trimmable part is flagged.
      - serious
      - Zero the comparator offset first (both inputs on one tap), trim at full swing.
-     - logic bench cases at ±8% with offset and just beyond ±8%. Open: not built.
+     - logic bench cases trim_needs_plus_end_with_offset, trim_needs_minus_end_with_offset and
+       trim_untrimmable_mismatch.
    * - R4
      - An AC-coupled far end settles with τ = 10 µs, while 64 decisions take 0.51 µs, so a good
        part times out.
      - serious
      - A programmed settling wait of up to 4.2 τ after every change, and a time-out that
        counts time.
-     - logic bench case with an AC-coupled far end in the model. Open: not built.
+     - logic bench case trim_ac_coupled_far_end.
    * - R5
      - A latch opaque over windows ℓ-1 and ℓ reopens at the edge that closes the c(1) window,
        so c(1) sees the next symbol one clock-to-Q after its window.
@@ -65,14 +66,15 @@ signoff/pending until that part lands.
      - serious
      - The flip-flop of window k samples on the clk1g edge that closes it (k + 1 ns), and the
        flow constrains d[] against clk1g.
-     - mux4_cmos and the lane at slow and slow_cold. The flow's slack rows are open: the logic
-       is not built.
+     - mux4_cmos and the lane at slow and slow_cold. The flow's slack rows stay open until the
+       flow script is built.
    * - R8
      - A mis-rotated c(-1) selector cannot move com_db when the model places taps by equation.
      - serious
      - Each tap's pulse response comes from a short transistor transient of the driver as wired
        in tx_slice, at each corner.
-     - the mis-rotated c(-1) fault entry and a model test. Open: the model is not built.
+     - fault_c_m1_rotation on the c(-1) pulse decks, and the model test that a tap moved by 1 UI
+       changes COM.
    * - R9
      - With emitter followers the off output device sees VCE = 1.78 V at slow_cold, above the
        kit's 1.6 V.
@@ -83,13 +85,13 @@ signoff/pending until that part lands.
      - code_m1 = 63 wraps code(0) to 51 and draws 36 mA; trim codes 17 to 31 are undefined.
      - minor
      - Register writes saturate at each tap's range, and code(0) saturates.
-     - logic bench register case. Open: not built.
+     - logic bench case writes_saturate.
    * - R11
      - 10 dB return loss at 8 GHz allows 266 fF a side (248 fF at slow), leaving 48 fF after the
        pad and ESD.
      - minor
      - A 48 fF budget a side for devices, loads, ladder and wiring, or series peaking.
-     - rl bench (stretch row). Open: not built.
+     - rl bench (stretch row, missed at three corners, signoff/pending).
    * - R12
      - CI cost was understated at about 105 CPU minutes.
      - minor
@@ -104,14 +106,15 @@ signoff/pending until that part lands.
      - The block simulations take every tap's pulse on each of the four lines, with msb and lsb
        driven apart, and fail when the four differ in cursor position or beyond a small
        amplitude tolerance.
-     - Open: the model's block simulations are not built.
+     - The rows tap_line_cursor, tap_line_amplitude, tap_msb_lsb_low and tap_msb_lsb_high from
+       the model bench's pulse decks, and fault_c_m1_rotation.
    * - S2
      - The handshake accepts c(0) requests, but code(0) is always 50 less the other codes, so a
        c(0) step cannot be carried out and the partner gets no defined answer.
      - serious
      - A c(0) request changes no code and is answered at once, with at-maximum for an increment
        and at-minimum for a decrement. The logic bench tests both from a mid-range code.
-     - Open: the logic is not built.
+     - logic bench case main_tap_answer.
 
 The first transistor lane was then read cell by cell and run at typical and slow_cold. Its
 findings are L1 to L13.
@@ -212,3 +215,84 @@ findings are L1 to L13.
      - minor
      - The stage check of L8 serves that purpose.
      - As L8.
+
+A review of the corners and the drawn selector then ran the lane at slow_cold and at typical in
+the long preset, read its waveforms, and ran the selector configuration. Its findings are V1 to V9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Windows w0 and w2 lasted 60.0 ps and w1 and w3 65 ps, the main cursor was 8% low on odd
+       symbols, selector_main's windows led the side taps' by about 5 ps, and line_margin_ps did
+       not look at c(0)'s reads.
+     - serious
+     - The cause was the lane deck, which wrote ck90's delay with four digits and started it
+       2.5 ps early. Deck times are written to 0.01 ps. selector_main's lead is the schematic's
+       missing wiring, and its extraction sits within 0.9 ps.
+     - Lane rows window_min, window_max and main_window_skew at every corner, c(0)'s reads in
+       line_margin_ps, benches/blocks/win_tb.py, test_lane_deck.py.
+   * - V2
+     - At slow_cold in the short preset the pads' levels gave R_LM 0.83 at trim code 8, and no
+       row looked at level mismatch in the data path.
+     - serious
+     - The main tap's msb tail settled 9% low at the lane's data start. tail_dac has one code
+       pass for every 32 units and an msb reference at twice the lsb's current, so both tails
+       follow vbd together.
+     - Locked row rlm_data_path (lane.rlm_pads at every corner), benches/blocks/dac_settle_tb.py.
+   * - V3
+     - The selectors' window devices sit at VCE 0.39 to 0.47 V, least at 110 °C with vcc
+       2.625 V, which no locked corner covers, and the fT table held VCE 1.0 V only.
+     - serious
+     - fT table at VCE 0.5 V. The side selector's divider moved from 16% to 12%, after sel_tb's
+       side selector took 62.3 ps at slow_hot_high. The lane deck carries picosecond breakpoints
+       over the first clock edges, which the hot corners need.
+     - Selector bench (extracted), sel_tb and the lane, run once at hot_high and slow_hot_high
+       outside CI (doc/cells.md). The 0.7 V of VCE on both devices is not reached (doc/failures.md).
+   * - V4
+     - Ideal or light drivers under locked figures: PWL currents in the selector bench, 150 Ω
+       lines in the model's block decks, E-sources in the rlm bench, and D lines at about
+       437 Ω into 120 fF that settle after c(-3) starts to read them.
+     - serious
+     - The selector bench is fed by latch_cml cells from copies of mux4_cml's retiming stage,
+       clocked by clock_buffer. mux4_cml's retiming output runs 1.75 mA into 150 Ω. The model's
+       block decks and the rlm bench keep their stand-ins for now.
+     - selector.settle_ps at every corner, lane row d_line_settle, cmlser_tb. Open:
+       rlm_stimulus and the model's block decks (signoff/pending).
+   * - V5
+     - The loop is not closed at every corner: model_agreement is never measured in CI, slow
+       gives no COM, three rlm samples find no operating point, and the codes come from training
+       on stand-in pulses.
+     - serious
+     - The lane script is to run the block decks, training, trim and the whole lane in one run
+       a corner.
+     - Open: model_agreement, com_long, the tap_line rows at slow, rlm_trimmed_mismatch and
+       trained_codes in signoff/pending.
+   * - V6
+     - The plan's budget rows for clocks and latches were off, and no power bench measures the
+       energy.
+     - minor
+     - The plan carries the measured currents.
+     - Open: energy in signoff/pending.
+   * - V7
+     - The pending list and documents missed or misstated several items (margin against tap
+       count, CI time, trim_ladder at slow, stale R1 to R4).
+     - minor
+     - R1 to R4 name their covering runs. The other items are not mended yet.
+     - This table; the remaining items stay open.
+   * - V8
+     - COM's terms do not name the equations of IEEE Std 802.3 Annex 93A that they implement.
+     - minor
+     - Docstrings to name each equation and any departure.
+     - Open.
+   * - V9
+     - model/agreement.py imports the lane bench for the sent symbols.
+     - minor
+     - The PRBS13 symbol sequence to move into benches/stimulus.py.
+     - Open.

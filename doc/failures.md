@@ -507,3 +507,85 @@ apart) modelled from the kit's sheet resistance and extraction coefficients as 4
 (1.82 Ω at slow) and about 20 fF to substrate at each end gave 15.3 dB at typical, 12.2 dB at slow
 and 12.6 dB at slow_cold. The kit has no inductor model, the coil's effect on the eye was not
 simulated and no coil is drawn, so the design keeps no peaking and the stretch row stays unmet.
+
+## Window timing
+
+**Even and odd windows 5 ps apart in the lane.** The lane's windows w0 and w2 lasted 60.0 ps and
+w1 and w3 65 ps at typical and slow_cold, and the main cursor at the far end was 8% lower on odd
+symbols. We first suspected the loading of the ck0 and ck90 paths. The window testbench
+(benches/blocks/win_tb.py, clock_buffer and selector_main with every load of tx_slice) showed the
+followers of both paths within 0.03 ps of each other at every corner, and 62.3 to 62.8 ps windows
+from exact quadrature clocks. The cause was the lane deck: it wrote the ck90 delay with `%.4e`, and
+360.0625 ns came out as 3.6006e-07, so ck90 started 2.5 ps early. The deck now writes every time
+in picoseconds to 0.01 ps (test_lane_deck.py). With only that change the typical lane gave windows
+of 62.30 to 62.66 ps, main cursors of 43.57 to 43.89 mV on the four positions (41.1 to 44.4 mV
+before) and a far-end eye of 67.7 mV against 59.4 mV.
+
+**selector_main's windows lead on the schematic.** With no wiring, selector_main's own generator
+drives only its two selectors and leads the side taps' windows by 4.2 to 6.0 ps. On the extraction
+its window tracks (27 to 36 fF) bring it within 0.9 ps at every corner. 20 fF more on each of its
+window clocks moved them only 1.06 ps later at slow, and a drawn capacitor would open on the
+extraction the gap that it closed on the schematic, so nothing was changed. The lane's
+main_window_skew row is judged in signoff on the extraction, and standalone lane runs print about
+5 ps.
+
+**No operating point for the window testbench.** The loaded clock_buffer found none within three
+CPU minutes, so the testbench starts from uic with a 1 ns supply ramp. The lane's step control
+with the limiter started at the clocks' start stopped during the ramp, so the limiter runs from
+time zero there.
+
+## Level compression in the data path
+
+**Inner levels compressed at slow_cold in the short preset.** The lane at slow_cold, trim code 8,
+gave far-end levels of -121.3, -36.9, 30.3 and 115.9 mV with the interference removed by a linear
+fit, R_LM 0.834, and an lsb step 0.562 of the msb step. The main tap's pre-drivers were clean
+(302 and 296 mV), and the pads showed the same 0.561, so the loss lay between pre-drivers and pads.
+A static operating point of bias, every tail_dac at the short preset's codes, tap_output and
+output_network gave a tail ratio of exactly 0.5000 at slow_cold and typical, and a copy of the
+selector bench at code 41 and 60% swing gave 0.500 too. A transient of the static deck from the
+lane's 2 ns supply ramp then showed the msb tail 9.3% low and the lsb tail 2.2% low at 360 ns,
+where the lane starts its data. Each code group's gate was fed through one 0.5 µm pass nmos
+(about 35 kΩ at slow_cold), so the 2.6 pF of msb bit 5 settled with 89 ns against 50 ns for the
+lsb's bit 5, and the msb gate line carried twice the lsb line's gate capacitance from the same
+diode current.
+
+Three attempts, each read as the tail ratio at 360 ns from the ramp at slow_cold:
+1. One pass for every 32 segment units: 0.5010 (0.5045 at 300 ns).
+2. Also the msb reference at twice the current into twice the diode: the tails tracked, but the
+   static ratio fell to 0.4928, because the single 5 µm replica sat 40 mV above the 2.5 µm one.
+3. The replica as two copies of the lsb's 2.5 µm device: static ratio 0.5000, and 0.5000 to 0.5003
+   from 300 ns on at all four corners.
+
+The third went in. benches/blocks/dac_settle_tb.py reads the main tap's tails at the lane's data
+start, and the lane prints lane.rlm_pads. The standalone slow_cold lane then gave a far-end R_LM of
+0.986 and an eye of 59.6 mV (50.0 mV before).
+
+**rlm_pads read on a symbol edge.** The pads' levels were first sampled at the pads search's own
+phase (fewest errors, then the widest eye). The pads are error-free over about 0.8 UI, and the
+widest eye sits at either end of that span, where the levels are 20% short of their flat top: the
+typical lane read 0.991 on the schematic and 0.962 on the extraction from that choice alone. The
+fit now samples in the middle of the error-free span.
+
+## Hot, high supply
+
+**Side selector too slow at 110 °C and vcc 2.625 V.** sel_tb's side selector settled in 62.3 ps at
+slow_hot_high (ss, 110 °C, vcc 2.625 V) against 45.8 ps at slow, with its window devices at VCE
+0.44 V and its data devices at 0.55 V. The data bases follow the pin through a 16% divider while
+the window clocks sit one VBE below vcc, so the window VCE shrinks as vcc rises, and near 0.4 V the
+fT at 2.3 mA falls steeply (tables/npn13g2_ft_vce05.csv). The two VCEs add up to about two VBE less
+0.7 V, about 1.0 V at 110 °C, so both cannot reach 0.7 V inside the selector. The side selector's
+divider now sets 12% (0.53 and 0.47 V at slow_hot_high), which settles in 38.9 ps there and 40.4 ps
+at slow. selector_main keeps 16%, since it meets its limits (41.3 ps extracted at slow_hot_high)
+and its divider is drawn.
+
+**The lane stopped at the clocks' start at both hot corners.** At hot_high and slow_hot_high the
+lane stopped 7.5 ps after the clocks' start ("temperature limiting function received NaN", then
+"timestep too small" on the c(1) lsb output device). The first steps after the clocks' start
+reached 2.5 and 5 ps before the 50 GHz limiter took hold. A damped 200 GHz sine alone changed
+nothing. A breakpoint every picosecond over the first 400 ps of clocks, with the damped sine, ran
+both corners through, and the lane deck now carries both.
+
+**sel_tb finds no operating point at hot_high with the 12% divider.** Gmin and source stepping and
+the transient operating point failed on clock_buffer's phase follower, with raised step counts and
+with nodesets or initial conditions from the 16% run. This is not solved, and the lane covers
+hot_high instead, since it starts from a supply ramp.

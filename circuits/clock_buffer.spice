@@ -131,7 +131,7 @@ xcw_wl3 wl3 gnd cap_cmim w=4.47u l=4.47u
 
 * ---- end of window clock generator ----
 
-* retiming clocks, 0.3 mA then 0.4 mA (202 and 225 GHz fT)
+* retiming clocks, 0.3 mA then 0.4 mA (202 and 225 GHz fT in tables/npn13g2_ft.csv)
 * Both stages take U-level bases, so their emitters sit one VBE under vcc and the tails
 * hang below a 0.65 V rppd. The second stage holds kp about 10 ps behind the window
 * clocks, so that D, launched on kp, moves near the middle of its window.
@@ -174,11 +174,11 @@ xcw_kn90 kn90 gnd cap_cmim w=5.15u l=5.15u
 * framing selects
 * c1g is sampled on phase 1 first. Its edges come 100 to 300 ps after those of ck0p, which
 * is clear of the phase 1 edges at 62.5 and 312.5 ps, while phase 3 (187.5 ps) would
-* sample in the middle of that range. 0.2 mA (156 GHz fT) is enough at 1 GHz.
+* sample in the middle of that range. 0.2 mA (150 GHz fT at VCE 0.5 V) is enough at 1 GHz.
 xframe vcc gnd vbt c1gp c1gn kp90 kn90 sp sn clock_buffer_flop wt=2u rw=0.5u rl=2.4u
 
 * line 0 on phase 3, then a chain on phases 0, 1 and 2
-* 0.5 mA (248 GHz fT) chain flops settle well inside the 62.5 ps from one phase to the next
+* 0.5 mA (236 GHz fT at VCE 0.5 V) chain flops settle well inside the 62.5 ps from one phase to the next
 xf1l0 vcc gnd vbt sp sn kn90 kp90 g1p0 g1n0 clock_buffer_flop wt=5u rw=1u rl=1.7u
 xf1l1 vcc gnd vbt g1p0 g1n0 kp0 kn0 g1p1 g1n1 clock_buffer_flop wt=5u rw=1u rl=1.7u
 xf1l2 vcc gnd vbt g1p1 g1n1 kp90 kn90 g1p2 g1n2 clock_buffer_flop wt=5u rw=1u rl=1.7u

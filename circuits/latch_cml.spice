@@ -3,7 +3,7 @@
 .subckt latch_cml vcc gnd vbt dp dn wt wa wb wc qp qn
 
 * tracking pair
-* 2 mA on Nx=1, near peak fT in tables/npn13g2_ft.csv
+* 2 mA on Nx=1, the 309 GHz peak in tables/npn13g2_ft_vce05.csv, since the pair runs near VCE 0.6 V
 xtp qn dp et gnd npn13G2 Nx=1
 xtn qp dn et gnd npn13G2 Nx=1
 

@@ -37,10 +37,10 @@ xmt tail vbt gnd gnd sg13_lv_nmos w={wt} l=0.5u ng=1 as={wt*0.34e-6} ad={wt*0.34
 * retiming flip-flop on the rising edge of ckp - ckn, with the D line's wire
 .subckt mux4_cml_retime vcc gnd vbt dp dn ckp ckn qp qn
 
-* master, 0.3 mA (202 GHz fT in tables/npn13g2_ft.csv)
+* master, 0.3 mA (188 GHz fT in tables/npn13g2_ft_vce05.csv, as its upper pairs run near VCE 0.5 V)
 xmaster vcc gnd vbt dp dn ckn ckp mp mn mux4_cml_latch wt=3u rw=1u rl=3.3u
 
-* slave, 1.75 mA (338 GHz fT) into 150 ohm for the same 0.26 V
+* slave, 1.75 mA (308 GHz fT at VCE 0.5 V) into 150 ohm for the same 0.26 V
 * D carries three selector inputs with their speed-up dividers, a latch and wire. From 437 ohm
 * and 0.6 mA it took 70 ps from 10 to 90%, and c(-3) read it 50 ps before it was within 5%.
 xslave vcc gnd vbt mp mn ckp ckn qp qn mux4_cml_latch wt=17.5u rw=4u rl=2.04u
@@ -55,13 +55,14 @@ xcw_outn qn gnd cap_cmim w=4.45u l=4.45u
 * All 32 inputs change at one instant, while the four lines read them on clocks 62.5 ps
 * apart, so a plain tree would leave about 20 ps for the whole set. Each line takes its own
 * copy of the frame instead, at least 240 ps from any input change, and the tree reads only
-* the copies. 0.1 mA (97 GHz fT in tables/npn13g2_ft.csv) is plenty at 1 GHz.
+* the copies. 0.1 mA (94 GHz fT in tables/npn13g2_ft_vce05.csv,
+* where the data and hold pairs run) is plenty at 1 GHz.
 xcap0 vcc gnd vbt i0p i0n f2p f2n c0p c0n mux4_cml_flop wt=1u rw=0.5u rl=5.1u wo=1u rwo=0.5u rlo=5.1u
 xcap1 vcc gnd vbt i1p i1n f2p f2n c1p c1n mux4_cml_flop wt=1u rw=0.5u rl=5.1u wo=1u rwo=0.5u rlo=5.1u
 xcap2 vcc gnd vbt i2p i2n f2p f2n c2p c2n mux4_cml_flop wt=1u rw=0.5u rl=5.1u wo=1u rwo=0.5u rlo=5.1u
 xcap3 vcc gnd vbt i3p i3n f2p f2n c3p c3n mux4_cml_flop wt=1u rw=0.5u rl=5.1u wo=1u rwo=0.5u rlo=5.1u
 
-* select tree, 0.2 and 0.3 mA (156 and 202 GHz fT)
+* select tree, 0.2 and 0.3 mA (150 and 188 GHz fT at VCE 0.5 V)
 * (f1, f2) steps through 11, 01, 00, 10 on the line's clock edges, which picks i0, i1, i2, i3.
 * One select changes at each edge. The copies change just after the edge that reads i3,
 * early in the slot that reads the new i0.

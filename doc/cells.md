@@ -168,7 +168,7 @@ vcc 2.625 V, typical passives) and slow_hot_high (ss with res, cap and hbt wcs a
 same temperature and supplies). benches/corner_header.py takes them by name, so
 `python3 benches/selector.py --corner hot_high` and `python3 benches/lane.py --corner hot_high` set
 up there, and `python3 benches/blocks/crossed.py CORNER RUN` writes their header for a block
-testbench. The lane deck as it stands stops at the clocks' start at both corners (below).
+testbench.
 
 At VCE 0.5 V the npn13G2 fT at the selectors' 2.3 mA is 294 GHz at 25 °C and 219 GHz at 110 °C,
 against 350 and 301 GHz at 1.0 V (tables/npn13g2_ft_vce05.csv and tables/npn13g2_ft.csv). Above
@@ -236,3 +236,12 @@ the 12% divider. A lane deck cost 1218 to 1341 CPU seconds. selector_main's sett
 corners with the new dividers on its input lines, from the same extraction, is 21.3 ps at typical,
 46.3 ps at slow, 22.6 ps at slow_cold and 16.0 ps at fast, against 21.3, 46.2, 22.6 and 16.0 ps
 before.
+
+The lane deck now carries the damped 200 GHz sine and the picosecond breakpoints over the first
+400 ps of clocks itself. Run as committed at hot_high (`python3 benches/lane.py --corner hot_high`,
+schematic selector, the new tail_dac and the 12% divider, but mux4_cml's retiming output as it was
+before its 1.75 mA slave), it gave 0 errors in 128 symbols, a far-end eye of 66.2 mV and 0.551 UI,
+windows of 62.41 to 62.55 ps, a line margin of 22.7 ps, rlm_pads 0.967 at trim code 8 and a largest
+output VCE of 1.170 V, for 1395 CPU seconds of deck. slow_hot_high was not run with the committed
+deck.
+

@@ -242,6 +242,17 @@ The lane deck now carries the damped 200 GHz sine and the picosecond breakpoints
 schematic selector, the new tail_dac and the 12% divider, but mux4_cml's retiming output as it was
 before its 1.75 mA slave), it gave 0 errors in 128 symbols, a far-end eye of 66.2 mV and 0.551 UI,
 windows of 62.41 to 62.55 ps, a line margin of 22.7 ps, rlm_pads 0.967 at trim code 8 and a largest
-output VCE of 1.170 V, for 1395 CPU seconds of deck. slow_hot_high was not run with the committed
-deck.
+output VCE of 1.170 V, for 1395 CPU seconds of deck. With mux4_cml's new retiming output as well,
+the committed deck gave the figures below.
+
+| Lane, committed deck | hot_high | slow_hot_high |
+|---|---|---|
+| symbol errors | 0 in 128 | 0 in 128 |
+| far-end eye | 66.1 mV, 0.550 UI | 66.8 mV, 0.558 UI |
+| line margin | 22.9 ps | 27.4 ps |
+| D-line settling margin at the c(-3) and c(-2) reads | 10.6 ps | 1.2 ps |
+| windows w0 to w3 | 62.41 to 62.55 ps | 62.42 to 62.57 ps |
+| rlm_pads at trim code 8 | 0.966 | 0.967 |
+| largest output VCE | 1.170 V | 1.221 V |
+| lane deck CPU | 1162 s | 1153 s |
 

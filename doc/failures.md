@@ -589,3 +589,41 @@ both corners through, and the lane deck now carries both.
 the transient operating point failed on clock_buffer's phase follower, with raised step counts and
 with nodesets or initial conditions from the 16% run. This is not solved, and the lane covers
 hot_high instead, since it starts from a supply ramp.
+
+## D lines and the selector bench's drivers
+
+**D lines settled after c(-3) began to read them.** mux4_cml's retiming slave drove each D line
+from 0.6 mA into 437 Ω, into three selector inputs with their speed-up dividers, a latch and wire.
+In cmlser_tb at typical the line took 70 ps from 10 to 90%, moved 37 ps into window ℓ-1 and came
+within 5% of its step 53 ps after c(-3) had begun to read it, with 23% of the step still missing at
+the read's start. The lane at typical read -59 ps for the same margin (lane.d_settle_margin_ps) and
+-96 ps at slow_cold. The slave now runs 1.75 mA into 150 Ω for the same 0.26 V. cmlser_tb then gave
++13.6 ps at typical, +3.6 ps at slow, +6.3 ps at slow_cold and +22.3 ps at fast, and the lane
++12.2, +0.1, +3.9 and +21.2 ps (standalone). mux4_cml draws 4.21 mA instead of 2.75 mA at typical.
+The selectors' window hand-over kicks each D line by about 5% of its step early in c(-2)'s window,
+with either driver.
+
+**The settling margin first counted the reads' own kick.** Measured as the last time a D line left
+the 5% band before its value's hold ended, the typical lane read -89 ps, because the kick at the
+start of the c(-2) read took every line out of the band for about 20 ps. Each read is now judged at
+its own start, as the selector bench judges its outputs.
+
+**No operating point with real latches in the selector bench.** With clock_buffer, eight copies of
+mux4_cml's retiming stage and eight latch_cml cells feeding selector_main, gmin and source stepping
+and the transient operating point all failed, with the bias cell or a diode reference, rshunt,
+KLU, raised iteration limits, or the clocks started from a defined phase. A start-up run that ramps
+the clocked blocks on their own supply and hands its last node voltages to the measured run as
+nodesets made the operating point converge at once at typical, slow_cold and fast. Starting the
+measured run straight from the ramp instead left vbt pumped up through the tails' gate capacitance
+(latch outputs at 0.45 V instead of 0.29 V), and leaving the bias nodes out of the nodesets sent
+every corner into gmin stepping. At slow (110 °C) the nodesets were not enough: dynamic and true
+gmin stepping failed and source stepping ran past signoff's 10-minute limit.
+
+**No operating point for the window testbench with the real bias.** Replacing the window
+testbench's ideal vbt buffer and tail sources with the bias cell and tail_dac, a start with uic and
+initial conditions dragged vbt from 0.86 to 0.15 V at once, because the tails' internal gate nodes
+start at 0 V. A bias-only operating point, a start-up run with the CML supply ramping, and
+nodesets converged at typical, needed source stepping at fast, and failed at slow and slow_cold.
+With the real bias at fast, w0 lengthened to 63.3 ps and w3 shortened to 61.9 ps in every measured
+period. The cause was not found. The whole lane with the same bias cell gave 62.19 to 62.64 ps at
+fast.

@@ -23,26 +23,37 @@ PERIOD = sel_tb.PERIOD
 WARMUP = 8
 SYMBOLS = 40
 # No operating point was found with clock_buffer, the retiming stages and the latches powered,
-# even with gmin and source stepping. A first run starts them and selector_main unpowered on vccl,
-# ramps it with every source to its starting level, and hands its last node voltages to the
-# measured run as nodesets. From them the operating point comes at once at typical, slow_cold and
-# fast, but at slow (110 C) Newton still falls back to gmin stepping, which took longer than
-# signoff's 10 minutes on a loaded machine.
-# The selector inputs' dividers settle about 1 ns after the ramp, so the run holds 2 ns more.
+# and at slow (110 C) even one from nodesets needed gmin stepping past signoff's 10 minutes. The
+# run's operating point has vccl at 0 V, with only the bias, the tail DAC and the main tap powered.
+# vccl then ramps with every source to its starting level, and the run holds while the bias
+# cell's filter (2.2 kohm, 2.4 pF and the tail gates, tau 5 to 9 ns) brings vbt back from the
+# ramp's kick through the tails' gates.
 RAMP = 1e-9
-START_STOP = RAMP + 2e-9
-CLOCK_START = sel_tb.CLOCK_START
+HOLD = 50e-9
+# The first clock and data edges come 90 to 160 ps after SHIFT, the end of the hold.
+SHIFT = RAMP + HOLD
+CLOCK_START = SHIFT + sel_tb.CLOCK_START
 FIRST_EDGE = CLOCK_START + WARMUP * PERIOD
 STOP = FIRST_EDGE + (SYMBOLS // 4 + 1) * PERIOD
+# vbt at the clocks' start, within this fraction of its operating point
+VBT_TOLERANCE = 0.01
+# step ceiling while nothing switches
+HOLD_TMAX = 0.5e-9
+# Two 1 pF capacitors on their own sines in quadrature bound the steps from the clocks' start to
+# about 2 ps; the bench ran at a 2 ps ceiling before.
+STEP_LIMIT_HZ = 70e9
+# picosecond breakpoints over the first clocks, with the damped 200 GHz sine
+BREAKPOINTS = 400
+# At slow, steps under the 0.5 ns ceiling during the ramp ended in 'Timestep too small' on a
+# clock_buffer transistor 265 ps in. Breakpoints every 2 ps hold the steps to the ceiling the
+# start-up run had, over the ramp and the half nanosecond after it.
+RAMP_BREAK = 2e-12
+RAMP_BREAK_SPAN = RAMP + 0.5e-9
 SETTLE = 0.05
 
 DECK = "selector.sp"
 OUTPUT = "selector.dat"
 LOG = "selector.log"
-START_DECK = "start.sp"
-START_OUTPUT = "start.raw"
-START_OPERATING = "start_op.raw"
-START_LOG = "start.log"
 
 # select_c of mux4_cml as the retiming stage's source: its 0.3 V step behind its own load
 SELECT_LOAD = "w=1u l=3.3u"
@@ -94,11 +105,17 @@ def retime_input(symbols, k):
     return events
 
 
-def source(points, start):
-    """PWL text from (time, level) points, or in the start-up run a ramp from 0 V to the first level."""
-    if start:
-        points = [(0.0, "0"), (RAMP, points[0][1])]
-    return " ".join(f"{t * 1e12:.2f}p {v}" for t, v in points)
+def spice_time(seconds):
+    """A deck time in picoseconds to 0.01 ps; %.4e would lose picoseconds at 50 ns."""
+    return f"{seconds * 1e12:.2f}p"
+
+
+def source(points):
+    """PWL text from (time, level) points, ramping from 0 V to the first level with vccl."""
+    if any(t < SHIFT for t, _ in points[1:]):
+        raise ValueError("a source moves before the end of the hold")
+    points = [(0.0, "0"), (RAMP, points[0][1])] + list(points[1:])
+    return " ".join(f"{spice_time(t)} {v}" for t, v in points)
 
 
 def step_points(events, low, high, edge=sel_tb.EDGE):
@@ -111,8 +128,9 @@ def step_points(events, low, high, edge=sel_tb.EDGE):
     return points + [(STOP, points[-1][1])]
 
 
-def clock(name, rise, invert, start=False):
-    """One 4 GHz leg through 50 ohm, from the middle level, rising (falling if inverted) at rise."""
+def clock(name, rise):
+    """One 4 GHz leg through 50 ohm, from the middle level, rising at rise (falling if named n)."""
+    invert = name.endswith("n")
     low, high = ("{vcc}", "{vcc-0.4}") if invert else ("{vcc-0.4}", "{vcc}")
     first = rise - PERIOD / 2
     points = [(0.0, "{vcc-0.2}"), (first - sel_tb.CLOCK_EDGE / 2, "{vcc-0.2}")]
@@ -123,10 +141,10 @@ def clock(name, rise, invert, start=False):
         points += [(time - sel_tb.CLOCK_EDGE / 2, level), (time + sel_tb.CLOCK_EDGE / 2, after)]
         level = after
         time += PERIOD / 2
-    return [f"vc{name} {name}s 0 pwl({source(points, start)})", f"rc{name} {name}s {name} 50"]
+    return [f"vc{name} {name}s 0 pwl({source(points)})", f"rc{name} {name}s {name} 50"]
 
 
-def framing_clock(start=False):
+def framing_clock():
     """1 GHz pair from its level shifter through 150 ohm, 30 ps edges, rising 200 ps after ck0p."""
     lines = []
     for leg, invert in (("c1gp", False), ("c1gn", True)):
@@ -136,29 +154,28 @@ def framing_clock(start=False):
             events.append((time, 1 - events[-1][1]))
             time += 500e-12
         points = step_points(events, "{vcc-0.3}", "{vcc}", 30e-12)
-        lines += [f"v{leg} {leg}s 0 pwl({source(points, start)})", f"r{leg} {leg}s {leg} 150"]
+        lines += [f"v{leg} {leg}s 0 pwl({source(points)})", f"r{leg} {leg}s {leg} 150"]
     return lines
 
 
-def data_line(name, line, events, start=False):
+def data_line(name, line, events):
     """One line of mux4_cml's retiming stage onwards, to the latch output and its loads.
 
     The stage's input comes through select_c's load from a bench step. D carries three side
     selector inputs and the latch, L the c(1) selector input and selector_main's."""
-    tail = "vbts" if start else "vbt"
     high, low = "{vcc}", f"{{vcc-{SELECT_SWING}}}"
     windows = " ".join(f"wl{(line + step) % 4}" for step in (2, 3, 0, 1))
     lines = [
-        f"vs{name}p s{name}p 0 pwl({source(step_points(events, low, high), start)})",
-        f"vs{name}n s{name}n 0 pwl({source(step_points([(t, 1 - b) for t, b in events], low, high), start)})",
+        f"vs{name}p s{name}p 0 pwl({source(step_points(events, low, high))})",
+        f"vs{name}n s{name}n 0 pwl({source(step_points([(t, 1 - b) for t, b in events], low, high))})",
         f"xrs{name}p s{name}p m{name}p 0 rppd {SELECT_LOAD}",
         f"xrs{name}n s{name}n m{name}n 0 rppd {SELECT_LOAD}",
-        f"xretime{name} vccl 0 {tail} m{name}p m{name}n {LINE_CLOCKS[line]} d{name}p d{name}n mux4_cml_retime",
+        f"xretime{name} vccl 0 vbt m{name}p m{name}n {LINE_CLOCKS[line]} d{name}p d{name}n mux4_cml_retime",
     ]
-    lines += [f"xd{name}side{i} vcc 0 {tail} d{name}p d{name}n side_input" for i in range(D_SIDE_INPUTS)]
+    lines += [f"xd{name}side{i} vcc 0 vbt d{name}p d{name}n side_input" for i in range(D_SIDE_INPUTS)]
     lines += [
-        f"xlatch{name} vccl 0 {tail} d{name}p d{name}n {windows} {name}p {name}n latch_cml",
-        f"x{name}side vcc 0 {tail} {name}p {name}n side_input",
+        f"xlatch{name} vccl 0 vbt d{name}p d{name}n {windows} {name}p {name}n latch_cml",
+        f"x{name}side vcc 0 vbt {name}p {name}n side_input",
     ]
     return lines
 
@@ -179,13 +196,35 @@ def code_pins(code, bits):
     return " ".join("tiehi" if code >> bit & 1 else "tielo" for bit in range(bits))
 
 
-def deck_text(header, netlist, start=False, nodesets=None):
-    """The measured deck with its nodesets, or with start=True the start-up run that gives them."""
+def step_limiters():
+    """Sources and capacitors connected to nothing else, which only bound the time steps."""
+    ramp = " ".join(f"{spice_time(k * RAMP_BREAK)} {k % 2}m" for k in range(round(RAMP_BREAK_SPAN / RAMP_BREAK) + 1))
+    start = spice_time(SHIFT)
+    breaks = " ".join(f"{spice_time(SHIFT + k * 1e-12)} {k % 2}m" for k in range(BREAKPOINTS))
+    return [
+        "* breakpoints over the ramp, connected to nothing else",
+        f"vbreakr brkr 0 pwl({ramp})",
+        "rbreakr brkr 0 1k",
+        "* step limiters from the clocks' start, connected to nothing else",
+        f"vlimit limit 0 sin(0 1 {STEP_LIMIT_HZ:g} {start})",
+        "climit limit 0 1p",
+        f"vlimitq limitq 0 sin(0 1 {STEP_LIMIT_HZ:g} {start} 0 90)",
+        "climitq limitq 0 1p",
+        "* The lane at 110 C took steps of 5 ps into the first clock edges and VBIC returned NaN",
+        "* without a damped 200 GHz sine and a breakpoint every picosecond over the first 400 ps.",
+        f"vlimitd limitd 0 sin(0 1 200e9 {start} 5e9)",
+        "climitd limitd 0 1p",
+        f"vbreak brk 0 pwl({breaks})",
+        "rbreak brk 0 1k",
+    ]
+
+
+def deck_text(header, netlist):
+    """One transient: operating point with vccl at 0 V, ramp, hold, then clocks and data."""
     data = streams()
-    vectors = WINDOWS + OUTPUTS
-    tail = "vbts" if start else "vbt"
+    vectors = WINDOWS + OUTPUTS + ["vbt"]
     lines = [
-        "* selector bench: selector_main with the main tap as its load" + (", start-up run" if start else ""),
+        "* selector bench: selector_main with the main tap as its load",
         f".include {header}",
         f".include {netlist}",
     ]
@@ -195,7 +234,7 @@ def deck_text(header, netlist, start=False, nodesets=None):
         "",
         "vvcc vcc 0 {vcc}",
         "vvdd vdd 0 {vdd}",
-        f"vvccl vccl 0 pwl(0 0 {RAMP * 1e9:g}n {{vcc}})" if start else "vvccl vccl 0 {vcc}",
+        f"vvccl vccl 0 pwl(0 0 {spice_time(RAMP)} {{vcc}})",
         "",
         "* tail bias, 100 uA reference",
         "iref vcc iref 100u",
@@ -203,27 +242,19 @@ def deck_text(header, netlist, start=False, nodesets=None):
         "xtiehi tiehi vdd 0 sg13g2_tiehi",
         "xtielo tielo vdd 0 sg13g2_tielo",
         "xbias vcc vdd 0 iref tielo vbt vbd bias",
-    ]
-    if start:
-        lines += [
-            "* The ramp would pump vbt through the tails' gate capacitance, so here the ramped blocks",
-            "* take their tail bias from a source set to the bias cell's vbt.",
-            "vvbts vbts 0 0.85",
-        ]
-    lines += [
         "",
         "* 4 GHz phases through 50 ohm, rising ck0p at the start of window 0",
     ]
-    lines += clock("ck0p", CLOCK_START, False, start)
-    lines += clock("ck0n", CLOCK_START, True, start)
-    lines += clock("ck90p", CLOCK_START + UI, False, start)
-    lines += clock("ck90n", CLOCK_START + UI, True, start)
+    lines += clock("ck0p", CLOCK_START)
+    lines += clock("ck0n", CLOCK_START)
+    lines += clock("ck90p", CLOCK_START + UI)
+    lines += clock("ck90n", CLOCK_START + UI)
     lines += ["", "* 1 GHz framing clock from its level shifter"]
-    lines += framing_clock(start)
+    lines += framing_clock()
     lines += [
         "",
         "* clock_buffer for the latch window clocks and the retiming clocks",
-        f"xclock vccl 0 {tail} ck0p ck0n ck90p ck90n c1gp c1gn w0 w1 w2 w3 kp0 kn0 kp90 kn90",
+        "xclock vccl 0 vbt ck0p ck0n ck90p ck90n c1gp c1gn w0 w1 w2 w3 kp0 kn0 kp90 kn90",
         "+ f1p0 f1n0 f2p0 f2n0 f1p1 f1n1 f2p1 f2n1 f1p2 f1n2 f2p2 f2n2 f1p3 f1n3 f2p3 f2n3 wl0 wl1 wl2 wl3 clock_buffer",
     ]
 
@@ -231,12 +262,12 @@ def deck_text(header, netlist, start=False, nodesets=None):
     for bit, tag in (("msb", "m"), ("lsb", "l")):
         for k in range(4):
             line = main_line(k)
-            lines += data_line(f"l{line}{tag}", line, retime_input(data[bit], k), start)
+            lines += data_line(f"l{line}{tag}", line, retime_input(data[bit], k))
 
     inputs = " ".join(f"l{main_line(k)}{tag}{leg}" for tag in "ml" for k in range(4) for leg in "pn")
     lines += [
         "",
-        f"xdut vccl 0 {tail} ck0p ck0n ck90p ck90n {inputs} moutp moutn loutp loutn selector_main",
+        f"xdut vccl 0 vbt ck0p ck0n ck90p ck90n {inputs} moutp moutn loutp loutn selector_main",
         "",
         "* main tap with its tail DAC, pads and the channel's 100 ohm",
         "xtap vcc 0 moutp moutn loutp loutn padp padn tm tl tap_output nx=4",
@@ -244,37 +275,17 @@ def deck_text(header, netlist, start=False, nodesets=None):
         "xpads vcc 0 padp padn output_network",
         "rfar padp padn 100",
         "",
-        SIDE_INPUT,
     ]
-    if start:
-        lines += [
-            ".control",
-            "set filetype=ascii",
-            "op",
-            f"write {START_OPERATING}",
-            "let bias = v(vbt)",
-            "alter vvbts dc = $&bias",
-            f"tran 0.5p {START_STOP * 1e9:.4f}n {(START_STOP - 10e-12) * 1e9:.4f}n 2p",
-            f"write {START_OUTPUT}",
-            "quit",
-            ".endc",
-            ".end",
-        ]
-        return "\n".join(lines) + "\n"
-
-    if not nodesets:
-        raise ValueError("the measured run needs the nodesets of the start-up run")
-    names = sorted(nodesets)
-    for i in range(0, len(names), 8):
-        lines.append(".nodeset " + " ".join(f"v({name})={nodesets[name]:.6g}" for name in names[i:i + 8]))
+    lines += step_limiters()
     lines += [
-        "* Against a 1 ps step limit, 2 ps moved the figure by less than 0.1 ps on the extracted netlist",
-        "* at typical and by up to 0.5 ps on the schematic, for about 40% less CPU time.",
+        "",
+        SIDE_INPUT,
         ".control",
         f"save {' '.join(vectors)}",
-        f"tran 0.5p {STOP * 1e9:.4f}n 0 2p",
+        f"tran 0.5p {spice_time(STOP)} 0 {spice_time(HOLD_TMAX)}",
         "set wr_vecnames",
-        "option numdgt=7",
+        "* steps under a picosecond at 50 ns need more than six digits to keep time rising",
+        "set numdgt=12",
         f"wrdata {OUTPUT} {' '.join(f'v({v})' for v in vectors)}",
         "quit",
         ".endc",
@@ -295,58 +306,22 @@ def run_ngspice(folder, deck, output, log):
         sys.exit(f"selector: ngspice wrote no {output}, see {log}")
 
 
-def start_nodesets(final, operating):
-    """Nodesets from the end of the start-up run, the bias and tail DAC from its operating point.
-
-    The bias carries no current of the ramped blocks, so its operating point at the start is its
-    final one, while the bias cell's filter would take many ns to settle after the ramp."""
-    bias = ("vbt", "vbd", "iref", "xbias.", "xdac.")
-    nodesets = {}
-    for name, value in final.items():
-        if "#" in name or name == "vbts":
-            continue
-        if name.startswith(bias):
-            if name not in operating:
-                raise ValueError(f"{name} missing from the start-up operating point")
-            value = operating[name]
-        nodesets[name] = value
-    return nodesets
-
-
-def final_voltages(path):
-    """Node voltages at the last point of an ASCII raw file, keyed by node name."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path}: no such file")
-    lines = path.read_text().splitlines()
-    try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        first = lines.index("Variables:") + 1
-        variables = [lines[first + i].split() for i in range(count)]
-        values = [line.split() for line in lines[lines.index("Values:") + 1:] if line.strip()]
-    except (StopIteration, ValueError, IndexError) as error:
-        raise ValueError(f"{path}: not an ASCII raw file ({error})") from None
-    if len(values) < count or len(values) % count:
-        raise ValueError(f"{path}: {len(values)} value lines for {count} variables")
-    last = values[-count:]
-    try:
-        numbers = [float(last[0][1])] + [float(fields[0]) for fields in last[1:]]
-    except (ValueError, IndexError):
-        raise ValueError(f"{path}: garbled last point") from None
-    voltages = {}
-    for (_, name, kind), value in zip(variables, numbers):
-        if kind == "voltage" and name.startswith("v(") and name.endswith(")"):
-            voltages[name[2:-1]] = value
-    if not voltages:
-        raise ValueError(f"{path}: no node voltages")
-    return voltages
+def bias_recovery(time, vbt):
+    """vbt at the run's operating point (time 0) and at the clocks' start, and their relative gap."""
+    if time[0] != 0.0 or time[-1] < SHIFT:
+        raise ValueError("the run holds neither its operating point nor the clocks' start")
+    start = float(vbt[0])
+    at_clocks = float(np.interp(SHIFT, time, vbt))
+    if not start > 0:
+        raise ValueError(f"vbt is {start:.4f} V at the operating point")
+    return start, at_clocks, abs(at_clocks - start) / start
 
 
 # Measurement
 
-def read_waves(path):
-    """Window clocks and outputs of a run, keyed v(name), with time; any defect raises ValueError."""
-    time, waves = lanemeasure.read_wrdata(path, WINDOWS + OUTPUTS)
+def read_waves(path, names=WINDOWS + OUTPUTS):
+    """Saved nodes of a run, keyed v(name), with time; any defect raises ValueError."""
+    time, waves = lanemeasure.read_wrdata(path, names)
     if len(time) < 2 or time[-1] <= time[0]:
         raise ValueError(f"{path}: no time span")
     wave = {f"v({name})": values for name, values in waves.items()}
@@ -444,25 +419,28 @@ def main():
 
     folder, header, netlist, _, _ = corner_header.bench_setup("selector", args.corner, ["selector_main"])
 
-    (folder / START_DECK).write_text(deck_text(header, netlist, start=True))
-    run_ngspice(folder, START_DECK, START_OUTPUT, START_LOG)
-    try:
-        nodesets = start_nodesets(final_voltages(folder / START_OUTPUT), final_voltages(folder / START_OPERATING))
-    except ValueError as error:
-        sys.exit(f"selector: no start-up state, {error}")
-
-    (folder / DECK).write_text(deck_text(header, netlist, nodesets=nodesets))
+    (folder / DECK).write_text(deck_text(header, netlist))
     run_ngspice(folder, DECK, OUTPUT, LOG)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"# ngspice {cpu.ru_utime + cpu.ru_stime:.0f} CPU s", file=sys.stderr)
     try:
-        results = measure(read_waves(folder / OUTPUT), streams())
+        wave = read_waves(folder / OUTPUT, WINDOWS + OUTPUTS + ["vbt"])
+        operating, at_clocks, gap = bias_recovery(wave["time"], wave["v(vbt)"])
+    except ValueError as error:
+        sys.exit(f"selector: no vbt check, {error}")
+    print(f"# vbt {at_clocks:.5f} V at the clocks' start, {operating:.5f} V at the operating point "
+          f"({100 * gap:.3f}%)", file=sys.stderr)
+    if gap > VBT_TOLERANCE:
+        sys.exit(f"selector: vbt {100 * gap:.2f}% from its operating point at the clocks' start, "
+                 f"over {100 * VBT_TOLERANCE:.0f}%: the hold is too short")
+    try:
+        results = measure(wave, streams())
     except (ValueError, SystemExit) as error:
         sys.exit(f"selector: no settling measured, {error}")
 
     for name, result in results.items():
         print(f"# {name}: {SYMBOLS} symbols, {result['errors']} errors, 5% settling {result['settle_ps']:.1f} ps "
               f"in window {result['window']}, swing {result['swing_v'] * 1e3:.0f} mV", file=sys.stderr)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"# ngspice {cpu.ru_utime + cpu.ru_stime:.0f} CPU s", file=sys.stderr)
     name, result = worst(results)
     if any(r["errors"] for r in results.values()):
         sys.exit("selector: symbol errors at window centres, the settling is not a figure")

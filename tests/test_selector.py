@@ -16,14 +16,14 @@ DELAY = 20e-12
 
 
 def timeline():
-    return np.arange(0.0, selector.STOP, STEP)
+    return np.arange(selector.SHIFT, selector.STOP, STEP)
 
 
 def window_clocks(time, order=(0, 1, 2, 3)):
     """Sines for the four window clocks, w(j) highest in window j, windows starting DELAY late."""
     wave = {"time": time}
     for j in range(4):
-        phase = 2 * np.pi * (time - sel_tb.CLOCK_START - DELAY - order[j] * UI - UI / 2) / selector.PERIOD
+        phase = 2 * np.pi * (time - selector.CLOCK_START - DELAY - order[j] * UI - UI / 2) / selector.PERIOD
         wave[f"v(xdut.w{j})"] = 1.35 - 0.2 + 0.2 * np.cos(phase)
     return wave
 
@@ -31,7 +31,7 @@ def window_clocks(time, order=(0, 1, 2, 3)):
 def response(time, bits, tau_rise, tau_fall=None, swing=0.6):
     """Differential output: each window's symbol approached exponentially from the window start."""
     tau_fall = tau_fall or tau_rise
-    starts = sel_tb.CLOCK_START + DELAY + np.arange(len(bits)) * UI
+    starts = selector.CLOCK_START + DELAY + np.arange(len(bits)) * UI
     out = np.full_like(time, -swing / 2 if bits[0] == 0 else swing / 2)
     level = out[0]
     for n, bit in enumerate(bits):
@@ -201,58 +201,45 @@ def test_bad_run_output_fails(name):
         selector.read_waves(CASES / name)
 
 
-# start-up run
+# bias recovery
 
-def test_start_state_is_the_last_point():
-    voltages = selector.final_voltages(CASES / "selector_start.raw")
-    assert voltages == {"vbt": pytest.approx(0.862519), "xdut.w0": pytest.approx(1.545)}
+def test_vbt_gap_at_the_clocks_start():
+    time = np.array([0.0, selector.RAMP, selector.SHIFT - 1e-9, selector.SHIFT + 1e-9])
+    vbt = np.array([0.86, 0.95, 0.8643, 0.8643])
+    operating, at_clocks, gap = selector.bias_recovery(time, vbt)
+    assert operating == pytest.approx(0.86)
+    assert at_clocks == pytest.approx(0.8643)
+    assert gap == pytest.approx(0.005, rel=0.01)
 
 
-@pytest.mark.parametrize("cut", [0, 12, 15, 19])
-def test_cut_start_state_fails(tmp_path, cut):
-    lines = (CASES / "selector_start.raw").read_text().splitlines()
-    path = tmp_path / "start.raw"
-    path.write_text("\n".join(lines[:cut]) + "\n")
+@pytest.mark.parametrize("time", [[1e-12, 60e-9], [0.0, 20e-9]])
+def test_vbt_check_without_its_points_fails(time):
     with pytest.raises(ValueError):
-        selector.final_voltages(path)
+        selector.bias_recovery(np.array(time), np.array([0.86, 0.86]))
 
 
-def test_garbled_start_state_fails(tmp_path):
-    text = (CASES / "selector_start.raw").read_text().replace("1.545000e+00", "1.5x5000e+00")
-    path = tmp_path / "start.raw"
-    path.write_text(text)
+def test_dead_vbt_fails():
     with pytest.raises(ValueError):
-        selector.final_voltages(path)
+        selector.bias_recovery(np.array([0.0, 60e-9]), np.array([0.0, 0.0]))
 
 
-def test_nodesets_take_the_bias_from_the_operating_point():
-    final = {"vbt": 0.96, "xbias.pb": 1.3, "xdac.sm": 0.5, "n.xbias.xcas.nsg13_hv_nmos#bi": 0.0, "l1mp": 2.5}
-    operating = {"vbt": 0.86, "xbias.pb": 1.4, "xdac.sm": 0.48, "l1mp": 0.0}
-    assert selector.start_nodesets(final, operating) == {"vbt": 0.86, "xbias.pb": 1.4, "xdac.sm": 0.48, "l1mp": 2.5}
-    del operating["vbt"]
-    with pytest.raises(ValueError):
-        selector.start_nodesets(final, operating)
+# deck
 
-
-def test_missing_start_state_fails():
-    with pytest.raises(ValueError):
-        selector.final_voltages(CASES / "no_such_file.raw")
-
-
-# decks
-
-def decks():
-    start = selector.deck_text(Path("corner.spice"), Path("cells.spice"), start=True)
-    measured = selector.deck_text(Path("corner.spice"), Path("cells.spice"), nodesets={"vbt": 0.86, "l1mp": 2.5})
-    return start, measured
+def deck():
+    return selector.deck_text(Path("corner.spice"), Path("cells.spice"))
 
 
 def instances(deck, cell):
     return [line.split()[0] for line in deck.splitlines() if line.startswith("x") and line.split()[-1] == cell]
 
 
+def pwl_points(line):
+    fields = line.split("pwl(")[1].rstrip(")").split()
+    return [(float(time.rstrip("p")) * 1e-12, level) for time, level in zip(fields[::2], fields[1::2])]
+
+
 def test_lines_come_from_latches_and_retiming_stages():
-    _, measured = decks()
+    measured = deck()
     assert len(instances(measured, "latch_cml")) == 8
     assert len(instances(measured, "mux4_cml_retime")) == 8
     assert len(instances(measured, "side_input")) == 8 * (selector.D_SIDE_INPUTS + 1)
@@ -264,18 +251,76 @@ def test_lines_come_from_latches_and_retiming_stages():
     assert main.split()[8:10] == ["l1mp", "l1mn"]
 
 
-def test_measured_run_needs_nodesets():
-    _, measured = decks()
-    assert ".nodeset v(l1mp)=2.5 v(vbt)=0.86" in measured
-    with pytest.raises(ValueError):
-        selector.deck_text(Path("corner.spice"), Path("cells.spice"))
+def test_tails_take_the_bias_cells_vbt():
+    measured = deck()
+    assert "vbts" not in measured
+    for cell in ("latch_cml", "mux4_cml_retime", "clock_buffer", "selector_main", "side_input"):
+        for line in measured.splitlines():
+            if line.startswith("x") and line.split()[-1] == cell:
+                assert line.split()[3] == "vbt", line
+    # no source drives vbt or any other net of the blocks but the bench's own
+    sources = [line for line in measured.splitlines() if line[:1] in "vie" and not line.startswith("vlimit")]
+    assert not [line for line in sources if "vbt" in line.split()[1:3]]
 
 
-def test_start_up_run_holds_every_source():
-    start, measured = decks()
-    assert "vvccl vccl 0 pwl(0 0 1n {vcc})" in start
-    assert "vvccl vccl 0 {vcc}" in measured
-    for line in start.splitlines():
-        if "pwl(" in line and not line.startswith("vvccl"):
-            points = line.split("pwl(")[1].rstrip(")").split()
-            assert len(points) == 4 and points[1] == "0", line
+def test_one_transient_from_an_operating_point():
+    measured = deck()
+    control = measured.split(".control")[1]
+    assert "nodeset" not in measured
+    assert " uic" not in control
+    assert "op\n" not in control
+    tran = [line for line in control.splitlines() if line.startswith("tran ")]
+    assert len(tran) == 1
+    fields = tran[0].split()
+    assert float(fields[2].rstrip("p")) * 1e-12 == pytest.approx(selector.STOP, abs=0.01e-12)
+    assert 0.5e-9 <= float(fields[4].rstrip("p")) * 1e-12 <= 1e-9
+
+
+def test_sources_ramp_with_vccl_and_hold_until_the_clocks_start():
+    measured = deck()
+    assert "vvccl vccl 0 pwl(0 0 1000.00p {vcc})" in measured
+    for line in measured.splitlines():
+        if "pwl(" in line and line.startswith("v") and not line.startswith(("vvccl", "vbreak")):
+            points = pwl_points(line)
+            assert points[0] == (0.0, "0"), line
+            assert points[1][0] == pytest.approx(selector.RAMP), line
+            assert points[2][0] >= selector.SHIFT, line
+            assert points[2][1] == points[1][1], line
+
+
+def test_step_limiters_start_with_the_clocks():
+    measured = deck().splitlines()
+    start = f"{selector.SHIFT * 1e12:.2f}p"
+    sines = [line for line in measured if line.startswith("vlimit")]
+    assert len(sines) == 3
+    assert all(start in line for line in sines)
+    frequencies = {line.split()[0]: float(line.split("sin(")[1].split()[2]) for line in sines}
+    assert frequencies == {"vlimit": 70e9, "vlimitq": 70e9, "vlimitd": 200e9}
+    assert next(line for line in sines if line.startswith("vlimitq ")).endswith(" 90)")
+    for name in ("climit", "climitq", "climitd"):
+        assert sum(line.startswith(name + " ") for line in measured) == 1
+    # the limiter nets reach nothing but their own capacitor
+    for net in ("limit", "limitq", "limitd", "brk", "brkr"):
+        users = [line for line in measured if net in line.split()[1:3]]
+        assert len(users) == 2, users
+    breaks = pwl_points(next(line for line in measured if line.startswith("vbreak ")))
+    assert len(breaks) == selector.BREAKPOINTS
+    assert breaks[0][0] == pytest.approx(selector.SHIFT, abs=0.01e-12)
+    assert breaks[-1][0] - breaks[0][0] == pytest.approx(399e-12, abs=0.01e-12)
+
+
+def test_ramp_breakpoints_bound_the_steps():
+    line = next(line for line in deck().splitlines() if line.startswith("vbreakr "))
+    times = [time for time, _ in pwl_points(line)]
+    assert times[0] == 0.0 and times[-1] == pytest.approx(selector.RAMP_BREAK_SPAN)
+    assert max(np.diff(times)) == pytest.approx(selector.RAMP_BREAK)
+
+
+def test_deck_times_keep_hundredths_of_a_picosecond():
+    assert selector.spice_time(51.11125e-9) == "51111.25p"
+
+
+def test_hold_lets_vbt_recover():
+    # nine time constants of the slowest estimate (9 ns) at least
+    assert selector.HOLD >= 45e-9
+    assert selector.CLOCK_START == pytest.approx(selector.SHIFT + sel_tb.CLOCK_START)

@@ -271,6 +271,7 @@ def test_one_transient_from_an_operating_point():
     assert "op\n" not in control
     tran = [line for line in control.splitlines() if line.startswith("tran ")]
     assert len(tran) == 1
+    assert control.index("option klu") < control.index("tran ")
     fields = tran[0].split()
     assert float(fields[2].rstrip("p")) * 1e-12 == pytest.approx(selector.STOP, abs=0.01e-12)
     assert 0.5e-9 <= float(fields[4].rstrip("p")) * 1e-12 <= 1e-9

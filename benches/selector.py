@@ -26,10 +26,11 @@ SYMBOLS = 40
 # and at slow (110 C) even one from nodesets needed gmin stepping past signoff's 10 minutes. The
 # run's operating point has vccl at 0 V, with only the bias, the tail DAC and the main tap powered.
 # vccl then ramps with every source to its starting level, and the run holds while the bias
-# cell's filter (2.2 kohm, 2.4 pF and the tail gates, tau 5 to 9 ns) brings vbt back from the
-# ramp's kick through the tails' gates.
+# cell's filter brings vbt back from the ramp's kick through the tails' gates. With every tail
+# of the bench on it, vbt came back with a time constant of about 60 ns, and a 50 ns hold left it
+# 6 to 8% high at the clocks' start.
 RAMP = 1e-9
-HOLD = 50e-9
+HOLD = 250e-9
 # The first clock and data edges come 90 to 160 ps after SHIFT, the end of the hold.
 SHIFT = RAMP + HOLD
 CLOCK_START = SHIFT + sel_tb.CLOCK_START
@@ -38,7 +39,7 @@ STOP = FIRST_EDGE + (SYMBOLS // 4 + 1) * PERIOD
 # vbt at the clocks' start, within this fraction of its operating point
 VBT_TOLERANCE = 0.01
 # step ceiling while nothing switches
-HOLD_TMAX = 0.5e-9
+HOLD_TMAX = 1e-9
 # Two 1 pF capacitors on their own sines in quadrature bound the steps from the clocks' start to
 # about 2 ps; the bench ran at a 2 ps ceiling before.
 STEP_LIMIT_HZ = 70e9
@@ -106,7 +107,7 @@ def retime_input(symbols, k):
 
 
 def spice_time(seconds):
-    """A deck time in picoseconds to 0.01 ps; %.4e would lose picoseconds at 50 ns."""
+    """A deck time in picoseconds to 0.01 ps; %.4e would lose picoseconds at 250 ns."""
     return f"{seconds * 1e12:.2f}p"
 
 
@@ -287,7 +288,7 @@ def deck_text(header, netlist):
         "option klu",
         f"tran 0.5p {spice_time(STOP)} 0 {spice_time(HOLD_TMAX)}",
         "set wr_vecnames",
-        "* steps under a picosecond at 50 ns need more than six digits to keep time rising",
+        "* steps under a picosecond at 250 ns need more than six digits to keep time rising",
         "set numdgt=12",
         f"wrdata {OUTPUT} {' '.join(f'v({v})' for v in vectors)}",
         "quit",

@@ -212,7 +212,7 @@ def test_vbt_gap_at_the_clocks_start():
     assert gap == pytest.approx(0.005, rel=0.01)
 
 
-@pytest.mark.parametrize("time", [[1e-12, 60e-9], [0.0, 20e-9]])
+@pytest.mark.parametrize("time", [[1e-12, 300e-9], [0.0, 20e-9]])
 def test_vbt_check_without_its_points_fails(time):
     with pytest.raises(ValueError):
         selector.bias_recovery(np.array(time), np.array([0.86, 0.86]))
@@ -220,7 +220,7 @@ def test_vbt_check_without_its_points_fails(time):
 
 def test_dead_vbt_fails():
     with pytest.raises(ValueError):
-        selector.bias_recovery(np.array([0.0, 60e-9]), np.array([0.0, 0.0]))
+        selector.bias_recovery(np.array([0.0, 300e-9]), np.array([0.0, 0.0]))
 
 
 # deck
@@ -318,10 +318,10 @@ def test_ramp_breakpoints_bound_the_steps():
 
 
 def test_deck_times_keep_hundredths_of_a_picosecond():
-    assert selector.spice_time(51.11125e-9) == "51111.25p"
+    assert selector.spice_time(251.11125e-9) == "251111.25p"
 
 
 def test_hold_lets_vbt_recover():
-    # nine time constants of the slowest estimate (9 ns) at least
-    assert selector.HOLD >= 45e-9
+    # four time constants of vbt's recovery (about 60 ns) at least
+    assert selector.HOLD >= 240e-9
     assert selector.CLOCK_START == pytest.approx(selector.SHIFT + sel_tb.CLOCK_START)

@@ -263,8 +263,9 @@ the long preset, read its waveforms, and ran the selector configuration. Its fin
      - The selector bench is fed by latch_cml cells from copies of mux4_cml's retiming stage,
        clocked by clock_buffer. mux4_cml's retiming output runs 1.75 mA into 150 Ω. The model's
        block decks and the rlm bench keep their stand-ins for now.
-     - selector.settle_ps at every corner, lane row d_line_settle, cmlser_tb. Open:
-       rlm_stimulus and the model's block decks (signoff/pending).
+     - selector.settle_ps at every corner, which the real drivers miss at slow (62.0 ps, in
+       signoff/pending), lane row d_line_settle, cmlser_tb. Open: rlm_stimulus and the model's
+       block decks (signoff/pending).
    * - V5
      - The loop is not closed at every corner: model_agreement is never measured in CI, slow
        gives no COM, three rlm samples find no operating point, and the codes come from training

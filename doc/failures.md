@@ -627,3 +627,15 @@ nodesets converged at typical, needed source stepping at fast, and failed at slo
 With the real bias at fast, w0 lengthened to 63.3 ps and w3 shortened to 61.9 ps in every measured
 period. The cause was not found. The whole lane with the same bias cell gave 62.19 to 62.64 ps at
 fast.
+
+**The latch-fed selector bench at slow.** The bench became one transient: an operating point with
+the clocked blocks' supply at 0 V, a 1 ns ramp with every source held, a hold, then the clocks and
+data. With only a 0.5 ns step ceiling the ramp stopped at slow on a clock_buffer phase follower, so
+the ramp carries breakpoints every 2 ps. Under Sparse the first 2 ns at slow took over 4 CPU minutes
+and under KLU 72 s. A 50 ns hold left vbt 6 to 8% high at the clocks' start, because with every
+tail of the bench on it vbt returns with a time constant of about 60 ns, so the hold is 250 ns and
+the bench fails when vbt is more than 1% off. The extraction then settles in 21.9, 23.5 and 16.7 ps
+at typical, slow_cold and fast, within 0.1 ps of the nodeset version, but in 62.0 ps at slow: the
+lsb output on an isolated 0 reaches -0.257 V at the window centre against its settled -0.286 V and
+never enters the 5% band, while msb settles in 42.6 ps. With the stand-in latch currents the same
+extraction gave 46.2 ps. The cause is not traced, and the row stands in signoff/pending.

@@ -60,11 +60,15 @@ The trim ladder and comparator ports of the plan are not built yet.
 | Pad capacitance a side | 267 fF (slow 292 fF), of which 200 fF pad and ESD | | benches/blocks/out_tb.spice | schematic |
 | Largest output-stage VCE | 1.33 V | PAM4 pattern, fast corner (limit 1.6 V) | benches/blocks/out_tb.spice | schematic |
 | Bias settling after power-up | vbt 78 to 82 ns, vbd 252 to 273 ns, to 1% | typical and slow_cold | benches/blocks/bias_tb.spice | schematic |
-| Smallest D-line margin to its reading windows | 15.1 ps (slow) to 28.8 ps (fast); L lines 49.7 ps or more | plan budget 12 ps, real selector and latch loads, 6 ns runs with 2 to 7 transitions a line | benches/blocks/cmlser_tb.py | schematic |
+| Smallest D-line margin to its reading windows | 21.7 ps (typical), 27.8 ps (slow), 25.4 ps (slow_cold), 17.0 ps (fast) | plan budget 12 ps, real selector and latch loads, 6 ns runs | benches/blocks/cmlser_tb.py | schematic |
+| D-line settling to 5% before the c(-3) read starts | 13.6 ps (typical), 3.6 ps (slow), 6.3 ps (slow_cold), 22.3 ps (fast); c(-2) reads 66 ps or more | retiming slave 1.75 mA into 150 Ω, mux4_cml 4.21 mA at typical | benches/blocks/cmlser_tb.py | schematic |
 | Pre-driver (selector) output | 0.42 to 0.48 V below vcc, swing 0.28 to 0.32 V | all four corners | benches/blocks/sel_tb.py | schematic |
-| Selector settling to 5% in its 62.5 ps window | side 16.5 to 45.8 ps, main tap msb 17.1 to 36.7 ps and lsb 19.1 to 37.7 ps (slowest at slow) | real tap and far-end loads, 64 symbols a selector, all four corners, before the main selector was drawn | benches/blocks/sel_tb.py | schematic |
-| Main-tap selector settling to 5%, latest of msb and lsb | 21.3 ps typical, 46.2 ps slow, 22.6 ps slow_cold, 16.0 ps fast (limit 50 ps) | selector_main alone, latch-driven lines, main tap with its tail DAC at code 50, 40 PRBS7 symbols a selector | `signoff run signoff/selector_main.toml`, bench selector | extracted layout |
-| Differential return loss, 10 MHz to 8 GHz | 9.73 dB typical, 8.45 dB slow, 8.76 dB slow_cold, 10.80 dB fast, lowest at 8 GHz (stretch goal 10 dB) | long preset's trained codes, symbol 0 held, 50 Ω ports | `signoff run signoff/lane.toml`, bench rl | schematic, extracted selector |
+| Side selector settling to 5% in its 62.5 ps window | 22.0 ps typical, 40.4 ps slow, 24.9 ps slow_cold, 17.6 ps fast, 38.9 ps at slow_hot_high (ss, 110 °C, vcc 2.625 V) | 12% input divider, real tap and far-end loads, 64 symbols | benches/blocks/sel_tb.py | schematic |
+| Main-tap selector settling to 5%, latest of msb and lsb | 21.9 ps typical, 62.0 ps slow (missed), 23.5 ps slow_cold, 16.7 ps fast (limit 50 ps) | selector_main fed by latch_cml cells, main tap with its tail DAC at code 50, 40 PRBS7 symbols a selector | `signoff run signoff/selector_main.toml`, bench selector | extracted layout |
+| Differential return loss, 10 MHz to 8 GHz | 9.72 dB typical, 8.44 dB slow, 8.75 dB slow_cold, 10.80 dB fast, lowest at 8 GHz (stretch goal 10 dB) | long preset's trained codes, symbol 0 held, 50 Ω ports | `signoff run signoff/lane.toml`, bench rl | schematic, extracted selector |
+
+The out_tb and bias_tb rows were run before tail_dac's msb reference was doubled and its code
+passes scaled, and were not run again. The fir, rlm and rl rows carry that change.
 
 ## Lane, short preset, short channel
 
@@ -74,24 +78,36 @@ symbols (16 to 143 of the pattern) at each corner. The figures come from the lan
 clean-clone `signoff run signoff/lane.toml`, with the extracted main-tap selector and every other
 block as a schematic. A short run proves no low error rate.
 
-| Corner | Symbol errors | Smallest eye | Line margin | Largest output VCE | Lane deck CPU |
-|---|---|---|---|---|---|
-| typical | 0 of 128 | 57.0 mV, 0.522 UI | 23.1 ps | 1.232 V | 1252 s |
-| slow | 0 of 128 | 52.1 mV, 0.527 UI | 13.7 ps | 1.181 V | 1182 s |
-| slow_cold | 0 of 128 | 46.7 mV, 0.534 UI | 17.2 ps | 1.292 V | 1533 s |
-| fast | 0 of 128 | 56.3 mV, 0.526 UI | 28.8 ps | 1.238 V | 1600 s |
+| Corner | Symbol errors | Smallest eye | Line margin | Largest output VCE | Windows w0 to w3 | Main-to-side window skew | D-line settling margin | rlm_pads (trim code 8) | Lane deck CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| typical | 0 of 128 | 66.8 mV, 0.546 UI | 21.5 ps | 1.233 V | 62.29 to 62.62 ps | 0.73 ps | 12.3 ps | 0.971 | 1277 s |
+| slow | 0 of 128 | 62.4 mV, 0.533 UI | 27.8 ps | 1.182 V | 62.33 to 62.60 ps | 0.50 ps | 0.19 ps | 0.973 | 1234 s |
+| slow_cold | 0 of 128 | 65.5 mV, 0.539 UI | 25.3 ps | 1.291 V | 62.16 to 62.65 ps | 0.45 ps | 4.0 ps | 0.973 | 1471 s |
+| fast | 0 of 128 | 66.6 mV, 0.555 UI | 16.8 ps | 1.243 V | 62.19 to 62.63 ps | 0.90 ps | 21.2 ps | 0.970 | 1546 s |
 
-With the schematic selector and its estimated wire loads the same bench gave 58.5, 52.7, 46.5 and
-57.3 mV. Standalone runs of `python3 benches/lane.py` with the schematic selector read 59.4, 56.4,
-46.3 and 58.8 mV, because signoff's netlist orders the devices differently and the start-up takes
-another numerical path.
+A window runs from the instant its clock rises through the previous window's clock to the next
+window's start, over the judged part of the run. The skew compares selector_main's own windows with
+the side taps' at each boundary. The line margin now includes c(0)'s reads of the L lines on
+selector_main's windows. The D-line settling margin is the time from a D line coming within 5% of
+its step to the start of the c(-3) or c(-2) read of that value. rlm_pads is the IEEE Std 802.3
+level mismatch ratio of the pads' four level means, after a least-squares fit that removes the
+interference of three symbols either side (one coefficient set for each of the four symbol
+positions), sampled in the middle of the pads' error-free span. The lane runs at trim code 8,
+since the trim loop does not run inside it yet. Standalone runs of `python3 benches/lane.py` with
+the schematic selector gave eyes of 68.0, 63.7, 66.7 and 67.5 mV and the same windows, with
+selector_main's windows 3.2 to 5.3 ps ahead, because the schematic carries no wiring.
+
+Before the lane deck's ck90 delay was written to 0.01 ps, ck90 started 2.5 ps early, windows w0
+and w2 lasted 60 ps and w1 and w3 65 ps, and the eye was 46.7 mV at slow_cold. Before tail_dac's
+two references were matched in settling, the main tap's msb tail was 9% low at the lane's data
+start at slow_cold and the pads' level ratio was 0.83 there (doc/failures.md).
 
 The specification's 40 mV and 0.3 UI at slow are met at both slow temperatures. With the plan's
 preset (no c(1)) the eye was 27.1 mV at slow, which is why training on the short channel now aims
 at the far-end eye. The link model's eye for the same codes and symbols, from the driver's block
 decks (`python3 benches/lane.py --corner C --agreement`, model estimate, run before the selector
-was drawn), is 65.2 mV at typical and 64.3 mV at fast, 9.7% and 9.2% above the standalone
-transistor eyes of the same runs. The slow corners were not run that way, and
+was drawn and before the corrections above), was 65.2 mV at typical and 64.3 mV at fast, 9.7% and
+9.2% above the standalone transistor eyes of those runs. The slow corners were not run that way, and
 CI leaves the model out of the lane because of its cost. The lane carries no trim ladder or
 comparator yet (signoff/pending).
 
@@ -99,7 +115,12 @@ comparator yet (signoff/pending).
 
 selector_main (the main tap's msb and lsb selectors with their own window-clock generator) is
 drawn by layout/selector_main.py (doc/layout.md). The figures come from the clean-clone
-`signoff run signoff/selector_main.toml`, which ended SIGNOFF PASS.
+`signoff run signoff/selector_main.toml`, which ended SIGNOFF OPEN on the settling row at slow.
+The selector bench feeds selector_main from latch_cml cells whose inputs come from copies of
+mux4_cml's retiming stage, all clocked by clock_buffer from 50 Ω sources, and loads it with the
+main tap, its tail DAC at code 50, the pads and 100 Ω. It runs one transient: an operating point
+with the clocked blocks unpowered, a 1 ns ramp and a 250 ns hold, then 40 PRBS7 symbols a
+selector.
 
 | Figure | Value | Source |
 |---|---|---|
@@ -107,8 +128,13 @@ drawn by layout/selector_main.py (doc/layout.md). The figures come from the clea
 | DRC, kit KLayout deck | no violation | drawn layout |
 | LVS | 132 devices and 27 ports match | drawn layout |
 | Wiring capacitance, all nets | 957 fF | extracted layout |
-| Settling to 5%, latest of msb and lsb | 21.3 ps typical, 46.2 ps slow, 22.6 ps slow_cold, 16.0 ps fast (limit 50 ps) | extracted layout |
-| Bench cost | 181 to 237 CPU s a corner | |
+| Settling to 5%, latest of msb and lsb | 21.9 ps typical, 62.0 ps slow (missed), 23.5 ps slow_cold, 16.7 ps fast (limit 50 ps) | extracted layout |
+| The same with stand-in latch currents (former bench) | 21.3 ps typical, 46.2 ps slow, 22.6 ps slow_cold, 16.0 ps fast | extracted layout |
+| Bench cost | 224 to 258 CPU s a corner | |
+
+At slow the lsb output on an isolated 0 reaches -0.257 V at the window centre against its settled
+-0.286 V and never enters the 5% band, while the msb settles in 42.6 ps. The cause is not traced
+yet (signoff/pending).
 
 The lane, the model's pulse runs and the rl bench all simulate this extraction.
 
@@ -124,11 +150,11 @@ tap at code 50). The codes covered are the register ranges: c(-3) 0 to 3, c(-2) 
 
 | Run | Smallest step | Largest step | Reversals | Full swing |
 |---|---|---|---|---|
-| typical | 1.884% | 2.206% | 0 | 0.810 Vppd |
-| slow | 1.842% | 2.221% | 0 | 0.816 Vppd |
-| slow_cold | 1.843% | 2.204% | 0 | 0.794 Vppd |
+| typical | 1.885% | 2.206% | 0 | 0.810 Vppd |
+| slow | 1.846% | 2.220% | 0 | 0.817 Vppd |
+| slow_cold | 1.886% | 2.202% | 0 | 0.795 Vppd |
 | fast | 1.889% | 2.206% | 0 | 0.795 Vppd |
-| typical, 5 mismatch samples | 1.646% to 1.815% | 2.211% to 2.355% | 0 | 0.764 to 0.859 Vppd |
+| typical, 5 mismatch samples | 1.649% to 1.828% | 2.211% to 2.361% | 0 | 0.760 to 0.853 Vppd |
 
 These come from the fir bench of the clean-clone `signoff run signoff/lane.toml` (schematic). Without mismatch the smallest step
 is c(0)'s last (49 to 50) and the largest its first. No row of the specification covers the spread
@@ -143,8 +169,8 @@ CTLE and DFE, and computes COM at DER 1e-4 with SNR_TX 33 dB, eta_0 8.2e-9 V²/G
 
 | Corner | COM | Codes c(-3), c(-2), c(-1), c(0), c(1) | g_DC |
 |---|---|---|---|
-| typical | 11.85 dB | 0, 0, 4, 46, 0 | -20 dB |
-| fast | 11.95 dB | 0, 0, 3, 43, 4 | -18 dB |
+| typical | 11.84 dB | 0, 0, 4, 46, 0 | -20 dB |
+| fast | 11.94 dB | 0, 0, 3, 43, 4 | -18 dB |
 | slow_cold | 11.72 dB | 0, 0, 4, 46, 0 | -20 dB |
 | slow | 11.77 dB, with the step limiter only, schematic selector | 0, 0, 4, 46, 0 | -20 dB |
 
@@ -224,29 +250,29 @@ the code that the run found.
 
 | Run | rlm_untrimmed | rlm_trimmed | Trim code (flips) | rho tap, lambda tap | Decisions | CPU |
 |---|---|---|---|---|---|---|
-| typical | 0.9996 | 0.9996 | 8 (6, 9) | 54, 114 | 17 | 119 s |
-| slow | 0.9985 | 0.9985 | 8 (6, 7) | 58, 116 | 17 | 124 s |
-| slow_cold | 0.9990 | 0.9860 | 9 (7, 10) | 57, 116 | 17 | 125 s |
-| fast | 0.9992 | 0.9876 | 9 (6, 10) | 51, 112 | 18 | 121 s |
-| typical, mismatch sample 1 | 0.9962 | 0.9960 | 7 (6, 6) | 54, 114 | 18 | 128 s |
-| typical, mismatch sample 2 | 0.9997 | 0.9998 | 8 (7, 7) | 54, 114 | 16 | 123 s |
-| slow_cold, mismatch sample 1 | 0.9994 | 0.9959 | 8 (7, 9) | 57, 116 | 16 | 121 s |
-| slow_cold, mismatch sample 2 | 0.9985 | 0.9980 | 8 (7, 9) | 57, 116 | 16 | 124 s |
+| typical | 0.9998 | 0.9998 | 8 (6, 9) | 54, 114 | 17 | 76 s |
+| slow | 0.9986 | 0.9986 | 8 (6, 7) | 58, 116 | 17 | 79 s |
+| slow_cold | 0.9995 | 0.9864 | 9 (7, 10) | 57, 116 | 17 | 83 s |
+| fast | 0.9999 | 0.9868 | 9 (6, 10) | 51, 112 | 18 | 79 s |
+| typical, 5 mismatch samples | 0.9674 to 0.9982 | 0.9927 to 0.9988 | | | | |
+| slow, 5 mismatch samples | 0.9566 to 0.9961 | 0.9897 to 0.9993 | | | | |
+| slow_cold, 5 mismatch samples | 0.9582 to 0.9972 | 0.9914 to 0.9965 | | | | |
+| fast, 5 mismatch samples | 0.9765 to 0.9991 | 0.9953 to 0.9991 | | | | |
 
-The rows without mismatch are runs of `python3 benches/rlm.py --corner CORNER`, the mismatch
-samples runs of `signoff sim` on the rlm bench with two samples (schematic). Every run meets the
-specification's 0.95. Without mismatch the untrimmed part is already within 0.2% of equal spacing,
-so these runs show that the loop closes and where it lands, not how much it corrects. At slow_cold
-and fast the trim lands one code above trim 8, which costs about 1.2% of RLM; the trapezoidal
+Every row comes from the rlm bench of the clean-clone `signoff run signoff/lane.toml`
+(schematic). Every run meets the specification's 0.95, and every one of the 20 mismatch samples
+now finds its operating point (three did not in the clean-clone run before the tail_dac change;
+why they now converge was not traced). Without
+mismatch the untrimmed part is already within 0.2% of equal spacing, so those runs show that the
+loop closes and where it lands. Under mismatch the trim lifts the worst samples from 0.957 to
+0.990 or better. At slow_cold and fast the trim lands one code above trim 8, which costs about 1.2% of RLM; the trapezoidal
 rule rings by 1 to 2 mV on the comparator inputs during long steps, which sets decisions that
-close to the threshold (doc/failures.md). signoff runs the rlm bench at every corner and with five
-mismatch samples at each. In the clean-clone run 17 of the 20 samples trimmed to 0.9912 or better,
-and three found no operating point (signoff/pending).
+close to the threshold (doc/failures.md).
 
 The bench runs with settle_cycles 8 and tap_cycles 4, because the comparator inputs need about
 48 ns to settle after a trim or ladder step in this deck. tx_trim finds the comparator offset and
 rho by successive approximation (5 and 7 decisions), so a run takes 16 to 18 decisions and about
-2 CPU minutes.
+80 CPU seconds.
 
 ## Supply current by block
 
@@ -261,3 +287,7 @@ power bench.
 | selector (8) | 8 × 2.33 mA | | benches/blocks/sel_tb.py |
 | selector_main, with its window buffer | 16.4 mA | | benches/blocks/sel_tb.py |
 | latch_cml (8) | 8 × 2.3 mA | | benches/blocks/sel_tb.py |
+
+These block figures predate two changes: mux4_cml's retiming slave now runs 1.75 mA, so a mux4_cml
+draws 4.21 mA instead of 2.75 mA at typical (cmlser_tb, schematic), about 11.7 mA more for the
+eight, and each tail_dac's msb reference draws about 53 µA more at full swing.

@@ -80,4 +80,9 @@ windows 0.9 ps before to 0.2 ps after the side taps' at every corner. Each windo
 62.80 ps there; w3 is the shortest, as its load track is the heaviest (14.3 fF with 2.9 fF to the
 cascode line) and w0 the longest with w2, its track the lightest (26.7 fF). The figures come from
 benches/blocks/win_tb.py, which drives clock_buffer and selector_main from 50 ohm sources in exact
-quadrature with every load of tx_slice on clock_buffer's outputs.
+quadrature with every load of tx_slice on clock_buffer's outputs. They were taken while that
+testbench still fed the tails from an ideal buffer of a diode reference. With the bias cell and
+tail_dac in its place it converges at typical and fast only (typical: skew -1.07 to -0.45 ps on the
+extraction), and at fast its side windows spread to 61.8 to 63.5 ps, which the whole lane does not
+show (62.19 to 62.63 ps at fast, with the main windows 0.90 ps from the side taps'). The lane's own
+figures at the four corners are in the datasheet.

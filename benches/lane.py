@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import corner_header, lanemeasure, stimulus  # noqa: E402
+from benches.stimulus import spice_time  # noqa: E402
 from model import channel  # noqa: E402
 
 UI = 62.5e-12
@@ -95,11 +96,6 @@ def sent_symbols():
 def leaf_cells():
     config = tomllib.loads((ROOT / "signoff" / "lane.toml").read_text())
     return config["library"]["cells"]
-
-
-def spice_time(seconds):
-    """A time for the deck in picoseconds to 0.01 ps, which the run's 360 ns start would lose in %e."""
-    return f"{seconds * 1e12:.2f}p"
 
 
 def pwl(times_values):

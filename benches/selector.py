@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches import corner_header, lanemeasure  # noqa: E402
 from benches.blocks import sel_tb  # noqa: E402
-from benches.stimulus import prbs7  # noqa: E402
+from benches.stimulus import prbs7, spice_time  # noqa: E402
 
 UI = sel_tb.UI
 PERIOD = sel_tb.PERIOD
@@ -104,11 +104,6 @@ def retime_input(symbols, k):
     for n in range(k + 4, len(symbols), 4):
         events.append((CLOCK_START + (n - 8) * UI + SELECT_DELAY, symbols[n]))
     return events
-
-
-def spice_time(seconds):
-    """A deck time in picoseconds to 0.01 ps; %.4e would lose picoseconds at 250 ns."""
-    return f"{seconds * 1e12:.2f}p"
 
 
 def source(points):

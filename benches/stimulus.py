@@ -88,3 +88,8 @@ def line_corners(bits, high, first_launch, period, edge):
             corners += [(start, level), (start + edge, target)]
             level = target
     return corners
+
+
+def spice_time(seconds):
+    """A deck time in picoseconds to 0.01 ps. %.4e loses picoseconds after a hold of hundreds of ns."""
+    return f"{seconds * 1e12:.2f}p"

@@ -253,19 +253,25 @@ the long preset, read its waveforms, and ran the selector configuration. Its fin
      - fT table at VCE 0.5 V. The side selector's divider moved from 16% to 12%, after sel_tb's
        side selector took 62.3 ps at slow_hot_high. The lane deck carries picosecond breakpoints
        over the first clock edges, which the hot corners need.
-     - Selector bench (extracted), sel_tb and the lane, run once at hot_high and slow_hot_high
-       outside CI (doc/cells.md). The 0.7 V of VCE on both devices is not reached (doc/failures.md).
+     - signoff/selector_main.toml adds hot_high and slow_hot_high to the locked corners, so the
+       selector bench (extracted, latch-fed) holds settle_ps there in CI: 25.8 and 35.0 ps.
+       sel_tb and the lane were run at both corners outside CI (doc/cells.md). The 0.7 V of VCE
+       on both devices is not reached (doc/failures.md).
    * - V4
      - Ideal or light drivers under locked figures: PWL currents in the selector bench, 150 Ω
        lines in the model's block decks, E-sources in the rlm bench, and D lines at about
        437 Ω into 120 fF that settle after c(-3) starts to read them.
      - serious
      - The selector bench is fed by latch_cml cells from copies of mux4_cml's retiming stage,
-       clocked by clock_buffer. mux4_cml's retiming output runs 1.75 mA into 150 Ω. The model's
-       block decks and the rlm bench keep their stand-ins for now.
-     - selector.settle_ps at every corner, which the real drivers miss at slow (62.0 ps, in
-       signoff/pending), lane row d_line_settle, cmlser_tb. Open: rlm_stimulus and the model's
-       block decks (signoff/pending).
+       clocked by clock_buffer. With them the main tap's selector missed at slow (62.0 ps): the
+       output pair's base-collector capacitance carried the pad's slow approach back to the
+       selector output. tap_output now has neutralising capacitors (doc/failures.md).
+       mux4_cml's retiming output runs 1.75 mA into 150 Ω. The model's block decks and the rlm
+       bench keep their stand-ins for now.
+     - selector.settle_ps at six corners: 19.9, 37.9, 21.7 and 15.2 ps at typical, slow,
+       slow_cold and fast, and 25.8 and 35.0 ps at hot_high and slow_hot_high. Lane row
+       d_line_settle, cmlser_tb. Open: rlm_stimulus and the model's block decks
+       (signoff/pending).
    * - V5
      - The loop is not closed at every corner: model_agreement is never measured in CI, slow
        gives no COM, three rlm samples find no operating point, and the codes come from training

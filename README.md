@@ -37,7 +37,7 @@ crosstalk. A short transistor run proves no low error rate, so the symbol counts
 | D lines settled to 5% before their c(-3) and c(-2) reads (project row) | ≥ 0 ps | 12.3 ps typical, 0.19 ps slow, 4.0 ps slow_cold, 21.2 ps fast | as above | schematic |
 | Line margin to the reading windows, c(0)'s reads included (plan budget 12 ps) | | 21.5 ps typical, 27.8 ps slow, 25.3 ps slow_cold, 16.8 ps fast | as above | schematic, extracted selector |
 | Largest output-stage VCE (kit limit 1.6 V) | | 1.233 V typical, 1.182 V slow, 1.291 V slow_cold, 1.243 V fast | as above | schematic, extracted selector |
-| Main-tap selector settling to 5% of final value | ≤ 50 ps | 21.9 ps typical, 62.0 ps slow (missed, signoff/pending), 23.5 ps slow_cold, 16.7 ps fast | `signoff run signoff/selector_main.toml`, bench selector, fed by latch_cml cells | extracted layout |
+| Main-tap selector settling to 5% of final value | ≤ 50 ps | 19.9 ps typical, 37.9 ps slow, 21.7 ps slow_cold, 15.2 ps fast; 25.8 ps at hot_high and 35.0 ps at slow_hot_high (110 °C, vcc 2.625 V, project corners) | `signoff run signoff/selector_main.toml`, bench selector, fed by latch_cml cells | extracted layout |
 | Main-tap selector DRC and LVS | 0 errors, match | no violation; 132 devices and 27 ports match | as above | drawn layout |
 | FIR code step, every code of every tap | 2% ±1%, monotonic | 1.85 to 2.22% at the four corners, 1.65 to 2.36% over 5 mismatch samples at typical, no reversal | `signoff run signoff/lane.toml`, bench fir | schematic |
 | COM, long channel, DER 1e-4 | ≥ 3 dB | 11.84 dB typical, 11.94 dB fast, 11.72 dB slow_cold; slow gives no figure in CI (its pulse decks stop, signoff/pending) | `signoff run signoff/lane.toml`, bench model | model estimate on pulses with the extracted selector |
@@ -68,16 +68,17 @@ The main tap's selector with its window-clock generator (selector_main) is the o
 (doc/layout.md, doc/plots/selector_main_layout.png). layout/selector_main.py draws it with gdstk
 from the kit's own npn13G2 cell and its KLayout PCells in every `make build`, and the GDS is never
 committed. The clean-clone `signoff run signoff/selector_main.toml` found no DRC violation and matched
-132 devices and 27 ports in LVS. It ended SIGNOFF OPEN, because the selector bench, now fed by
-latch_cml cells, settles in 62.0 ps at slow against the 50 ps limit (signoff/pending).
+132 devices and 27 ports in LVS, and the selector bench, fed by latch_cml cells, met its settling
+limit at the four locked corners and at the two hot, high-supply corners that the configuration adds.
 
 | Figure | Value | Source |
 |---|---|---|
 | Size | 407.8 x 71.0 µm, 28954 µm² | drawn layout |
 | Wiring capacitance, all nets | 957 fF | extracted layout |
 | Window clocks w0 to w3 | 26.7, 33.0, 33.8 and 35.6 fF of wire | extracted layout |
-| Settling to 5%, latest of msb and lsb, fed by latch_cml cells | 21.9 ps typical, 62.0 ps slow, 23.5 ps slow_cold, 16.7 ps fast (limit 50 ps) | extracted layout |
-| The same, fed by stand-in latch currents (the former bench) | 21.3 ps typical, 46.2 ps slow, 22.6 ps slow_cold, 16.0 ps fast | extracted layout |
+| Settling to 5%, latest of msb and lsb, fed by latch_cml cells | 19.9 ps typical, 37.9 ps slow, 21.7 ps slow_cold, 15.2 ps fast, 25.8 ps hot_high, 35.0 ps slow_hot_high (limit 50 ps) | extracted layout |
+| The same before tap_output's neutralising capacitors | 21.9 ps typical, 62.0 ps slow (missed), 23.5 ps slow_cold, 16.7 ps fast | extracted layout |
+| The same, fed by stand-in latch currents (the former bench, no neutralising capacitors) | 21.3 ps typical, 46.2 ps slow, 22.6 ps slow_cold, 16.0 ps fast | extracted layout |
 | Windows against the side taps' in the lane | 0.45 to 0.90 ps | extracted layout |
 
 The lane, the model's pulse runs and the rl bench simulate this extraction. The fault

@@ -217,6 +217,7 @@ follower, with and without the old operating point as a start), so hot_high has 
 |---|---|---|---|---|---|
 | settling, 16% divider | 22.7 ps | 45.8 ps | 25.8 ps | 16.5 ps | 62.3 ps |
 | settling, 12% divider | 22.0 ps | 40.4 ps | 24.9 ps | 17.6 ps | 38.9 ps |
+| settling, 12% divider and tap_output's neutralising capacitors | 23.0 ps | 42.4 ps | 26.9 ps | 17.6 ps | 40.0 ps |
 | window VCE while on, 12% | 0.576 V | 0.554 V | 0.649 V | 0.565 V | 0.526 V |
 | data VCE while on, 12% | 0.540 V | 0.468 V | 0.528 V | 0.599 V | 0.469 V |
 | symbol errors, 12% | 0 | 0 | 0 | 0 | 0 |
@@ -255,4 +256,17 @@ the committed deck gave the figures below.
 | rlm_pads at trim code 8 | 0.966 | 0.967 |
 | largest output VCE | 1.170 V | 1.221 V |
 | lane deck CPU | 1162 s | 1153 s |
+
+Fed by latch_cml cells instead of the stand-in currents, the extracted selector_main missed at slow
+(62.0 ps). tap_output then gained neutralising capacitors (doc/failures.md). Since then,
+signoff/selector_main.toml runs the selector bench at hot_high and slow_hot_high as well as the four
+locked corners, so the case is judged in CI. `signoff run signoff/selector_main.toml` gave the
+following, on the extraction, 40 PRBS7 symbols a selector with no errors:
+
+| selector_main settling to 5% | typical | slow | slow_cold | fast | hot_high | slow_hot_high |
+|---|---|---|---|---|---|---|
+| msb | 17.0 ps | 36.6 ps | 18.5 ps | 12.6 ps | 23.0 ps | 33.2 ps |
+| lsb | 19.9 ps | 37.9 ps | 21.7 ps | 15.2 ps | 25.8 ps | 35.0 ps |
+
+The lane was not rerun at the hot corners with the neutralising capacitors.
 

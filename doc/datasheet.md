@@ -51,24 +51,26 @@ The trim ladder and comparator ports of the plan are not built yet.
 | Parameter | Value | Conditions | Run | Source |
 |---|---|---|---|---|
 | Symbol rate | 16 GBd PAM4, 32 Gb/s | | | |
-| Full swing | 0.785 to 0.808 Vppd | main tap at code 50, 100 Ω far end, all four corners | benches/blocks/out_tb.spice | schematic |
+| Full swing | 0.783 to 0.808 Vppd | main tap at code 50, 100 Ω far end, all four corners | benches/blocks/out_tb.spice | schematic |
 | Short preset swing | 0.610 of full (0.617 at slow) | swing bit high | benches/blocks/out_tb.spice | schematic |
 | Level spacing, smallest over largest step | 0.998 or better | static levels, all four corners | benches/blocks/out_tb.spice | schematic |
 | c(0) code step | 1.84 to 2.22% of full swing, monotonic | codes 1 to 50, all four corners | benches/blocks/out_tb.spice | schematic |
 | Trim range | -7.9% to +7.9% (slow: -7.8% to +7.7%) | main-tap LSB tail, 17 codes | benches/blocks/out_tb.spice | schematic |
-| Output rise and fall, 10 to 90% | 29.5 / 27.6 ps (slow 35.3 / 33.1 ps) | at the pads, far end 200 fF and 100 Ω | benches/blocks/out_tb.spice | schematic |
-| Pad capacitance a side | 267 fF (slow 292 fF), of which 200 fF pad and ESD | | benches/blocks/out_tb.spice | schematic |
+| Output rise and fall, 10 to 90% | 30.6 / 28.9 ps (slow 36.1 / 34.3 ps) | at the pads, far end 200 fF and 100 Ω | benches/blocks/out_tb.spice | schematic |
+| Pad capacitance a side | 307 fF (slow 336 fF), of which 200 fF pad and ESD and 40 fF the output pairs' neutralising capacitors | 1 to 8 GHz | benches/blocks/out_tb.spice | schematic |
 | Largest output-stage VCE | 1.33 V | PAM4 pattern, fast corner (limit 1.6 V) | benches/blocks/out_tb.spice | schematic |
 | Bias settling after power-up | vbt 78 to 82 ns, vbd 252 to 273 ns, to 1% | typical and slow_cold | benches/blocks/bias_tb.spice | schematic |
 | Smallest D-line margin to its reading windows | 21.7 ps (typical), 27.8 ps (slow), 25.4 ps (slow_cold), 17.0 ps (fast) | plan budget 12 ps, real selector and latch loads, 6 ns runs | benches/blocks/cmlser_tb.py | schematic |
 | D-line settling to 5% before the c(-3) read starts | 13.6 ps (typical), 3.6 ps (slow), 6.3 ps (slow_cold), 22.3 ps (fast); c(-2) reads 66 ps or more | retiming slave 1.75 mA into 150 Ω, mux4_cml 4.21 mA at typical | benches/blocks/cmlser_tb.py | schematic |
 | Pre-driver (selector) output | 0.42 to 0.48 V below vcc, swing 0.28 to 0.32 V | all four corners | benches/blocks/sel_tb.py | schematic |
-| Side selector settling to 5% in its 62.5 ps window | 22.0 ps typical, 40.4 ps slow, 24.9 ps slow_cold, 17.6 ps fast, 38.9 ps at slow_hot_high (ss, 110 °C, vcc 2.625 V) | 12% input divider, real tap and far-end loads, 64 symbols | benches/blocks/sel_tb.py | schematic |
-| Main-tap selector settling to 5%, latest of msb and lsb | 21.9 ps typical, 62.0 ps slow (missed), 23.5 ps slow_cold, 16.7 ps fast (limit 50 ps) | selector_main fed by latch_cml cells, main tap with its tail DAC at code 50, 40 PRBS7 symbols a selector | `signoff run signoff/selector_main.toml`, bench selector | extracted layout |
+| Side selector settling to 5% in its 62.5 ps window | 23.0 ps typical, 42.4 ps slow, 26.9 ps slow_cold, 17.6 ps fast, 40.0 ps at slow_hot_high (ss, 110 °C, vcc 2.625 V) | 12% input divider, real tap (with its neutralising capacitors) and far-end loads, 64 symbols | benches/blocks/sel_tb.py | schematic |
+| Main-tap selector settling to 5%, latest of msb and lsb | 19.9 ps typical, 37.9 ps slow, 21.7 ps slow_cold, 15.2 ps fast, 25.8 ps hot_high, 35.0 ps slow_hot_high (limit 50 ps) | selector_main fed by latch_cml cells, main tap with its tail DAC at code 50, 40 PRBS7 symbols a selector | `signoff run signoff/selector_main.toml`, bench selector | extracted layout |
 | Differential return loss, 10 MHz to 8 GHz | 9.72 dB typical, 8.44 dB slow, 8.75 dB slow_cold, 10.80 dB fast, lowest at 8 GHz (stretch goal 10 dB) | long preset's trained codes, symbol 0 held, 50 Ω ports | `signoff run signoff/lane.toml`, bench rl | schematic, extracted selector |
 
-The out_tb and bias_tb rows were run before tail_dac's msb reference was doubled and its code
-passes scaled, and were not run again. The fir, rlm and rl rows carry that change.
+The out_tb rows were run again, at the four corners, after tail_dac's msb reference was doubled
+and tap_output gained its neutralising capacitors: the capacitors added 40 fF to each pad and
+about 1 ps to the output edges. The other out_tb rows read the same to the digits given, except
+the smallest full swing, 0.783 instead of 0.785 Vppd. The bias_tb row was not run again.
 
 ## Lane, short preset, short channel
 
@@ -115,7 +117,8 @@ comparator yet (signoff/pending).
 
 selector_main (the main tap's msb and lsb selectors with their own window-clock generator) is
 drawn by layout/selector_main.py (doc/layout.md). The figures come from the clean-clone
-`signoff run signoff/selector_main.toml`, which ended SIGNOFF OPEN on the settling row at slow.
+`signoff run signoff/selector_main.toml`, whose configuration adds the hot, high-supply corners
+hot_high (tt, 110 °C, vdd 1.26 V, vcc 2.625 V) and slow_hot_high (ss, the same) to the locked four.
 The selector bench feeds selector_main from latch_cml cells whose inputs come from copies of
 mux4_cml's retiming stage, all clocked by clock_buffer from 50 Ω sources, and loads it with the
 main tap, its tail DAC at code 50, the pads and 100 Ω. It runs one transient: an operating point
@@ -128,13 +131,15 @@ selector.
 | DRC, kit KLayout deck | no violation | drawn layout |
 | LVS | 132 devices and 27 ports match | drawn layout |
 | Wiring capacitance, all nets | 957 fF | extracted layout |
-| Settling to 5%, latest of msb and lsb | 21.9 ps typical, 62.0 ps slow (missed), 23.5 ps slow_cold, 16.7 ps fast (limit 50 ps) | extracted layout |
-| The same with stand-in latch currents (former bench) | 21.3 ps typical, 46.2 ps slow, 22.6 ps slow_cold, 16.0 ps fast | extracted layout |
-| Bench cost | 224 to 258 CPU s a corner | |
+| Settling to 5%, msb | 17.0 ps typical, 36.6 ps slow, 18.5 ps slow_cold, 12.6 ps fast, 23.0 ps hot_high, 33.2 ps slow_hot_high | extracted layout |
+| Settling to 5%, lsb | 19.9 ps typical, 37.9 ps slow, 21.7 ps slow_cold, 15.2 ps fast, 25.8 ps hot_high, 35.0 ps slow_hot_high (limit 50 ps) | extracted layout |
+| The same before tap_output's neutralising capacitors, latest of msb and lsb | 21.9 ps typical, 62.0 ps slow (missed), 23.5 ps slow_cold, 16.7 ps fast | extracted layout |
+| Bench cost | 246 to 283 CPU s a corner | |
 
-At slow the lsb output on an isolated 0 reaches -0.257 V at the window centre against its settled
--0.286 V and never enters the 5% band, while the msb settles in 42.6 ps. The cause is not traced
-yet (signoff/pending).
+Before tap_output carried its neutralising capacitors, the lsb output on an isolated 0 at slow
+reached -0.257 V at the window centre against its settled -0.286 V and never entered the 5% band.
+The output pair's base-collector capacitance carried the pad's slow approach back to the selector
+output (doc/failures.md).
 
 The lane, the model's pulse runs and the rl bench all simulate this extraction.
 

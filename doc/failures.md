@@ -638,4 +638,39 @@ the bench fails when vbt is more than 1% off. The extraction then settles in 21.
 at typical, slow_cold and fast, within 0.1 ps of the nodeset version, but in 62.0 ps at slow: the
 lsb output on an isolated 0 reaches -0.257 V at the window centre against its settled -0.286 V and
 never enters the 5% band, while msb settles in 42.6 ps. With the stand-in latch currents the same
-extraction gave 46.2 ps. The cause is not traced, and the row stands in signoff/pending.
+extraction gave 46.2 ps.
+
+**The main tap's selector outputs at slow, traced to the output pair's base-collector capacitance.**
+Runs of the latch-fed bench on the extraction at slow, with the pads, the tail nodes and the inputs
+saved, showed the following.
+- The inputs were not the cause. The latch outputs and the divided bases of the isolated 0 had
+  settled (0.22 V between the bases, seven thermal voltages at 110 °C).
+- The output that turns off came down fast. The one that rises through its load crept up with a
+  time constant that grew from 18 to 29 ps over the window. That output is the base of the main
+  tap's output device that turns on, and that device's collector is the pad that falls.
+- At the outer level (msb 0, lsb 0) at the largest code, that pad sits 0.65 V under vcc. The base
+  sits 0.475 V under vcc, so VBC is +0.18 V.
+- At main code 40 instead of 50 the same bench settled in 41.1 ps (lsb) and 38.2 ps (msb).
+
+Four changes were tried on scratch copies of the extracted netlist, all at slow:
+- Loads for 0.2 V instead of 0.28 V a side, with the common mode kept or lowered by 0.08 V: 35 ps
+  both ways, so the 0.1 V less VBC did not matter. But the pads' outer level fell by 11%, because
+  0.2 V no longer switches the tap pair fully at 110 °C. Rejected.
+- A faster lsb selector (Nx=2, 3.4 mA into 82 Ω, or 4.5 mA into 62 Ω): lsb 25 to 34 ps. But msb
+  then missed in one window, short by 9.9% of its swing against a 5% band, so msb was on an edge too.
+- msb at 5.6 mA on Nx=2, or 6.8 mA on Nx=3: msb still missed, 1 to 0 after 1 1.
+- Neutralising capacitors from each output-pair base to the pad opposite its collector, of the
+  device's base-collector capacitance (2.0 fF per Nx at VBC 0 and 110 °C, from an AC run of
+  npn13G2): 37 ps msb and 38 ps lsb. At twice that capacitance the outputs overshot, and windows
+  with no transition moved 21 to 24 ps.
+
+The pad's slow approach had reached the selector output through that capacitance, as the base and
+collector swing against each other. tap_output now carries the neutralising capacitors in every
+tap: 2.7 fF at Nx=1, 5.3 fF at Nx=2 and 10.4 fF at Nx=4. selector_main and its layout are unchanged.
+`signoff run signoff/selector_main.toml` then gave 19.9 ps typical, 37.9 ps slow, 21.7 ps
+slow_cold, 15.2 ps fast, 25.8 ps at hot_high and 35.0 ps at slow_hot_high. The configuration now
+has the two hot, high-supply corners besides the locked four. The capacitors cost 40 fF on each pad
+(out_tb: 307 fF a side at typical against 267 fF) and about 1 ps of output edge. The lane at slow
+(`signoff sim signoff/lane.toml lane --corner slow`, extracted selector, trained codes unchanged)
+gave a far-end eye of 59.4 mV and 0.510 UI against 62.4 mV and 0.533 UI before, with no error in
+128 symbols. sel_tb's side selector settled 0 to 2 ps later at each corner.

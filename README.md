@@ -30,31 +30,31 @@ crosstalk. A short transistor run proves no low error rate, so the symbol counts
 |---|---|---|---|---|
 | PRBS13 through pads and short channel, typical | 0 errors | 0 errors in 128 symbols | `signoff run signoff/lane.toml`, bench lane | schematic, extracted selector |
 | PRBS13 with the extracted selector, every corner | 0 errors, 127 symbols or more | 0 in 128 at typical, slow, slow_cold and fast | as above | schematic, extracted selector |
-| Smallest far-end eye, short preset, slow | ≥ 40 mV, ≥ 0.3 UI | slow 62.4 mV, 0.533 UI; slow_cold 65.5 mV, 0.539 UI (typical 66.8 mV, 0.546 UI; fast 66.6 mV, 0.555 UI) | as above, trained codes 0, 0, 4, 41, 5 | schematic, extracted selector |
-| Level mismatch at the pads while PRBS13 runs, interference removed by a linear fit | ≥ 0.95 | 0.971 typical, 0.973 slow, 0.973 slow_cold, 0.970 fast, at trim code 8 (the trim loop does not run inside the lane yet) | as above | schematic, extracted selector |
+| Smallest far-end eye, short preset, slow | ≥ 40 mV, ≥ 0.3 UI | slow 59.4 mV, 0.510 UI; slow_cold 62.4 mV, 0.514 UI (typical 64.3 mV, 0.524 UI; fast 64.5 mV, 0.535 UI) | as above, trained codes 0, 0, 4, 41, 5 | schematic, extracted selector |
+| Level mismatch at the pads while PRBS13 runs, interference removed by a linear fit | ≥ 0.95 | 0.972 typical, 0.973 slow, 0.972 slow_cold, 0.971 fast, at trim code 8 (the trim loop does not run inside the lane yet) | as above | schematic, extracted selector |
 | Windows w0 to w3 (project row) | 61.5 to 63.5 ps | 62.29 to 62.62 ps typical, 62.33 to 62.60 slow, 62.16 to 62.65 slow_cold, 62.19 to 62.63 fast | as above | schematic |
 | selector_main's windows against the side taps' (project row) | ≤ 2 ps | 0.73 ps typical, 0.50 slow, 0.45 slow_cold, 0.90 fast | as above | extracted selector |
-| D lines settled to 5% before their c(-3) and c(-2) reads (project row) | ≥ 0 ps | 12.3 ps typical, 0.19 ps slow, 4.0 ps slow_cold, 21.2 ps fast | as above | schematic |
+| D lines settled to 5% before their c(-3) and c(-2) reads (project row) | ≥ 0 ps | 12.4 ps typical, 0.26 ps slow, 4.1 ps slow_cold, 21.3 ps fast | as above | schematic |
 | Line margin to the reading windows, c(0)'s reads included (plan budget 12 ps) | | 21.5 ps typical, 27.8 ps slow, 25.3 ps slow_cold, 16.8 ps fast | as above | schematic, extracted selector |
-| Largest output-stage VCE (kit limit 1.6 V) | | 1.233 V typical, 1.182 V slow, 1.291 V slow_cold, 1.243 V fast | as above | schematic, extracted selector |
+| Largest output-stage VCE (kit limit 1.6 V) | | 1.233 V typical, 1.182 V slow, 1.294 V slow_cold, 1.240 V fast | as above | schematic, extracted selector |
 | Main-tap selector settling to 5% of final value | ≤ 50 ps | 19.9 ps typical, 37.9 ps slow, 21.7 ps slow_cold, 15.2 ps fast; 25.8 ps at hot_high and 35.0 ps at slow_hot_high (110 °C, vcc 2.625 V, project corners) | `signoff run signoff/selector_main.toml`, bench selector, fed by latch_cml cells | extracted layout |
 | Main-tap selector DRC and LVS | 0 errors, match | no violation; 132 devices and 27 ports match | as above | drawn layout |
-| FIR code step, every code of every tap | 2% ±1%, monotonic | 1.85 to 2.22% at the four corners, 1.65 to 2.36% over 5 mismatch samples at typical, no reversal | `signoff run signoff/lane.toml`, bench fir | schematic |
-| COM, long channel, DER 1e-4 | ≥ 3 dB | 11.84 dB typical, 11.94 dB fast, 11.72 dB slow_cold; slow gives no figure in CI (its pulse decks stop, signoff/pending) | `signoff run signoff/lane.toml`, bench model | model estimate on pulses with the extracted selector |
-| Level mismatch after trim | ≥ 0.95 | 0.9864 to 0.9998 at the four corners without mismatch; 0.9897 to 0.9993 over all 20 mismatch samples (untrimmed 0.9566 to 0.9991) | `signoff run signoff/lane.toml`, bench rlm | schematic |
+| FIR code step, every code of every tap | 2% ±1%, monotonic | 1.85 to 2.22% at the four corners, 1.55 to 2.32% over 5 mismatch samples at typical, no reversal | `signoff run signoff/lane.toml`, bench fir | schematic |
+| COM, long channel, DER 1e-4 | ≥ 3 dB | 11.87 dB typical, 11.95 dB fast, 11.65 dB slow_cold; slow gives no figure in CI (its pulse decks stop, signoff/pending) | `signoff run signoff/lane.toml`, bench model | model estimate on pulses with the extracted selector |
+| Level mismatch after trim | ≥ 0.95 | 0.9864 to 0.9998 at the four corners without mismatch; 0.9888 to 0.9992 over all 20 mismatch samples (untrimmed 0.9566 to 0.9990) | `signoff run signoff/lane.toml`, bench rlm | schematic |
 | Model against transistor eye | ≤ 20% | not run by CI (cost); 9.7% typical and 9.2% fast from standalone runs before the selector was drawn, slow corners not run | `python3 benches/lane.py --corner C --agreement` | model against schematic |
 | Energy, long preset | ≤ 14 pJ/bit | not measured, the power bench is not built | | |
 | Logic bench | 0 failures, time-out on an untrimmable part, no unknown output after reset | 0 failures, time-out raised, 0 unknown outputs | `python3 benches/logic.py` | RTL in Icarus |
-| Return loss to 8 GHz (stretch) | ≥ 10 dB | 9.72 dB typical, 8.44 dB slow, 8.75 dB slow_cold, 10.80 dB fast, lowest at 8 GHz | `signoff run signoff/lane.toml`, bench rl | schematic, extracted selector |
+| Return loss to 8 GHz (stretch) | ≥ 10 dB | 8.95 dB typical, 7.84 dB slow, 8.08 dB slow_cold, 9.94 dB fast, lowest at 8 GHz (9.72, 8.44, 8.75 and 10.80 dB before the output pairs' neutralising capacitors) | `signoff run signoff/lane.toml`, bench rl | schematic, extracted selector |
 
 The lane figures come from the clean-clone `signoff run` of the commit before this table was
 written, with the trained codes of model/trained_codes.json, each run comparing 128 PRBS13 symbols
 (symbols 16 to 143 of the pattern); a short run proves no low error rate. The lane deck of one run
-cost 1234 to 1546 CPU seconds. Standalone runs of `benches/lane.py` read the schematic selector,
+cost 1248 to 1580 CPU seconds. Standalone runs of `benches/lane.py` read the schematic selector,
 whose windows lead the side taps' by 3.2 to 5.3 ps because the schematic carries no wiring, and
 gave eyes of 63.7 to 68.0 mV. The far-end eye at typical, written by `make lane` from the same deck
-run standalone with the schematic selector, is doc/plots/eye_short_typical.png (drawn before the
-lane deck's clock timing was corrected), and the training trace of both presets (logic bench,
+run standalone with the schematic selector (0 errors in 128 symbols, 66.1 mV and 0.543 UI), is
+doc/plots/eye_short_typical.png, and the training trace of both presets (logic bench,
 codes against handshake requests) is doc/plots/training_trace.png, drawn by
 `python3 benches/plot_training.py` after `python3 benches/logic.py`. Every row that is not met, and
 every part not built, stands in signoff/pending with its measured figure and reason. The channels
@@ -99,14 +99,16 @@ Each command installs the Python packages it needs into `.venv` on first use.
 | `make check` | the tests, then `signoff run` on every configuration in signoff/ |
 
 `.ci/run` installs the Debian packages it uses and then runs `make check`. On a clean clone with an
-empty HOME it took 38.7 minutes of wall time on 8 cores and 231 CPU minutes. signoff/lane.toml
-ended SIGNOFF OPEN and signoff/selector_main.toml SIGNOFF OPEN, each with every failure on the
-pending list. The lane decks at four corners took 92 of those CPU minutes (1234 to 1546 s a
-corner), the model bench's pulse decks 39 at three corners before slow stopped, the rlm bench with
-its 20 mismatch samples 33, the selector bench 16 (224 to 258 s a corner), the rl bench under 2,
-and the rest (the fir bench with its fault, which print no CPU time, the tests, DRC, LVS,
-extraction and the other faults) about 49. On a 2-core machine that is near two hours, at CI's
-120-minute limit, so the lane, model and rlm runs must get cheaper before the project moves to one.
+empty HOME it took 41.4 minutes of wall time on 8 cores (the first 5 minutes shared with two
+other simulations). 471 tests passed. signoff/lane.toml ended SIGNOFF OPEN, with every failure on
+the pending list, and signoff/selector_main.toml SIGNOFF PASS. The benches that print their CPU
+time took 199 CPU minutes: the lane decks at four corners 94 (1248 to 1580 s a corner), the model
+bench's pulse decks 41 at three corners before slow stopped, the rlm bench with its 20 mismatch
+samples 35, the selector bench 27 at six corners (263 to 296 s a corner) and the rl bench 2. The
+fir bench with its fault, the logic bench, the tests, DRC, LVS, extraction and the other faults
+print none; in the run before they took about 49 CPU minutes, so the whole is near 250. On a
+2-core machine that is over two hours, beyond CI's 120-minute limit, so the lane, model and rlm
+runs must get cheaper before the project moves to one.
 The kit's PCell library prints "psutil not found" when `make layout` loads it, and the PCells still
 work.
 

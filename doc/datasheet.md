@@ -65,7 +65,7 @@ The trim ladder and comparator ports of the plan are not built yet.
 | Pre-driver (selector) output | 0.42 to 0.48 V below vcc, swing 0.28 to 0.32 V | all four corners | benches/blocks/sel_tb.py | schematic |
 | Side selector settling to 5% in its 62.5 ps window | 23.0 ps typical, 42.4 ps slow, 26.9 ps slow_cold, 17.6 ps fast, 40.0 ps at slow_hot_high (ss, 110 °C, vcc 2.625 V) | 12% input divider, real tap (with its neutralising capacitors) and far-end loads, 64 symbols | benches/blocks/sel_tb.py | schematic |
 | Main-tap selector settling to 5%, latest of msb and lsb | 19.9 ps typical, 37.9 ps slow, 21.7 ps slow_cold, 15.2 ps fast, 25.8 ps hot_high, 35.0 ps slow_hot_high (limit 50 ps) | selector_main fed by latch_cml cells, main tap with its tail DAC at code 50, 40 PRBS7 symbols a selector | `signoff run signoff/selector_main.toml`, bench selector | extracted layout |
-| Differential return loss, 10 MHz to 8 GHz | 9.72 dB typical, 8.44 dB slow, 8.75 dB slow_cold, 10.80 dB fast, lowest at 8 GHz (stretch goal 10 dB) | long preset's trained codes, symbol 0 held, 50 Ω ports | `signoff run signoff/lane.toml`, bench rl | schematic, extracted selector |
+| Differential return loss, 10 MHz to 8 GHz | 8.95 dB typical, 7.84 dB slow, 8.08 dB slow_cold, 9.94 dB fast, lowest at 8 GHz (stretch goal 10 dB) | long preset's trained codes, symbol 0 held, 50 Ω ports | `signoff run signoff/lane.toml`, bench rl | schematic, extracted selector |
 
 The out_tb rows were run again, at the four corners, after tail_dac's msb reference was doubled
 and tap_output gained its neutralising capacitors: the capacitors added 40 fF to each pad and
@@ -82,10 +82,10 @@ block as a schematic. A short run proves no low error rate.
 
 | Corner | Symbol errors | Smallest eye | Line margin | Largest output VCE | Windows w0 to w3 | Main-to-side window skew | D-line settling margin | rlm_pads (trim code 8) | Lane deck CPU |
 |---|---|---|---|---|---|---|---|---|---|
-| typical | 0 of 128 | 66.8 mV, 0.546 UI | 21.5 ps | 1.233 V | 62.29 to 62.62 ps | 0.73 ps | 12.3 ps | 0.971 | 1277 s |
-| slow | 0 of 128 | 62.4 mV, 0.533 UI | 27.8 ps | 1.182 V | 62.33 to 62.60 ps | 0.50 ps | 0.19 ps | 0.973 | 1234 s |
-| slow_cold | 0 of 128 | 65.5 mV, 0.539 UI | 25.3 ps | 1.291 V | 62.16 to 62.65 ps | 0.45 ps | 4.0 ps | 0.973 | 1471 s |
-| fast | 0 of 128 | 66.6 mV, 0.555 UI | 16.8 ps | 1.243 V | 62.19 to 62.63 ps | 0.90 ps | 21.2 ps | 0.970 | 1546 s |
+| typical | 0 of 128 | 64.3 mV, 0.524 UI | 21.5 ps | 1.233 V | 62.29 to 62.62 ps | 0.73 ps | 12.4 ps | 0.972 | 1293 s |
+| slow | 0 of 128 | 59.4 mV, 0.510 UI | 27.8 ps | 1.182 V | 62.33 to 62.60 ps | 0.50 ps | 0.26 ps | 0.973 | 1248 s |
+| slow_cold | 0 of 128 | 62.4 mV, 0.514 UI | 25.3 ps | 1.294 V | 62.16 to 62.65 ps | 0.45 ps | 4.1 ps | 0.972 | 1534 s |
+| fast | 0 of 128 | 64.5 mV, 0.535 UI | 16.8 ps | 1.240 V | 62.19 to 62.63 ps | 0.90 ps | 21.3 ps | 0.971 | 1580 s |
 
 A window runs from the instant its clock rises through the previous window's clock to the next
 window's start, over the judged part of the run. The skew compares selector_main's own windows with
@@ -95,7 +95,8 @@ its step to the start of the c(-3) or c(-2) read of that value. rlm_pads is the 
 level mismatch ratio of the pads' four level means, after a least-squares fit that removes the
 interference of three symbols either side (one coefficient set for each of the four symbol
 positions), sampled in the middle of the pads' error-free span. The lane runs at trim code 8,
-since the trim loop does not run inside it yet. Standalone runs of `python3 benches/lane.py` with
+since the trim loop does not run inside it yet. The output pairs' neutralising capacitors cost
+2.1 to 3.1 mV of eye against the run before them (66.8, 62.4, 65.5 and 66.6 mV). Standalone runs of `python3 benches/lane.py` with
 the schematic selector gave eyes of 68.0, 63.7, 66.7 and 67.5 mV and the same windows, with
 selector_main's windows 3.2 to 5.3 ps ahead, because the schematic carries no wiring.
 
@@ -159,10 +160,11 @@ tap at code 50). The codes covered are the register ranges: c(-3) 0 to 3, c(-2) 
 | slow | 1.846% | 2.220% | 0 | 0.817 Vppd |
 | slow_cold | 1.886% | 2.202% | 0 | 0.795 Vppd |
 | fast | 1.889% | 2.206% | 0 | 0.795 Vppd |
-| typical, 5 mismatch samples | 1.649% to 1.828% | 2.211% to 2.361% | 0 | 0.760 to 0.853 Vppd |
+| typical, 5 mismatch samples | 1.546% to 1.867% | 2.244% to 2.318% | 0 | 0.754 to 0.866 Vppd |
 
 These come from the fir bench of the clean-clone `signoff run signoff/lane.toml` (schematic). Without mismatch the smallest step
-is c(0)'s last (49 to 50) and the largest its first. No row of the specification covers the spread
+is c(0)'s last (49 to 50) and the largest its first. The mismatch samples draw each device's
+mismatch in turn, so the neutralising capacitors that tap_output gained changed every sample's draws. No row of the specification covers the spread
 of the full swing under mismatch, which the trim does not correct.
 
 ## Long channel, model estimate
@@ -174,10 +176,10 @@ CTLE and DFE, and computes COM at DER 1e-4 with SNR_TX 33 dB, eta_0 8.2e-9 V²/G
 
 | Corner | COM | Codes c(-3), c(-2), c(-1), c(0), c(1) | g_DC |
 |---|---|---|---|
-| typical | 11.84 dB | 0, 0, 4, 46, 0 | -20 dB |
-| fast | 11.94 dB | 0, 0, 3, 43, 4 | -18 dB |
-| slow_cold | 11.72 dB | 0, 0, 4, 46, 0 | -20 dB |
-| slow | 11.77 dB, with the step limiter only, schematic selector | 0, 0, 4, 46, 0 | -20 dB |
+| typical | 11.87 dB | 0, 0, 3, 45, 2 | -19 dB |
+| fast | 11.95 dB | 0, 0, 3, 44, 3 | -18 dB |
+| slow_cold | 11.65 dB | 0, 0, 4, 44, 2 | -16 dB |
+| slow | 11.77 dB, with the step limiter only, schematic selector, before the neutralising capacitors | 0, 0, 4, 46, 0 | -20 dB |
 
 Each comes from the model bench of the clean-clone `signoff run`, whose pulse runs use the
 extracted main-tap selector (slow from a standalone run of `python3 benches/model.py --corner slow
@@ -255,14 +257,14 @@ the code that the run found.
 
 | Run | rlm_untrimmed | rlm_trimmed | Trim code (flips) | rho tap, lambda tap | Decisions | CPU |
 |---|---|---|---|---|---|---|
-| typical | 0.9998 | 0.9998 | 8 (6, 9) | 54, 114 | 17 | 76 s |
-| slow | 0.9986 | 0.9986 | 8 (6, 7) | 58, 116 | 17 | 79 s |
-| slow_cold | 0.9995 | 0.9864 | 9 (7, 10) | 57, 116 | 17 | 83 s |
-| fast | 0.9999 | 0.9868 | 9 (6, 10) | 51, 112 | 18 | 79 s |
-| typical, 5 mismatch samples | 0.9674 to 0.9982 | 0.9927 to 0.9988 | | | | |
-| slow, 5 mismatch samples | 0.9566 to 0.9961 | 0.9897 to 0.9993 | | | | |
-| slow_cold, 5 mismatch samples | 0.9582 to 0.9972 | 0.9914 to 0.9965 | | | | |
-| fast, 5 mismatch samples | 0.9765 to 0.9991 | 0.9953 to 0.9991 | | | | |
+| typical | 0.9998 | 0.9998 | 8 (6, 9) | 54, 114 | 17 | 81 s |
+| slow | 0.9986 | 0.9986 | 8 (6, 7) | 58, 116 | 17 | 82 s |
+| slow_cold | 0.9994 | 0.9864 | 9 (7, 10) | 57, 116 | 17 | 88 s |
+| fast | 0.9998 | 0.9868 | 9 (6, 10) | 51, 112 | 18 | 85 s |
+| typical, 5 mismatch samples | 0.9674 to 0.9982 | 0.9888 to 0.9982 | | | | |
+| slow, 5 mismatch samples | 0.9566 to 0.9961 | 0.9888 to 0.9992 | | | | |
+| slow_cold, 5 mismatch samples | 0.9581 to 0.9972 | 0.9914 to 0.9966 | | | | |
+| fast, 5 mismatch samples | 0.9765 to 0.9990 | 0.9916 to 0.9969 | | | | |
 
 Every row comes from the rlm bench of the clean-clone `signoff run signoff/lane.toml`
 (schematic). Every run meets the specification's 0.95, and every one of the 20 mismatch samples

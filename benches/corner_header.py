@@ -11,11 +11,16 @@ MODELS = KIT / "libs.tech" / "ngspice" / "models"
 
 
 def corner(name):
-    """A locked corner of signoff/lane.limits.toml, or else a crossed corner for hand runs."""
+    """A locked corner of signoff/lane.limits.toml, one that signoff/selector_main.toml adds, or
+    else a crossed corner for hand runs."""
     limits = tomllib.loads((ROOT / "signoff" / "lane.limits.toml").read_text())
     for entry in limits["corner"]:
         if entry["name"] == name:
             return entry
+    added = tomllib.loads((ROOT / "signoff" / "selector_main.toml").read_text()).get("corner", [])
+    for entry in added:
+        if entry["name"] == name:
+            return {"res": "typ", "cap": "typ", "hbt": "typ", **entry}
 
     # crossed.py imports this module, so it is read only here
     if str(ROOT) not in sys.path:
@@ -25,7 +30,9 @@ def corner(name):
     if name in crossed.CROSSED:
         return crossed.entry(name)
     locked = [entry["name"] for entry in limits["corner"]]
-    raise SystemExit(f"unknown corner {name!r}, locked: {', '.join(locked)}; crossed: {', '.join(crossed.CROSSED)}")
+    names = [entry["name"] for entry in added]
+    raise SystemExit(f"unknown corner {name!r}, locked: {', '.join(locked)}; added by signoff/selector_main.toml: "
+                     f"{', '.join(names)}; crossed: {', '.join(crossed.CROSSED)}")
 
 
 def header(entry):

@@ -5,13 +5,16 @@
     python3 benches/blocks/crossed.py CORNER RUN       writes RUN/corner.spice and RUN/.spiceinit
 
 These corners sit outside the locked ones and outside sign-off. benches/corner_header.py accepts
-them too, so a bench that takes --corner runs at them by name.
+them too, so a bench that takes --corner runs at them by name. The hot, high-supply corners
+hot_high and slow_hot_high are defined in signoff/selector_main.toml, which signs off at them, and
+this script writes their header as well.
 """
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
+from benches import corner_header  # noqa: E402
 from benches.corner_header import header, write_spiceinit  # noqa: E402
 
 CROSSED = {
@@ -20,8 +23,6 @@ CROSSED = {
     "fast_slow_passives": {"process": "ff", "temp": 25, "vdd": 1.2, "vcc": 2.5, "passives": "wcs"},
     "slow_fast_passives": {"process": "ss", "temp": 25, "vdd": 1.2, "vcc": 2.5, "passives": "bcs"},
     "fast_hot_high": {"process": "ff", "temp": 110, "vdd": 1.26, "vcc": 2.625, "passives": "bcs"},
-    "hot_high": {"process": "tt", "temp": 110, "vdd": 1.26, "vcc": 2.625, "passives": "typ"},
-    "slow_hot_high": {"process": "ss", "temp": 110, "vdd": 1.26, "vcc": 2.625, "passives": "wcs"},
 }
 
 
@@ -46,7 +47,7 @@ def entry(name):
 def write(name, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "corner.spice").write_text(header(entry(name)))
+    (folder / "corner.spice").write_text(header(corner_header.corner(name)))
     write_spiceinit(folder)
 
 

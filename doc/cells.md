@@ -163,9 +163,10 @@ then. The cmlser_tb run at slow_cold_high was run to its end separately, with th
 
 The data bases of a selector sit at a fixed share of the pin voltage, while the window clocks sit
 one VBE below vcc. So the window devices lose VCE as vcc and temperature rise, and no locked corner
-is hot with a high supply. Two crossed corners cover the case: hot_high (tt, 110 °C, vdd 1.26 V,
+is hot with a high supply. Two corners cover the case: hot_high (tt, 110 °C, vdd 1.26 V,
 vcc 2.625 V, typical passives) and slow_hot_high (ss with res, cap and hbt wcs as at slow, at the
-same temperature and supplies). benches/corner_header.py takes them by name, so
+same temperature and supplies). signoff/selector_main.toml defines them, and signs off the
+selector there. benches/corner_header.py reads them from that file by name, so
 `python3 benches/selector.py --corner hot_high` and `python3 benches/lane.py --corner hot_high` set
 up there, and `python3 benches/blocks/crossed.py CORNER RUN` writes their header for a block
 testbench.

@@ -2,7 +2,7 @@
 VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv build layout layout-plot tables lane codes logic test signoff check clean
+.PHONY: all venv build layout layout-plot tables lane model codes logic test signoff check clean
 
 all: build
 
@@ -36,6 +36,10 @@ lane: build
 	mkdir -p $(dir $(PLOT)) $(dir $(TRAINING_PLOT))
 	python3 benches/lane.py --corner typical --plot $(PLOT) --training-plot $(TRAINING_PLOT)
 
+# The lane bench's block decks at typical, with COM and the line figures, and no lane deck
+model: build
+	python3 benches/lane.py --corner typical --model
+
 # Training at typical on the block decks' model, into the committed record
 codes: build
 	python3 benches/lane.py --corner typical --write-codes
@@ -47,11 +51,25 @@ test: venv
 	python3 -m pytest -q tests
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORES ?= $(shell nproc)
+
+# The two configurations run side by side, with -j shares that add up to the cores. Under signoff
+# a bench holds one core token. selector_main's six selector runs fit on one core beside the
+# lane's four corners, which set the length of the whole run.
+JOBS_SELECTOR := 1
+JOBS_LANE := $(shell expr $(CORES) - $(JOBS_SELECTOR) \| 1)
 
 signoff: build
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@test "$(sort $(CONFIGS))" = "signoff/lane.toml signoff/selector_main.toml" \
+		|| { echo "a configuration in signoff/ has no -j share: $(CONFIGS)" >&2; exit 1; }
+	@mkdir -p build/logs
+	@signoff run signoff/lane.toml -j $(JOBS_LANE) > build/logs/signoff_lane.log 2>&1 & lane=$$!; \
+	signoff run signoff/selector_main.toml -j $(JOBS_SELECTOR) > build/logs/signoff_selector_main.log 2>&1 & selector=$$!; \
+	wait $$selector; selector_status=$$?; cat build/logs/signoff_selector_main.log; \
+	wait $$lane; lane_status=$$?; cat build/logs/signoff_lane.log; \
+	test $$selector_status -eq 0 && test $$lane_status -eq 0
 
 check: test signoff
 

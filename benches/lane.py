@@ -41,10 +41,14 @@ SETTLE = 360e-9
 
 # Steps of 6 ps or more across a CML latch's regeneration make Newton throw its nodes tens of volts
 # off, and ngspice never recovers from that iterate. A fixed TMAX would also hold the static
-# settling to that step, so from the clocks' start two capacitors on their own 50 GHz sines in
-# quadrature bound the truncation-error steps to about 2.7 ps instead. A 40 GHz pair (3.4 ps)
-# stopped the slow corner 78 ps after the clocks' start once the c(1) tap carried current.
-STEP_LIMIT_HZ = 50e9
+# settling to that step, so from the clocks' start two capacitors on their own sines in quadrature
+# bound the truncation-error steps instead: 50 GHz (2.7 ps) over the first START_SPAN and 40 GHz
+# (3.4 ps) after it. A 40 GHz pair from the start stopped the slow corner 78 ps after the clocks'
+# start once the c(1) tap carried current. After the start it moved the eye by 0.2 mV at most and
+# rlm_pads by 0.0007 at the four corners, for 11 to 14% less CPU.
+START_LIMIT_HZ = 50e9
+START_SPAN = 500e-12
+STEP_LIMIT_HZ = 40e9
 
 # Launch to far pad, in symbols: CMOS 4:1, CML 4:1, latch, selector, output and channel.
 # 48 at typical and fast, 52 at slow and slow_cold, searched four symbols either side.
@@ -210,17 +214,18 @@ def deck(header, netlist, channel_file, words, vdd, vcc, settings, stop):
         "cfarp farp 0 200f",
         "cfarn farn 0 200f",
         "rfar farp farn 100",
-        "* step limiter for the clocked part of the run, connected to nothing else",
-        f"vlimit limit 0 SIN(0 1 {STEP_LIMIT_HZ:.4e} {SETTLE:.4e})",
-        "climit limit 0 1p",
-        f"vlimitq limitq 0 SIN(0 1 {STEP_LIMIT_HZ:.4e} {SETTLE:.4e} 0 90)",
-        "climitq limitq 0 1p",
+    ]
+    text += step_limiter() + [
         "* At 110 C with vcc 2.625 V the first steps after the clocks' start reached 5 ps before the",
-        "* pair above took hold, and VBIC returned NaN. A damped 200 GHz sine and a breakpoint every",
-        "* picosecond carry the run over the first 400 ps of clocks.",
-        f"vlimitd limitd 0 SIN(0 1 200e9 {spice_time(SETTLE)} 5e9)",
+        "* pair above took hold, and VBIC returned NaN. A breakpoint every picosecond carries the run",
+        "* over the first 50 ps of clocks and a damped 200 GHz sine over the first 400 ps.",
+        # ngspice weighs the sine's truncation error against its own charge, so the sine holds the
+        # step near 0.6 ps at any amplitude until its charge on 1 pF falls below chgtol (10 mV), and
+        # under the pair's 2.7 ps until it is down to about 0.13 mV. Damping of 2.25e10/s gets there
+        # 400 ps after the clocks' start, where 5e9/s took 1.8 ns.
+        f"vlimitd limitd 0 SIN(0 1 200e9 {spice_time(SETTLE)} 2.25e10)",
         "climitd limitd 0 1p",
-        "vbreak brk 0 PWL(" + " ".join(f"{spice_time(SETTLE + k * 1e-12)} {k % 2}m" for k in range(400)) + ")",
+        "vbreak brk 0 PWL(" + " ".join(f"{spice_time(SETTLE + k * 1e-12)} {k % 2}m" for k in range(50)) + ")",
         "rbreak brk 0 1k",
         "* only the measured nodes are kept, not every node at every time point",
         f".save {' '.join(vectors)}",
@@ -242,6 +247,23 @@ def deck(header, netlist, channel_file, words, vdd, vcc, settings, stop):
         ".end",
     ]
     return "\n".join(text) + "\n"
+
+
+def step_limiter():
+    """Sine pairs on 1 pF, connected to nothing else: START_LIMIT_HZ over the clocks' first
+    START_SPAN, STEP_LIMIT_HZ after it."""
+    switch = SETTLE + START_SPAN
+    gates = {"start": f"0 0 {spice_time(SETTLE)} 0 {spice_time(SETTLE + 1e-12)} 1 {spice_time(switch)} 1 "
+                      f"{spice_time(switch + 1e-12)} 0",
+             "run": f"0 0 {spice_time(switch)} 0 {spice_time(switch + 1e-12)} 1"}
+    text = ["* step limiter for the clocked part of the run, connected to nothing else"]
+    for name, frequency in (("start", START_LIMIT_HZ), ("run", STEP_LIMIT_HZ)):
+        text.append(f"vgate{name} gate{name} 0 PWL({gates[name]})")
+        for phase, function in (("", "sin"), ("q", "cos")):
+            text += [f"blimit{name}{phase} limit{name}{phase} 0 v = v(gate{name}) * "
+                     f"{function}({2 * np.pi * frequency:.6e} * (time - {SETTLE:.6e}))",
+                     f"climit{name}{phase} limit{name}{phase} 0 1p"]
+    return text
 
 
 def check_static_pins(folder):
@@ -471,22 +493,38 @@ def block_model(folder, header, netlist, vcc, corner):
     run = folder / "blocks"
     run.mkdir(exist_ok=True)
     corner_header.write_spiceinit(run)
-    pulses, checks = blocks.simulate(header, netlist, vcc, run, corner)
+    pulses, checks, runs = blocks.simulate(header, netlist, vcc, run, corner)
     for check in checks:
         for text in check.failures():
             print(f"# block decks: {text}", file=sys.stderr)
+    print("# pulses cut after the cursor window at " + ", ".join(
+        f"{TAP_NAMES[tap]} {runs[tap].cut / UI:g} UI" for tap in TAPS), file=sys.stderr)
     path = folder / "pulses.npz"
     pulses.save(path)
-    return pulses, path
+    return pulses, path, runs
 
 
-def model_figures(pulses, corner):
-    """The model bench's figures: COM on the long channel with the searched FIR, and the line figures."""
-    from benches import model as model_bench
+def main_tail(runs):
+    """c(0)'s leftover after CUT_MIN: its largest rms in a UI, in percent of the peak."""
     from model import blocks
 
+    first = int(round(blocks.CUT_MIN / UI))
+    return 100 * float(np.max(runs["0"].leftover[first:]))
+
+
+def model_figures(pulses, runs, corner):
+    """COM on the long channel with the searched FIR, and the line figures, printed; then c(0)'s
+    tail after CUT_MIN and COM of the same codes with c(0) cut at CUT_MIN and at CUT_MAX."""
+    from benches import model as model_bench
+    from model import blocks, link
+
     checks = [blocks.line_check(tap, pulses.time, pulses.taps[tap]) for tap in TAPS]
-    model_bench.report(pulses, checks, corner)
+    result = model_bench.report(pulses, checks, corner)
+    figures = {"main_tail_pct": main_tail(runs)}
+    for length in (blocks.CUT_MIN, blocks.CUT_MAX):
+        cut = blocks.main_cut_at(pulses, runs, length)
+        figures[f"com_main_cut{length / UI:.0f}_db"] = link.com_db(cut, "long", result.codes)
+    lanemeasure.print_figures(figures)
 
 
 def trained_codes(pulses_path, folder, plot=None):
@@ -543,7 +581,7 @@ def main():
     parser.add_argument("--plot", help="write the far-end eye to this PNG")
     parser.add_argument("--training-plot", help="write the training trace to this PNG")
     parser.add_argument("--model", action="store_true",
-                        help="stop after the block decks and print the model bench's figures (COM, line figures)")
+                        help="stop after the block decks, COM and the line figures")
     parser.add_argument("--write-codes", action="store_true",
                         help=f"write the trained codes to {CODES_RECORD.relative_to(ROOT)} and stop")
     args = parser.parse_args()
@@ -560,13 +598,16 @@ def main():
 
     # Block decks, model and training at this corner
     try:
-        pulses, pulses_path = block_model(folder, header, netlist, vcc, corner)
+        pulses, pulses_path, runs = block_model(folder, header, netlist, vcc, corner)
     except Exception as error:
         sys.exit(f"lane: block decks failed, so the lane has no trained codes: {type(error).__name__}: {error}")
     clock.step("block decks")
+    try:
+        model_figures(pulses, runs, corner)
+    except Exception as error:
+        sys.exit(f"lane: COM search failed: {type(error).__name__}: {error}")
+    clock.step("COM search")
     if args.model:
-        model_figures(pulses, corner)
-        clock.step("COM search")
         return
     try:
         codes = trained_codes(pulses_path, folder, args.training_plot)
@@ -603,15 +644,21 @@ def main():
     figures.update({f"code_{tap}": settings["codes"][tap] for tap in TAPS})
     figures["trim_code"] = trim
 
-    # The model's eye for the same codes and symbols
-    from model import agreement
+    # The model's eye for the same codes and symbols, and with c(0) cut short and long
+    from model import agreement, blocks
+    lengths = (blocks.CUT_MIN, blocks.CUT_MAX)
     try:
         eye_model = agreement.model_eye_mv(pulses, settings["codes"])
+        eye_cuts = [agreement.model_eye_mv(blocks.main_cut_at(pulses, runs, length), settings["codes"])
+                    for length in lengths]
     except Exception as error:
         lanemeasure.print_figures(figures)
         sys.exit(f"lane: model eye failed: {type(error).__name__}: {error}")
     figures["model_eye_mv"] = eye_model
     figures["model_eye_error_pct"] = lanemeasure.eye_error_pct(eye_model, figures["eye_height_mv"])
+    for length, eye_cut in zip(lengths, eye_cuts):
+        figures[f"model_eye_main_cut{length / UI:.0f}_error_pct"] = lanemeasure.eye_error_pct(
+            eye_cut, figures["eye_height_mv"])
     clock.step("measurement and model eye")
     print(f"# model eye {eye_model:.2f} mV against {figures['eye_height_mv']:.2f} mV on transistors",
           file=sys.stderr)

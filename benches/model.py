@@ -24,7 +24,8 @@ def figures_of(pulses, result):
         "output_capacitance_ff": 1e15 * pulses.output_capacitance,
         "outer_level_mv": 1e3 * pulses.levels[3],
     }
-    figures.update({f"code_{tap}": result.codes[tap] for tap in blocks.TAPS})
+    # The search's codes, named apart from the trained codes that the lane prints as code_TAP
+    figures.update({f"com_code_{tap}": result.codes[tap] for tap in blocks.TAPS})
     figures.update({f"com_line{line}_db": value for line, value in enumerate(result.line_com_db)})
     return figures
 
@@ -92,7 +93,7 @@ def main():
             corner = pulses.corner
         else:
             header, netlist, vcc, corner = blocks.corner_setup(args.corner, folder)
-            pulses, checks = blocks.simulate(header, netlist, vcc, folder, corner, jobs)
+            pulses, checks, _ = blocks.simulate(header, netlist, vcc, folder, corner, jobs)
             pulses.save(folder / "pulses.npz")
         result = report(pulses, checks, corner)
     except (blocks.BlockError, ValueError, OSError) as error:

@@ -315,3 +315,84 @@ the long preset, read its waveforms, and ran the selector configuration. Its fin
      - minor
      - The PRBS13 symbol sequence to move into benches/stimulus.py.
      - Open.
+
+A review of the loop at every corner then read a clean-clone CI run, ran the c(-3) block deck
+with its pulse plan moved by one symbol, tried the kit's stock OpenROAD flow on tx_logic, and
+emulated tx_trim's passes on the logic bench's pad model. Its findings are W1 to W9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - Each block-deck pulse took its baseline over the UI before its cut, where about 2.4% of the
+       previous pulse remained, so the peak spread of 1.67 to 2.47% (largest on c(-3) line 0)
+       measured the pulse plan. The cut ended at 4 UI, so a tail of c(0) beyond it was in
+       neither COM nor the model eye.
+     - serious
+     - Every pulse against the idle level, from templates before the first pulse and at the end
+       of a 16-symbol quiet stretch after the last. Each tap's cut runs until the last pulse's
+       leftover is under 0.5% of its peak (6 UI for c(-3)), and where a cut reaches its
+       successor's, the last pulse's scaled tail is subtracted from the later one.
+     - The lane rows tap_line_cursor, tap_line_amplitude, tap_msb_lsb_low, tap_msb_lsb_high
+       and com_long at every corner, and the extraction's tests in tests/test_blocks.py (a tail
+       into the next cut, a drifting idle level, a tail past the longest cut).
+   * - W2
+     - The neutralising capacitors sit in all five taps (39.9 fF a pad), but only the main tap's
+       selector gains from them. The side selectors settle 0 to 2 ps later with them, and their
+       24.2 fF a pad cost about 0.7 to 1 dB of return loss.
+     - moderate
+     - Keep the capacitors where a run shows a gain.
+     - Open.
+   * - W3
+     - The D lines settle only 0.26 ps before their c(-3) read at slow, with nothing left for
+       mismatch, the hot high-supply case or a later d[] launch.
+     - serious
+     - At least 5 ps at the four corners in mux4_cml's output stage or retiming phase.
+     - Open.
+   * - W4
+     - Both trim passes take their ladder tap from one ratio search at symbol 11, so an offset
+       common to the four levels does not cancel. Slow sample 2 of the rlm bench trims from
+       0.9965 to 0.9784.
+     - serious
+     - Pass B referenced to its own search at symbol 00.
+     - Open (rlm_trim_offset in signoff/pending).
+   * - W5
+     - A pass that runs off the top of the trim range times out a trimmable part (+6% with
+       -8.6 mV of offset ends out of range although the two thresholds' mean is 15.7).
+     - serious
+     - Retry one tap at a time outward at both ends, and judge only the mean against 0 to 16.
+     - Open.
+   * - W6
+     - In the routed logic at the slow Liberty corner cmp_out reaches the trim register through
+       45 cells in 8.87 ns, where about 3.5 ns is left.
+     - serious
+     - Register cmp_out and act on it a cycle later, and constrain it in the SDC.
+     - Open (the flow rows in signoff/pending).
+   * - W7
+     - No check holds d[] against clk1g. At slow the routed logic delivers d 0.87 to 0.96 ns after
+       the clk250 port, and window 0 is read about 1 ns after that edge.
+     - serious
+     - d[] constrained against clk1g in the SDC, retimed in the logic where slow cannot meet it,
+       and the lane run with the latest and earliest routed arrivals.
+     - Open.
+   * - W8
+     - The PRBS13 generator builds each of its 256 bits from earlier ones and the checker counts
+       errors serially, so setup slack is -5.52 ns at the slow Liberty corner after global
+       routing.
+     - serious
+     - Each generator output an XOR of at most 13 state bits, and the checker's count as an adder
+       tree or with a pipeline stage.
+     - Open (the flow rows in signoff/pending).
+   * - W9
+     - rlm_data_path reads 0.9585 at fast and 0.960 at slow, 3 to 4% below the same runs' static
+       trim, with 0.0085 of margin at fast.
+     - moderate
+     - Trace where the dynamic levels part from the static ones, then mend it or trim on the
+       dynamic level.
+     - Open.

@@ -65,20 +65,31 @@ STEP_LIMIT_HZ = 40e9
 MAX_STEP = 2e-9
 
 # Run plan in symbols from the clocks' start. Pulses are SPACING symbols apart, which is 3 mod 4, so they
-# walk the lines 0, 3, 2, 1 for the msb and again for the lsb.
+# walk the lines 0, 3, 2, 1 for the msb and again for the lsb. After the last pulse the lines rest
+# at symbol 0 for QUIET symbols, in which its whole tail and the late idle ripple are read.
 FIRST_SYMBOL = 12
 SPACING = 7
 PULSE_COUNT = 8
+QUIET = 16
 TIME_STEP = 1e-12
 
 # Window in which each tap's cursor falls, counted from the symbol's own D window. A pulse is cut
-# from 2 UI before that window to 4 UI after it, on a common axis from BEFORE to AFTER, and its
-# baseline is taken over the UI before the cut.
+# from CUT_START before that window until the last pulse of the run, which has no successor, leaves
+# less than LEFTOVER of its peak (rms over each later UI), but never before CUT_MIN or after CUT_MAX.
+# c(-3) needs 6 UI: the idle taps' selectors read its lines in the four windows after its own and
+# kick the pads each time. The cuts then overlap their successors' by a UI, so an earlier pulse's
+# share there is the last pulse's tail scaled by the two peaks, and it is taken out of the later cut.
 CURSOR_WINDOW = {"m3": 0, "m2": 1, "m1": 2, "0": 3, "p1": 4}
-CUT = (-2 * UI, 4 * UI)
-BASELINE = UI
-BEFORE = -2 * UI
-AFTER = 8 * UI
+CUT_START = -2 * UI
+CUT_MAX = 8 * UI
+CUT_MIN_UI = 4
+CUT_MIN = CUT_MIN_UI * UI
+LEFTOVER = 0.005
+BEFORE = CUT_START
+AFTER = max(CURSOR_WINDOW.values()) * UI + CUT_MAX
+
+# Level 0 is read over the clock period that ends IDLE_GAP before the first cut
+IDLE_GAP = UI
 
 # Levels (c(0) run only): runs of LEVEL_RUN equal symbols after the pulses, symbol 1 last and held.
 # Each level is the pads' mean over the run's last clock period.
@@ -194,9 +205,9 @@ def pulse_symbols():
 
 
 def level_symbols():
-    """(first symbol, symbol value) of each level run, after the last pulse's cut and 8-aligned."""
+    """(first symbol, symbol value) of each level run, after the quiet stretch and 8-aligned."""
     last = pulse_symbols()[-1][0]
-    first = -(-(last + SPACING) // LEVEL_RUN) * LEVEL_RUN
+    first = -(-(last + QUIET) // LEVEL_RUN) * LEVEL_RUN
     return [(first + LEVEL_RUN * index, value) for index, value in enumerate(LEVEL_ORDER)]
 
 
@@ -232,11 +243,11 @@ def test_start():
 
 
 def stop_time(tap):
-    """End of a run: for c(0) once the test step has settled, else one UI after the last cut,
-    with up to a UI of window lag."""
+    """End of a run: for c(0) once the test step has settled, else after the quiet stretch, with up
+    to a UI of window lag."""
     if tap == "0":
         return test_start() + TEST_SETTLED[1] + UI
-    return nominal_time(pulse_symbols()[-1][0] + CURSOR_WINDOW[tap] + CUT[1] / UI + 2)
+    return nominal_time(pulse_symbols()[-1][0] + QUIET + CURSOR_WINDOW[tap])
 
 
 # Stimulus
@@ -594,29 +605,39 @@ def pulse_axis():
     return np.arange(BEFORE, AFTER + TIME_STEP / 2, TIME_STEP)
 
 
-def cut(tap, window):
-    start = window + CURSOR_WINDOW[tap] * UI
-    return start + CUT[0], start + CUT[1]
+def cursor_start(tap, window):
+    """Start of the window in which a tap's cursor falls, for a symbol whose D window starts at window."""
+    return window + CURSOR_WINDOW[tap] * UI
 
 
-def ripple(time, wave, tap, windows, end):
-    """The part of the pad voltage that repeats every clock period, from the quiet stretches
-    between the first pulse's D window less two periods and end.
+def quiet_end(tap, windows):
+    """End of the quiet stretch after the last pulse: where a symbol sent QUIET symbols after it
+    would reach this tap's cut."""
+    return cursor_start(tap, windows[-1]) + QUIET * UI + CUT_START
 
-    Each window hand-over leaves a glitch of a few mV at the pads whatever the data, so the
-    pulses are taken against this periodic baseline rather than a flat one.
+
+def ripple(time, wave, tap, windows):
+    """The pads' idle ripple: a clock period's template from before the first cut and one from
+    the last clock period of the quiet stretch, interpolated linearly in time between the two.
+
+    Each window hand-over leaves a glitch of a few mV at the pads whatever the data, and the
+    glitches and the idle level drift by a few tenths of a mV over a run (0.3 mV in the c(0) run
+    at typical), so the pulses are taken against this baseline rather than a flat one.
     """
-    quiet = (time >= windows[0] - 2 * PERIOD) & (time < end)
-    for window in windows:
-        begin, finish = cut(tap, window)
-        quiet &= (time < begin) | (time > finish)
     bins = int(round(PERIOD / TIME_STEP))
     phase = np.floor(((time - windows[0]) % PERIOD) / TIME_STEP + 0.5).astype(int) % bins
-    counts = np.bincount(phase[quiet], minlength=bins)
-    if np.any(counts == 0):
-        raise BlockError("pulse run holds too little quiet time for its baseline")
-    template = np.bincount(phase[quiet], weights=wave[quiet], minlength=bins) / counts
-    return template[phase], template
+    end = quiet_end(tap, windows)
+    stretches = [(windows[0] - 2 * PERIOD, cursor_start(tap, windows[0]) + CUT_START), (end - PERIOD, end)]
+    templates, centres = [], []
+    for begin, finish in stretches:
+        inside = (time >= begin) & (time < finish)
+        counts = np.bincount(phase[inside], minlength=bins)
+        if time[0] > begin or time[-1] < finish or np.any(counts == 0):
+            raise BlockError("pulse run holds too little idle time for its baseline")
+        templates.append(np.bincount(phase[inside], weights=wave[inside], minlength=bins) / counts)
+        centres.append(time[inside].mean())
+    share = (time - centres[0]) / (centres[1] - centres[0])
+    return (1 - share) * templates[0][phase] + share * templates[1][phase]
 
 
 def uniform(time, wave):
@@ -624,29 +645,84 @@ def uniform(time, wave):
     return grid, np.interp(grid, time, wave)
 
 
-def extract_pulses(time, wave, windows, tap, code, end=None):
-    """Cut each isolated pulse out of a run: (4 lines, 2 bits, samples) per code, baseline removed.
+def signed_peak(time, rest, start):
+    """The largest excursion from start + CUT_START to start + CUT_MIN, with its sign."""
+    inside = (time >= start + CUT_START) & (time <= start + CUT_MIN)
+    values = rest[inside]
+    return float(values[np.argmax(np.abs(values))])
 
-    windows holds each pulse's D window start. The periodic ripple is taken out first, then the
-    mean left over the baseline stretch before the cut. Outside its cut a pulse is zero.
+
+def leftover(time, rest, tap, windows):
+    """The last pulse's rms in each whole UI from its cursor window to the late ripple stretch,
+    as a share of its peak."""
+    start = cursor_start(tap, windows[-1])
+    peak = abs(signed_peak(time, rest, start))
+    count = int(np.floor((quiet_end(tap, windows) - PERIOD - start) / UI + 1e-9))
+    shares = []
+    for index in range(count):
+        inside = (time >= start + index * UI) & (time < start + (index + 1) * UI)
+        shares.append(float(np.sqrt(np.mean(rest[inside] ** 2))) / peak)
+    return np.array(shares)
+
+
+def cut_length(shares):
+    """End of the cut after the cursor window: the first whole UI from CUT_MIN on after which every
+    UI of the last pulse's leftover is under LEFTOVER."""
+    first, last = int(round(CUT_MIN / UI)), int(round(CUT_MAX / UI))
+    if len(shares) <= last:
+        raise BlockError(f"the quiet stretch holds {len(shares)} UI of the last pulse, not {last + 1}")
+    for count in range(first, last + 1):
+        if np.all(shares[count:] < LEFTOVER):
+            return count * UI
+    raise BlockError(f"the last pulse leaves {100 * shares[last:].max():.2f}% of its peak after "
+                     f"{last} UI, above {100 * LEFTOVER:g}%")
+
+
+def extract_pulses(time, wave, windows, tap, code, finish=None):
+    """Cut each isolated pulse out of a run: (4 lines, 2 bits, samples) per code, against the idle
+    level, and the cut's end after the cursor window.
+
+    windows holds each pulse's D window start. The idle ripple is taken out first. Each cut runs
+    from CUT_START to cut_length() after its cursor window (or to finish when given, as long as the
+    run's quiet stretch covers it). Where a cut reaches into its successor's, the pulse there is the
+    last pulse's tail scaled by the ratio of their peaks, and that share is taken out of the
+    successor. Outside its cut a pulse is zero.
     """
     if len(windows) != PULSE_COUNT or np.any(np.diff(windows) <= 0):
         raise BlockError("expected one rising D window start a pulse")
-    if time[-1] < cut(tap, windows[-1])[1]:
-        raise BlockError("pulse run ended before its last pulse")
+    if np.any(windows[2:] - windows[:-2] + CUT_START <= CUT_MAX):
+        raise BlockError("a cut would reach past its successor's")
+    if time[-1] < quiet_end(tap, windows):
+        raise BlockError("pulse run ended before its quiet stretch")
     time, wave = uniform(time, wave)
-    end = cut(tap, windows[-1])[1] + UI if end is None else end
-    periodic, _ = ripple(time, wave, tap, windows, end)
-    wave = wave - periodic
+    rest = wave - ripple(time, wave, tap, windows)
+    shares = leftover(time, rest, tap, windows)
+    if finish is None:
+        finish = cut_length(shares)
+    elif not CUT_MIN <= finish <= CUT_MAX:
+        raise BlockError(f"a cut must end {CUT_MIN / UI:g} to {CUT_MAX / UI:g} UI after its window")
+    starts = np.array([cursor_start(tap, window) for window in windows])
+    peaks = [signed_peak(time, rest, start) for start in starts]
+
+    def tail(index, offsets):
+        """Pulse index's share at offsets from its cursor window, from the last pulse's tail."""
+        return peaks[index] / peaks[-1] * np.interp(starts[-1] + offsets, time, rest)
+
     axis = pulse_axis()
     result = np.zeros((4, 2, axis.size))
-    for window, (_, line, bit) in zip(windows, pulse_symbols()):
-        begin, finish = cut(tap, window)
-        baseline = wave[(time >= begin - BASELINE) & (time < begin)].mean()
-        moment = window + axis
-        inside = (moment >= begin) & (moment <= finish)
-        result[line, BITS.index(bit), inside] = (np.interp(moment[inside], time, wave) - baseline) / code
-    return result
+    for index, (window, (_, line, bit)) in enumerate(zip(windows, pulse_symbols())):
+        offsets = window + axis - starts[index]
+        inside = (offsets >= CUT_START) & (offsets <= finish)
+        values = np.interp(window + axis, time, rest)
+        if index > 0:
+            back = window + axis - starts[index - 1]
+            shared = inside & (back <= finish)
+            values[shared] -= tail(index - 1, back[shared])
+        if index + 1 < len(windows):
+            ahead = offsets >= starts[index + 1] - starts[index] + CUT_START
+            values[ahead] = tail(index, offsets[ahead])
+        result[line, BITS.index(bit), inside] = values[inside] / code
+    return result, finish, shares
 
 
 def static_levels(time, wave, windows):
@@ -655,7 +731,7 @@ def static_levels(time, wave, windows):
     because c(0) reads the symbol three windows on."""
     first = pulse_symbols()[0][0]
     levels = {}
-    begin = cut("0", windows[0])[0] - BASELINE - PERIOD
+    begin = cursor_start("0", windows[0]) + CUT_START - IDLE_GAP - PERIOD
     levels[0] = level_mean(time, wave, begin)
     for start, value in level_symbols():
         moment = windows[0] + (start + LEVEL_RUN - 4 - first + CURSOR_WINDOW["0"]) * UI
@@ -720,18 +796,21 @@ def step_impedance(time, voltage, current, start):
 
 @dataclass
 class TapRun:
-    """One tap's run: its pulses per code and, for c(0), the levels and output impedance."""
+    """One tap's run: its pulses per code and, for c(0), the levels and output impedance.
+
+    cut is where the pulses end after the cursor window, and leftover the last pulse's rms share
+    of its peak in each UI from that window on. shortest and longest are the same pulses cut at
+    CUT_MIN and at CUT_MAX, to show what the tail between the two is worth.
+    """
     tap: str
     pulses: np.ndarray
     levels: np.ndarray = None
     output_resistance: float = None
     output_capacitance: float = None
-
-
-def level_start():
-    """Where the c(0) run's pads leave symbol 0 for the level runs, in symbols from the first pulse,
-    two UI early for c(0)'s own pre-cursor."""
-    return level_symbols()[0][0] - pulse_symbols()[0][0] + CURSOR_WINDOW["0"] - 2
+    cut: float = None
+    leftover: np.ndarray = None
+    shortest: np.ndarray = None
+    longest: np.ndarray = None
 
 
 def measure_run(path, tap):
@@ -739,15 +818,16 @@ def measure_run(path, tap):
     windows = d_windows(time, waves)
     pads = waves["v(padp)"] - waves["v(padn)"]
     code = probe_codes(tap)[tap]
+    pulses, cut, shares = extract_pulses(time, pads, windows, tap, code)
+    shortest, _, _ = extract_pulses(time, pads, windows, tap, code, CUT_MIN)
+    longest, _, _ = extract_pulses(time, pads, windows, tap, code, CUT_MAX)
     if tap != "0":
-        return TapRun(tap, extract_pulses(time, pads, windows, tap, code))
-    end = windows[0] + level_start() * UI
-    pulses = extract_pulses(time, pads, windows, tap, code, end)
+        return TapRun(tap, pulses, cut=cut, leftover=shares, shortest=shortest, longest=longest)
     levels = static_levels(time, pads, windows)
     # i(v) runs from the source's plus node through it into its minus node, the pad
     current = 0.5 * (waves["i(vmeasp)"] - waves["i(vmeasn)"])
     resistance, capacitance = step_impedance(time, pads, current, test_start())
-    return TapRun(tap, pulses, levels, resistance, capacitance)
+    return TapRun(tap, pulses, levels, resistance, capacitance, cut, shares, shortest, longest)
 
 
 def run_tap(header, netlist, folder, tap):
@@ -781,13 +861,24 @@ def run_decks(header, netlist, vcc, folder, taps=TAPS, jobs=1):
 
 
 def simulate(header, netlist, vcc, folder, corner, jobs=1):
-    """Run the five tap decks of one corner and return its Pulses and S1 checks."""
+    """Run the five tap decks of one corner and return its Pulses, S1 checks and TapRun by tap."""
     runs = run_decks(header, netlist, vcc, folder, TAPS, jobs)
     waves = {tap: runs[tap].pulses for tap in TAPS}
     main = runs["0"]
     checks = [line_check(tap, pulse_axis(), waves[tap]) for tap in TAPS]
     pulses = Pulses(corner, pulse_axis(), waves, main.levels, main.output_resistance, main.output_capacitance)
-    return pulses, checks
+    return pulses, checks, runs
+
+
+def main_cut_at(pulses, runs, length):
+    """The same Pulses with c(0) cut CUT_MIN or CUT_MAX after its cursor window."""
+    choice = {CUT_MIN: runs["0"].shortest, CUT_MAX: runs["0"].longest}
+    if length not in choice or choice[length] is None:
+        raise BlockError("c(0) is kept cut at CUT_MIN and CUT_MAX only")
+    taps = dict(pulses.taps)
+    taps["0"] = choice[length]
+    return Pulses(pulses.corner, pulses.time, taps, pulses.levels, pulses.output_resistance,
+                  pulses.output_capacitance, pulses.load_ohms)
 
 
 # S1: lines and bits of one tap must agree

@@ -50,20 +50,23 @@ def test_main_tap_run_has_the_static_codes():
     assert blocks.probe_codes("0") == blocks.STATIC_CODES
 
 
-def test_cuts_of_neighbouring_pulses_never_overlap():
-    windows = [blocks.nominal_time(symbol) for symbol, _, _ in blocks.pulse_symbols()]
+def test_a_cut_reaches_its_successor_at_most_and_the_quiet_stretch_holds_the_longest():
+    windows = np.array([blocks.nominal_time(symbol) for symbol, _, _ in blocks.pulse_symbols()])
     for tap in blocks.TAPS:
-        cuts = [blocks.cut(tap, window) for window in windows]
-        for (_, end), (begin, _) in zip(cuts, cuts[1:]):
-            assert begin - blocks.BASELINE >= end - 1e-15
+        starts = [blocks.cursor_start(tap, window) for window in windows]
+        for start, after_next in zip(starts, starts[2:]):
+            assert after_next + blocks.CUT_START > start + blocks.CUT_MAX
+        # the longest cut, then at least a UI of leftover to judge, then the late ripple's period
+        assert blocks.quiet_end(tap, windows) - blocks.PERIOD >= starts[-1] + blocks.CUT_MAX + UI - 1e-15
         # a window may lag its slot by up to a UI
-        assert cuts[-1][1] + UI < blocks.stop_time(tap)
+        assert blocks.quiet_end(tap, windows) + UI <= blocks.stop_time(tap) + 1e-15
+    assert blocks.pulse_axis()[-1] >= max(blocks.CURSOR_WINDOW.values()) * UI + blocks.CUT_MAX - 1e-15
 
 
-def test_levels_follow_the_pulses_and_end_on_the_impedance_symbol():
+def test_levels_follow_the_quiet_stretch_and_end_on_the_impedance_symbol():
     last = blocks.pulse_symbols()[-1][0]
     runs = blocks.level_symbols()
-    assert runs[0][0] >= last + blocks.SPACING and runs[0][0] % blocks.LEVEL_RUN == 0
+    assert runs[0][0] >= last + blocks.QUIET and runs[0][0] % blocks.LEVEL_RUN == 0
     assert sorted(value for _, value in runs) == [1, 2, 3] and runs[-1][1] == blocks.AC_SYMBOL
     sent = blocks.sent_symbols(True)
     held = runs[-1][0] + blocks.LEVEL_RUN
@@ -181,8 +184,15 @@ def test_step_limiter_runs_while_the_clocks_do_and_touches_nothing_else():
 
 # Reading a run
 
-def synthetic_run(tap, code, ripple_mv=6.0, offset_mv=-400.0, lag=18e-12, late=None):
-    """Windows, D lines and pads of a run; late = (pulse index, UI) moves one D pulse."""
+def kick(time, start, share):
+    """A tail: share of the pulse from 4.5 to 5.5 UI after the cursor window, and -share/3 for
+    the half UI after, as the idle taps' selectors leave after c(-3)."""
+    return share * (rectangle(time, start + 4.5 * UI) - rectangle(time, start + 5.5 * UI, UI / 2) / 3)
+
+
+def synthetic_run(tap, code, ripple_mv=6.0, offset_mv=-400.0, lag=18e-12, late=None, tail=0.0):
+    """Windows, D lines and pads of a run; late = (pulse index, UI) moves one D pulse, and tail is
+    the share of a kick() after each pulse."""
     time = np.arange(blocks.CLOCK_START, blocks.stop_time(tap), blocks.TIME_STEP)
     waves = {}
     for window in range(4):
@@ -197,9 +207,10 @@ def synthetic_run(tap, code, ripple_mv=6.0, offset_mv=-400.0, lag=18e-12, late=N
         moved = window + (late[1] * UI if late and late[0] == index else 0.0)
         lines[line, bit] = lines[line, bit] + 0.5 * rectangle(time, moved - UI + 31e-12, blocks.PERIOD)
         height = code * 0.008 * (4 / 3 if bit == "m" else 2 / 3)
-        centre = window + (blocks.CURSOR_WINDOW[tap] + 0.5) * UI
-        pads = pads + height * rectangle(time, centre)
-        expected[line, blocks.BITS.index(bit)] = height / code * rectangle(window + AXIS, centre)
+        start = window + blocks.CURSOR_WINDOW[tap] * UI
+        pads = pads + height * (rectangle(time, start + UI / 2) + kick(time, start, tail))
+        shape = rectangle(window + AXIS, start + UI / 2) + kick(window + AXIS, start, tail)
+        expected[line, blocks.BITS.index(bit)] = height / code * shape * (window + AXIS <= start + 6 * UI)
     for (line, bit), wave in lines.items():
         waves[f"v(dp{line}{bit})"] = 2.2 + wave / 2
         waves[f"v(dn{line}{bit})"] = 2.2 - wave / 2
@@ -232,8 +243,82 @@ def test_extraction_recovers_pulses_under_ripple_and_offset(tap):
     code = blocks.LARGEST_CODE[tap]
     time, waves, pads, expected = synthetic_run(tap, code)
     windows = blocks.d_windows(time, waves)
-    found = blocks.extract_pulses(time, pads, windows, tap, code)
+    found, cut, shares = blocks.extract_pulses(time, pads, windows, tap, code)
     assert np.abs(found - expected).max() < 0.01 * np.abs(expected).max()
+    assert cut == pytest.approx(blocks.CUT_MIN) and shares[blocks.CUT_MIN_UI:].max() < 1e-3
+
+
+@pytest.mark.parametrize("tap", ["m3", "m1"])
+def test_a_tail_into_the_next_cut_is_taken_out_of_it(tap):
+    code = blocks.LARGEST_CODE[tap]
+    time, waves, pads, expected = synthetic_run(tap, code, tail=0.03)
+    windows = blocks.d_windows(time, waves)
+    found, cut, _ = blocks.extract_pulses(time, pads, windows, tap, code)
+    assert cut == pytest.approx(6 * UI)
+    assert np.abs(found - expected).max() < 0.01 * np.abs(expected).max()
+    # every line's peak within 0.1% of the four-line mean, where a baseline taken just before
+    # each cut would sit on its predecessor's kick
+    check = blocks.line_check(tap, AXIS, found)
+    assert check.amplitude_spread < 1e-3 and check.msb_lsb_ratio == pytest.approx(2, rel=1e-3)
+
+
+def flat_tops(pulses, tap):
+    """Each pulse's mean over the middle of its UI, (4 lines, 2 bits)."""
+    middle = (AXIS >= (blocks.CURSOR_WINDOW[tap] + 0.7) * UI) & (AXIS <= (blocks.CURSOR_WINDOW[tap] + 1.3) * UI)
+    return pulses[..., middle].mean(axis=-1)
+
+
+def test_the_idle_level_follows_a_drift_between_the_two_idle_stretches():
+    time, waves, pads, expected = synthetic_run("m2", 6)
+    windows = blocks.d_windows(time, waves)
+    still, _, _ = blocks.extract_pulses(time, pads, windows, "m2", 6)
+    drifting = pads + 2e-3 * (time - time[0]) / (time[-1] - time[0])
+    moved, _, _ = blocks.extract_pulses(time, drifting, windows, "m2", 6)
+    # a flat baseline from before the first pulse would move the last pulses by about 1.5 mV,
+    # 5% of the lsb
+    assert 6 * np.abs(flat_tops(moved, "m2") - flat_tops(still, "m2")).max() < 0.05e-3
+    assert flat_tops(still, "m2") == pytest.approx(flat_tops(expected, "m2"), rel=1e-3)
+
+
+def test_a_tail_past_the_longest_cut_fails():
+    time, waves, pads, _ = synthetic_run("m3", 3)
+    windows = blocks.d_windows(time, waves)
+    start = blocks.cursor_start("m3", windows[-1])
+    late = pads + 0.002 * rectangle(time, start + blocks.CUT_MAX + UI / 2, UI / 2)
+    with pytest.raises(blocks.BlockError, match="leaves"):
+        blocks.extract_pulses(time, late, windows, "m3", 3)
+
+
+@pytest.mark.parametrize("shares, length", [
+    ([0.8, 0.3, 0.1, 0.02, 0.004, 0.003, 0.001, 0.002, 0.001, 0.001], 4),
+    ([0.8, 0.3, 0.1, 0.02, 0.03, 0.02, 0.001, 0.002, 0.001, 0.001], 6),
+    ([0.8, 0.3, 0.1, 0.02, 0.001, 0.001, 0.001, 0.006, 0.001, 0.001], 8),
+])
+def test_the_cut_ends_where_every_later_leftover_is_small(shares, length):
+    assert blocks.cut_length(np.array(shares)) == pytest.approx(length * UI)
+
+
+@pytest.mark.parametrize("shares", [
+    [0.8, 0.3, 0.1, 0.02, 0.001, 0.001, 0.001, 0.001, 0.001, 0.006],
+    [0.8, 0.3, 0.1, 0.02, 0.001, 0.001, 0.001, 0.001],
+])
+def test_a_leftover_at_the_end_or_too_short_a_record_fails(shares):
+    with pytest.raises(blocks.BlockError):
+        blocks.cut_length(np.array(shares))
+
+
+def test_the_main_tap_cut_short_or_long_replaces_only_c0():
+    taps = {tap: tap_pulses() for tap in blocks.TAPS}
+    levels = np.array([-0.4, -0.4 / 3, 0.4 / 3, 0.4])
+    pulses = blocks.Pulses("typical", AXIS, taps, levels, 100.0, 270e-15)
+    runs = {"0": blocks.TapRun("0", taps["0"], shortest=0.5 * taps["0"], longest=2 * taps["0"])}
+    short = blocks.main_cut_at(pulses, runs, blocks.CUT_MIN)
+    long = blocks.main_cut_at(pulses, runs, blocks.CUT_MAX)
+    assert np.array_equal(short.taps["0"], 0.5 * taps["0"]) and np.array_equal(long.taps["0"], 2 * taps["0"])
+    assert all(np.array_equal(long.taps[tap], taps[tap]) for tap in ("m3", "m2", "m1", "p1"))
+    assert np.array_equal(pulses.taps["0"], taps["0"])
+    with pytest.raises(blocks.BlockError):
+        blocks.main_cut_at(pulses, runs, 6 * UI)
 
 
 def test_extraction_fails_on_a_short_run():
@@ -457,6 +542,9 @@ def test_full_run_prints_disagreeing_lines_and_exits_cleanly(stub_bench, capsys,
     figures = printed(capsys)
     assert figures["line_cursor_spread_ui"] == pytest.approx(1.0, abs=0.02)
     assert figures["com_db"] == pytest.approx(11.9)
+    # the search's codes keep apart from the trained codes that the lane prints as code_TAP
+    assert figures["com_code_m1"] == 4 and figures["com_code_0"] == 43
+    assert not any(name.startswith("code_") for name in figures)
     assert stub_bench["asked"] == [blocks.TAPS]
     assert (tmp_path / "pulses.npz").exists()
 

@@ -71,3 +71,25 @@ def test_slice_call_holds_the_trim_loop_in_mission_mode():
     assert f"xload_cmp cmp_load {pins['cmp_out']} vdd 0 sg13g2_buf_1" in lines
     code = codes["0"]
     assert [pins[f"code_0_{bit}"] for bit in range(6)] == [lane.TIE_NETS[code >> bit & 1] for bit in range(6)]
+
+
+def gate_points(line):
+    values = line.split("PWL(")[1].rstrip(")").split()
+    return [(float(moment.rstrip("p")) * 1e-12, float(level)) for moment, level in zip(values[::2], values[1::2])]
+
+
+def test_step_limiter_is_fast_over_the_start_and_slower_after_it_and_touches_nothing_else():
+    text = lane.step_limiter()
+    gates = {line.split()[0]: gate_points(line) for line in text if line.startswith("vgate")}
+    assert sorted(gates) == ["vgaterun", "vgatestart"]
+    start = gates["vgatestart"]
+    assert start[1][0] == pytest.approx(SETTLE) and start[-2][0] == pytest.approx(SETTLE + lane.START_SPAN)
+    assert start[-1][1] == 0 and gates["vgaterun"][-1][1] == 1
+    assert gates["vgaterun"][1][0] == pytest.approx(SETTLE + lane.START_SPAN)
+    # the start's pair is the faster one
+    assert lane.START_LIMIT_HZ > lane.STEP_LIMIT_HZ
+    sines = {line.split()[0]: line for line in text if line.startswith("blimit")}
+    assert f"{2 * 3.141592653589793 * lane.START_LIMIT_HZ:.6e}" in sines["blimitstart"]
+    assert f"{2 * 3.141592653589793 * lane.STEP_LIMIT_HZ:.6e}" in sines["blimitrunq"]
+    nodes = [word for line in text if not line.startswith("*") for word in line.split()[1:3]]
+    assert all(node == "0" or node.startswith(("gate", "limit")) for node in nodes)

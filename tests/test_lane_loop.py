@@ -2,6 +2,7 @@ import json
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
@@ -67,3 +68,24 @@ def test_codes_record_names_its_generator(tmp_path):
     record = json.loads(path.read_text())
     assert "benches/lane.py" in record["generated_by"]
     assert record["presets"]["long"] == {"channel": "short", "codes": LONG, "com_db": 11.23}
+
+
+# c(0)'s tail after the shortest cut
+
+def main_run(shares):
+    from model import blocks
+
+    return {"0": blocks.TapRun("0", None, leftover=np.array(shares))}
+
+
+@pytest.mark.parametrize("shares, largest", [
+    ([0.88, 0.28, 0.011, 0.009, 0.0009, 0.0004, 0.0002, 0.0001, 0.0001, 0.0002], 0.09),
+    ([0.88, 0.28, 0.011, 0.009, 0.0002, 0.0004, 0.0001, 0.0030, 0.0001, 0.0002], 0.30),
+])
+def test_main_tail_is_the_largest_leftover_after_four_ui(shares, largest):
+    assert lane.main_tail(main_run(shares)) == pytest.approx(largest)
+
+
+def test_main_tail_without_a_record_after_four_ui_fails():
+    with pytest.raises(ValueError):
+        lane.main_tail(main_run([0.88, 0.28, 0.011, 0.009]))

@@ -95,10 +95,11 @@ Each command installs the Python packages it needs into `.venv` on first use.
 | `make layout` | draws the main-tap selector (layout/selector_main.py) into build/layout/selector_main.gds; `make build` does this too |
 | `make layout-plot` | draws doc/plots/selector_main_layout.png from that GDS |
 | `make lane` | the lane bench's loop at the typical corner: the driver's block decks, tx_logic's training on their model for both presets, the trim sequence on transistors, then PRBS13 through pads and the short channel with those codes and trim, printing every figure with the model's eye beside the transistors'; it writes the eye to build/lane/eye_short_typical.png and the training trace to build/lane/training_trace.png (`make lane PLOT=doc/plots/eye_short_typical.png` redraws the committed eye) |
+| `make model` | the lane bench's block decks at typical with COM on the long channel and the line figures, stopping before training |
 | `make codes` | training at typical on the block decks' model, into model/trained_codes.json |
 | `make test` | the tests only |
 | `make logic` | the logic's cocotb bench in Icarus |
-| `make check` | the tests, then `signoff run` on every configuration in signoff/ |
+| `make check` | the tests, then `signoff run` on both configurations in signoff/ side by side, with `-j` shares that add up to the machine's cores (selector_main.toml 1, lane.toml the rest); each configuration's output is written to build/logs/ and printed when it ends |
 
 `.ci/run` installs the Debian packages it uses and then runs `make check`. On a clean clone of
 044667b with an empty HOME it took 72.0 minutes of wall time on 8 cores. 512 tests passed.

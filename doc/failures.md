@@ -830,3 +830,70 @@ has the two hot, high-supply corners besides the locked four. The capacitors cos
 (`signoff sim signoff/lane.toml lane --corner slow`, extracted selector, trained codes unchanged)
 gave a far-end eye of 59.4 mV and 0.510 UI against 62.4 mV and 0.533 UI before, with no error in
 128 symbols. sel_tb's side selector settled 0 to 2 ps later at each corner.
+
+**The block decks' peak spread came from the pulse plan.** The line figures read a peak spread of
+1.67 to 2.47% at the four corners, largest on c(-3) line 0. Each pulse's baseline was the UI before
+its cut, and that UI lay 4 to 5 UI after the previous pulse's cursor window, where the idle taps'
+selectors were still kicking the pads as they read the previous pulse's line (about 2.4% of a
+c(-3) msb pulse). A standalone c(-3) deck at typical with 40 quiet symbols after its last pulse
+showed the kicks ending 6 UI after the cursor window and nothing above 0.06% of the peak after
+that. The decks now rest for 16 symbols after the last pulse, every pulse is measured against the
+idle level, interpolated between a template before the first pulse and one at the end of the
+quiet stretch, and each tap's cut runs until the last pulse's leftover is under 0.5% of its peak
+(6 UI for c(-3), 5 UI for c(-2), 4 UI for the others at typical). Where a cut reaches into the
+next pulse's, the last pulse's tail, scaled by the peaks, is subtracted from the later one. With
+the schematic selector at typical the peak spread fell from 1.96 to 0.085%, msb over lsb became
+1.967 to 2.000, and COM on the long channel moved from 10.23 to 10.27 dB. The quiet stretch added
+10 UI of clocks to each side deck and 8 to the c(0) deck, and the five decks took 636 CPU s at
+typical on a machine running seven other simulations.
+
+**The lane deck's time went to its own start-up aids.** At slow the lane deck took 10,405 time
+points and 35,711 iterations for 12.63 ns of clocks. Variants of the deck were run at slow with the
+schematic selector, the codes 0, 0, 5, 40, 5 and trim code 9, one change at a time. Time points and
+iterations repeat exactly from run to run, while CPU follows the machine's load.
+
+| Variant | Eye height | rlm_pads | Time points | Iterations | CPU |
+|---|---|---|---|---|---|
+| deck as it was | 60.0562 mV | 0.95805 | 10,405 | 35,711 | 1,272 s (1,205 s on a quieter machine) |
+| Gear integration, maxord 2 | 59.8898 mV | 0.95803 | 15,547 | 50,992 | 1,851 s |
+| damped 200 GHz sine at 2.25e10/s instead of 5e9/s | 60.0562 mV | 0.95805 | 9,128 | 31,996 | 1,044 s |
+| 1 ps breakpoints over the first 50 ps instead of 400 ps | 60.0562 mV | 0.95805 | 9,569 | 33,566 | 1,096 s |
+| 2 ns maximum step in the hold instead of 1 ns | 60.0533 mV | 0.95805 | 10,232 | 35,290 | 1,268 s |
+| 5 ns maximum step in the hold | 60.0560 mV | 0.95805 | 10,160 | 35,073 | 1,244 s |
+| no trim ladder or comparator (a measurement, never kept) | 60.7212 mV | 0.95804 | 10,402 | 35,390 | 1,032 s |
+| the damping and the 50 ps of breakpoints together (kept) | 60.0562 mV | 0.95805 | 8,093 | 29,292 | 982 s |
+| the same with the 5 ns hold step | 60.0559 mV | 0.95805 | 7,848 | 28,676 | 967 s |
+
+Every run compared 128 symbols with no error. The last deck and a repeat of the old one ran side
+by side, 967 s against 1,205 s of CPU. The 5 ns hold step then stopped the deck at typical,
+slow_cold and fast 37.4 ns into the hold ("timestep too small" on c(1)'s output device while the
+bias settles), as it had stopped the c(1) block deck, so the lane keeps 1 ns. The step record shows why. Over the first 400 ps of clocks the
+400 breakpoints 1 ps apart took 1,807 points at 0.22 ps, because ngspice cuts the step to a tenth
+after each breakpoint. From 400 ps to 2 ns the damped sine held the step near 1 ps. ngspice weighs
+a capacitor's truncation error against its own charge, so a sine on 1 pF holds the step near
+0.57 ps at 200 GHz whatever its amplitude, until its charge falls below chgtol (10 mV), and under
+the pair's 2.7 ps only below about 0.13 mV. With 5e9/s of damping that took 1.8 ns, not the 400 ps
+intended. From 2 ns on the 50 GHz pair and the clock sources' breakpoints set the step (2.0 ps on
+average, the breakpoints adding 17.5% of the points). An estimate of every node's truncation error
+from a `.save all` run of the first 2 ns found no circuit node that would hold the step below about
+19 ps (median), the nearest being internal collectors of selector_main's window transistors, so the
+step is set by the bench's limiters, which are there for Newton at the CML latches. Gear shrank
+every step that truncation error bounds by about 1.6, the limiters' included. The trim ladder and
+comparator cost about a fifth of every iteration (19% of CPU) and added no time points. The damping
+and the shorter run of breakpoints were checked at hot_high and slow_hot_high (110 °C, vcc
+2.625 V), whose start they were added for: both ran 2.5 ns of clocks past the start with no error.
+
+The 50 GHz pair then ran only over the first 500 ps of clocks, as in the block decks, with a
+40 GHz pair (3.4 ps) after it. The lane deck was run at the four corners with the schematic
+selector and each corner's codes and trim code from the loop's last clean-clone run, the two decks
+of a corner side by side. Every run compared 128 symbols with no error, and the 40 GHz pair was
+kept.
+
+| Corner | Eye height, 50 then 40 GHz | Eye height, 50 GHz | rlm_pads, 50 then 40 GHz | rlm_pads, 50 GHz | Time points | CPU |
+|---|---|---|---|---|---|---|
+| typical | 62.7292 mV | 62.7093 mV | 0.96995 | 0.96989 | 6,913 against 8,103 | 878 against 1,010 s |
+| slow | 59.8558 mV | 60.0559 mV | 0.95802 | 0.95805 | 6,657 against 7,848 | 837 against 942 s |
+| slow_cold | 64.6526 mV | 64.8280 mV | 0.96115 | 0.96115 | 6,922 against 8,101 | 1,030 against 1,184 s |
+| fast | 67.3636 mV | 67.3407 mV | 0.95839 | 0.95771 | 6,934 against 8,109 | 1,124 against 1,270 s |
+
+The slow pair ran with the 5 ns hold step, which passes at slow, and the others with 1 ns.

@@ -50,14 +50,34 @@ hold, whose time points it about halves. The lane's 1 ns gave the same pulses wi
 5 ns stopped the c(1) run at typical while the bias settled.
 
 Pulses are seven symbols apart from symbol 12, so that they walk the lines 0, 3, 2, 1 for the
-msb and again for the lsb. Each pulse's D window is found in the run itself: the side windows'
-hand-overs come from w0 to w3, and the D window of a symbol is the window of its line's index
-whose middle the isolated symbol covers on its D line. The first pulse is the first positive
-stretch of its line, and the others must sit their symbol distance from it. Each pulse is cut
-from 2 UI before its cursor window to 4 UI after it, and a run ends two UI after its last cut. Each
-window hand-over leaves a glitch of a few mV at the pads, which is the same in every clock period,
-so it is averaged over the quiet stretches from two clock periods before the first pulse's D
-window and taken out before the pulses are cut.
+msb and again for the lsb, and after the last one the lines rest at symbol 0 for 16 symbols. Each
+pulse's D window is found in the run itself: the side windows' hand-overs come from w0 to w3, and
+the D window of a symbol is the window of its line's index whose middle the isolated symbol covers
+on its D line. The first pulse is the first positive stretch of its line, and the others must sit
+their symbol distance from it.
+
+Every pulse is measured against the idle level of the pads. Each window hand-over leaves a glitch
+of a few mV at the pads, the same in every clock period, and the idle level and its glitches drift
+by a few tenths of a mV over a run (0.3 mV in the c(0) run at typical). So we take a clock
+period's template of the idle pads from two periods before the first pulse's D window up to its
+cut, and another over the last clock period of the quiet stretch, and we take their linear
+interpolation in time out of the whole run.
+
+A pulse is cut from 2 UI before its cursor window until the run's last pulse, which has nothing
+after it, leaves less than 0.5% of its peak (rms over every later UI of the quiet stretch up to the
+late template), but at least 4 and at most 8 UI after the window. A tail that is still above 0.5%
+at 8 UI fails the run. c(-3) needs 6 UI, because the idle taps' selectors read its lines in the
+four windows after its own and kick the pads each time (1.7% of its peak in the sixth UI at
+typical), c(-2) 5 UI and the others 4 UI. A cut longer than 5 UI reaches into its successor's, so
+there the earlier pulse is taken as the last pulse's tail scaled by the ratio of their peaks, and
+that share is subtracted from the later cut. The axis runs from 2 UI before the D window to 12 UI
+after it, and a pulse is zero outside its cut. The lane prints where each tap's cut ends.
+
+The earlier plan cut every pulse at 4 UI and took its baseline over the UI before the cut. That UI
+lay on the previous pulse's last kick, about 2.4% of it for c(-3), so the peak spread over the
+lines (1.67 to 2.47% at the four corners) measured the plan and not the lines (design review W1).
+With the idle level, the block decks at typical (schematic selector, run standalone) gave a peak
+spread of 0.085%, where the earlier plan read 1.96%.
 
 Every line moves in every deck, because the L lines are latched copies of the D lines, so the
 other taps carry no current while one is probed. The pads therefore sit above their working common

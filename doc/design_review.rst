@@ -116,7 +116,7 @@ signoff/pending until that part lands.
        driven apart, and fail when the four differ in cursor position or beyond a small
        amplitude tolerance.
      - The rows tap_line_cursor, tap_line_amplitude, tap_msb_lsb_low and tap_msb_lsb_high from
-       the model bench's pulse decks, and fault_c_m1_rotation.
+       the lane bench's block decks, and fault_c_m1_rotation.
    * - S2
      - The handshake accepts c(0) requests, but code(0) is always 50 less the other codes, so a
        c(0) step cannot be carried out and the partner gets no defined answer.
@@ -341,7 +341,11 @@ emulated tx_trim's passes on the logic bench's pad model. Its findings are W1 to
        successor's, the last pulse's scaled tail is subtracted from the later one.
      - The lane rows tap_line_cursor, tap_line_amplitude, tap_msb_lsb_low, tap_msb_lsb_high
        and com_long at every corner, and the extraction's tests in tests/test_blocks.py (a tail
-       into the next cut, a drifting idle level, a tail past the longest cut).
+       into the next cut, a drifting idle level, a tail past the longest cut). In the
+       clean-clone signoff run of 9dbc9d0 the peak spread is 0.11 to 0.44%, msb over lsb 1.932
+       to 2.007 and COM 9.75 to 10.30 dB. c(0)'s leftover after 4 UI is 0.03 to 0.10% of its
+       peak, and a cut at 8 UI moves COM by 0.04 dB and the model eye's error by 0.46 points
+       at most.
    * - W2
      - The neutralising capacitors sit in all five taps (39.9 fF a pad), but only the main tap's
        selector gains from them. The side selectors settle 0 to 2 ps later with them, and their

@@ -30,16 +30,16 @@ crosstalk. A short transistor run proves no low error rate, so the symbol counts
 |---|---|---|---|---|
 | PRBS13 through pads and short channel, typical | 0 errors | 0 errors in 128 symbols | `signoff run signoff/lane.toml`, bench lane (block decks, training, trim and lane in one run a corner) | schematic, extracted selector |
 | PRBS13 with the extracted selector, every corner | 0 errors, 127 symbols or more | 0 in 128 at typical, slow, slow_cold and fast | as above | schematic, extracted selector |
-| Smallest far-end eye, short preset, slow | ≥ 40 mV, ≥ 0.3 UI | slow 54.9 mV, 0.489 UI; slow_cold 63.6 mV, 0.532 UI (typical 61.9 mV, 0.517 UI; fast 66.7 mV, 0.558 UI) | as above, with each corner's own trained codes | schematic, extracted selector |
-| Model against transistor eye | ≤ 20% | 4.2% typical, 3.4% slow, 5.1% slow_cold, 3.9% fast (model 59.3, 53.1, 60.4 and 64.1 mV) | as above | model estimate against schematic, extracted selector |
-| Level mismatch at the pads while PRBS13 runs, interference removed by a linear fit | ≥ 0.95 | 0.973 typical (trim code 8), 0.960 slow, 0.960 slow_cold, 0.958 fast (trim code 9, each from the run's own trim sequence) | as above | schematic, extracted selector |
-| Windows w0 to w3 (project row) | 61.5 to 63.5 ps | 62.29 to 62.62 ps typical, 62.33 to 62.60 slow, 62.16 to 62.65 slow_cold, 62.19 to 62.63 fast | as above | schematic |
-| selector_main's windows against the side taps' (project row) | ≤ 2 ps | 0.73 ps typical, 0.50 slow, 0.45 slow_cold, 0.90 fast | as above | extracted selector |
-| D lines settled to 5% before their c(-3) and c(-2) reads (project row) | ≥ 0 ps | 12.4 ps typical, 0.26 ps slow, 4.1 ps slow_cold, 21.3 ps fast | as above | schematic |
-| Line margin to the reading windows, c(0)'s reads included (plan budget 12 ps) | | 21.5 ps typical, 27.8 ps slow, 25.3 ps slow_cold, 16.9 ps fast | as above | schematic, extracted selector |
-| Largest output-stage VCE (kit limit 1.6 V) | | 1.226 V typical, 1.179 V slow, 1.295 V slow_cold, 1.244 V fast | as above | schematic, extracted selector |
-| COM, long channel, DER 1e-4 | ≥ 3 dB | 10.23 dB typical, 9.79 dB slow, 10.16 dB slow_cold, 10.31 dB fast | `signoff run signoff/lane.toml`, bench model | model estimate on pulses with the extracted selector |
-| Tap lines: pulse centres, peaks, msb over lsb | ≤ 0.25 UI, ≤ 5%, 1.7 to 2.3 | worst tap: 0.022 to 0.031 UI, 1.67 to 2.47%, 1.939 to 2.007 at the four corners | as above | transistor block decks, extracted selector |
+| Smallest far-end eye, short preset, slow | ≥ 40 mV, ≥ 0.3 UI | slow 56.0 mV, 0.485 UI; slow_cold 63.5 mV, 0.532 UI (typical 61.8 mV, 0.517 UI; fast 66.7 mV, 0.558 UI) | as above, with each corner's own trained codes | schematic, extracted selector |
+| Model against transistor eye | ≤ 20% | 5.0% typical, 9.3% slow, 6.1% slow_cold, 4.7% fast (model 58.7, 50.9, 59.7 and 63.6 mV) | as above | model estimate against schematic, extracted selector |
+| Level mismatch at the pads while PRBS13 runs, interference removed by a linear fit | ≥ 0.95 | 0.973 typical (trim code 8), 0.953 slow, 0.960 slow_cold, 0.959 fast (trim code 9, each from the run's own trim sequence) | as above | schematic, extracted selector |
+| Windows w0 to w3 (project row) | 61.5 to 63.5 ps | 62.31 to 62.63 ps typical, 62.35 to 62.58 slow, 62.18 to 62.65 slow_cold, 62.25 to 62.62 fast | as above | schematic |
+| selector_main's windows against the side taps' (project row) | ≤ 2 ps | 0.74 ps typical, 0.49 slow, 0.46 slow_cold, 0.90 fast | as above | extracted selector |
+| D lines settled to 5% before their c(-3) and c(-2) reads (project row) | ≥ 0 ps | 12.4 ps typical, 0.48 ps slow, 4.2 ps slow_cold, 21.4 ps fast | as above | schematic |
+| Line margin to the reading windows, c(0)'s reads included (plan budget 12 ps) | | 21.6 ps typical, 27.8 ps slow, 25.2 ps slow_cold, 16.9 ps fast | as above | schematic, extracted selector |
+| Largest output-stage VCE (kit limit 1.6 V) | | 1.223 V typical, 1.172 V slow, 1.291 V slow_cold, 1.242 V fast | as above | schematic, extracted selector |
+| COM, long channel, DER 1e-4 | ≥ 3 dB | 10.21 dB typical, 9.75 dB slow, 10.12 dB slow_cold, 10.30 dB fast | `signoff run signoff/lane.toml`, bench lane, from its block decks | model estimate on pulses with the extracted selector |
+| Tap lines: pulse centres, peaks, msb over lsb | ≤ 0.25 UI, ≤ 5%, 1.7 to 2.3 | worst tap: 0.022 to 0.030 UI, 0.11 to 0.44%, 1.932 to 2.007 at the four corners | as above | transistor block decks, extracted selector |
 | Main-tap selector settling to 5% of final value | ≤ 50 ps | 19.9 ps typical, 37.9 ps slow, 21.7 ps slow_cold, 15.2 ps fast; 25.8 ps at hot_high and 35.0 ps at slow_hot_high (110 °C, vcc 2.625 V, project corners) | `signoff run signoff/selector_main.toml`, bench selector, fed by latch_cml cells | extracted layout |
 | Main-tap selector DRC and LVS | 0 errors, match | no violation; 132 devices and 27 ports match | as above | drawn layout |
 | FIR code step, every code of every tap | 2% ±1%, monotonic | 1.85 to 2.22% at the four corners, 1.55 to 2.32% over 5 mismatch samples at typical, no reversal | `signoff run signoff/lane.toml`, bench fir | schematic |
@@ -48,11 +48,16 @@ crosstalk. A short transistor run proves no low error rate, so the symbol counts
 | Logic bench | 0 failures, time-out on an untrimmable part, no unknown output after reset | 0 failures, time-out raised, 0 unknown outputs | `python3 benches/logic.py` | RTL in Icarus |
 | Return loss to 8 GHz (stretch) | ≥ 10 dB | 8.82 dB typical, 7.72 dB slow, 7.98 dB slow_cold, 9.79 dB fast, lowest at 8 GHz, with the trim ladder and comparator on the pads in mission mode | `signoff run signoff/lane.toml`, bench rl | schematic, extracted selector |
 
-The figures come from the clean-clone `signoff run` of 044667b, the commit before this table
-was written. At every corner the lane bench runs the driver's block decks, trains tx_logic on the
-model built from them for both presets, runs the trim sequence on transistors, and then the whole
-lane with the short preset's codes and the trim code so found, comparing 128 PRBS13 symbols
-(symbols 16 to 143 of the pattern); a short run proves no low error rate. The far-end eye at
+The figures come from the clean-clone `signoff run` of 9dbc9d0, the commit before this table
+was written. At every corner the lane bench runs the driver's block decks, computes COM and the
+line figures from them, trains tx_logic on the model built from them for both presets, runs the
+trim sequence on transistors, and then the whole lane with the short preset's codes and the trim
+code so found, comparing 128 PRBS13 symbols (symbols 16 to 143 of the pattern); a short run proves
+no low error rate. The block decks' pulses are measured against the pads' idle level and cut where
+their leftover falls under 0.5% (model/README.md), which moved the line and COM figures and, through
+training, the short preset's codes at slow (0, 1, 6, 38, 5 against 0, 0, 5, 40, 5 before). With
+those codes slow's eye grew by 1.1 mV, its model error rose from 3.4 to 9.3% and rlm_pads fell from
+0.960 to 0.953, 0.003 above its limit. The far-end eye at
 typical, written by `make lane PLOT=doc/plots/eye_short_typical.png` from an earlier deck run
 standalone with the schematic selector (0 errors in 128 symbols, 66.1 mV and 0.543 UI), is
 doc/plots/eye_short_typical.png. The training trace of both presets (codes against handshake
@@ -102,24 +107,29 @@ Each command installs the Python packages it needs into `.venv` on first use.
 | `make check` | the tests, then `signoff run` on both configurations in signoff/ side by side, with `-j` shares that add up to the machine's cores (selector_main.toml 1, lane.toml the rest); each configuration's output is written to build/logs/ and printed when it ends |
 
 `.ci/run` installs the Debian packages it uses and then runs `make check`. On a clean clone of
-044667b with an empty HOME it took 72.0 minutes of wall time on 8 cores. 512 tests passed.
+9dbc9d0 with an empty HOME it took 34.8 minutes of wall time on 8 cores, and 526 tests passed.
 signoff/lane.toml ended SIGNOFF OPEN, with every failure on the pending list, and
-signoff/selector_main.toml SIGNOFF PASS. The benches print their CPU time. In that run the benches
-of signoff/lane.toml took 349 CPU minutes:
+signoff/selector_main.toml SIGNOFF PASS. The two configurations ran side by side with `-j 7` and
+`-j 1`. lane.toml's spec check took 30.9 minutes and its faults 3.0 minutes after it, and
+selector_main.toml ended after about 28 minutes (DRC 10.0, the selector bench 18.1). The benches print
+their CPU time:
 
 | Bench | CPU minutes | Share |
 |---|---|---|
-| lane, four corners | 204 | block decks 64, training 4, trim runs 9, lane decks 127 (1706 to 2109 s a corner) |
-| model, four corners | 64 | block decks 13.8 to 17.0 minutes a corner |
-| rlm, four corners and 20 mismatch samples | 53 | 106 to 162 s a run |
-| fir, four corners and 5 mismatch samples | 26 | 168 to 179 s a run |
-| rl, four corners | 2 | |
+| lane, four corners | 111.6 | block decks 43.4 (580 to 712 s a corner), COM search 0.2, training 1.4, trim runs 4.9, lane decks 61.8 (833 to 1034 s a corner); 25.0 to 30.8 minutes a corner |
+| rlm, four corners and 20 mismatch samples | 32.6 | 64 to 80 s a run |
+| fir, four corners and 5 mismatch samples | 13.3 | 82 to 96 s a run |
+| selector, six corners | 17.7 | 144 to 198 s a corner |
+| rl, four corners | 1.7 | |
 
-The selector bench took 36 CPU minutes at six corners (339 to 385 s a corner), and the faults, the tests, DRC, LVS and extraction come on top, so the whole is near 395.
-That is well over CI's budget of 300 CPU minutes (signoff/pending, ci_time). Every run shared the
-machine with seven others, so each figure is 10 to 30% above the same run on an idle core. The
-cause is the block decks, which both the lane and the model bench run at every corner, and the
-trim ladder in the lane deck, which added about a third to it.
+The faults (about 7 CPU minutes), DRC (10 minutes on one core), the tests, LVS, extraction and the
+package installs come on top, so the whole is near 200 CPU minutes, against 388 in the run of
+999ba72. The model bench, which repeated the lane's block decks at every corner, no longer runs
+under signoff, and the lane deck takes about a third fewer time points for the same figures
+(doc/failures.md). The figures
+of this run are 20 to 30% below those of the run before for the same decks, because that run had
+more simulations running at once. CI's time is still above the specification's aim of 30 minutes
+(signoff/pending, ci_time).
 Each `make layout`, and so each `make build`, prints "Warning: Python package 'psutil' not found!"
 twelve times. The kit's PCell library reads the names of the running processes with psutil to
 decide the `#ifdef KLAYOUT` blocks of twelve of its PCell modules, and warns once for each module

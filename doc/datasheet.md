@@ -20,8 +20,8 @@ current and the swing stay fixed while the taps move.
 
 | Preset | Swing | Starting codes (c(-3), c(-2), c(-1), c(0), c(1)) | Trained at typical, extracted selector | Training figure |
 |---|---|---|---|---|
-| short | 60% | 0, 0, 2, 48, 0 | 0, 1, 5, 39, 5 (far-end eye 29.0 mV, worst case of any pattern) | far-end eye height (worst case of any pattern) on the short channel |
-| long | 100% | 0, 1, 10, 35, 4 | 0, 1, 5, 40, 4 (COM 9.76 dB) | COM on the long channel |
+| short | 60% | 0, 0, 2, 48, 0 | 0, 1, 5, 39, 5 (far-end eye 28.4 mV, worst case of any pattern) | far-end eye height (worst case of any pattern) on the short channel |
+| long | 100% | 0, 1, 10, 35, 4 | 0, 1, 5, 40, 4 (COM 9.79 dB) | COM on the long channel |
 
 Training starts from the plan's codes and moves them through the tap handshake. At every corner
 the lane bench first runs the driver's block decks, builds the link model from their pulses,
@@ -104,17 +104,17 @@ short run proves no low error rate.
 
 | Corner | Symbol errors | Smallest eye | Codes c(-3), c(-2), c(-1), c(0), c(1) | Trim code | rlm_pads | Model's eye, error |
 |---|---|---|---|---|---|---|
-| typical | 0 of 128 | 61.9 mV, 0.517 UI | 0, 1, 5, 39, 5 | 8 | 0.973 | 59.3 mV, 4.2% |
-| slow | 0 of 128 | 54.9 mV, 0.489 UI | 0, 0, 5, 40, 5 | 9 | 0.960 | 53.1 mV, 3.4% |
-| slow_cold | 0 of 128 | 63.6 mV, 0.532 UI | 0, 0, 3, 42, 5 | 9 | 0.960 | 60.4 mV, 5.1% |
-| fast | 0 of 128 | 66.7 mV, 0.558 UI | 0, 0, 2, 43, 5 | 9 | 0.958 | 64.1 mV, 3.9% |
+| typical | 0 of 128 | 61.8 mV, 0.517 UI | 0, 1, 5, 39, 5 | 8 | 0.973 | 58.7 mV, 5.0% |
+| slow | 0 of 128 | 56.0 mV, 0.485 UI | 0, 1, 6, 38, 5 | 9 | 0.953 | 50.9 mV, 9.3% |
+| slow_cold | 0 of 128 | 63.5 mV, 0.532 UI | 0, 0, 3, 42, 5 | 9 | 0.960 | 59.7 mV, 6.1% |
+| fast | 0 of 128 | 66.7 mV, 0.558 UI | 0, 0, 2, 43, 5 | 9 | 0.959 | 63.6 mV, 4.7% |
 
 | Corner | Line margin | Largest output VCE | Windows w0 to w3 | Main-to-side window skew | D-line settling margin | CPU: block decks, training, trim, lane deck |
 |---|---|---|---|---|---|---|
-| typical | 21.5 ps | 1.226 V | 62.29 to 62.62 ps | 0.73 ps | 12.36 ps | 900 s, 55 s, 138 s, 1750 s |
-| slow | 27.8 ps | 1.179 V | 62.33 to 62.60 ps | 0.50 ps | 0.26 ps | 829 s, 52 s, 130 s, 1706 s |
-| slow_cold | 25.3 ps | 1.295 V | 62.16 to 62.65 ps | 0.45 ps | 4.07 ps | 1040 s, 65 s, 140 s, 2034 s |
-| fast | 16.9 ps | 1.244 V | 62.19 to 62.63 ps | 0.90 ps | 21.27 ps | 1070 s, 59 s, 136 s, 2109 s |
+| typical | 21.6 ps | 1.223 V | 62.31 to 62.63 ps | 0.74 ps | 12.44 ps | 616 s, 21 s, 72 s, 872 s |
+| slow | 27.8 ps | 1.172 V | 62.35 to 62.58 ps | 0.49 ps | 0.48 ps | 580 s, 18 s, 67 s, 833 s |
+| slow_cold | 25.2 ps | 1.291 V | 62.18 to 62.65 ps | 0.46 ps | 4.22 ps | 695 s, 22 s, 79 s, 971 s |
+| fast | 16.9 ps | 1.242 V | 62.25 to 62.62 ps | 0.90 ps | 21.40 ps | 712 s, 23 s, 76 s, 1034 s |
 
 The model's eye is the link model's smallest far-end eye for the same codes and the same 128
 symbols, built from the same run's block decks (model estimate), and the error is its distance
@@ -127,7 +127,9 @@ that value. rlm_pads is the IEEE Std 802.3 level mismatch ratio of the pads' fou
 after a least-squares fit that removes the interference of three symbols either side, sampled in
 the middle of the pads' error-free span, at the trim code that the run's own trim sequence found.
 At slow, slow_cold and fast that sequence settles on code 9, one above mid-scale, and rlm_pads
-reads 0.958 to 0.960 there against 0.971 to 0.973 at code 8 in the run before the loop. The trim
+reads 0.953 to 0.960 there against 0.971 to 0.973 at code 8 in the run before the loop. At slow
+the short preset trained to 0, 1, 6, 38, 5 on the block decks' new pulse plan, where it reached
+0, 0, 5, 40, 5 before, and rlm_pads fell from 0.960 to 0.953 with those codes. The trim
 reads static levels of the main tap alone, while the pads carry every tap and the pattern's
 interference, so the two can disagree by a code.
 
@@ -205,17 +207,23 @@ jitter terms follow IEEE Std 802.3 Annex 93A (equations 93A-30 and 93A.1.7.2, mo
 
 | Corner | COM | Codes c(-3), c(-2), c(-1), c(0), c(1) | g_DC | Centre spread | Peak spread | msb/lsb | R, C (a leg) | Block decks CPU |
 |---|---|---|---|---|---|---|---|---|
-| typical | 10.23 dB | 0, 0, 3, 46, 1 | -20 dB | 0.025 UI | 1.96% | 1.957 to 2.002 | 101.0 Ω, 306 fF | 922 s |
-| slow | 9.79 dB | 0, 0, 4, 46, 0 | -18 dB | 0.030 UI | 2.08% | 1.939 to 2.007 | 123.4 Ω, 337 fF | 862 s |
-| slow_cold | 10.16 dB | 0, 0, 4, 46, 0 | -19 dB | 0.031 UI | 2.47% | 1.960 to 2.003 | 109.8 Ω, 329 fF | 1021 s |
-| fast | 10.31 dB | 0, 0, 3, 47, 0 | -20 dB | 0.022 UI | 1.67% | 1.959 to 2.001 | 90.9 Ω, 279 fF | 998 s |
+| typical | 10.21 dB | 0, 0, 3, 46, 1 | -20 dB | 0.025 UI | 0.11% | 1.967 to 2.001 | 101.0 Ω, 306 fF | 616 s |
+| slow | 9.75 dB | 0, 0, 4, 46, 0 | -19 dB | 0.029 UI | 0.44% | 1.932 to 2.007 | 123.3 Ω, 337 fF | 580 s |
+| slow_cold | 10.12 dB | 0, 0, 4, 46, 0 | -19 dB | 0.030 UI | 0.35% | 1.971 to 1.999 | 109.8 Ω, 329 fF | 695 s |
+| fast | 10.30 dB | 0, 0, 3, 47, 0 | -20 dB | 0.022 UI | 0.14% | 1.968 to 2.001 | 90.9 Ω, 279 fF | 712 s |
 
-Each row comes from the model bench of the clean-clone `signoff run` (`python3 benches/lane.py
---model`), whose decks use the extracted main-tap selector, and is an estimate with no crosstalk.
+Each row comes from the lane bench of the clean-clone `signoff run` of 9dbc9d0, which runs the
+block decks with the extracted main-tap selector before training, and is an estimate with no
+crosstalk. The pulses are measured against the pads' idle level and cut where their leftover falls
+under 0.5% of the peak (6 UI after the cursor window for c(-3), 5 UI for c(-2) and 4 UI for the
+others at every corner). c(0)'s largest leftover after 4 UI is 0.03 to 0.10% of its peak. Cut at
+8 UI instead, c(0) moves COM by 0.000, -0.040, +0.014 and 0.000 dB and the model eye's error by
+-0.36, +0.13, -0.46 and -0.25 points at typical, slow, slow_cold and fast.
 The line figures are the worst tap's spread of pulse centres and peaks over its four lines and
 two bits, and its msb over lsb peak. Before the transmitter noise and the dual-Dirac jitter were
 brought to the annex's form, the same pulses gave COM about 1.7 dB higher (doc/failures.md).
-doc/plots/bathtub_long_typical.png shows the bathtub at typical.
+doc/plots/bathtub_long_typical.png shows the bathtub at typical, drawn from an earlier version of
+the block decks (before the supply-ramp start and the idle-level pulse plan).
 
 ## Level-mismatch trim
 

@@ -845,7 +845,8 @@ next pulse's, the last pulse's tail, scaled by the peaks, is subtracted from the
 the schematic selector at typical the peak spread fell from 1.96 to 0.085%, msb over lsb became
 1.967 to 2.000, and COM on the long channel moved from 10.23 to 10.27 dB. The quiet stretch added
 10 UI of clocks to each side deck and 8 to the c(0) deck, and the five decks took 636 CPU s at
-typical on a machine running seven other simulations.
+typical on a machine running seven other simulations. In the clean-clone signoff run of 9dbc9d0,
+with the extracted selector, the peak spread is 0.11 to 0.44% at the four corners.
 
 **The lane deck's time went to its own start-up aids.** At slow the lane deck took 10,405 time
 points and 35,711 iterations for 12.63 ns of clocks. Variants of the deck were run at slow with the

@@ -174,15 +174,23 @@ c(0) = 50 less the side codes, and any other input fails with `ModelError`.
 
 ## Running
 
-`python3 benches/model.py --corner typical` runs the block decks in build/model/typical (two
-ngspice runs at once) and prints COM, the codes found, the S1 figures and the CPU seconds. It exits non-zero when a
-run fails or a figure cannot be computed, and leaves the S1 figures to their rows. Under signoff
-the same script is the model bench, with one run at a time, in the folder that signoff gives it.
-`--taps m1` runs only the decks of the named taps, prints their S1 figures and
-exits 1 with "the driver's lines disagree" when one is out of tolerance. `--pulses
-build/model/typical/pulses.npz` repeats the model part on the pulses of an earlier run, and
-`--bathtub FILE` draws the bathtub. The tests are tests/test_link.py, tests/test_blocks.py and
-tests/test_agreement.py.
+Under signoff the lane bench (benches/lane.py) runs the block decks at each corner, one ngspice
+run at a time, and prints COM on the long channel with the searched codes (com_code_TAP, apart
+from the trained codes that the lane prints as code_TAP), the S1 figures and the cut of each tap,
+before it goes on to training, the trim run and the lane deck. `make model`, which is
+`python3 benches/lane.py --corner typical --model`, stops after COM. For c(0) it also prints
+main_tail_pct, the largest rms of c(0)'s last pulse in a UI after 4 UI in percent of its peak, and
+COM of the same codes with c(0) cut at 4 UI and at 8 UI (com_main_cut4_db, com_main_cut8_db). The
+lane adds the model eye's error with c(0) cut at 4 and 8 UI.
+
+`python3 benches/model.py --corner typical` runs the same block decks in build/model/typical (two
+ngspice runs at once) and prints COM, the codes found, the S1 figures and the CPU seconds. It exits
+non-zero when a run fails or a figure cannot be computed, and leaves the S1 figures to their rows.
+`--taps m1` runs only the decks of the named taps, prints their S1 figures and exits 1 with "the
+driver's lines disagree" when one is out of tolerance, which is the command of
+fault_c_m1_rotation. `--pulses build/model/typical/pulses.npz` repeats the model part on the pulses
+of an earlier run, and `--bathtub FILE` draws the bathtub. The tests are tests/test_link.py,
+tests/test_blocks.py and tests/test_agreement.py.
 
 The lane runs `agreement.model_eye_mv` after its own deck. It judges the same 128 PRBS13 symbols
 as the lane, with the symbols before them sent on the lines as the lane sends them, so the eye
@@ -192,16 +200,30 @@ phase on a 1/64 UI grid.
 
 ## Results
 
-Model estimates from `signoff sim signoff/lane.toml model --corner CORNER`, which reads the
-extracted main-tap selector, one corner at a time on this machine. COM is on the long channel with
-the grid-searched codes. The line figures are the worst tap's, R is differential and C is a leg.
+Model estimates from the lane bench of the clean-clone `signoff run` of 9dbc9d0, whose block decks
+read the extracted main-tap selector, with the idle-level pulse plan. COM is on the long channel
+with the grid-searched codes. The line figures are the worst tap's, R is differential and C is a
+leg. The cuts ended 6, 5, 4, 4 and 4 UI after the cursor window for c(-3) to c(1) at every corner.
 
-| Corner | COM (dB) | Codes c(-3), c(-2), c(-1), c(0), c(1) | g_DC (dB) | R_LM | Line figures: centre spread, peak spread, msb/lsb | Levels (mV) | R (Ω) | C (fF) | ngspice CPU |
-|---|---|---|---|---|---|---|---|---|---|
-| typical | 11.97 | 0, 0, 3, 46, 1 | -20 | 0.9974 | 0.025 UI, 1.96%, 1.957 to 2.002 | -399.4, -134.1, 131.8, 396.9 | 101.0 | 306.1 | 702 s |
-| slow | 11.39 | 0, 0, 4, 46, 0 | -18 | 0.9910 | 0.030 UI, 2.08%, 1.939 to 2.007 | -389.1, -132.5, 126.8, 384.0 | 123.4 | 337.0 | 861 s |
-| slow_cold | 11.90 | 0, 0, 4, 46, 0 | -18 | 0.9986 | 0.031 UI, 2.47%, 1.960 to 2.003 | -389.7, -130.7, 128.8, 387.8 | 109.8 | 328.9 | 799 s |
-| fast | 12.08 | 0, 0, 3, 47, 0 | -20 | 0.9984 | 0.022 UI, 1.67%, 1.959 to 2.001 | -394.4, -131.9, 130.5, 392.6 | 90.9 | 279.1 | 890 s |
+| Corner | COM (dB) | Codes c(-3), c(-2), c(-1), c(0), c(1) | g_DC (dB) | R_LM | Line figures: centre spread, peak spread, msb/lsb | Outer level (mV) | R (Ω) | C (fF) | c(0) after 4 UI | COM, c(0) cut at 8 UI | Block decks CPU |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| typical | 10.21 | 0, 0, 3, 46, 1 | -20 | 0.9975 | 0.025 UI, 0.11%, 1.967 to 2.001 | 396.9 | 101.0 | 306.1 | 0.033% | 10.21 | 616 s |
+| slow | 9.75 | 0, 0, 4, 46, 0 | -19 | 0.9905 | 0.029 UI, 0.44%, 1.932 to 2.007 | 384.1 | 123.3 | 337.0 | 0.096% | 9.71 | 580 s |
+| slow_cold | 10.12 | 0, 0, 4, 46, 0 | -19 | 0.9986 | 0.030 UI, 0.35%, 1.971 to 1.999 | 387.8 | 109.8 | 328.9 | 0.035% | 10.13 | 695 s |
+| fast | 10.30 | 0, 0, 3, 47, 0 | -20 | 0.9985 | 0.022 UI, 0.14%, 1.968 to 2.001 | 392.6 | 90.9 | 279.1 | 0.055% | 10.30 | 712 s |
+
+"c(0) after 4 UI" is the largest rms of c(0)'s last pulse in a UI after 4 UI, as a share of its
+peak. With c(0) cut at 8 UI the model eye's error against the lane moved by -0.36, +0.13, -0.46 and
+-0.25 points at typical, slow, slow_cold and fast (5.01 to 4.65%, 9.26 to 9.39%, 6.06 to 5.60% and
+4.70 to 4.44%). The block decks of a `signoff sim signoff/lane.toml lane --corner slow` run of the
+same decks, measured again with the earlier plan's extraction (baseline over the UI before each
+cut, cuts at 4 UI), gave a COM of 9.79 dB and a peak spread of 2.09% on c(-3), against 9.75 dB and
+0.17% with the idle level. Their model eyes agreed within 0.6 mV for both the codes trained before
+(0, 0, 5, 40, 5) and after (0, 1, 6, 38, 5), so slow's larger model error comes with the new codes,
+not with the plan.
+
+The paragraphs and the variant table below were measured on the decks before the idle-level plan
+(COM before the annex's noise terms, a 4 UI cut and 7 quiet symbols after the last pulse).
 
 The table's runs used a 1 ns maximum step. With 2 ns, the same decks under the corner headers and
 extracted netlist of `signoff sim`, run two or three at a time outside it, gave every figure in the table
@@ -215,10 +237,11 @@ typical with 2 ns gave the same figures in 692 s of ngspice CPU, against 702 s i
 The decks before these (operating points from nodesets, PWL lines through 150 Ω into 30 fF, the
 other taps' codes on held lines) gave 11.87, 11.95 and 11.65 dB at typical, fast and slow_cold in
 the clean-clone signoff run, line figures of 0.019 to 0.026 UI, 0.33 to 1.44% and 1.958 to 2.002,
-and no figure at slow. The largest peak spread now comes from c(-3) at every corner: its line 0
-pulse is 1.8% above the four-line mean for the msb and 2.0% below it for the lsb at typical (2.4%
+and no figure at slow. The largest peak spread then came from c(-3) at every corner: its line 0
+pulse was 1.8% above the four-line mean for the msb and 2.0% below it for the lsb at typical (2.4%
 and 2.5% at slow_cold). A standalone run with the first pulse one or two clock periods later gave
-the same peaks within 0.003 mV, so the start does not cause it. The levels are means with the
+the same peaks within 0.003 mV, so the start did not cause it. It came from the pulse plan, whose
+baselines sat on the previous pulse's last kick (Block simulations above, design review W1). The levels are means with the
 clocks running and sit 1 to 2% inside the earlier static ones (±404.9 and ±135.0 mV at typical).
 
 A corner costs 12 to 15 minutes of ngspice CPU in the table, against a goal of 4. Those runs

@@ -128,8 +128,12 @@ package installs come on top, so the whole is near 200 CPU minutes, against 388 
 under signoff, and the lane deck takes about a third fewer time points for the same figures
 (doc/failures.md). The figures
 of this run are 20 to 30% below those of the run before for the same decks, because that run had
-more simulations running at once. CI's time is still above the specification's aim of 30 minutes
-(signoff/pending, ci_time).
+more simulations running at once. A second clean-clone `.ci/run`, of 8021dc9, which changed only
+documents and time-outs, gave every figure of both configurations to the digit in 38.0 minutes of
+wall time. The machine ran nothing else, and its kernel counters gave 199 CPU minutes for the
+whole run. The lane bench took 25.5 to 33.2 CPU minutes a corner there. CI's time is still above
+the specification's aim of 30 minutes (signoff/pending, ci_time).
+
 Each `make layout`, and so each `make build`, prints "Warning: Python package 'psutil' not found!"
 twelve times. The kit's PCell library reads the names of the running processes with psutil to
 decide the `#ifdef KLAYOUT` blocks of twelve of its PCell modules, and warns once for each module

@@ -41,10 +41,12 @@ SAVED = ["padp", "padn", "cmp_inp", "cmp_inn", "cmp_out", "xcmp.out_a", "xcmp.ou
 
 # Waits of the trim logic. In this deck at typical the comparator inputs settle to 0.03 mV
 # within 48 ns of a trim step (0.8 mV off after 16 ns). After a search step of up to 32 ladder
-# taps they were within 0.11 mV, a thirtieth of a tap, when the next decision came 56 ns later
-# (the clock's low time and then tap_cycles), in a run with Gear integration, which does not ring.
-SETTLE_CYCLES = 8
-TAP_CYCLES = 4
+# taps they were within 0.11 mV, a thirtieth of a tap, when the next decision came 56 ns later,
+# in a run with Gear integration, which does not ring. The logic acts on a decision the cycle
+# after cmp_clk falls, so a step reaches the next decision tap_cycles + 2 cycles later (56 ns)
+# and a trim or symbol step settle_cycles + 2 cycles later (88 ns).
+SETTLE_CYCLES = 9
+TAP_CYCLES = 5
 VOTES = 1
 TIME_LIMIT = 64
 # A run takes at most 6 + 8 + 2 x (9 + 17) decisions

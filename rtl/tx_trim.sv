@@ -48,13 +48,14 @@ module tx_trim (
   localparam logic [6:0] OFFSET_FIRST = 7'd16;
   localparam logic [6:0] TAP_FIRST = 7'd64;
 
-  typedef enum logic [2:0] {IDLE, ZERO, RHO, PASS_A, PASS_B} phase_t;
+  typedef enum logic [2:0] {IDLE, ZERO, RHO, TABLE, PASS_A, PASS_B} phase_t;
   typedef enum logic [1:0] {WAITING, CLOCK_HIGH, CLOCK_LOW} step_t;
 
   phase_t      phase;
   step_t       step;
   logic        running;
   logic        first;
+  logic        ready;
   logic        start_decision;
   logic        step_up;
   logic [15:0] wait_count;
@@ -75,9 +76,8 @@ module tx_trim (
   logic        checking_zero;
 
   logic [3:0] vote_total;
-  logic       decided;
+  logic       last_vote;
   logic       decision;
-  logic [4:0] ones_next;
   logic       go_up;
   logic       under;
   logic [6:0] trial;
@@ -86,11 +86,11 @@ module tx_trim (
   logic [6:0] rho_found;
 
   assign vote_total = (votes == 4'd0) ? 4'd1 : votes;
-  assign ones_next = {1'b0, ones} + {4'd0, cmp_out};
+  assign last_vote = (vote_count + 4'd1 == vote_total);
 
-  // A decision is ready at the edge that ends the last comparator clock
-  assign decided = (step == CLOCK_HIGH) && (clock_count == 2'd1) && (vote_count + 4'd1 == vote_total);
-  assign decision = ({ones_next, 1'b0} > {2'b00, vote_total});
+  // cmp_out only enters the vote count at the edge that takes cmp_clk low, and the sequence
+  // acts on the count one cycle later, so no logic hangs on the comparator's late input
+  assign decision = ({ones, 1'b0} > {1'b0, vote_total});
 
   // The A decision rises with the trim code and the B decision falls
   assign go_up = first ? ((phase == PASS_A) ? !decision : decision) : step_up;
@@ -107,9 +107,8 @@ module tx_trim (
   assign trial_top = (phase == ZERO) ? 7'd31 : 7'd127;
   assign rho_found = checking_zero ? {6'd0, under} : kept + 7'd1;
 
-  // The table reads the search's result while rho is found, so the ladder moves to lambda at once
   tx_lambda lambda_table (
-    .rho_tap    (phase == RHO ? rho_found : rho_tap),
+    .rho_tap    (rho_tap),
     .lambda_tap (table_tap),
     .below      (below),
     .above      (above),
@@ -132,6 +131,7 @@ module tx_trim (
       step <= WAITING;
       running <= 1'b0;
       first <= 1'b0;
+      ready <= 1'b0;
       retried <= 1'b0;
       search_bit <= 7'd0;
       checking_zero <= 1'b0;
@@ -163,6 +163,7 @@ module tx_trim (
       vote_count <= 4'd0;
       ones <= 4'd0;
       clock_count <= 2'd0;
+      ready <= 1'b0;
 
       if (running) begin
         // End of a run: park the ladder and report
@@ -193,9 +194,11 @@ module tx_trim (
     end else if (elapsed == {time_limit, 10'd0}) begin
       // The limit counts clock cycles, however slowly decisions come
       phase <= IDLE;
+      ready <= 1'b0;
       out_of_time <= 1'b1;
     end else begin
       elapsed <= elapsed + 26'd1;
+      ready <= 1'b0;
 
       // Wait, then clock the comparator vote_total times
       case (step)
@@ -213,7 +216,8 @@ module tx_trim (
             step <= CLOCK_LOW;
             clock_count <= 2'd0;
             cmp_clk <= 1'b0;
-            ones <= ones_next[3:0];
+            ones <= ones + {3'd0, cmp_out};
+            ready <= last_vote;
           end else begin
             clock_count <= clock_count + 2'd1;
           end
@@ -221,7 +225,7 @@ module tx_trim (
         default: begin
           if (clock_count == 2'd1) begin
             clock_count <= 2'd0;
-            if (vote_count + 4'd1 == vote_total) begin
+            if (last_vote) begin
               step <= WAITING;
               vote_count <= 4'd0;
               ones <= 4'd0;
@@ -236,9 +240,23 @@ module tx_trim (
         end
       endcase
 
-      // Act on each decision. A new wait is loaded here and counted only after the
-      // comparator clock's low time.
-      if (decided) begin
+      // The ladder moves to lambda the cycle after rho is found, before the wait begins
+      if (phase == TABLE) begin
+        tap_select <= table_tap;
+        lambda_tap <= table_tap;
+        if (!fits) begin
+          phase <= IDLE;
+          out_of_range <= 1'b1;
+        end else begin
+          phase <= PASS_A;
+          retried <= 1'b0;
+          first <= 1'b1;
+        end
+      end
+
+      // Act on each decision the cycle after its last vote. A new wait is loaded here and
+      // counted only after the comparator clock's low time.
+      if (ready) begin
         case (phase)
           ZERO, RHO: begin
             if (!checking_zero && search_bit != 7'd1) begin
@@ -270,25 +288,16 @@ module tx_trim (
               trim_mode <= MODE_A;
               wait_count <= settle_cycles;
             end else begin
+              phase <= TABLE;
               checking_zero <= 1'b0;
               rho_tap <= rho_found;
-              tap_select <= table_tap;
-              lambda_tap <= table_tap;
-              if (!fits) begin
-                phase <= IDLE;
-                out_of_range <= 1'b1;
-              end else begin
-                phase <= PASS_A;
-                retried <= 1'b0;
-                first <= 1'b1;
-                symbol <= SYMBOL_INNER_A;
-                trim <= TRIM_MID;
-                wait_count <= settle_cycles;
-              end
+              symbol <= SYMBOL_INNER_A;
+              trim <= TRIM_MID;
+              wait_count <= settle_cycles;
             end
           end
 
-          default: begin
+          PASS_A, PASS_B: begin
             first <= 1'b0;
             if (first) begin
               start_decision <= decision;
@@ -332,6 +341,9 @@ module tx_trim (
               trim <= go_up ? trim + 5'd1 : trim - 5'd1;
               wait_count <= settle_cycles;
             end
+          end
+
+          default: begin
           end
         endcase
       end

@@ -49,8 +49,11 @@ SETTLE_CYCLES = 9
 TAP_CYCLES = 5
 VOTES = 1
 TIME_LIMIT = 64
-# A run takes at most 6 + 8 + 2 x (9 + 17) decisions
-DECISION_LIMIT = 80
+# The longest run: offset zeroing takes 6 decisions (5 and code 0). Each pass takes 8 for rho
+# (7 and tap 0), 9 to run off an end from mid-scale, 1 for each of five retries that still reads
+# beyond that end, and 17 for a sixth and last retry that searches the whole range, so
+# 6 + 2 x (8 + 9 + 5 + 17) = 84.
+DECISION_LIMIT = 84
 RUN_LIMIT = 1e-3
 STEP_LIMIT = 50e-9
 CLOCK_PERIOD = 8e-9
@@ -97,7 +100,8 @@ def rlm(levels):
     return min(spacings) / mean
 
 
-REQUIRED = ("trim", "flip_a", "flip_b", "rho_tap", "lambda_tap", "timeout", "decisions")
+REQUIRED = ("trim", "flip_a", "flip_b", "rho_tap", "lambda_tap", "rho_tap_b", "lambda_tap_b", "shift_a",
+            "shift_b", "timeout", "decisions")
 
 
 def read_record(path):
@@ -679,8 +683,9 @@ if cocotb is not None:
                 if decisions > DECISION_LIMIT:
                     raise SpiceError(f"no result after {DECISION_LIMIT} decisions")
 
-        record += [f"{name} {int(getattr(dut, name).value)}"
-                   for name in ("trim", "flip_a", "flip_b", "rho_tap", "lambda_tap", "timeout")]
+        record += [f"{name} {int(getattr(dut, name).value)}" for name in
+                   ("trim", "flip_a", "flip_b", "rho_tap", "lambda_tap", "rho_tap_b", "lambda_tap_b", "timeout")]
+        record += [f"{name} {getattr(dut, name).value.to_signed()}" for name in ("shift_a", "shift_b")]
         record.append(f"decisions {decisions}")
         record += [f"level trimmed {symbol} {level:.6f}"
                    for symbol, level in enumerate(bench.four_levels(int(dut.trim.value)))]
@@ -743,7 +748,7 @@ def trim_sequence(folder, header, netlist, vdd, vcc):
     """One trim run of the RTL loop on the main tap in folder, from a deck on header and netlist.
 
     Returns the untrimmed and trimmed levels and the record (trim, flip_a, flip_b, rho_tap,
-    lambda_tap, timeout, decisions), to which the run's CPU seconds are added: ngspice_cpu_s
+    lambda_tap, rho_tap_b, lambda_tap_b, shift_a, shift_b, timeout, decisions), to which the run's CPU seconds are added: ngspice_cpu_s
     (ngspice alone), logic_cpu_s (cocotb, Python and Icarus around it) and cpu_s (everything the
     run started, the RTL build included). The netlist must hold bias, tail_dac, selector_main,
     tap_output, output_network, trim_ladder and trim_comparator.
@@ -783,8 +788,10 @@ def main():
     result = figures(levels, values)
     print(f"# rlm_untrimmed {result['rlm_untrimmed']:.4f} at trim {TRIM_ZERO}, rlm_trimmed "
           f"{result['rlm_trimmed']:.4f} at trim {values['trim']} (flips {values['flip_a']} and "
-          f"{values['flip_b']}), rho tap {values['rho_tap']}, lambda tap {values['lambda_tap']}, "
-          f"timeout {values['timeout']}, {values['decisions']} comparator decisions", file=sys.stderr)
+          f"{values['flip_b']}), rho and lambda taps {values['rho_tap']} and {values['lambda_tap']} in pass A, "
+          f"{values['rho_tap_b']} and {values['lambda_tap_b']} in pass B, flips {values['shift_a']:+d} and "
+          f"{values['shift_b']:+d} taps from lambda, timeout {values['timeout']}, {values['decisions']} comparator "
+          f"decisions", file=sys.stderr)
     print(f"# CPU {values['cpu_s']:.0f} s: ngspice {values['ngspice_cpu_s']:.0f} s, cocotb and Icarus "
           f"{values['logic_cpu_s']:.0f} s, the rest in the RTL build and start-up", file=sys.stderr)
     for name, value in result.items():

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Writes rtl/tx_lambda.sv: for each measured rho, the ladder tap just below lambda(rho), the trim
-corrections in quarter codes for a threshold taken at that tap or the one above, and whether
-lambda fits on the ladder at all."""
+correction in sixteenths of a code for a threshold taken at that tap, the codes one tap moves the
+threshold, and whether lambda fits on the ladder at all."""
 import math
 from pathlib import Path
 
@@ -10,11 +10,12 @@ LADDER_SEGMENTS = 160
 TAPS = 128
 LSB_RATIO = 0.5
 TRIM_STEP = 0.01
-CORRECTION_TOP = 31
+SIXTEENTHS = 16
+FIELD_TOP = 63
 
 
 def rho_of_flip(flip):
-    """rho for the first tap that reads below the upper pad: it lies in (flip - 1, flip] segments."""
+    """rho for the first tap that flips: it lies in (flip - 1, flip] segments."""
     return max(flip - 0.5, 0.0) / LADDER_SEGMENTS
 
 
@@ -33,11 +34,10 @@ def entry(flip):
     position = LADDER_SEGMENTS * lambda_of_rho(rho)
     fits = math.floor(position) <= TAPS - 2
     tap = min(math.floor(position), TAPS - 2)
-    fraction = position - tap
-    step = codes_per_tap(rho)
-    below = min(max(round(4 * fraction * step), 0), CORRECTION_TOP)
-    above = min(max(round(4 * (1 - fraction) * step), 0), CORRECTION_TOP)
-    return tap, below, above, fits
+    per_tap = codes_per_tap(rho)
+    below = min(max(round(SIXTEENTHS * (position - tap) * per_tap), 0), FIELD_TOP)
+    step = min(round(SIXTEENTHS * per_tap), FIELD_TOP)
+    return tap, below, step, fits
 
 
 def module_text():
@@ -45,17 +45,17 @@ def module_text():
              "module tx_lambda (",
              "  input  logic [6:0] rho_tap,",
              "  output logic [6:0] lambda_tap,",
-             "  output logic [4:0] below,",
-             "  output logic [4:0] above,",
+             "  output logic [5:0] below,",
+             "  output logic [5:0] step,",
              "  output logic       fits",
              ");",
              "",
              "  always_comb begin",
              "    case (rho_tap)"]
     for flip in range(TAPS):
-        tap, below, above, fits = entry(flip)
-        lines.append(f"      7'd{flip}: {{fits, lambda_tap, below, above}} = "
-                     f"{{1'b{int(fits)}, 7'd{tap}, 5'd{below}, 5'd{above}}};")
+        tap, below, step, fits = entry(flip)
+        lines.append(f"      7'd{flip}: {{fits, lambda_tap, below, step}} = "
+                     f"{{1'b{int(fits)}, 7'd{tap}, 6'd{below}, 6'd{step}}};")
     lines += ["    endcase",
               "  end",
               "",

@@ -49,6 +49,8 @@ module tx_logic (
   localparam logic [4:0] OFFSET = 5'h13;
   localparam logic [4:0] ERRORS = 5'h14;
   localparam logic [4:0] MAIN_CODE = 5'h15;
+  localparam logic [4:0] TRIM_LADDER_B = 5'h16;
+  localparam logic [4:0] TRIM_SHIFTS = 5'h17;
 
   // Side taps in register order: c(-3), c(-2), c(-1), c(1)
   localparam logic [23:0] MAXIMUM = {6'd5, 6'd17, 6'd6, 6'd3};
@@ -87,6 +89,10 @@ module tx_logic (
   logic [1:0]   held_symbol;
   logic [6:0]   rho_tap;
   logic [6:0]   lambda_tap;
+  logic [6:0]   rho_tap_b;
+  logic [6:0]   lambda_tap_b;
+  logic [3:0]   shift_a;
+  logic [3:0]   shift_b;
   logic [4:0]   flip_a;
   logic [4:0]   flip_b;
   logic [255:0] prbs_word;
@@ -196,6 +202,8 @@ module tx_logic (
       OFFSET: rdata = {11'd0, cmp_offset};
       ERRORS: rdata = error_count;
       MAIN_CODE: rdata = {10'd0, main_code};
+      TRIM_LADDER_B: rdata = {1'b0, lambda_tap_b, 1'b0, rho_tap_b};
+      TRIM_SHIFTS: rdata = {4'd0, shift_b, 4'd0, shift_a};
       default: begin
         for (int tap = 0; tap < 4; tap++) begin
           if (addr == SHORT_M3 + 5'(tap)) rdata = {10'd0, short_codes[tap]};
@@ -272,8 +280,12 @@ module tx_logic (
     .out_of_time   (out_of_time),
     .rho_tap       (rho_tap),
     .lambda_tap    (lambda_tap),
+    .rho_tap_b     (rho_tap_b),
+    .lambda_tap_b  (lambda_tap_b),
     .flip_a        (flip_a),
-    .flip_b        (flip_b)
+    .flip_b        (flip_b),
+    .shift_a       (shift_a),
+    .shift_b       (shift_b)
   );
 
   // Slice codes, registered so that the static pins never see the adder settle. A trim run has

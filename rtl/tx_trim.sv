@@ -1,9 +1,10 @@
-// Level-mismatch trim with the pad held static. We zero the comparator offset and read the load
-// ratio rho off the ladder at the outer symbol, both by successive approximation, then step the
-// main tap's LSB trim at the inner symbol until the comparator flips against a ladder tap beside
-// lambda(rho), once for each polarity with the ladder side and comparator inputs swapped. The
-// result is the mean of the two flips, corrected for the ladder's rounding, and timeout is set
-// when it lies outside the trim range or the run outlasts its limit.
+// Level-mismatch trim with the pad held static. We zero the comparator offset, then run two
+// passes, one for each polarity. Each pass reads the load ratio rho off its own ladder string at
+// its outer symbol, moves to the tap below lambda(rho) and steps the main tap's LSB trim at its
+// inner symbol until the comparator flips, retrying one tap further out when it runs off either
+// end of the trim range. The result is the mean of the two thresholds, corrected for the taps
+// used, so an offset common to all four levels cancels; timeout is set when the mean lies outside
+// the trim range or the run outlasts its limit.
 module tx_trim (
   input  logic        clk,
   input  logic        rst_n,
@@ -26,8 +27,12 @@ module tx_trim (
   output logic        out_of_time,
   output logic [6:0]  rho_tap,
   output logic [6:0]  lambda_tap,
+  output logic [6:0]  rho_tap_b,
+  output logic [6:0]  lambda_tap_b,
   output logic [4:0]  flip_a,
-  output logic [4:0]  flip_b
+  output logic [4:0]  flip_b,
+  output logic signed [3:0] shift_a,
+  output logic signed [3:0] shift_b
 );
 
   localparam logic [1:0] MODE_OFF = 2'b00;
@@ -35,8 +40,9 @@ module tx_trim (
   localparam logic [1:0] MODE_B = 2'b10;
   localparam logic [1:0] MODE_ZERO = 2'b11;
 
-  localparam logic [1:0] SYMBOL_OUTER = 2'b11;
+  localparam logic [1:0] SYMBOL_OUTER_A = 2'b11;
   localparam logic [1:0] SYMBOL_INNER_A = 2'b10;
+  localparam logic [1:0] SYMBOL_OUTER_B = 2'b00;
   localparam logic [1:0] SYMBOL_INNER_B = 2'b01;
 
   // Offset zeroing sits near the inner-symbol threshold, so the comparator sees its working
@@ -48,12 +54,23 @@ module tx_trim (
   localparam logic [6:0] OFFSET_FIRST = 7'd16;
   localparam logic [6:0] TAP_FIRST = 7'd64;
 
-  typedef enum logic [2:0] {IDLE, ZERO, RHO, TABLE, PASS_A, PASS_B} phase_t;
+  // Six taps reach a pass threshold at least six codes beyond either end of the range (a tap
+  // moves it by 1.25 codes at rho 0 and 1.9 codes at rho 1/3)
+  localparam logic [2:0] RETRY_LIMIT = 3'd6;
+
+  // Thresholds and the result are in sixteenths of a trim code, and the sum of the two
+  // thresholds is 32 times their mean. A mean half a code or more outside the range rounds to a
+  // code outside it, at both ends.
+  localparam logic signed [11:0] MEAN_LOW = -12'sd16;
+  localparam logic signed [11:0] MEAN_HIGH = 12'sd528;
+
+  typedef enum logic [2:0] {IDLE, ZERO, RHO, TABLE, TRIM} phase_t;
   typedef enum logic [1:0] {WAITING, CLOCK_HIGH, CLOCK_LOW} step_t;
 
   phase_t      phase;
   step_t       step;
   logic        running;
+  logic        second;
   logic        first;
   logic        ready;
   logic        start_decision;
@@ -63,27 +80,33 @@ module tx_trim (
   logic [3:0]  vote_count;
   logic [3:0]  ones;
   logic [25:0] elapsed;
-  logic [6:0]  table_tap;
-  logic [4:0]  below;
-  logic [4:0]  above;
-  logic        fits;
-  logic        retried;
-  logic signed [8:0] estimate_a;
-  logic signed [8:0] estimate;
-  logic signed [9:0] estimate_sum;
-  logic signed [9:0] result;
   logic [6:0]  search_bit;
   logic        checking_zero;
+  logic [2:0]  retries;
+  logic        retry_up;
+  logic signed [3:0]  shift;
+  logic [5:0]  tap_step;
+  logic signed [10:0] correction;
+  logic signed [10:0] estimate_a;
 
-  logic [3:0] vote_total;
-  logic       last_vote;
-  logic       decision;
-  logic       go_up;
-  logic       under;
-  logic [6:0] trial;
-  logic [6:0] kept;
-  logic [6:0] trial_top;
-  logic [6:0] rho_found;
+  logic [3:0]  vote_total;
+  logic        last_vote;
+  logic        decision;
+  logic        go_up;
+  logic        under;
+  logic [6:0]  trial;
+  logic [6:0]  kept;
+  logic [6:0]  trial_top;
+  logic [6:0]  rho_found;
+  logic        off_end;
+  logic        may_retry;
+  logic [6:0]  table_tap;
+  logic [5:0]  below;
+  logic [5:0]  table_step;
+  logic        fits;
+  logic signed [10:0] estimate;
+  logic signed [11:0] estimate_sum;
+  logic signed [11:0] result;
 
   assign vote_total = (votes == 4'd0) ? 4'd1 : votes;
   assign last_vote = (vote_count + 4'd1 == vote_total);
@@ -92,37 +115,41 @@ module tx_trim (
   // acts on the count one cycle later, so no logic hangs on the comparator's late input
   assign decision = ({ones, 1'b0} > {1'b0, vote_total});
 
-  // The A decision rises with the trim code and the B decision falls
-  assign go_up = first ? ((phase == PASS_A) ? !decision : decision) : step_up;
+  // Pass A's decision rises with the trim code and pass B's falls
+  assign go_up = first ? (second ? decision : !decision) : step_up;
 
   assign active = running;
 
   // Successive approximation over cmp_offset and the ladder tap. A trial keeps its bit while
-  // the threshold lies above it: the offset still decides 0, or the tap still reads above padp.
-  // The search ends on the highest code below the threshold, so the code above it is the first
-  // that flips. Code 0 is never a trial, so it is tried last when no trial kept its bit.
-  assign under = (phase == ZERO) ? !decision : decision;
+  // the threshold lies above it: the offset still decides 0, or the tap still lies below rho
+  // (pass A decides 1, pass B decides 0). The search ends on the highest code below the
+  // threshold, so the code above it is the first that flips. Code 0 is never a trial, so it is
+  // tried last when no trial kept its bit.
+  assign under = (phase == ZERO || second) ? !decision : decision;
   assign trial = (phase == ZERO) ? {2'b00, cmp_offset} : tap_select;
   assign kept = under ? trial : trial & ~search_bit;
   assign trial_top = (phase == ZERO) ? 7'd31 : 7'd127;
   assign rho_found = checking_zero ? {6'd0, under} : kept + 7'd1;
 
   tx_lambda lambda_table (
-    .rho_tap    (rho_tap),
+    .rho_tap    (second ? rho_tap_b : rho_tap),
     .lambda_tap (table_tap),
     .below      (below),
-    .above      (above),
+    .step       (table_step),
     .fits       (fits)
   );
 
-  // Threshold in quarter codes from a flip. Stepping up, the threshold lies just below the flip
-  // code, stepping down just above it. lambda_tap sits below lambda and the tap above it over,
-  // so the table's correction goes the other way.
+  // A pass that runs off an end moves one tap outward, in one direction only, within the ladder
+  assign off_end = go_up ? (trim == TRIM_TOP) : (trim == 5'd0);
+  assign may_retry = (retries != RETRY_LIMIT) && (retries == 3'd0 || retry_up != go_up)
+                     && (go_up ? tap_select != 7'd0 : tap_select != 7'd127);
+
+  // Threshold from a flip: stepping up it lies just below the flip code, stepping down just above
+  // it. The correction moves it from the tap used to lambda.
   always_comb begin
-    estimate = $signed({2'b00, trim, 2'b00}) + (step_up ? -9'sd2 : 9'sd2);
-    estimate = retried ? estimate - $signed({4'b0000, above}) : estimate + $signed({4'b0000, below});
-    estimate_sum = 10'(estimate_a) + 10'(estimate);
-    result = (estimate_sum + 10'sd4) >>> 3;
+    estimate = $signed({2'b00, trim, 4'b0000}) + (step_up ? -11'sd8 : 11'sd8) + correction;
+    estimate_sum = 12'(estimate_a) + 12'(estimate);
+    result = (estimate_sum + 12'sd16) >>> 5;
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -130,12 +157,9 @@ module tx_trim (
       phase <= IDLE;
       step <= WAITING;
       running <= 1'b0;
+      second <= 1'b0;
       first <= 1'b0;
       ready <= 1'b0;
-      retried <= 1'b0;
-      search_bit <= 7'd0;
-      checking_zero <= 1'b0;
-      estimate_a <= 9'sd0;
       start_decision <= 1'b0;
       step_up <= 1'b0;
       wait_count <= 16'd0;
@@ -143,6 +167,14 @@ module tx_trim (
       vote_count <= 4'd0;
       ones <= 4'd0;
       elapsed <= 26'd0;
+      search_bit <= 7'd0;
+      checking_zero <= 1'b0;
+      retries <= 3'd0;
+      retry_up <= 1'b0;
+      shift <= 4'sd0;
+      tap_step <= 6'd0;
+      correction <= 11'sd0;
+      estimate_a <= 11'sd0;
       cmp_clk <= 1'b0;
       tap_select <= 7'd0;
       trim_mode <= MODE_OFF;
@@ -155,8 +187,12 @@ module tx_trim (
       out_of_time <= 1'b0;
       rho_tap <= 7'd0;
       lambda_tap <= 7'd0;
+      rho_tap_b <= 7'd0;
+      lambda_tap_b <= 7'd0;
       flip_a <= 5'd0;
       flip_b <= 5'd0;
+      shift_a <= 4'sd0;
+      shift_b <= 4'sd0;
     end else if (phase == IDLE) begin
       cmp_clk <= 1'b0;
       step <= WAITING;
@@ -177,6 +213,7 @@ module tx_trim (
         // Full-swing codes and the held symbol change the pads, so settle first
         phase <= ZERO;
         running <= 1'b1;
+        second <= 1'b0;
         wait_count <= settle_cycles;
         elapsed <= 26'd0;
         tap_select <= ZERO_TAP;
@@ -185,11 +222,19 @@ module tx_trim (
         search_bit <= OFFSET_FIRST;
         checking_zero <= 1'b0;
         trim <= TRIM_MID;
-        symbol <= SYMBOL_OUTER;
+        symbol <= SYMBOL_OUTER_A;
         done <= 1'b0;
         timeout <= 1'b0;
         out_of_range <= 1'b0;
         out_of_time <= 1'b0;
+        rho_tap <= 7'd0;
+        lambda_tap <= 7'd0;
+        rho_tap_b <= 7'd0;
+        lambda_tap_b <= 7'd0;
+        flip_a <= 5'd0;
+        flip_b <= 5'd0;
+        shift_a <= 4'sd0;
+        shift_b <= 4'sd0;
       end
     end else if (elapsed == {time_limit, 10'd0}) begin
       // The limit counts clock cycles, however slowly decisions come
@@ -243,14 +288,21 @@ module tx_trim (
       // The ladder moves to lambda the cycle after rho is found, before the wait begins
       if (phase == TABLE) begin
         tap_select <= table_tap;
-        lambda_tap <= table_tap;
+        tap_step <= table_step;
+        correction <= $signed({5'd0, below});
+        if (second) begin
+          lambda_tap_b <= table_tap;
+        end else begin
+          lambda_tap <= table_tap;
+        end
         if (!fits) begin
           phase <= IDLE;
           out_of_range <= 1'b1;
         end else begin
-          phase <= PASS_A;
-          retried <= 1'b0;
+          phase <= TRIM;
           first <= 1'b1;
+          retries <= 3'd0;
+          shift <= 4'sd0;
         end
       end
 
@@ -290,14 +342,18 @@ module tx_trim (
             end else begin
               phase <= TABLE;
               checking_zero <= 1'b0;
-              rho_tap <= rho_found;
-              symbol <= SYMBOL_INNER_A;
+              if (second) begin
+                rho_tap_b <= rho_found;
+              end else begin
+                rho_tap <= rho_found;
+              end
+              symbol <= second ? SYMBOL_INNER_B : SYMBOL_INNER_A;
               trim <= TRIM_MID;
               wait_count <= settle_cycles;
             end
           end
 
-          PASS_A, PASS_B: begin
+          TRIM: begin
             first <= 1'b0;
             if (first) begin
               start_decision <= decision;
@@ -305,36 +361,46 @@ module tx_trim (
             end
 
             if (!first && decision != start_decision) begin
-              if (phase == PASS_A) begin
-                phase <= PASS_B;
+              if (!second) begin
+                // Pass B reads its own rho at the other outer symbol
+                phase <= RHO;
+                second <= 1'b1;
                 flip_a <= trim;
+                shift_a <= shift;
                 estimate_a <= estimate;
-                first <= 1'b1;
-                retried <= 1'b0;
-                tap_select <= lambda_tap;
-                symbol <= SYMBOL_INNER_B;
+                search_bit <= TAP_FIRST;
+                tap_select <= TAP_FIRST;
                 trim_mode <= MODE_B;
+                symbol <= SYMBOL_OUTER_B;
                 trim <= TRIM_MID;
                 wait_count <= settle_cycles;
               end else begin
                 phase <= IDLE;
                 flip_b <= trim;
-                // Half a code or more outside the range counts as outside, at both ends
-                if (estimate_sum <= -10'sd4 || estimate_sum >= 10'sd132) begin
+                shift_b <= shift;
+                if (estimate_sum <= MEAN_LOW || estimate_sum >= MEAN_HIGH) begin
                   out_of_range <= 1'b1;
                 end else begin
                   trim <= result[4:0];
                 end
               end
-            end else if (!go_up && trim == 5'd0 && !retried) begin
-              // Off the bottom at the tap below lambda: the threshold may still lie inside the
-              // range, so search again at the tap above, which moves it up by about a code
-              retried <= 1'b1;
+            end else if (off_end && may_retry) begin
+              // The threshold lies beyond this end at this tap. The next tap outward moves it
+              // by tap_step, and the search goes on from the same code.
+              retries <= retries + 3'd1;
+              retry_up <= !go_up;
               first <= 1'b1;
-              tap_select <= lambda_tap + 7'd1;
-              trim <= TRIM_MID;
-              wait_count <= settle_cycles;
-            end else if (go_up ? (trim == TRIM_TOP) : (trim == 5'd0)) begin
+              if (go_up) begin
+                tap_select <= tap_select - 7'd1;
+                shift <= shift - 4'sd1;
+                correction <= correction + $signed({5'd0, tap_step});
+              end else begin
+                tap_select <= tap_select + 7'd1;
+                shift <= shift + 4'sd1;
+                correction <= correction - $signed({5'd0, tap_step});
+              end
+              wait_count <= {8'd0, tap_cycles};
+            end else if (off_end) begin
               phase <= IDLE;
               out_of_range <= 1'b1;
             end else begin

@@ -44,7 +44,8 @@ def test_three_levels_fail():
 def test_record_figures():
     levels, values = read_record(CASES / "rlm_record.txt")
     assert levels["untrimmed"] == [-0.4, -0.14, 0.14, 0.4]
-    assert values["trim"] == 9 and values["rho_tap"] == 53
+    assert values["trim"] == 9 and values["rho_tap"] == 53 and values["rho_tap_b"] == 55
+    assert values["shift_a"] == 0 and values["shift_b"] == -2
     result = figures(levels, values)
     assert result["rlm_untrimmed"] == pytest.approx(0.26 / (0.8 / 3))
     assert result["rlm_trimmed"] == pytest.approx(0.266 / (0.8 / 3))

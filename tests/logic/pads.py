@@ -10,6 +10,7 @@ FAR_END = 100.0
 CODE_CURRENT = 0.32e-3       # a tail code at full swing: 50 codes make 16 mA and 0.8 Vppd
 SHORT_SWING = 0.6
 TRIM_ZERO = 8
+TRIM_TOP = 16
 LADDER_SEGMENTS = 160
 OFFSET_ZERO = 16
 
@@ -80,6 +81,7 @@ class Pads:
     coupling: float = 0.0          # farad a side, 0 for a DC-coupled far end
     vcc: float = VCC
     lsb_error: float = 0.0
+    level_offset: float = 0.0      # volts on every level, as a mismatch of the output stage adds
     current_p: float = 0.0
     current_n: float = 0.0
     capacitor_v: float = 0.0
@@ -108,8 +110,8 @@ class Pads:
         self.advance(time)
         loop = (self.load_n * self.current_n - self.load_p * self.current_p - self.capacitor_v) / (
             self.load_p + self.load_n + self.far_end)
-        vp = self.vcc - self.load_p * (self.current_p + loop)
-        vn = self.vcc - self.load_n * (self.current_n - loop)
+        vp = self.vcc - self.load_p * (self.current_p + loop) + self.level_offset / 2
+        vn = self.vcc - self.load_n * (self.current_n - loop) - self.level_offset / 2
         return vp, vn
 
     def rho(self):
@@ -120,7 +122,7 @@ class Pads:
 
         Coupling capacitors pass the data, so the far end is taken as DC-coupled here.
         """
-        data = Pads(self.load_p, self.load_n, self.far_end, 0.0, self.vcc, self.lsb_error)
+        data = Pads(self.load_p, self.load_n, self.far_end, 0.0, self.vcc, self.lsb_error, self.level_offset)
         codes = {"m3": 0, "m2": 0, "m1": 0, "0": 50, "p1": 0}
         result = []
         for msb, lsb in ((0, 0), (0, 1), (1, 0), (1, 1)):
@@ -128,6 +130,10 @@ class Pads:
             vp, vn = data.voltages(0.0)
             result.append(vp - vn)
         return result
+
+    def best_trim(self):
+        """The trim code whose levels have the highest RLM."""
+        return max(range(TRIM_TOP + 1), key=lambda code: rlm(self.levels(code)))
 
 
 @dataclass

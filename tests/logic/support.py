@@ -19,7 +19,7 @@ REGISTERS = {
     "trim": 0x0A, "settle": 0x0B, "tap_wait": 0x0C, "votes": 0x0D,
     "trim_limit": 0x0E, "handshake_limit": 0x0F,
     "trim_status": 0x10, "trim_flips": 0x11, "trim_ladder": 0x12, "offset": 0x13,
-    "errors": 0x14, "main_code": 0x15,
+    "errors": 0x14, "main_code": 0x15, "trim_ladder_b": 0x16, "trim_shifts": 0x17,
 }
 
 # Handshake order of request and status fields

@@ -53,6 +53,25 @@ def test_lsb_error_sets_the_needed_trim():
     assert pads.rlm(model.levels(8)) < pads.rlm(model.levels(12))
 
 
+def test_best_trim_of_known_parts():
+    assert pads.Pads(lsb_error=pads.lsb_error_for(5.0)).best_trim() == 13
+    assert pads.Pads(lsb_error=pads.lsb_error_for(-6.0)).best_trim() == 2
+
+
+def test_level_offset_moves_every_level_alike():
+    plain = pads.Pads(lsb_error=pads.lsb_error_for(-4.0))
+    for offset in (8.6e-3, -8.6e-3):
+        shifted = pads.Pads(lsb_error=pads.lsb_error_for(-4.0), level_offset=offset)
+        assert [high - low for high, low in zip(shifted.levels(8), plain.levels(8))] == pytest.approx([offset] * 4)
+        assert shifted.best_trim() == plain.best_trim() == 4
+    # padp carries half of it and padn the other half
+    codes = {"m3": 0, "m2": 0, "m1": 0, "0": 50, "p1": 0}
+    plain, shifted = pads.Pads(), pads.Pads(level_offset=2e-3)
+    for model in (plain, shifted):
+        model.set_drive(0.0, pads.Drive(codes, 0, 8, 1, 1))
+    assert [a - b for a, b in zip(shifted.voltages(0.0), plain.voltages(0.0))] == pytest.approx([1e-3, -1e-3])
+
+
 def test_rlm_known_levels_both_orders():
     assert pads.rlm([-3, -1, 1, 3]) == pytest.approx(1.0)
     # Inner eye squeezed on the upper side only, then on the lower side only
@@ -215,12 +234,13 @@ def test_lambda_table_known_points():
     # One tap is 1/160 of vcc - Vn, and a trim code moves f by 0.005 (1 - rho^2)/(1 + rho/2)^2
     assert lambda_table.codes_per_tap(0) == pytest.approx(1.25)
     assert lambda_table.codes_per_tap(1 / 3) == pytest.approx(1.25 * (7 / 6) ** 2 / (8 / 9))
-    # rho tap 54 reads rho = 53.5/160, lambda = 114.38 taps: 0.38 and 0.62 of a tap, in quarter codes
-    tap, below, above, fits = lambda_table.entry(54)
+    # rho tap 54 reads rho = 53.5/160, lambda = 114.38 taps: 0.38 of a tap above tap 114, in
+    # sixteenths of a code, and 1.91 codes a tap
+    tap, below, step, fits = lambda_table.entry(54)
     assert (tap, fits) == (114, True)
-    step = lambda_table.codes_per_tap(53.5 / 160)
+    per_tap = lambda_table.codes_per_tap(53.5 / 160)
     position = 160 * lambda_table.lambda_of_rho(53.5 / 160)
-    assert below == round(4 * (position - 114) * step)
-    assert above == round(4 * (115 - position) * step)
-    assert lambda_table.entry(0)[:2] == (80, 0)
+    assert below == round(16 * (position - 114) * per_tap) == 12
+    assert step == round(16 * per_tap) == 31
+    assert lambda_table.entry(0)[:3] == (80, 0, 20)
     assert not lambda_table.entry(100)[3]

@@ -789,8 +789,8 @@ def main():
     print(f"# rlm_untrimmed {result['rlm_untrimmed']:.4f} at trim {TRIM_ZERO}, rlm_trimmed "
           f"{result['rlm_trimmed']:.4f} at trim {values['trim']} (flips {values['flip_a']} and "
           f"{values['flip_b']}), rho and lambda taps {values['rho_tap']} and {values['lambda_tap']} in pass A, "
-          f"{values['rho_tap_b']} and {values['lambda_tap_b']} in pass B, flips {values['shift_a']:+d} and "
-          f"{values['shift_b']:+d} taps from lambda, timeout {values['timeout']}, {values['decisions']} comparator "
+          f"{values['rho_tap_b']} and {values['lambda_tap_b']} in pass B, flip taps {values['shift_a']:+d} and "
+          f"{values['shift_b']:+d} from lambda, timeout {values['timeout']}, {values['decisions']} comparator "
           f"decisions", file=sys.stderr)
     print(f"# CPU {values['cpu_s']:.0f} s: ngspice {values['ngspice_cpu_s']:.0f} s, cocotb and Icarus "
           f"{values['logic_cpu_s']:.0f} s, the rest in the RTL build and start-up", file=sys.stderr)

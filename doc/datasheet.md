@@ -299,8 +299,8 @@ trim's target now moves by -0.003% to -0.004% of vcc - Vn at the rho that the rl
 51 to 58), and by +e/2, at most 0.028% at slow, when an AC-coupled far end puts rho below e. With
 the 40 µm switch these were -0.021% to -0.031% and up to 0.21% (about 0.4 of a trim code). The
 shifts are computed from the measured fractions and the table, not simulated. With the wider
-switch, benches/rlm.py gave the same trim at typical and slow as in the table below (trim 8, rho
-tap 54 and 58, lambda tap 114 and 116).
+switch, benches/rlm.py gave trim 8 at typical and slow with the earlier trim sequence (rho tap
+54 and 58, lambda tap 114 and 116).
 
 The level mismatch ratio (RLM) is the smallest of the three level spacings over their mean, from
 the four static differential levels at the bench receiver (floating 100 Ω and 200 fF a side).
@@ -314,36 +314,62 @@ them before its clocks start, behind 22 Ω, the window followers' output resista
 carries the symbol from a source behind latch_cml's 140 Ω load and wire. The deck starts from a
 2 ns supply ramp with uic and finds no operating point. The untrimmed levels are read at trim 8
 before the run, and the trimmed levels at the code that the run found, each in mission mode after
-496 ns at that trim code with the strings on and 100 ns with them off.
+496 ns at that trim code with the strings on and 100 ns with them off. The comparator is read where
+the logic samples it, at the clock edge that ends cmp_clk's high time.
 
-| Run | rlm_untrimmed | rlm_trimmed | Trim code (flips) | rho tap, lambda tap | Decisions | CPU |
-|---|---|---|---|---|---|---|
-| typical | 0.9999 | 0.9999 | 8 (6, 9) | 54, 114 | 17 | 122 s |
-| slow | 0.9975 | 0.9975 | 8 (7, 9) | 59, 117 | 16 | 123 s |
-| slow_cold | 0.9999 | 0.9868 | 9 (7, 10) | 57, 116 | 17 | 98 s |
-| fast | 1.0000 | 0.9868 | 9 (6, 10) | 51, 112 | 18 | 98 s |
-| typical, 5 mismatch samples | 0.9672 to 0.9980 | 0.9901 to 0.9980 | 6 to 9 | | 16 to 20 | 89 to 117 s |
-| slow, 5 mismatch samples | 0.9660 to 0.9986 | 0.9784 to 0.9986 | 6 to 13 | | 16 to 24 | 103 to 126 s |
-| slow_cold, 5 mismatch samples | 0.9584 to 0.9984 | 0.9931 to 0.9984 | 5 to 9 | | 17 to 21 | 103 to 115 s |
-| fast, 5 mismatch samples | 0.9768 to 0.9997 | 0.9918 to 0.9997 | 7 to 8 | | 16 to 19 | 98 to 128 s |
+| Run | rlm_untrimmed | rlm_trimmed | Trim code (flips) | Pass A rho, lambda tap | Pass B rho, lambda tap | Decisions | CPU |
+|---|---|---|---|---|---|---|---|
+| typical | 0.9999 | 0.9999 | 8 (6, 6) | 54, 114 | 53, 113 | 25 | 90 s |
+| typical, sample 1 | 0.9968 | 0.9968 | 8 (7, 7) | 54, 114 | 54, 114 | 23 | 84 s |
+| typical, sample 2 | 0.9958 | 0.9954 | 9 (7, 9) | 54, 114 | 54, 114 | 23 | 82 s |
+| typical, sample 3 | 0.9980 | 0.9980 | 8 (7, 7) | 54, 114 | 54, 114 | 23 | 84 s |
+| typical, sample 4 | 0.9757 | 0.9982 | 6 (5, 5) | 54, 114 | 54, 114 | 27 | 86 s |
+| typical, sample 5 | 0.9672 | 0.9974 | 5 (4, 3) | 54, 114 | 53, 113 | 30 | 97 s |
+| slow | 0.9975 | 0.9975 | 8 (6, 9) | 60, 117 | 59, 117 | 24 | 79 s |
+| slow, sample 1 | 0.9853 | 0.9967 | 10 (10, 10) | 60, 117 | 61, 118 | 25 | 84 s |
+| slow, sample 2 | 0.9965 | 0.9909 | 9 (6, 11) | 61, 118 | 59, 117 | 26 | 91 s |
+| slow, sample 3 | 0.9741 | 0.9951 | 12 (9, 14) | 60, 117 | 59, 117 | 28 | 105 s |
+| slow, sample 4 | 0.9986 | 0.9986 | 8 (6, 9) | 61, 118 | 59, 117 | 24 | 85 s |
+| slow, sample 5 | 0.9660 | 0.9989 | 5 (5, 4) | 59, 117 | 59, 117 | 28 | 90 s |
+| slow_cold | 0.9999 | 0.9868 | 9 (7, 10) | 57, 116 | 57, 116 | 24 | 91 s |
+| slow_cold, sample 1 | 0.9963 | 0.9931 | 9 (7, 10) | 57, 116 | 57, 116 | 24 | 80 s |
+| slow_cold, sample 2 | 0.9953 | 0.9959 | 9 (7, 10) | 57, 116 | 57, 116 | 24 | 93 s |
+| slow_cold, sample 3 | 0.9984 | 0.9984 | 8 (6, 9) | 57, 116 | 57, 116 | 24 | 93 s |
+| slow_cold, sample 4 | 0.9692 | 0.9971 | 6 (5, 6) | 57, 116 | 57, 116 | 26 | 94 s |
+| slow_cold, sample 5 | 0.9584 | 0.9957 | 5 (4, 4) | 57, 116 | 57, 116 | 29 | 91 s |
+| fast | 1.0000 | 1.0000 | 8 (6, 9) | 51, 112 | 50, 112 | 24 | 76 s |
+| fast, sample 1 | 0.9997 | 0.9997 | 8 (7, 7) | 50, 112 | 50, 112 | 23 | 69 s |
+| fast, sample 2 | 0.9972 | 0.9972 | 8 (7, 7) | 51, 112 | 50, 112 | 23 | 94 s |
+| fast, sample 3 | 0.9950 | 0.9950 | 8 (6, 7) | 51, 112 | 50, 112 | 24 | 88 s |
+| fast, sample 4 | 0.9768 | 0.9918 | 7 (5, 6) | 51, 112 | 50, 112 | 26 | 84 s |
+| fast, sample 5 | 0.9830 | 0.9951 | 7 (5, 7) | 51, 112 | 50, 112 | 25 | 80 s |
 
-Every row comes from one `signoff sim signoff/lane.toml rlm` at the four corners with their five
-mismatch samples each (extracted selector_main, the other blocks as schematics). Every one of the
-24 runs starts, gives both figures and meets the specification's 0.95. Without mismatch the
-untrimmed part is already within 0.3% of equal spacing, so those runs show that the loop closes and
-where it lands. Under mismatch the trim lifts every sample that starts below 0.98 to 0.9886 or
-better, but slow sample 2 ends at 0.9784 from 0.9965, because its two passes flip 10 codes apart
-(5 and 15). At
-slow_cold and fast the trim lands one code above trim 8, which costs about 1.3% of RLM; the
-trapezoidal rule rings by 1 to 2 mV on the comparator inputs during long steps, which sets
-decisions that close to the threshold (doc/failures.md).
+Every row comes from one `signoff sim signoff/lane.toml rlm --corner X -j 2` at each of the four
+corners on 252cdc4, which runs the corner and its five mismatch samples (extracted selector_main,
+the other blocks as schematics), with the trim sequence in which each pass reads its own rho. Every one of the
+24 runs gives both figures and meets the specification's 0.95, and no pass needed a retry (both
+shifts are 0 in every run). The mismatch samples are those of the earlier runs, with the same
+untrimmed figures. The trim lifts every sample that starts below 0.98 to 0.9918 or better. A
+code from the best costs about 0.013 of RLM (0.0142 in the logic bench's pad model, 0.0131 in the
+slow_cold run above), so that is a code's worth in ratio terms. No sample ends more than half of
+that below its untrimmed figure: the largest drops are slow sample 2 (0.9965 to 0.9909, flips
+6 and 11), slow_cold sample 1 (0.9963 to 0.9931) and typical sample 2 (0.9958 to 0.9954). With
+rho read once at symbol 11 for both passes, slow sample 2 had flipped 10 codes apart (5 and 15)
+and ended at 0.9784, because an offset common to the four levels, 7 to 9 mV by the spread of its
+flips, entered the reference once (doc/failures.md). Its passes now flip 5 codes apart, either
+side of the best code.
 
-With the whole selector_main in the deck the four corners gave the same trim codes, flips, taps and
-decision counts, with every level within 0.04 mV, at 147 to 156 CPU s a run. Its mismatch samples
-differ from these in the muxes' own devices. Its slow sample 5 (untrimmed 0.9510) timed out in
-pass B, whose threshold lay about 4 codes below trim 0, because the two passes do not cancel a
-differential offset of the levels (doc/failures.md). That weakness of the trim sequence stays
-open, although no sample here shows it as a timeout.
+The corners without mismatch start within 0.3% of equal spacing, so those runs show that the loop
+closes and where it lands. At slow_cold the trim lands one code above trim 8, which costs 1.3% of
+RLM (0.9999 to 0.9868); the trapezoidal rule rings by 1 to 2 mV on the comparator inputs during
+long steps, which sets decisions that close to the threshold (doc/failures.md).
+
+With the whole selector_main in the deck and the earlier sequence, the four corners gave the same
+trim codes, flips, taps and decision counts as the muxes alone, with every level within 0.04 mV,
+at 147 to 156 CPU s a run. Its mismatch samples differ from these in the muxes' own devices. Its
+slow sample 5 (untrimmed 0.9510) timed out in pass B, whose threshold lay about 4 codes below trim
+0, because the two passes did not cancel a level offset of about 8.6 mV. That deck has not been run
+with the present sequence.
 
 Before selector_main drove the deck, bench sources at the selector's P levels behind unity-gain
 voltage sources drove the output pairs, and the run started from an operating point. Those runs
@@ -351,14 +377,15 @@ voltage sources drove the output pairs, and the run started from an operating po
 slow_cold and 0.9998 and 0.9868 at fast (untrimmed and trimmed), at the same trim codes, and took
 76 to 77 CPU s a run.
 
-The bench runs with settle_cycles 8 and tap_cycles 4, because the comparator inputs need about
-48 ns to settle after a trim or ladder step in this deck. tx_trim finds the comparator offset and
-rho by successive approximation (5 and 7 decisions), so a run takes 16 to 24 decisions. A run
-costs 89 to 128 CPU s, nearly all of it in ngspice, about 2200 time points at 3.5 Newton
-iterations each, of which device evaluation takes 70%. The CPU seconds of identical runs varied by
-15% with the load of the machine (typical took 105 and 121 s for the same 7835 iterations). The
-decisions take about two thirds of the points, and a third of those lie in the breakpoints that hold
-the comparator's regeneration to short steps.
+The bench runs with settle_cycles 9 and tap_cycles 5, because the comparator inputs need about
+48 ns to settle after a trim or ladder step in this deck. The logic acts on a decision a cycle after
+it samples it, so a ladder step reaches the next decision 56 ns later and a trim step 88 ns later.
+tx_trim finds the comparator offset and each pass's rho by successive approximation (5 and 7
+decisions), so a run takes 23 to 30 decisions, and the bench fails a run that goes past 84, the
+longest that the sequence can make. A run costs 69 to 105 CPU s, nearly all of it in ngspice, 3,180 to
+3,900 time points at 3.7 to 3.9 Newton iterations each. The CPU seconds of identical runs varied
+by 15% with the load of the machine in earlier runs (typical took 105 and 121 s for the same 7835
+iterations).
 
 ## Supply current by block
 

@@ -898,3 +898,51 @@ kept.
 | fast | 67.3636 mV | 67.3407 mV | 0.95839 | 0.95771 | 6,934 against 8,109 | 1,124 against 1,270 s |
 
 The slow pair ran with the 5 ns hold step, which passes at slow, and the others with 1 ns.
+
+## Trim sequence against level offsets
+
+**cmp_out fed a 45-cell path in the cycle it was read.** The sequence acted on the comparator in
+the same cycle that sampled it, so cmp_out ran through the vote count, the decision, the
+successive-approximation step, the lambda table and the threshold arithmetic into trim and
+tap_select. In a trial of the placed and routed logic at the slow Liberty corner it reached
+trim[1] through 45 cells in 8.87 ns, where the comparator's 12 ns valid time and the 16 ns sample
+point leave about 3.5 ns. Icarus is zero-delay, so no bench saw it. cmp_out now only enters the
+vote counter at the edge that takes cmp_clk low, and the sequence acts on the count a cycle later.
+The first version of that still had the table on the decision's path, because the table read the
+search's result while rho was being found: Yosys and OpenSTA on tx_trim alone (slow Liberty, no
+placement or wires, 8 ns clock) gave 7.45 ns from the registered vote count to trim[0]. The table
+now reads the stored rho tap, and the ladder moves to lambda the cycle after rho is found. On the
+same unplaced check cmp_out then takes 0.9 ns to its register (2.9 ns of slack with 4 ns of input
+delay), and the longest register-to-register path is the run timer's 26-bit counter at 5.9 ns,
+against 7.9 ns from cmp_out before. The routed logic has not been timed with this change yet.
+
+**The move to lambda first came a cycle after the pads changed.** With the symbol and trim code
+set together with the ladder in the table's cycle, the logic bench found a decision 15.5 cycles
+after a pad change where settle_cycles was 16. The symbol and trim code now change when rho is
+found, and only the ladder moves a cycle later. Acting a cycle after the sample still takes a cycle
+from every wait, so the rlm bench's settle_cycles and tap_cycles are one higher (9 and 5), and
+each of its decisions comes as long after its step as before (88 and 56 ns).
+
+**The trim reference came from one polarity.** Both passes took their ladder tap from one rho search
+at symbol 11, so an offset O common to all four levels entered the reference once. Pass A then
+settled with the inner level 2O/3 from its equally spaced place and pass B 4O/3 from it on the other
+side, so their mean was off by O/3 of level, and in the pad model pass B's threshold lay about 6
+codes from the best code at 8.6 mV. The rlm bench's slow sample 2 flipped 10 codes apart and trimmed
+from 0.9965 to 0.9784, and with the whole selector_main in the deck slow sample 5 timed out in pass
+B. The logic bench missed it, because its pad model had no level offset beyond unequal loads. The
+pad model now takes an offset on every level, and the old sequence run on the new level-offset case
+(every level 8.6 mV high or low, parts needing -7.5% to +7.5%) flagged 10 of its 14 parts and
+trimmed the other 4 one or two codes off, down to RLM 0.970. Pass B now reads its own rho on the
+padp string at symbol 00 and uses its own lambda tap, so each pass settles 2O/3 from the equally
+spaced place on its own side, about 3 codes at 8.6 mV, and the mean cancels O. All 14 parts now trim
+to within a code of their best code.
+
+**A pass that ran off the top timed out a trimmable part.** Only the bottom end had a retry, and
+only at the tap above lambda, while a pass that reached code 16 without a flip ended the run. With
+the level offset cancelled, each pass still sits about 3 codes from the best code, so without a
+retry at the top a part needing +6% with every level 8.6 mV low runs pass B off code 16 (its
+threshold lies near 16.9) although the mean lies in range. A pass now retries one tap further out at
+either end, up to six taps, the correction grows by the table's step for each tap, and only the mean
+is judged against the range. Parts needing exactly ±8.5% were flagged before because a pass ran off
+an end. They now sit exactly on the rounding boundary of the mean, and 4 of the range sweep's 12
+such runs end at code 0 or 16 instead of the flag. Those stay in the sweep as listed misses.

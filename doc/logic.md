@@ -73,6 +73,8 @@ fills the checker's history.
 | 0x13 | OFFSET | r | 16 | cmp_offset |
 | 0x14 | ERRORS | r | 0 | error_count |
 | 0x15 | MAIN_CODE | r | 48 | code(0) of the active preset |
+| 0x16 | TRIM_LADDER_B | r | 0 | rho_tap_b in bits 6:0, lambda_tap_b in bits 14:8 |
+| 0x17 | TRIM_SHIFTS | r | 0 | shift_a in bits 3:0, shift_b in bits 11:8, two's complement |
 
 Writes saturate at the top of each field, so a code of 63 written to c(-1) stores 17 and a trim of
 31 stores 16. The side codes then sum to 31 at most and code(0) = 50 - sum stays within 19 to 50.
@@ -149,49 +151,83 @@ full swing, so the pads carry only the main tap. It finds the load ratio rho on 
 then trims the main tap's LSB until the inner levels sit at their equally spaced place for that
 rho. The far end does not track our rppd loads, so a fixed threshold would be wrong at some corner.
 
-A run goes through these steps, each after a wait:
+A run zeroes the comparator and then makes two passes, A on the padn string and B on the padp
+string. Each pass reads its own rho at its own outer symbol and finds the trim code at which the
+comparator flips at its own inner symbol. A run goes through these steps, each after a wait:
 
 1. Offset zeroing. Both comparator inputs go on one ladder tap (tap 96) and cmp_offset is found
    by successive approximation, starting at 16. A trial keeps its bit while the comparator
    decides 0, so the search ends on the highest code that decides 0, and the code above it, the
    first that decides 1, stays applied. When every trial decides 1, code 0 is tried last.
-2. rho. At the outer symbol (msb and lsb high) the ladder is on the padn string and the
-   comparator reads padp. The tap is found the same way, starting at 64, with a trial keeping its
-   bit while the decision is 1. The tap above the highest tap deciding 1, the first that decides
-   0, is rho_tap (tap 0 when tap 0 itself decides 0), and rho is taken as (rho_tap - 0.5)/160
-   (0 for tap 0).
-3. Pass A. At the inner symbol (msb high, lsb low) the ladder goes to the tap just below
-   lambda(rho) = (1 + 2 rho)/(2 + rho), from the table in tx_lambda. Trim starts at 8 and steps, up
-   or down as the first decision says, until the decision changes. The code at which it changed is
-   flip_a. If the search runs off code 0, it is repeated once at the tap above lambda.
-4. Pass B. At the opposite inner symbol (msb low, lsb high) the ladder moves to the padp string and
-   the comparator inputs swap, and the search repeats from 8 to give flip_b.
-5. Each flip gives the threshold in quarter codes (half a code below the flip when stepping up,
-   above it when stepping down). The table's correction for the tap that was used is added, which
-   undoes the rounding of lambda to a tap, and the result is the mean of the two passes, rounded.
-   Any residual comparator offset moves the two flips in opposite directions, so the mean cancels it.
+2. Pass A, rho. At symbol 11 (msb and lsb high) the ladder is on the padn string and the
+   comparator reads padp (trim_mode 01). The tap is found the same way, starting at 64, with a
+   trial keeping its bit while the decision is 1. The tap above the highest tap deciding 1, the
+   first that decides 0, is rho_tap (tap 0 when tap 0 itself decides 0), and rho is taken as
+   (rho_tap - 0.5)/160 (0 for tap 0).
+3. Pass A, trim. At symbol 10 the ladder goes to lambda_tap, the tap just below
+   lambda(rho) = (1 + 2 rho)/(2 + rho), from the table in tx_lambda. Trim starts at 8 and steps,
+   up or down as the first decision says, until the decision changes. The code at which it
+   changed is flip_a.
+4. Pass B, rho. At symbol 00 the ladder moves to the padp string and the comparator inputs swap
+   (trim_mode 10). The search is the same with the decision inverted, so rho_tap_b is the first
+   tap that decides 1.
+5. Pass B, trim. At symbol 01 the ladder goes to lambda_tap_b, and the search from 8 gives flip_b.
+6. Each flip gives its pass's threshold in sixteenths of a code (half a code below the flip when
+   stepping up, above it when stepping down). The table's correction for the tap that was used
+   is added, which moves the threshold to lambda itself, and the result is the mean of the two
+   thresholds, rounded.
 
 For a 50 Ω load and a 100 Ω far end rho is 1/3 and lambda is 5/7 (tap 114). For an AC-coupled far
 end rho is 0 and lambda is 1/2 (tap 80).
 
+The two rho searches are what makes the mean right when the output stage's mismatch adds an
+offset O to all four levels. Each pad's drop below vcc is a common part plus or minus half the
+level. Pass A's rho at symbol 11 sees the outer level plus O, so its lambda asks for an inner level
+of (outer + O)/3, and pass A settles where the inner level plus O meets it, with the inner level
+2O/3 from its equally spaced place. Pass B's rho at symbol 00 sees the outer level minus O, and
+pass B settles 2O/3 from that place on the other side. The two thresholds therefore sit either
+side of the best code, about 3 codes each for
+O = 8.6 mV in the pad model, where one code moves the pass's criterion by 1.8 mV, and their mean
+cancels O. A residual comparator offset looks to each pass like such a level offset and cancels
+the same way. With rho read once at symbol 11 for both passes, as the sequence first did, pass B
+sat 4O/3 above and the mean was off by O/3 of level (see doc/failures.md).
+
+A pass whose threshold lies beyond either end of the range at its tap runs off that end without
+a flip: the decision at code 0 still asks for a lower code, or the one at code 16 for a higher
+code. The pass then moves the ladder one tap outward, up after running off code 0 and down after
+code 16, and goes on from the same code. One tap moves the threshold by 1.25 codes (rho 0) to
+1.9 codes (rho 1/3). A pass retries up to six taps, always in the direction of its first retry,
+and shift_a and shift_b give the tap at which each pass flipped, counted from its lambda tap. At
+8.6 mV of level offset a part needing -6% takes two taps of retry in one pass and a part needing
+-7.5% three. Only the mean of the two thresholds is judged against the range.
+
 The wait after a change of symbol, mode or trim code is settle_cycles clock cycles. It must cover
 4.2 τ of the far end, where τ is 100 Ω times the largest coupling capacitor (5250 cycles for
-100 nF at 125 MHz). After a ladder tap or cmp_offset step the wait is tap_cycles. A search step
-moves the ladder by up to 32 taps or cmp_offset by up to 8 codes, so tap_cycles must cover the
-settling of such a step, not of a single tap. Each decision is the majority of `votes` comparator
-clocks (use an odd count). The offset search takes 5 decisions and the rho search 7, each one more
-when code 0 is tried.
+100 nF at 125 MHz). After a ladder tap or cmp_offset step, and after a retry, the wait is
+tap_cycles. A search step moves the ladder by up to 32 taps or cmp_offset by up to 8 codes, so
+tap_cycles must cover the settling of such a step, not of a single tap. Each decision is the
+majority of `votes` comparator clocks (use an odd count). The logic counts each wait from the
+end of the comparator clock's low time, and it acts on a decision the cycle after cmp_clk falls,
+so a step reaches the next comparator clock tap_cycles + 2 cycles after it is made and a trim or
+symbol step settle_cycles + 2 cycles after it. The move to a lambda tap comes a cycle after rho is
+found, so it gets settle_cycles + 1. The offset search takes 5 decisions and each rho search 7,
+each one more when code 0 is tried. A pass takes up to 9 decisions to run off an end from
+mid-scale, one for each of five retries that still read beyond that end, and up to 17 for a
+sixth that searches the whole range, so the longest run takes 6 + 2 × (8 + 9 + 5 + 17) = 84
+decisions.
 
-The run ends with timeout set in either of two ways. out_of_range is set when a search reaches the
-end of its range without a flip (trim 16, trim 0 at both taps, ladder tap 127, cmp_offset 31, or a
-comparator that already decides 1 at cmp_offset 0), when lambda does not fit on the ladder, or when
-the corrected result lies half a code or more outside 0 to 16. A run that lasts time_limit × 1024
-clock cycles sets out_of_time. The time limit counts cycles, not decisions, so a slow far end cannot
-stretch it. A run that times out leaves the trim register unchanged.
+The run ends with timeout set in either of two ways. out_of_range is set when a rho or offset
+search reaches the end of its range without a flip (ladder tap 127, cmp_offset 31, or a
+comparator that already decides 1 at cmp_offset 0), when lambda does not fit on the ladder in
+either pass, when a pass runs off an end after six retries or at the ladder's end, when a pass
+that has retried runs off the other end, or when the mean lies half a code or more outside 0 to
+16. A run that lasts time_limit × 1024 clock cycles sets out_of_time. The time limit counts
+cycles, not decisions, so a slow far end cannot stretch it. A run that times out leaves the trim
+register unchanged.
 
-In the pad model every part that needs up to ±7.5% is trimmed, and every part that needs ±8.5% or
-more ends with the flag. A part that needs exactly ±8% sits half a code from the limit and may go
-either way.
+In the pad model every part that needs up to ±7.5% is trimmed to RLM 0.986 or better, with or
+without a level offset of ±8.6 mV, and every part that needs ±9% or more ends with the flag. A part that needs exactly ±8.5% sits half a code beyond the range, where the rounded mean
+can fall either side, so it ends with the flag or at code 0 or 16.
 
 ### Ports of tx_trim
 
@@ -213,8 +249,10 @@ either way.
 | active | out | 1 | high from start until the ladder is parked |
 | done, timeout | out | 1 | set at the end of a run, cleared by the next start |
 | out_of_range, out_of_time | out | 1 | the cause of timeout |
-| rho_tap, lambda_tap | out | 7 | the measured rho tap, and the ladder tap just below lambda(rho) |
+| rho_tap, lambda_tap | out | 7 | pass A's measured rho tap, and the ladder tap just below its lambda(rho) |
+| rho_tap_b, lambda_tap_b | out | 7 | the same for pass B |
 | flip_a, flip_b | out | 5 | trim codes at which the two passes flipped |
+| shift_a, shift_b | out | 4 | signed, the tap at which each pass flipped less its lambda tap |
 
 ### Contract with trim_ladder and trim_comparator
 
@@ -229,7 +267,7 @@ Tap 0 is vcc, and tap 127 sits at 0.794 of the way down to the pad. One step is 
 | trim_mode | Ladder | Comparator + input | Comparator - input |
 |---|---|---|---|
 | 00 | off both pads (mission mode) | free | free |
-| 01 (pass A, rho) | padn string | tap of the padn string | padp |
+| 01 (pass A) | padn string | tap of the padn string | padp |
 | 10 (pass B) | padp string | padn | tap of the padp string |
 | 11 (offset zeroing) | padn string | tap of the padn string | the same tap |
 
@@ -240,19 +278,27 @@ moves the inner level (0.5 mV is a good choice) and the range must cover the com
 
 cmp_clk is high for two clk125 cycles (16 ns) and low for at least two. The comparator decides on
 the rising edge and must hold cmp_out from 12 ns after it until cmp_clk falls. The logic samples
-cmp_out at the clk125 edge that takes cmp_clk low.
+cmp_out at the clk125 edge that takes cmp_clk low, into the vote counter alone, and acts on the
+decision at the next edge. In the flow cmp_out is an input against clk125 with a maximum delay of
+4 ns (valid 12 ns after the rising edge, sampled by the register at the edge 16 ns after it) and
+a minimum delay of 0 ns.
 
-In pass A (symbol 10) the decision is 1 when vcc - Vp > lambda × (vcc - Vn), which holds for the
-higher trim codes. In pass B (symbol 01) the decision is 1 when vcc - Vn < lambda × (vcc - Vp),
-which holds for the lower codes.
+In pass A's rho search (symbol 11) the decision is 1 while vcc - Vp > (k/160) × (vcc - Vn), and in
+pass B's (symbol 00) while vcc - Vn < (k/160) × (vcc - Vp). In pass A's trim (symbol 10) the
+decision is 1 when vcc - Vp > lambda × (vcc - Vn), which holds for the higher trim codes. In pass
+B's (symbol 01) it is 1 when vcc - Vn < lambda × (vcc - Vp), which holds for the lower codes.
 
 One ladder tap moves the inner-symbol threshold by about two trim codes (the LSB ratio moves about
-three times as much as the fraction), so rounding lambda to a tap would cost up to a code and make
-parts near either end of the range miss their flip. This is why the passes run at the tap below
-lambda, fall back to the tap above at the bottom end, and correct the result from the table. The
-table holds codes-per-tap = 200/160 × (1 + rho/2)²/(1 - rho²) times the distance from lambda to
-each tap, in quarter codes. What is left is the rho step, which moves lambda by up to 0.17% of
-(vcc - Vn), about half a code.
+three times as much as the fraction), so rounding lambda to a tap would cost up to a code. This is
+why each pass runs at the tap below lambda and the result is corrected from the table. For each
+rho tap the table holds lambda_tap, below (the distance from lambda_tap up to lambda) and step
+(one tap), both in sixteenths of a code with codes-per-tap = 200/160 × (1 + rho/2)²/(1 - rho²).
+A pass that flipped at lambda_tap + shift is corrected by below - shift × step. The correction is
+linear in the tap, which at rho 1/3 is 0.05 code off the exact one three taps out and 0.2 code
+six taps out. It also takes the part's LSB as nominal, so for a part that needs 7.5% one tap
+corrects by 7.5% too little or too much, about 0.4 code over three taps of retry. What is left
+besides is the rho step, which moves lambda by up to 0.17% of (vcc - Vn), about half a code, and
+the flips' own resolution of a code.
 
 ## Testbench
 
@@ -268,7 +314,12 @@ so that the two clocks share their edges in one simulator step.
 The trim cases use the pad model in tests/logic/pads.py: 50 Ω loads (55.95 Ω and 44.7 Ω for the slow
 and fast rppd), a floating 100 Ω far end, DC or through two 100 nF capacitors, 0.32 mA a code at full
 swing, the ladder above, and a comparator with offset, 0.5 mV offset steps and 0.2 mV of seeded
-noise. A part is described by the trim it needs, set by an error of the main tap's LSB tail.
+noise. A part is described by the trim it needs, set by an error of the main tap's LSB tail, and
+may carry an offset common to all four levels, half of it on each pad. Its best code is the one
+whose four levels give the highest RLM. The level-offset case leaves its table of trims against
+best codes in build/logic/trim_level_offset.txt, and the counts of misses go to
+build/logic/figures.jsonl (trim_level_offset_misses, trim_sweep_listed_misses) without being
+printed.
 
 ## Results
 
@@ -279,17 +330,19 @@ From one run of `python3 benches/logic.py` (RTL in Icarus 13, cocotb 2.1):
 | registers: reset presets, saturating writes, c(0) answer, handshake walk on every tap of both presets, handshake time-out | pass |
 | data path: word order and PRBS13 against benches/stimulus.py, checker (0 clean, 5 for one bit, garbled), generator looped back | pass |
 | reset: outputs unknown after reset | 0 |
-| trim, needs +7.5%, +3 mV offset | pass, trim 16, RLM 0.994 (model) |
+| trim, needs +7.5%, +3 mV offset | pass, trim 15, RLM 0.994 (model) |
 | trim, needs -7.5%, -3 mV offset | pass, trim 1, RLM 0.993 |
 | trim, slow loads 55.95 Ω, needs +3% | pass, trim 11, RLM 1.000 |
 | trim, fast loads 44.7 Ω, needs -3% | pass, trim 5, RLM 1.000 |
-| trim, AC-coupled far end, needs +5%, waits of 4.2 τ | pass, trim 13, rho tap 1, lambda tap 80, RLM 1.000 |
-| trim, loads 50.5 and 49.5 Ω, needs +4% | pass, trim 12, RLM 1.000 |
-| trim, needs +9.5% and -9.5% | time-out flag on both (logic.untrimmable_timeout = 1) |
-| trim sweep, loads 44.7 and 55.95 Ω, offsets -3, 0, +3 mV, needs -9% to +9% (60 runs) | up to ±7.5% trimmed with RLM 0.986 or better, ±8.5% and beyond flagged |
+| trim, AC-coupled far end, needs +5%, waits of 4.2 τ | pass, trim 13, rho tap 1 and lambda tap 80 in both passes, RLM 1.000 |
+| trim, loads 50.5 and 49.5 Ω, needs +4% | pass, trim 12, rho taps 54 and 53 in passes A and B, RLM 1.000 |
+| trim, needs +9.5% and -9.5% | time-out flag on both from the mean, each pass having retried one tap (+9.5%) or two (-9.5%) (logic.untrimmable_timeout = 1) |
+| trim sweep, loads 44.7 and 55.95 Ω, offsets -3, 0, +3 mV, needs -9% to +9% (60 runs) | up to ±7.5% trimmed with RLM 0.986 or better, ±9% flagged, ±8.5% flagged in 8 of 12 runs and at code 0 or 16 in 4 (listed misses) |
+| trim, every level 8.6 mV high and 8.6 mV low, needs -7.5%, -6%, -4%, -0.3%, +4%, +6%, +7.5% (14 runs) | every trim within a code of the pad model's best code, 8 of them on it, RLM 0.986 or better, up to three taps of retry |
+| trim, every level 40 mV high, needs -7.5% | flagged after 41 decisions, pass B out of range after lambda tap 118 and six retries to tap 124 |
 | trim, run limit of 4 × 1024 cycles with the AC far end | ends on time with out_of_time |
 | trim, comparator offsets that zero at cmp_offset 10, 23, 1 and 31, and two beyond the ends | the four zeroed at those codes and trimmed, both beyond the ends flagged |
-| trim, 40 Ω far end, lambda past tap 126 | flagged after the rho search, pass B not run |
+| trim, 40 Ω far end, lambda past tap 126 | flagged after pass A's rho search, pass B not run |
 | training, short preset, short channel | closes after 115 requests at codes 0, 0, 4, 41, 5, far-end eye 16.38 mV on the stand-in pulses, 3.95 mV below the grid optimum (1, 2, 8, 34, 5) |
 | training, long preset, long channel | closes after 174 requests at codes 0, 1, 6, 43, 0, COM 9.98 dB, 0.07 dB below the grid optimum (0, 0, 4, 46, 0) |
 

@@ -14,7 +14,7 @@ BUILD = ROOT / "build" / "logic"
 VENV_PYTHON = ROOT / ".venv" / "bin" / "python3"
 
 MODULES = ("cases_registers", "cases_datapath", "cases_reset", "cases_trim", "cases_training")
-FIGURES = ("untrimmable_timeout", "reset_unknown_outputs")
+FIGURES = ("untrimmable_timeout", "reset_unknown_outputs", "trim_sweep_listed_misses", "trim_level_offset_misses")
 
 
 class BenchError(Exception):
@@ -213,6 +213,11 @@ def main(argv=None):
     print(f"failures = {len(failed)}")
     print(f"untrimmable_timeout = {figures['untrimmable_timeout']}")
     print(f"reset_unknown_outputs = {figures['reset_unknown_outputs']}")
+
+    # Cases that miss and stay in as listed misses, printed so that none goes unseen
+    for name, value in sorted(figures.items()):
+        if name.endswith("_misses"):
+            print(f"{name} = {value}")
     return 0
 
 

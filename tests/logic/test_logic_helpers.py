@@ -194,9 +194,15 @@ def test_results_refuse_missing_file(tmp_path):
 
 def test_figures_read_and_refuse(tmp_path):
     path = tmp_path / "figures.jsonl"
-    records = [{"name": "untrimmable_timeout", "value": 1}, {"name": "reset_unknown_outputs", "value": 0}]
+    records = [{"name": "untrimmable_timeout", "value": 1}, {"name": "reset_unknown_outputs", "value": 0},
+               {"name": "trim_sweep_listed_misses", "value": 4}, {"name": "trim_level_offset_misses", "value": 0}]
     path.write_text("".join(json.dumps(record) + "\n" for record in records))
-    assert logic.read_figures(path) == {"untrimmable_timeout": 1, "reset_unknown_outputs": 0}
+    assert logic.read_figures(path) == {"untrimmable_timeout": 1, "reset_unknown_outputs": 0,
+                                        "trim_sweep_listed_misses": 4, "trim_level_offset_misses": 0}
+
+    path.write_text("".join(json.dumps(record) + "\n" for record in records[:2]))
+    with pytest.raises(logic.BenchError):
+        logic.read_figures(path)
 
     path.write_text(json.dumps(records[0]) + "\n")
     with pytest.raises(logic.BenchError):

@@ -118,6 +118,38 @@ async def checker_counts_errors(dut):
     assert int(dut.error_count.value) == errors
 
 
+CHECKER_LATENCY = 2
+
+
+@cocotb.test()
+async def checker_latency(dut):
+    """A wrong bit reaches error_count CHECKER_LATENCY clk125 edges after the edge that samples its
+    word on loopback, through the checker's input register and its partial sums."""
+    await start(dut)
+    bits = stimulus.prbs13(256 * 16)
+    words = [word_from_bits(bits[256 * index:256 * (index + 1)]) for index in range(16)]
+    spoiled = 8
+    words[spoiled] ^= 1 << 77
+
+    counts = []
+    for index, word in enumerate(words):
+        await FallingEdge(dut.clk125)
+        counts.append(int(dut.error_count.value))
+        dut.loopback.value = word
+        dut.addr.value = REGISTERS["control"]
+        dut.wdata.value = CONTROL_CHECK
+        dut.write.value = index == 0
+    await FallingEdge(dut.clk125)
+    counts.append(int(dut.error_count.value))
+    dut.write.value = 0
+
+    # counts[i] is read before the rising edge that samples words[i]
+    first = next((index for index, count in enumerate(counts) if count), None)
+    assert first is not None, f"no error counted: {counts}"
+    assert first - 1 - spoiled == CHECKER_LATENCY, f"error counted {first - 1 - spoiled} edges after its word: {counts}"
+    assert counts[first] == 5 and counts[-1] == 5, f"counts {counts}"
+
+
 @cocotb.test()
 async def checker_loops_generator(dut):
     """The generator's own words, looped back, check clean."""

@@ -47,11 +47,26 @@ window k of d[] on the clk1g edge k + 1 ns after the clk250 edge that launched i
 must be timed against clk1g in the flow.
 
 The generator is x^13 + x^12 + x^2 + x + 1 from the all-ones seed, 256 bits a clock, with the
-first bit of each pair as g1. It restarts from the seed whenever it is disabled, so its first word
-is the lane's first word. The checker tests each looped-back bit against the four bits that the
-polynomial says it follows, so it needs no lock. One wrong bit is counted five times, once for
-itself and once in each of the four later checks it enters. The first word after CHECK is set only
-fills the checker's history.
+first bit of each pair as g1. Each word bit and each bit of the next state is the XOR of at most
+13 state bits, picked by a GF(2) matrix that a constant function in tx_prbs_gen works out at
+elaboration, so synthesis never sees one stream bit built from the one before. The generator
+restarts from the seed whenever it is disabled, so its first word is the lane's first word.
+
+The checker tests each looped-back bit against the four bits that the polynomial says it follows,
+so it needs no lock. One wrong bit is counted five times, once for itself and once in each of the
+four later checks it enters. The 256 results are summed by an adder tree whose eight sums of 32
+checks are registered before the last three levels and the saturating add to error_count. A word
+sampled from loopback on one clk125 edge is therefore in error_count after the second edge that
+follows (the logic bench's checker_latency case). A clear also drops the sums still in the tree,
+so it discards the same words as it would without the register. The first word after CHECK is set
+only fills the checker's history.
+
+In a quick synthesis of each module alone (Yosys with read_slang, mapped to the slow Liberty,
+1.08 V and 125 °C, then OpenROAD's repair_design with no wires and a 5% late derate), the
+generator's longest register-to-register path is 6 generic cells and 3.96 ns, where the old
+256-bit chain was 131 cells and 47.9 ns, and the checker's is 33 cells and 5.70 ns, where the serial
+count was 56 cells and 10.55 ns. Both now meet the 8 ns of clk125 with about 2 ns or more to
+spare before placement. Neither module, nor tx_logic as a whole, holds a latch.
 
 ## Registers
 
@@ -277,7 +292,7 @@ From one run of `python3 benches/logic.py` (RTL in Icarus 13, cocotb 2.1):
 | Case | Result |
 |---|---|
 | registers: reset presets, saturating writes, c(0) answer, handshake walk on every tap of both presets, handshake time-out | pass |
-| data path: word order and PRBS13 against benches/stimulus.py, checker (0 clean, 5 for one bit, garbled), generator looped back | pass |
+| data path: word order and PRBS13 against benches/stimulus.py, checker (0 clean, 5 for one bit, garbled, two clk125 edges of latency), generator looped back | pass |
 | reset: outputs unknown after reset | 0 |
 | trim, needs +7.5%, +3 mV offset | pass, trim 16, RLM 0.994 (model) |
 | trim, needs -7.5%, -3 mV offset | pass, trim 1, RLM 0.993 |

@@ -1,9 +1,9 @@
 """Word to d[]: Gray map, 2:1 order against the lane's stimulus, the PRBS13 generator and checker."""
 import numpy as np
-from cocotb.triggers import FallingEdge, RisingEdge
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 import cocotb
-from support import COMMAND_CLEAR, CONTROL_CHECK, CONTROL_PRBS, REGISTERS, read, start, write
+from support import COMMAND_CLEAR, CONTROL_CHECK, CONTROL_PRBS, REGISTERS, quiet_inputs, read, start, write
 from benches import stimulus  # noqa: I001, support puts the project on the path
 
 WORDS = 24
@@ -25,12 +25,33 @@ def lane_rows(bits):
     return [sum(int(bit) << index for index, bit in enumerate(row)) for row in rows]
 
 
+WINDOW_BITS = 32
+EARLY = (1 << 64) - 1
+LATE = EARLY << 64
+
+# The slice captures window k of d[] k + 1 ns after each clk250 rising edge, and windows 1 and 3
+# are captured on the edge that launches the next half. The RTL has no delays, so each window is
+# read a little before its capture, where a launch on the capture's own edge has not arrived.
+READ_AHEAD_NS = 0.25
+
+
 async def capture_d(dut, count):
+    """d[] as the slice captures it, a row for each clk250 rising edge. The launch edges are checked
+    on the way: d[63:0] must hold across the rising edge and d[127:64] across the falling edge."""
     rows = []
+    before = None
     for _ in range(count):
         await RisingEdge(dut.clk250)
-        await FallingEdge(dut.clk250)
-        rows.append(int(dut.d.value))
+        reads = []
+        for window in range(4):
+            await Timer(1 if window else 1 - READ_AHEAD_NS, unit="ns")
+            reads.append(int(dut.d.value))
+        if before is not None:
+            assert before & EARLY == reads[0] & EARLY, "d[63:0] moved on a clk250 rising edge"
+        assert reads[1] & LATE == reads[2] & LATE, "d[127:64] moved on a clk250 falling edge"
+        before = reads[3]
+        mask = (1 << WINDOW_BITS) - 1
+        rows.append(sum(reads[window] & mask << WINDOW_BITS * window for window in range(4)))
     return rows
 
 
@@ -60,9 +81,9 @@ async def word_order_matches_lane(dut):
     captured = await capture_d(dut, 2 * WORDS + 8)
     shift = align(captured, expected)
     assert shift is not None, "the d[] sequence does not contain the lane's words in order"
-    # Capture i follows the clk250 edge i + 1 after a clk125 edge, and a first half leaves on
-    # the clk250 edge between two clk125 edges
-    assert shift % 2 == 0, f"first half of a word left on the clk250 edge shared with clk125 ({shift})"
+    # Row i belongs to the clk250 rising edge i + 1 after a clk125 edge, and the first half's
+    # windows 2 and 3 leave on the clk250 rising edge between two clk125 edges
+    assert shift % 2 == 0, f"first half of a word read on the clk250 edge shared with clk125 ({shift})"
 
 
 @cocotb.test()
@@ -75,6 +96,38 @@ async def prbs_matches_lane(dut):
     shift = align(captured, expected)
     assert shift is not None, "d[] does not carry the lane's PRBS13"
     assert all(row == 0 for row in captured[:shift]), "d[] carried data before the PRBS started"
+
+
+@cocotb.test()
+async def first_word_after_any_reset_phase(dut):
+    """Reset released anywhere in a clk125 cycle, on either side of clk250's edges: the word staged
+    on the first clk125 edge leaves whole, its first half's windows 0 and 1 on the falling edge
+    before the rising edge that sends its windows 2 and 3."""
+    words = 6
+    rng = np.random.default_rng(11)
+    for offset_ns in (0.5, 1.5, 2.5, 3.5, 4.5, 5.5, 6.5, 7.5):
+        bits = rng.integers(0, 2, size=256 * words, dtype=np.uint8)
+        feed = [word_from_bits(bits[256 * index:256 * (index + 1)]) for index in range(words)]
+        quiet_inputs(dut)
+        dut.word.value = feed[0]
+        dut.rst_n.value = 0
+        for _ in range(3):
+            await RisingEdge(dut.clk125)
+        await Timer(offset_ns, unit="ns")
+        dut.rst_n.value = 1
+
+        # The first clk125 edge after the release stages feed[0]
+        await RisingEdge(dut.clk125)
+
+        async def rest():
+            for word in feed[1:]:
+                await FallingEdge(dut.clk125)
+                dut.word.value = word
+
+        cocotb.start_soon(rest())
+        captured = await capture_d(dut, 2 * words)
+        expected = lane_rows(bits)
+        assert captured == expected, f"words out of order after a release {offset_ns} ns into a clk125 cycle"
 
 
 async def checker_errors(dut, words, tail=4):

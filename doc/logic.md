@@ -40,11 +40,39 @@ defined from the first clock after reset.
 ## Data path
 
 The source is the word input, or the PRBS13 generator when CONTROL bit 0 is set. The Gray map
-gives msb = g1 and lsb = g1 xor g0, and the 2:1 stage sends symbols 0 to 63 on the clk250 edge
-between two clk125 edges and symbols 64 to 127 on the next one. The result is bit for bit what
-benches/stimulus.py packs for the transistor lane (word_bits of gray_symbols). The slice samples
-window k of d[] on the clk1g edge k + 1 ns after the clk250 edge that launched it, so d[]
-must be timed against clk1g in the flow.
+gives msb = g1 and lsb = g1 xor g0, and the 2:1 stage sends symbols 0 to 63 of a word (its first
+half) in one clk250 cycle and symbols 64 to 127 (its second half) in the next. The result is bit
+for bit what benches/stimulus.py packs for the transistor lane (word_bits of gray_symbols).
+
+The slice reads a half in four windows of 1 ns. Window k holds d[32k + 31:32k], symbols 16k to
+16k + 15, and its mux4_cmos flip-flops capture it on the ck1b edge k + 1 ns after a clk250 rising
+edge (T below). Launched from that rising edge, window 0 would have 1 ns for the logic's clock
+tree, clock-to-output delay and pins, which the slow corner does not leave. So d[63:0] is
+launched from clk250's falling edge 2 ns before the rising edge that launches d[127:64] of the
+same half:
+
+| Window | d bits | Launched on | Captured at | Launch to capture | Next launch |
+|---|---|---|---|---|---|
+| 0 | d[31:0] | clk250 falling edge, T - 2 ns | T + 1 ns | 3 ns | T + 2 ns |
+| 1 | d[63:32] | clk250 falling edge, T - 2 ns | T + 2 ns | 4 ns | T + 2 ns, the hold case |
+| 2 | d[95:64] | clk250 rising edge, T | T + 3 ns | 3 ns | T + 4 ns |
+| 3 | d[127:96] | clk250 rising edge, T | T + 4 ns | 4 ns | T + 4 ns, the hold case |
+
+Windows 0 and 2 are the setup cases and windows 1 and 3 the hold cases, since the next half's
+launch and their capture fall on the same clk250 edge.
+
+A word is staged on a clk125 edge. The falling edge 2 ns later sends d[63:0] of its first half,
+and the clk250 rising edge between clk125 edges sends d[127:64]. The next falling edge and the
+rising edge shared with the next clk125 edge send the second half (that rising edge still reads
+the old staged word). A toggle from the clk125 side marks which rising edge ends a first half.
+Both launches take their half select from a register one launch ahead, so the 64 muxes of a
+launch hang on a register a whole clk250 cycle away, and only the staged word and the toggle
+cross the half cycle to the falling edge, through one gate each. Every register of the stage is
+reset asynchronously, and the select ahead starts on the first half, so the word staged on the
+first clk125 edge after reset leaves whole wherever in the cycle reset is released (the logic
+bench's first_word_after_any_reset_phase case). The data path cases read d[] as the slice does,
+each window shortly before its capture, and check that d[63:0] holds across clk250's rising
+edges and d[127:64] across its falling edges.
 
 The generator is x^13 + x^12 + x^2 + x + 1 from the all-ones seed, 256 bits a clock, with the
 first bit of each pair as g1. Each word bit and each bit of the next state is the XOR of at most
@@ -292,8 +320,8 @@ From one run of `python3 benches/logic.py` (RTL in Icarus 13, cocotb 2.1):
 | Case | Result |
 |---|---|
 | registers: reset presets, saturating writes, c(0) answer, handshake walk on every tap of both presets, handshake time-out | pass |
-| data path: word order and PRBS13 against benches/stimulus.py, checker (0 clean, 5 for one bit, garbled, two clk125 edges of latency), generator looped back | pass |
-| reset: outputs unknown after reset | 0 |
+| data path: word order and PRBS13 against benches/stimulus.py as the slice's windows read them, d[63:0] launched on clk250's falling edge and d[127:64] on its rising edge, the first word after a reset released at eight points of the clk125 cycle, checker (0 clean, 5 for one bit, garbled, two clk125 edges of latency), generator looped back | pass |
+| reset: outputs unknown in reset and after it | 0 |
 | trim, needs +7.5%, +3 mV offset | pass, trim 16, RLM 0.994 (model) |
 | trim, needs -7.5%, -3 mV offset | pass, trim 1, RLM 0.993 |
 | trim, slow loads 55.95 Ω, needs +3% | pass, trim 11, RLM 1.000 |

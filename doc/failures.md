@@ -898,3 +898,20 @@ kept.
 | fast | 67.3636 mV | 67.3407 mV | 0.95839 | 0.95771 | 6,934 against 8,109 | 1,124 against 1,270 s |
 
 The slow pair ran with the 5 ns hold step, which passes at slow, and the others with 1 ns.
+
+## Logic timing
+
+**The PRBS13 generator and checker could not run at 125 MHz at slow.** The generator's function
+built each of the 256 stream bits from earlier ones, and synthesis kept the chain (131 generic
+cells deep in Yosys). The checker added its 256 check results one after the other. A trial flow run
+ended global routing 5.5 ns short at the slow Liberty corner. Every generator bit is now the XOR
+of at most 13 state bits from a GF(2) matrix worked out at elaboration, and the checker sums an
+adder tree with a register on its 32-check sums, which adds a clock of latency to error_count.
+
+**d[] reached the slice too late for window 0 at slow.** All of d[] left on clk250's rising edge,
+and window 0 is captured about 1 ns later, while the trial's routed logic delivered d 0.87 to
+0.96 ns after the clk250 port at slow. Moving select_gen's windows later would not help, because
+the captures stay where they are within the 4 ns word. d[63:0] now leaves on the falling edge 2 ns
+before the rising edge that sends d[127:64] of the same half, so every window has 3 or 4 ns, and
+flow/slice.sdc times each window against its own capture.
+

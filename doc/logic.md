@@ -74,6 +74,40 @@ bench's first_word_after_any_reset_phase case). The data path cases read d[] as 
 each window shortly before its capture, and check that d[63:0] holds across clk250's rising
 edges and d[127:64] across its falling edges.
 
+flow/slice.sdc times d[] against these captures. Each window has a virtual clock of 4 ns that
+rises at its capture (1, 2, 3 and 0 ns after clk250's rising edge at its port), with ck1b's delay
+from the clk1g source edge as its source latency, early from the fast corner and late from the
+slow one. Each group's output delay is the flip-flops' setup need as max and minus their hold need
+as min, the larger of the two corners for every window. The figures come from
+benches/blocks/capture_tb.py on the schematic (select_gen driving 32 mux4_cmos and 33
+level_shifter, the lane's clock sources and kit buffers, d pins from kit sg13g2_buf_2):
+
+| Figure | fast | typical | slow | In flow/slice.sdc |
+|---|---|---|---|---|
+| ck1b after the clk1g source edge | 0.137 to 0.140 ns | 0.183 to 0.187 ns | 0.254 to 0.261 ns | latency 0.137 early, 0.261 late |
+| setup need at the d pin, window 0 and window 2 | 0.083, 0.083 ns | 0.121, 0.122 ns | 0.179, 0.124 ns | output delay max 0.179 |
+| hold need at the d pin, window 1 and window 3 | -0.075, -0.075 ns | -0.104, -0.104 ns | -0.109, -0.092 ns | output delay min 0.075 |
+| d pin load with the window's pass gate on | 10.5 to 11.9 fF | not read | 10.3 to 10.6 fF | 42 fF max, 40 fF min, with 30 fF of route |
+
+A hold need below zero means d may move that long before ck1b. Each need is the bench's last
+passing offset, 4 ps from the first failing one, and the worse of a rising and a falling d. At slow, window 0 needs 55 to 65 ps more setup than window 2, and the cause was not
+traced. With these figures a d bit of window 0 must reach its pin 2.958 ns after the falling edge
+that launched it at most, and a bit of window 1 or 3 may reach it no earlier than 0.186 ns after
+the next launch.
+
+We checked the clock relationships with OpenSTA on a quick Yosys netlist of tx_logic (slow and
+fast Liberty one at a time, ideal clocks, the 5% derate and the two clocks of the flow's SDC, then
+flow/slice.sdc). d[31:0] is launched by the falling edge at 2 ns and captured by window0 at 5 ns,
+d[63:32] by window1 at 6 ns, d[95:64] by the rising edge at 0 and window2 at 3 ns, and d[127:96]
+by window3 at 4 ns. The hold checks pair the falling edge at 2 ns with window1 at 2 ns and the
+rising edge at 0 with window3 at 0. Before any clock tree or output buffer, the setup slack is
+2.52 ns for windows 0 and 2 at slow, and the hold slack of windows 1 and 3 is -0.03 ns at fast,
+where the flip-flops' clock-to-output alone is 0.16 ns. The routed logic's clock tree and output
+buffers come on top (0.40 ns or more at fast in the trial flow), and the flow repairs what is
+left. When d[63:0] left on the rising edge as well, window 0 had 0.52 ns of setup slack at slow on
+the same kind of netlist with ideal clocks, which the trial flow's routed tree and output buffer
+(0.61 to 0.66 ns) more than used up.
+
 The generator is x^13 + x^12 + x^2 + x + 1 from the all-ones seed, 256 bits a clock, with the
 first bit of each pair as g1. Each word bit and each bit of the next state is the XOR of at most
 13 state bits, picked by a GF(2) matrix that a constant function in tx_prbs_gen works out at

@@ -74,7 +74,35 @@ RLM_POST = 3
 # Both readings average 1.3 kohm.
 DATA_SOURCE_OHM = 1300
 DATA_EDGE = 30e-12
-DATA_LAUNCH = 0.3e-9
+
+# tx_logic sends d[63:0] (windows 0 and 1) on clk250's falling edge 2 ns before the rising edge
+# that sends d[127:64] (windows 2 and 3) of the same half. Each part reaches the pins its arrival
+# after that edge at tx_logic's clk250 port, which is the clk250 source here, so the bench's
+# clock buffers sit in the slice's clock path as in flow/slice.sdc. The arrival is taken from the
+# source's 50% point to the ramp's, and the resistor's RC into the pin (about 10 ps) comes on top.
+EARLY_BITS = 64
+FALLING_LEAD = 2e-9
+
+# Arrivals from the falling and from the rising edge by process: at ss the slow Liberty's latest,
+# at ff the fast Liberty's earliest, at tt between them. These are the trial flow's routed logic
+# (0.87 to 0.96 ns at slow and 0.40 to 0.44 ns at fast after the clk250 port, from its rising edge
+# alone), until the routed logic's own arrivals replace them.
+TRIAL_FLOW_ARRIVAL = {
+    "ss": (0.96e-9, 0.96e-9),
+    "tt": (0.68e-9, 0.68e-9),
+    "ff": (0.40e-9, 0.40e-9),
+}
+ARRIVAL_SOURCE = "the trial flow's routed logic"
+DATA_ARRIVAL = TRIAL_FLOW_ARRIVAL
+
+
+def data_arrival(corner):
+    """d[63:0]'s arrival after clk250's falling edge and d[127:64]'s after its rising edge, at the
+    corner's process."""
+    process = corner_header.corner(corner).get("process")
+    if process not in DATA_ARRIVAL:
+        raise SystemExit(f"lane: no d[] arrival for corner {corner} (process {process})")
+    return DATA_ARRIVAL[process]
 
 
 def sent_symbols():
@@ -94,11 +122,15 @@ def pwl(times_values):
     return " ".join(f"{spice_time(time)} {value}" for time, value in times_values)
 
 
-def data_sources(words, vdd, settle):
-    """One PWL source and series resistor per d bit, each word launched after its clk250 edge."""
-    lines = [f"* d[] through {DATA_SOURCE_OHM} ohm, the drive of sg13g2_buf_2"]
+def data_sources(words, vdd, settle, arrival):
+    """One PWL source and series resistor per d bit. Word w's d[127:64] arrives arrival[1] after the
+    clk250 rising edge w, and its d[63:0] arrival[0] after the falling edge 2 ns before it."""
+    early, late = arrival
+    lines = [f"* d[] through {DATA_SOURCE_OHM} ohm, the drive of sg13g2_buf_2, d[63:0] from clk250's "
+             f"falling edge {spice_time(early)} after it, d[127:64] from its rising edge {spice_time(late)} after it"]
     for index in range(words.shape[1]):
-        corners = stimulus.line_corners(words[:, index], vdd, settle + DATA_LAUNCH, WORD_NS * 1e-9, DATA_EDGE)
+        first = settle - FALLING_LEAD + early if index < EARLY_BITS else settle + late
+        corners = stimulus.line_corners(words[:, index], vdd, first, WORD_NS * 1e-9, DATA_EDGE)
         lines.append(f"vd{index} ds{index} 0 PWL({pwl(corners)})")
         lines.append(f"rd{index} ds{index} d{index} {DATA_SOURCE_OHM}")
     return lines
@@ -187,7 +219,7 @@ def saved_vectors():
 
 
 def deck(header, netlist, channel_file, words, vdd, vcc, settings, stop):
-    """settings: preset name, codes, trim code and swing bit."""
+    """settings: preset name, codes, trim code, swing bit and the d[] arrivals (data_arrival)."""
     preset = settings["preset"]
     vectors = saved_vectors()
     text = [
@@ -206,7 +238,7 @@ def deck(header, netlist, channel_file, words, vdd, vcc, settings, stop):
         "iref vcc iref 100u",
         "rref vcc iref 1meg",
     ]
-    text += clock_sources(SETTLE) + data_sources(words, vdd, SETTLE)
+    text += clock_sources(SETTLE) + data_sources(words, vdd, SETTLE, settings["arrival"])
     text += slice_instance(settings["codes"], settings["trim"], settings["swing"])
     text += [
         "* short channel and the bench receiver",
@@ -594,6 +626,7 @@ def main():
 
     folder, header, netlist, vdd, vcc = corner_header.bench_setup("lane", args.corner, leaf_cells())
     corner = os.environ.get("SIGNOFF_CORNER", args.corner)
+    arrival = data_arrival(corner)
     clock = CpuClock()
 
     # Block decks, model and training at this corner
@@ -624,7 +657,10 @@ def main():
     except Exception as error:
         sys.exit(f"lane: trim run failed: {type(error).__name__}: {error}")
     clock.step("trim run")
-    settings = {"preset": "short", "codes": codes["short"]["codes"], "trim": trim, "swing": SWING["short"]}
+    settings = {"preset": "short", "codes": codes["short"]["codes"], "trim": trim, "swing": SWING["short"],
+                "arrival": arrival}
+    print(f"# d[63:0] {settings['arrival'][0] * 1e9:.2f} ns after clk250's falling edge, d[127:64] "
+          f"{settings['arrival'][1] * 1e9:.2f} ns after its rising edge ({ARRIVAL_SOURCE}, {corner})", file=sys.stderr)
 
     msb, lsb, levels = sent_symbols()
     words = stimulus.word_bits(msb, lsb)

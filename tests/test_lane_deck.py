@@ -2,6 +2,7 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
@@ -93,3 +94,54 @@ def test_step_limiter_is_fast_over_the_start_and_slower_after_it_and_touches_not
     assert f"{2 * 3.141592653589793 * lane.STEP_LIMIT_HZ:.6e}" in sines["blimitrunq"]
     nodes = [word for line in text if not line.startswith("*") for word in line.split()[1:3]]
     assert all(node == "0" or node.startswith(("gate", "limit")) for node in nodes)
+
+
+def first_moves(lines):
+    """Time of each d source's first move, by bit index, from data_sources' PWL lines."""
+    moves = {}
+    for line in lines:
+        match = re.match(r"vd(\d+) ds\d+ 0 PWL\((.*)\)$", line)
+        if match:
+            points = match.group(2).split()
+            times = [float(value.rstrip("p")) * 1e-12 for value in points[0::2]]
+            moves[int(match.group(1))] = times[1]
+    return moves
+
+
+def test_early_windows_leave_on_the_falling_edge_before_the_rising_edge_of_their_half():
+    # every bit rises with the first word, so its first move is its first launch
+    words = np.ones((3, 128), dtype=np.uint8)
+    moves = first_moves(lane.data_sources(words, 1.2, SETTLE, (0.9e-9, 0.5e-9)))
+    assert sorted(moves) == list(range(128))
+    for bit in range(64):
+        assert moves[bit] == pytest.approx(SETTLE - 2e-9 + 0.9e-9, abs=1e-14)
+    for bit in range(64, 128):
+        assert moves[bit] == pytest.approx(SETTLE + 0.5e-9, abs=1e-14)
+
+
+def test_each_bit_moves_once_a_word_from_its_own_edge():
+    words = np.zeros((4, 128), dtype=np.uint8)
+    words[1::2] = 1
+    lines = lane.data_sources(words, 1.2, SETTLE, (0.7e-9, 0.3e-9))
+    for bit, launch in ((5, SETTLE - 2e-9 + 0.7e-9), (100, SETTLE + 0.3e-9)):
+        line = next(line for line in lines if line.startswith(f"vd{bit} "))
+        points = line.split("PWL(")[1].rstrip(")").split()
+        starts = [float(value.rstrip("p")) * 1e-12 for value in points[0::2]][1::2]
+        assert starts == pytest.approx([launch + 4e-9, launch + 8e-9, launch + 12e-9], abs=1e-14)
+
+
+@pytest.mark.parametrize("corner, process", [("slow", "ss"), ("slow_cold", "ss"), ("typical", "tt"), ("fast", "ff"),
+                                             ("hot_high", "tt"), ("slow_hot_high", "ss")])
+def test_arrival_follows_the_corners_process(corner, process):
+    assert lane.data_arrival(corner) == lane.DATA_ARRIVAL[process]
+
+
+def test_slow_arrives_latest_and_fast_earliest():
+    slow, typical, fast = (lane.data_arrival(corner) for corner in ("slow", "typical", "fast"))
+    for edge in range(2):
+        assert fast[edge] < typical[edge] < slow[edge]
+
+
+def test_unknown_corner_has_no_arrival():
+    with pytest.raises(SystemExit):
+        lane.data_arrival("nokit")

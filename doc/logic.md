@@ -40,18 +40,116 @@ defined from the first clock after reset.
 ## Data path
 
 The source is the word input, or the PRBS13 generator when CONTROL bit 0 is set. The Gray map
-gives msb = g1 and lsb = g1 xor g0, and the 2:1 stage sends symbols 0 to 63 on the clk250 edge
-between two clk125 edges and symbols 64 to 127 on the next one. The result is bit for bit what
-benches/stimulus.py packs for the transistor lane (word_bits of gray_symbols). The slice samples
-window k of d[] on the clk1g edge k + 1 ns after the clk250 edge that launched it, so d[]
-must be timed against clk1g in the flow.
+gives msb = g1 and lsb = g1 xor g0, and the 2:1 stage sends symbols 0 to 63 of a word (its first
+half) in one clk250 cycle and symbols 64 to 127 (its second half) in the next. The result is bit
+for bit what benches/stimulus.py packs for the transistor lane (word_bits of gray_symbols).
+
+The slice reads a half in four windows of 1 ns. Window k holds d[32k + 31:32k], symbols 16k to
+16k + 15, and its mux4_cmos flip-flops capture it on the ck1b edge k + 1 ns after a clk250 rising
+edge (T below). Launched from that rising edge, window 0 would have 1 ns for the logic's clock
+tree, clock-to-output delay and pins, which the slow corner does not leave. So d[63:0] is
+launched from clk250's falling edge 2 ns before the rising edge that launches d[127:64] of the
+same half:
+
+| Window | d bits | Launched on | Captured at | Launch to capture | Next launch |
+|---|---|---|---|---|---|
+| 0 | d[31:0] | clk250 falling edge, T - 2 ns | T + 1 ns | 3 ns | T + 2 ns |
+| 1 | d[63:32] | clk250 falling edge, T - 2 ns | T + 2 ns | 4 ns | T + 2 ns, the hold case |
+| 2 | d[95:64] | clk250 rising edge, T | T + 3 ns | 3 ns | T + 4 ns |
+| 3 | d[127:96] | clk250 rising edge, T | T + 4 ns | 4 ns | T + 4 ns, the hold case |
+
+Windows 0 and 2 are the setup cases and windows 1 and 3 the hold cases, since the next half's
+launch and their capture fall on the same clk250 edge.
+
+A word is staged on a clk125 edge. The falling edge 2 ns later sends d[63:0] of its first half,
+and the clk250 rising edge between clk125 edges sends d[127:64]. The next falling edge and the
+rising edge shared with the next clk125 edge send the second half (that rising edge still reads
+the old staged word). A toggle from the clk125 side marks which rising edge ends a first half.
+Both launches take their half select from a register one launch ahead, so the 64 muxes of a
+launch hang on a register a whole clk250 cycle away, and only the staged word and the toggle
+cross the half cycle to the falling edge, through one gate each. Every register of the stage is
+reset asynchronously, and the select ahead starts on the first half, so the word staged on the
+first clk125 edge after reset leaves whole wherever in the cycle reset is released (the logic
+bench's first_word_after_any_reset_phase case). The data path cases read d[] as the slice does,
+each window shortly before its capture, and check that d[63:0] holds across clk250's rising
+edges and d[127:64] across its falling edges.
+
+flow/slice.sdc times d[] against these captures. Each window has a virtual clock of 4 ns that
+rises at its capture (1, 2, 3 and 0 ns after clk250's rising edge at its port), with ck1b's delay
+from the clk1g source edge as its source latency, early from the fast corner and late from the
+slow one. Each group's output delay is the flip-flops' setup need as max and minus their hold need
+as min, the larger of the two corners for every window. The figures come from
+benches/blocks/capture_tb.py on the schematic (select_gen driving 32 mux4_cmos and 33
+level_shifter, the lane's clock sources and kit buffers, d pins from kit sg13g2_buf_2):
+
+| Figure | fast | typical | slow | In flow/slice.sdc |
+|---|---|---|---|---|
+| ck1b after the clk1g source edge | 0.137 to 0.140 ns | 0.183 to 0.187 ns | 0.254 to 0.261 ns | latency 0.137 early, 0.261 late |
+| setup need at the d pin, window 0 and window 2 | 0.083, 0.083 ns | 0.121, 0.122 ns | 0.179, 0.124 ns | output delay max 0.179 |
+| hold need at the d pin, window 1 and window 3 | -0.075, -0.075 ns | -0.104, -0.104 ns | -0.109, -0.092 ns | output delay min 0.075 |
+| d pin load with the window's pass gate on | 10.5 to 11.9 fF | not read | 10.3 to 10.6 fF | 42 fF max, 40 fF min, with 30 fF of route |
+
+A hold need below zero means d may move that long before ck1b. Each need is the bench's last
+passing offset, 4 ps from the first failing one, and the worse of a rising and a falling d. At slow, window 0 needs 55 to 65 ps more setup than window 2, and the cause was not
+traced. With these figures a d bit of window 0 must reach its pin 2.958 ns after the falling edge
+that launched it at most, and a bit of window 1 or 3 may reach it no earlier than 0.186 ns after
+the next launch.
+
+We checked the clock relationships with OpenSTA on a quick Yosys netlist of tx_logic (slow and
+fast Liberty one at a time, ideal clocks, the 5% derate and the two clocks of the flow's SDC, then
+flow/slice.sdc). d[31:0] is launched by the falling edge at 2 ns and captured by window0 at 5 ns,
+d[63:32] by window1 at 6 ns, d[95:64] by the rising edge at 0 and window2 at 3 ns, and d[127:96]
+by window3 at 4 ns. The hold checks pair the falling edge at 2 ns with window1 at 2 ns and the
+rising edge at 0 with window3 at 0. Before any clock tree or output buffer, the setup slack is
+2.52 ns for windows 0 and 2 at slow, and the hold slack of windows 1 and 3 is -0.03 ns at fast,
+where the flip-flops' clock-to-output alone is 0.16 ns. The routed logic's clock tree and output
+buffers come on top (0.40 ns or more at fast in the trial flow), and the flow repairs what is
+left. When d[63:0] left on the rising edge as well, window 0 had 0.52 ns of setup slack at slow on
+the same kind of netlist with ideal clocks, which the trial flow's routed tree and output buffer
+(0.61 to 0.66 ns) more than used up.
+
+benches/lane.py launches the lane's d[] the same way. Each word's d[63:0] starts its arrival after
+the falling edge 2 ns before the word's clk250 rising edge, and its d[127:64] its arrival after
+that rising edge. Both are counted from the clk250 source, which stands for tx_logic's clk250
+port, so the bench's kit buffers on clk250 and clk1g sit in the slice's clock path as they do in
+flow/slice.sdc. The arrival follows the corner's process. Until the routed logic's own arrivals
+are read in, the lane takes the trial flow's routed figures from either edge: 0.96 ns at ss (the
+slow Liberty's latest), 0.40 ns at ff (the fast Liberty's earliest) and 0.68 ns at tt.
+
+With these launches the lane ran at slow and fast (`signoff sim signoff/lane.toml lane --corner
+slow`, and the same at fast, extracted main-tap selector, every other block as a schematic):
+
+| Corner | d[] arrival | Symbol errors | Smallest eye | Windows w0 to w3 | Line margin | D-line settling margin | Lane deck CPU |
+|---|---|---|---|---|---|---|---|
+| slow | 0.96 ns | 0 of 128 | 56.05 mV, 0.485 UI | 62.35 to 62.63 ps | 27.8 ps | 0.48 ps | 639 s |
+| fast | 0.40 ns | 0 of 128 | 66.70 mV, 0.558 UI | 62.25 to 62.62 ps | 16.9 ps | 21.40 ps | 863 s |
+
+Both runs trained the same codes and found the same trim code (9) as the clean-clone runs in
+doc/datasheet.md, which launched all of d[] 0.3 ns after the rising edge, and their eyes agree
+with those runs' 56.0 mV and 0.485 UI at slow and 66.7 mV and 0.558 UI at fast. The CML path after
+the mux4_cmos flip-flops does not see when d[] arrives, as long as every capture holds.
 
 The generator is x^13 + x^12 + x^2 + x + 1 from the all-ones seed, 256 bits a clock, with the
-first bit of each pair as g1. It restarts from the seed whenever it is disabled, so its first word
-is the lane's first word. The checker tests each looped-back bit against the four bits that the
-polynomial says it follows, so it needs no lock. One wrong bit is counted five times, once for
-itself and once in each of the four later checks it enters. The first word after CHECK is set only
-fills the checker's history.
+first bit of each pair as g1. Each word bit and each bit of the next state is the XOR of at most
+13 state bits, picked by a GF(2) matrix that a constant function in tx_prbs_gen works out at
+elaboration, so synthesis never sees one stream bit built from the one before. The generator
+restarts from the seed whenever it is disabled, so its first word is the lane's first word.
+
+The checker tests each looped-back bit against the four bits that the polynomial says it follows,
+so it needs no lock. One wrong bit is counted five times, once for itself and once in each of the
+four later checks it enters. The 256 results are summed by an adder tree whose eight sums of 32
+checks are registered before the last three levels and the saturating add to error_count. A word
+sampled from loopback on one clk125 edge is therefore in error_count after the second edge that
+follows (the logic bench's checker_latency case). A clear also drops the sums still in the tree,
+so it discards the same words as it would without the register. The first word after CHECK is set
+only fills the checker's history.
+
+In a quick synthesis of each module alone (Yosys with read_slang, mapped to the slow Liberty,
+1.08 V and 125 °C, then OpenROAD's repair_design with no wires and a 5% late derate), the
+generator's longest register-to-register path is 6 generic cells and 3.96 ns, where the old
+256-bit chain was 131 cells and 47.9 ns, and the checker's is 33 cells and 5.70 ns, where the serial
+count was 56 cells and 10.55 ns. Both now meet the 8 ns of clk125 with about 2 ns or more to
+spare before placement. Neither module, nor tx_logic as a whole, holds a latch.
 
 ## Registers
 
@@ -328,8 +426,8 @@ From one run of `python3 benches/logic.py` (RTL in Icarus 13, cocotb 2.1):
 | Case | Result |
 |---|---|
 | registers: reset presets, saturating writes, c(0) answer, handshake walk on every tap of both presets, handshake time-out | pass |
-| data path: word order and PRBS13 against benches/stimulus.py, checker (0 clean, 5 for one bit, garbled), generator looped back | pass |
-| reset: outputs unknown after reset | 0 |
+| data path: word order and PRBS13 against benches/stimulus.py as the slice's windows read them, d[63:0] launched on clk250's falling edge and d[127:64] on its rising edge, the first word after a reset released at eight points of the clk125 cycle, checker (0 clean, 5 for one bit, garbled, two clk125 edges of latency), generator looped back | pass |
+| reset: outputs unknown in reset and after it | 0 |
 | trim, needs +7.5%, +3 mV offset | pass, trim 15, RLM 0.994 (model) |
 | trim, needs -7.5%, -3 mV offset | pass, trim 1, RLM 0.993 |
 | trim, slow loads 55.95 Ω, needs +3% | pass, trim 11, RLM 1.000 |

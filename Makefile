@@ -2,7 +2,7 @@
 VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv build layout layout-plot tables lane model codes logic test signoff check clean
+.PHONY: all venv build layout layout-plot tables lane model codes logic flow flow-plot test signoff check clean
 
 all: build
 
@@ -46,6 +46,15 @@ codes: build
 
 logic: venv
 	python3 benches/logic.py
+
+# The stock OpenROAD flow on tx_logic into build/flow, timed at the slow and fast Liberty corners
+flow:
+	python3 benches/flow.py
+
+# The committed plot is redrawn from the last flow run, which `make flow` leaves in build/flow
+flow-plot: venv
+	python3 layout/plot_routed.py build/flow/results/ihp-sg13g2/tx_logic/base/6_final.gds \
+		doc/plots/tx_logic_layout.png --cell tx_logic --title "routed by the stock OpenROAD flow (make flow)"
 
 test: venv
 	python3 -m pytest -q tests

@@ -137,8 +137,8 @@ def derate_pct(derate):
 
 def read_paths(path):
     """Paths of a report_checks JSON report: start, end, slack and the data arrival counted from
-    the launching clock's source (ns), the launching clock and source pin, and the cells on the
-    data path."""
+    the launching edge at the clock's source (ns), the launching clock, edge and source pin, and
+    the cells on the data path."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"no path report {path}")
@@ -160,6 +160,7 @@ def read_paths(path):
                 "end": check["endpoint"],
                 "slack_ns": number(check["slack"], where) * 1e9,
                 "clock": check.get("source_clock"),
+                "edge": check.get("source_clock_edge"),
                 "source": source["pin"] if source else None,
                 "arrival_ns": None,
                 # a driver pin carries its net's capacitance; the first is the startpoint

@@ -55,7 +55,8 @@ report_to $out/d_late.json -path_delay max -to [get_ports {d[*]}] {*}$endpoint_a
 report_to $out/d_early.json -path_delay min -to [get_ports {d[*]}] {*}$endpoint_args
 
 # The derate as applied: the data delay of the worst register-to-register path, late and early,
-# with the constraints as read and again with every derate removed
+# with the constraints as read and again with every derate removed. Each search ends on a rising
+# D, because the worst slack may fall on the other edge once the derate is gone.
 proc data_delay {end} {
   set points [get_property $end points]
   expr {[get_property [lindex $points end] arrival] - [get_property [lindex $points 0] arrival]}
@@ -65,8 +66,8 @@ proc data_delay {end} {
 proc probe_delays {from to} {
   set delays {}
   foreach delay {max min} {
-    set end [lindex [find_timing_paths -from $from -to $to -path_delay $delay] 0]
-    if {$end eq ""} { error "no $delay path from [get_full_name $from] to [get_full_name $to]" }
+    set end [lindex [find_timing_paths -from $from -rise_to $to -path_delay $delay] 0]
+    if {$end eq ""} { error "no $delay path from [get_full_name $from] to a rising [get_full_name $to]" }
     lappend delays [data_delay $end]
   }
   return $delays

@@ -10,7 +10,6 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 }
 
 # Drivers and loads
-set clock_ports [get_ports {clk125 clk250}]
 set data_inputs [get_ports {word[*] loopback[*] addr[*] wdata[*] write}]
 set slice_outputs [get_ports {code_m3[*] code_m2[*] code_m1[*] code_0[*] code_p1[*] trim[*] swing
                               tap_select[*] trim_mode[*] cmp_offset[*] cmp_clk}]
@@ -40,9 +39,10 @@ set_input_delay -clock clk125 -min 0.0 [get_ports cmp_out]
 # request comes from the far-end partner with no clock and passes a two-flop synchroniser
 set_false_path -from [get_ports {request[*]}]
 
-# rst_n asserts at any time and is released on a clk125 edge of the switch core
-set_input_delay -clock clk125 -max 3.0 [get_ports rst_n]
-set_input_delay -clock clk125 -min 1.0 [get_ports rst_n]
+# rst_n is asynchronous, its release too, so recovery and removal are not timed against a clock.
+# Its spread to the registers is bounded to one clk125 period instead.
+set_max_delay 8.0 -ignore_clock_latency -from [get_ports rst_n]
+set_false_path -hold -from [get_ports rst_n]
 
 # On-chip variation
 set_timing_derate -early 0.95 -cell_delay

@@ -124,7 +124,7 @@ def test_paths_known_answer():
     port, deep = paths
     # launched at the 4 ns edge, so the arrival counts from the port's own edge
     assert port["arrival_ns"] == pytest.approx(1.2)
-    assert port["source"] == "clk250" and port["clock"] == "clk250"
+    assert (port["source"], port["clock"], port["edge"]) == ("clk250", "clk250", "rise")
     assert port["depth"] == 1
     assert deep["slack_ns"] == pytest.approx(-0.4125)
     assert deep["depth"] == 3

@@ -75,8 +75,8 @@ def route_violations(report, log):
 # Timing record written by flow/sta.tcl
 
 def read_timing(path):
-    """The record of one corner: cells, unannotated drivers, every endpoint's setup and hold slack
-    in ns, and the derate probe's data delays (with and without derate)."""
+    """The record of one corner: cells, unannotated drivers, every endpoint's worst setup and hold
+    slack in ns, and the derate probe's data delays (with and without derate)."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"no timing record {path}")
@@ -96,9 +96,9 @@ def read_timing(path):
                 raise BenchError(f"{where}: {fields[1]!r} is not a count")
             record[fields[0]] = int(fields[1])
         elif len(fields) == 3 and fields[0] in ("setup", "hold"):
-            if fields[1] in record[fields[0]]:
-                raise BenchError(f"{where}: endpoint {fields[1]} appears twice")
-            record[fields[0]][fields[1]] = number(fields[2], where)
+            # an endpoint timed against two clocks comes once for each
+            slacks, slack = record[fields[0]], number(fields[2], where)
+            slacks[fields[1]] = min(slack, slacks.get(fields[1], slack))
         elif len(fields) == 4 and fields[0] == "derate" and fields[1] in ("late", "early"):
             record["derate"][fields[1]] = (number(fields[2], where), number(fields[3], where))
         else:

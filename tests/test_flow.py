@@ -87,11 +87,12 @@ def test_infinite_slack_fails(tmp_path):
         read_timing(tmp_path / "timing.txt")
 
 
-def test_endpoint_twice_fails(tmp_path):
-    text = (CASES / "flow_timing.txt").read_text().replace("end\n", "hold d[5] 0.5\nend\n")
+@pytest.mark.parametrize("first, second", [("0.5", "0.2"), ("0.2", "0.5")])
+def test_endpoint_against_two_clocks_keeps_worst(tmp_path, first, second):
+    text = (CASES / "flow_timing.txt").read_text()
+    text = text.replace("hold d[5] 0.780260\n", f"hold d[5] {first}\nhold d[5] {second}\n")
     (tmp_path / "timing.txt").write_text(text)
-    with pytest.raises(BenchError, match="twice"):
-        read_timing(tmp_path / "timing.txt")
+    assert read_timing(tmp_path / "timing.txt")["hold"]["d[5]"] == pytest.approx(0.2)
 
 
 # Derate read back

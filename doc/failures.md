@@ -915,3 +915,27 @@ the captures stay where they are within the 4 ns word. d[63:0] now leaves on the
 before the rising edge that sends d[127:64] of the same half, so every window has 3 or 4 ns, and
 flow/slice.sdc times each window against its own capture.
 
+
+## Routed logic
+
+The first run of the stock flow (benches/flow.py, 3 threads) on the RTL before the generator and
+checker repairs gave -5.61 ns of setup slack at slow with 203 failing endpoints, all from
+generator.state into serialiser.staged and generator.state through 56 to 72 cells. On the RTL
+with the GF(2) generator, the registered checker tree and the registered cmp_out, the worst
+setup at slow is +0.24 ns (addr to rdata), with no failing endpoint at either corner.
+
+The SDC first took rst_n as released by the switch core on a clk125 edge, with an input delay of
+1.0 to 3.0 ns. Once d[63:0] moved to clk250's falling edge, the recovery check of those 64
+registers against the falling edge 2 ns after the clk125 edge failed by construction, by 1.28 ns
+at slow and 1.14 ns at fast. rst_n is asynchronous at both edges, so the SDC now bounds its
+spread to the registers to 8 ns (set_max_delay -ignore_clock_latency) and drops the removal
+check.
+
+The derate probe first compared the worst-slack hold paths with and without the derate. At fast
+those ended on opposite edges of D, since the library's hold time differs by edge, and the probe
+read 2.48% instead of 5%. It now compares paths that end on a rising D.
+
+A denser floorplan (50% utilisation, placement density 0.65, a core 531 µm square) was tried to
+shorten the wires. Its detailed routing left 3,960 and 1,652 violations after the first two
+iterations against 3,161 and 1,313 at 35%, and each iteration took 2.6 minutes against 1.6 to
+1.9, so the run was stopped there and the 35% floorplan kept.

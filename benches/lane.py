@@ -84,16 +84,16 @@ EARLY_BITS = 64
 FALLING_LEAD = 2e-9
 
 # Arrivals from the falling and from the rising edge by process: at ss the slow Liberty's latest,
-# at ff the fast Liberty's earliest, at tt between them. These are the trial flow's routed logic
-# (0.87 to 0.96 ns at slow and 0.40 to 0.44 ns at fast after the clk250 port, from its rising edge
-# alone), until the routed logic's own arrivals replace them.
-TRIAL_FLOW_ARRIVAL = {
-    "ss": (0.96e-9, 0.96e-9),
-    "tt": (0.68e-9, 0.68e-9),
-    "ff": (0.40e-9, 0.40e-9),
+# at ff the fast Liberty's earliest, at tt their mean. They come from the flow bench's routed
+# tx_logic (benches/flow.py under `signoff sim signoff/lane.toml flow` on 3ce412c, 5% derate
+# included), d[63:0] from the falling edge and d[127:64] from the rising edge.
+ROUTED_ARRIVAL = {
+    "ss": (1.332e-9, 1.331e-9),
+    "tt": (0.895e-9, 0.882e-9),
+    "ff": (0.457e-9, 0.433e-9),
 }
-ARRIVAL_SOURCE = "the trial flow's routed logic"
-DATA_ARRIVAL = TRIAL_FLOW_ARRIVAL
+ARRIVAL_SOURCE = "the flow bench's routed logic"
+DATA_ARRIVAL = ROUTED_ARRIVAL
 
 
 def data_arrival(corner):

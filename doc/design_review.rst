@@ -362,37 +362,59 @@ emulated tx_trim's passes on the logic bench's pad model. Its findings are W1 to
    * - W4
      - Both trim passes take their ladder tap from one ratio search at symbol 11, so an offset
        common to the four levels does not cancel. Slow sample 2 of the rlm bench trims from
-       0.9965 to 0.9784.
+       0.9965 to 0.9784, and on the pad model with every level 8.6 mV off the sequence flagged
+       10 of 14 trimmable parts and left the other 4 one or two codes off.
      - serious
-     - Pass B referenced to its own search at symbol 00.
-     - Open (rlm_trim_offset in signoff/pending).
+     - Pass B reads its own rho at symbol 00 on the padp string and uses its own lambda tap, so
+       each pass sits about 2O/3 either side of the best code and the mean cancels O.
+     - Logic bench case trim_level_offset (14 parts needing -7.5 to +7.5% at +8.6 and -8.6 mV,
+       all within one code of their best code), and the rlm bench at the four corners with their
+       20 mismatch samples on 252cdc4, where no sample ends more than 0.0056 below its untrimmed
+       ratio (a code is about 0.013) and slow sample 2 trims to 0.9909.
    * - W5
      - A pass that runs off the top of the trim range times out a trimmable part (+6% with
        -8.6 mV of offset ends out of range although the two thresholds' mean is 15.7).
      - serious
-     - Retry one tap at a time outward at both ends, and judge only the mean against 0 to 16.
-     - Open.
+     - A pass that runs off either end retries one ladder tap further out, up to six, with the
+       table's correction extended by its step for each tap, and only the mean is judged against
+       0 to 16. The rlm bench's decision limit is 84, counted for the longest run.
+     - Logic bench cases trim_level_offset (retries of up to three taps), trim_retry_limit
+       (every level 40 mV high, flagged after six retries), the untrimmable case and the run
+       limit case. Four of the range sweep's ±8.5% runs now end at code 0 or 16 instead of the
+       flag and are kept as listed misses (trim_sweep_listed_misses).
    * - W6
      - In the routed logic at the slow Liberty corner cmp_out reaches the trim register through
        45 cells in 8.87 ns, where about 3.5 ns is left.
      - serious
-     - Register cmp_out and act on it a cycle later, and constrain it in the SDC.
-     - Open (the flow rows in signoff/pending).
+     - cmp_out only enters the vote count at the edge that takes cmp_clk low, the sequence acts
+       on it a cycle later and the lambda table reads the stored rho tap. The SDC gives cmp_out
+       an input delay of 0 to 4 ns against clk125.
+     - The logic bench's trim cases and the rlm bench, and the flow bench's routed timing
+       (setup slack 0.24 ns at slow, 1.51 ns at fast, no failing endpoint).
    * - W7
      - No check holds d[] against clk1g. At slow the routed logic delivers d 0.87 to 0.96 ns after
        the clk250 port, and window 0 is read about 1 ns after that edge.
      - serious
-     - d[] constrained against clk1g in the SDC, retimed in the logic where slow cannot meet it,
-       and the lane run with the latest and earliest routed arrivals.
-     - Open.
+     - d[63:0] (windows 0 and 1) leaves on clk250's falling edge 2 ns before d[127:64] of the same
+       half. flow/slice.sdc times each 32-bit group against a virtual clock at its window's
+       capture, with ck1b's delay and the mux4_cmos flip-flops' setup and hold from
+       benches/blocks/capture_tb.py at slow and fast. The lane launches each part at the routed
+       logic's arrival after its own edge.
+     - The logic bench's data path and reset cases, tests/test_capture_tb.py and
+       tests/test_lane_deck.py, the flow bench (d[63:0] and d[127:64] reach their pins 1.332 and
+       1.331 ns after their edges at slow, 0.457 and 0.433 ns at fast, with no negative slack),
+       and the lane at slow and fast launched at those arrivals (README).
    * - W8
      - The PRBS13 generator builds each of its 256 bits from earlier ones and the checker counts
        errors serially, so setup slack is -5.52 ns at the slow Liberty corner after global
        routing.
      - serious
-     - Each generator output an XOR of at most 13 state bits, and the checker's count as an adder
-       tree or with a pipeline stage.
-     - Open (the flow rows in signoff/pending).
+     - Every generator output and next-state bit is an XOR of at most 13 state bits from a GF(2)
+       matrix worked out at elaboration. The checker's count is an adder tree with its 32-check
+       sums registered, so error_count follows a word two clk125 edges after it is sampled.
+     - Logic bench cases prbs_matches_lane, checker_counts_errors, checker_latency and
+       checker_loops_generator, and the flow bench's routed timing (no failing endpoint at slow
+       or fast).
    * - W9
      - rlm_data_path reads 0.9585 at fast and 0.960 at slow, 3 to 4% below the same runs' static
        trim, with 0.0085 of margin at fast.

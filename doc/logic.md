@@ -403,8 +403,10 @@ the flips' own resolution of a code.
 `python3 benches/logic.py` builds rtl/ with tests/logic/harness.sv in Icarus and runs the cocotb
 cases in tests/logic/ (cases_*.py). It prints the figures failures (failed cases),
 untrimmable_timeout (1 when both untrimmable parts end with the flag) and reset_unknown_outputs
-(outputs with an x or z bit at any clk250 edge of the first eight clk125 cycles after reset), which
-signoff reads as logic.failures and so on. It exits non-zero when
+(outputs with an x or z bit while reset is held, from its first clock edge, and at any clk250 edge
+of the first eight clk125 cycles after it), which signoff reads as logic.failures and so on. It
+also prints trim_sweep_listed_misses and trim_level_offset_misses, the counts of trim cases that
+miss and are kept as listed misses, which fail nothing. It exits non-zero when
 Icarus or cocotb does not run, a case is missing from the results or a figure is not recorded. The
 training shortfall against the grid optimum goes to stderr. The harness divides clk125 from clk250
 so that the two clocks share their edges in one simulator step.
@@ -448,5 +450,6 @@ The COM figures are model estimates on the stand-in pulses, with the noise and j
 specification's reference receiver. The trim RLM figures come from the pad model, not from
 transistors. logic.failures is 0.
 
-The RTL goes through Yosys (read_slang, synth) with no latch and about 7,800 generic cells. The
-OpenROAD flow is not run yet.
+The RTL goes through Yosys (read_slang, synth) with no latch and about 8,000 generic cells. The
+stock OpenROAD flow places and routes it with 10,185 cells, no routing violation and no negative
+slack at the slow and fast Liberty corners with a 5% derate (doc/flow.md).

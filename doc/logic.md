@@ -112,21 +112,24 @@ benches/lane.py launches the lane's d[] the same way. Each word's d[63:0] starts
 the falling edge 2 ns before the word's clk250 rising edge, and its d[127:64] its arrival after
 that rising edge. Both are counted from the clk250 source, which stands for tx_logic's clk250
 port, so the bench's kit buffers on clk250 and clk1g sit in the slice's clock path as they do in
-flow/slice.sdc. The arrival follows the corner's process. Until the routed logic's own arrivals
-are read in, the lane takes the trial flow's routed figures from either edge: 0.96 ns at ss (the
-slow Liberty's latest), 0.40 ns at ff (the fast Liberty's earliest) and 0.68 ns at tt.
+flow/slice.sdc. The arrival follows the corner's process and comes from the flow bench's routed
+logic (doc/flow.md): at ss the slow Liberty's latest, 1.332 ns for d[63:0] and 1.331 ns for
+d[127:64], at ff the fast Liberty's earliest, 0.457 and 0.433 ns, and at tt their mean.
 
 With these launches the lane ran at slow and fast (`signoff sim signoff/lane.toml lane --corner
-slow`, and the same at fast, extracted main-tap selector, every other block as a schematic):
+slow` on 71f42ed, and the same at fast, extracted main-tap selector, every other block as a
+schematic):
 
-| Corner | d[] arrival | Symbol errors | Smallest eye | Windows w0 to w3 | Line margin | D-line settling margin | Lane deck CPU |
+| Corner | d[63:0], d[127:64] arrival | Symbol errors | Smallest eye | Windows w0 to w3 | Line margin | D-line settling margin | Lane deck CPU |
 |---|---|---|---|---|---|---|---|
-| slow | 0.96 ns | 0 of 128 | 56.05 mV, 0.485 UI | 62.35 to 62.63 ps | 27.8 ps | 0.48 ps | 639 s |
-| fast | 0.40 ns | 0 of 128 | 66.70 mV, 0.558 UI | 62.25 to 62.62 ps | 16.9 ps | 21.40 ps | 863 s |
+| slow | 1.332, 1.331 ns | 0 of 128 | 55.43 mV, 0.481 UI | 62.35 to 62.59 ps | 27.8 ps | 0.48 ps | 634 s |
+| fast | 0.457, 0.433 ns | 0 of 128 | 66.03 mV, 0.556 UI | 62.20 to 62.73 ps | 16.9 ps | 21.38 ps | 842 s |
 
-Both runs trained the same codes and found the same trim code (9) as the clean-clone runs in
-doc/datasheet.md, which launched all of d[] 0.3 ns after the rising edge, and their eyes agree
-with those runs' 56.0 mV and 0.485 UI at slow and 66.7 mV and 0.558 UI at fast. The CML path after
+Both runs also carry the two-reference trim sequence, which found trim code 8 at both corners
+where the clean-clone runs in doc/datasheet.md found 9, so their eyes differ from those runs'
+56.0 mV at slow and 66.7 mV at fast by that code as well as by the launch. Runs of the same
+branch with the trial flow's arrivals (0.96 ns at slow, 0.40 ns at fast, from the rising edge
+only) and the old trim gave 56.05 and 66.70 mV with trim code 9. The CML path after
 the mux4_cmos flip-flops does not see when d[] arrives, as long as every capture holds.
 
 The generator is x^13 + x^12 + x^2 + x + 1 from the all-ones seed, 256 bits a clock, with the

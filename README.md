@@ -30,12 +30,12 @@ crosstalk. A short transistor run proves no low error rate, so the symbol counts
 |---|---|---|---|---|
 | PRBS13 through pads and short channel, typical | 0 errors | 0 errors in 128 symbols | `signoff run signoff/lane.toml`, bench lane (block decks, training, trim and lane in one run a corner) | schematic, extracted selector |
 | PRBS13 with the extracted selector, every corner | 0 errors, 127 symbols or more | 0 in 128 at typical, slow, slow_cold and fast | as above | schematic, extracted selector |
-| Smallest far-end eye, short preset, slow | ≥ 40 mV, ≥ 0.3 UI | slow 56.0 mV, 0.485 UI; slow_cold 63.5 mV, 0.532 UI (typical 61.8 mV, 0.517 UI; fast 66.7 mV, 0.558 UI) | as above, with each corner's own trained codes | schematic, extracted selector |
-| Model against transistor eye | ≤ 20% | 5.0% typical, 9.3% slow, 6.1% slow_cold, 4.7% fast (model 58.7, 50.9, 59.7 and 63.6 mV) | as above | model estimate against schematic, extracted selector |
-| Level mismatch at the pads while PRBS13 runs, interference removed by a linear fit | ≥ 0.95 | 0.973 typical (trim code 8), 0.953 slow, 0.960 slow_cold, 0.959 fast (trim code 9, each from the run's own trim sequence) | as above | schematic, extracted selector |
-| Windows w0 to w3 (project row) | 61.5 to 63.5 ps | 62.31 to 62.63 ps typical, 62.35 to 62.58 slow, 62.18 to 62.65 slow_cold, 62.25 to 62.62 fast | as above | schematic |
-| selector_main's windows against the side taps' (project row) | ≤ 2 ps | 0.74 ps typical, 0.49 slow, 0.46 slow_cold, 0.90 fast | as above | extracted selector |
-| D lines settled to 5% before their c(-3) and c(-2) reads (project row) | ≥ 0 ps | 12.4 ps typical, 0.48 ps slow, 4.2 ps slow_cold, 21.4 ps fast | as above | schematic |
+| Smallest far-end eye, short preset, slow | ≥ 40 mV, ≥ 0.3 UI | slow 55.4 mV, 0.481 UI; slow_cold 63.5 mV, 0.532 UI (typical 61.8 mV, 0.517 UI; fast 66.0 mV, 0.556 UI) | as above, with each corner's own trained codes | schematic, extracted selector |
+| Model against transistor eye | ≤ 20% | 5.0% typical, 8.2% slow, 6.1% slow_cold, 3.7% fast (model 58.7, 50.9, 59.7 and 63.6 mV) | as above | model estimate against schematic, extracted selector |
+| Level mismatch at the pads while PRBS13 runs, interference removed by a linear fit | ≥ 0.95 | 0.973 typical, 0.965 slow, 0.972 fast (trim code 8), 0.960 slow_cold (trim code 9), each at the code of the run's own trim sequence | as above | schematic, extracted selector |
+| Windows w0 to w3 (project row) | 61.5 to 63.5 ps | 62.19 to 62.65 ps typical, 62.35 to 62.59 slow, 62.18 to 62.64 slow_cold, 62.20 to 62.73 fast | as above | schematic |
+| selector_main's windows against the side taps' (project row) | ≤ 2 ps | 0.73 ps typical, 0.49 slow, 0.46 slow_cold, 0.90 fast | as above | extracted selector |
+| D lines settled to 5% before their c(-3) and c(-2) reads (project row) | ≥ 0 ps | 12.4 ps typical, 0.48 ps slow, 4.1 ps slow_cold, 21.4 ps fast | as above | schematic |
 | Line margin to the reading windows, c(0)'s reads included (plan budget 12 ps) | | 21.6 ps typical, 27.8 ps slow, 25.2 ps slow_cold, 16.9 ps fast | as above | schematic, extracted selector |
 | Largest output-stage VCE (kit limit 1.6 V) | | 1.223 V typical, 1.172 V slow, 1.291 V slow_cold, 1.242 V fast | as above | schematic, extracted selector |
 | COM, long channel, DER 1e-4 | ≥ 3 dB | 10.21 dB typical, 9.75 dB slow, 10.12 dB slow_cold, 10.30 dB fast | `signoff run signoff/lane.toml`, bench lane, from its block decks | model estimate on pulses with the extracted selector |
@@ -43,21 +43,23 @@ crosstalk. A short transistor run proves no low error rate, so the symbol counts
 | Main-tap selector settling to 5% of final value | ≤ 50 ps | 19.9 ps typical, 37.9 ps slow, 21.7 ps slow_cold, 15.2 ps fast; 25.8 ps at hot_high and 35.0 ps at slow_hot_high (110 °C, vcc 2.625 V, project corners) | `signoff run signoff/selector_main.toml`, bench selector, fed by latch_cml cells | extracted layout |
 | Main-tap selector DRC and LVS | 0 errors, match | no violation; 132 devices and 27 ports match | as above | drawn layout |
 | FIR code step, every code of every tap | 2% ±1%, monotonic | 1.85 to 2.22% at the four corners, 1.55 to 2.32% over 5 mismatch samples at typical, no reversal | `signoff run signoff/lane.toml`, bench fir | schematic |
-| Level mismatch after trim | ≥ 0.95 | 0.9868 to 0.9999 at the four corners (slow 0.9975 untrimmed, 0.9931 trimmed); 0.9784 to 0.9997 over the 20 mismatch samples (untrimmed 0.9584 to 0.9997); the trim sequence does not cancel a differential offset of the levels, so slow sample 2 ends below where it started (0.9965 to 0.9784, signoff/pending rlm_trim_offset) | `signoff run signoff/lane.toml`, bench rlm | extracted selector_main's output muxes, other blocks schematic |
+| Level mismatch after trim | ≥ 0.95 | 0.9868 to 1.0000 at the four corners (slow 0.9975 untrimmed and trimmed; slow_cold 0.9999 untrimmed, 0.9868 trimmed, one code off); 0.9909 to 0.9997 over the 20 mismatch samples (untrimmed 0.9584 to 0.9997), none more than 0.0056 below its untrimmed ratio (a code is about 0.013) | `signoff run signoff/lane.toml`, bench rlm | extracted selector_main's output muxes, other blocks schematic |
 | Energy, long preset | ≤ 14 pJ/bit | not measured, the power bench is not built | | |
-| Logic bench | 0 failures, time-out on an untrimmable part, no unknown output after reset | 0 failures, time-out raised, 0 unknown outputs | `python3 benches/logic.py` | RTL in Icarus |
+| Logic bench | 0 failures, time-out on an untrimmable part, no unknown output after reset | 0 failures, time-out raised, 0 unknown outputs; the 14 level-offset trim cases (±8.6 mV) all within a code of their best code; 4 runs of the ±8.5% sweep end at code 0 or 16 instead of the flag and stay as listed misses | `signoff run signoff/lane.toml`, bench logic | RTL in Icarus |
+| Routed logic: setup and hold slack at the slow and fast Liberty corners with a 5% derate, routing violations | ≥ 0 ns, 0 | setup 0.244 ns slow, 1.509 ns fast; hold 0.240 ns slow, 0.120 ns fast; derate 5%; 0 violations; 10,185 cells | `signoff run signoff/lane.toml`, bench flow (the stock OpenROAD flow, doc/flow.md) | routed logic |
 | Return loss to 8 GHz (stretch) | ≥ 10 dB | 8.82 dB typical, 7.72 dB slow, 7.98 dB slow_cold, 9.79 dB fast, lowest at 8 GHz, with the trim ladder and comparator on the pads in mission mode | `signoff run signoff/lane.toml`, bench rl | schematic, extracted selector |
 
-The figures come from the clean-clone `signoff run` of 9dbc9d0, the commit before this table
+The figures come from the clean-clone `signoff run` of 38d8c69, the commit before this table
 was written. At every corner the lane bench runs the driver's block decks, computes COM and the
 line figures from them, trains tx_logic on the model built from them for both presets, runs the
 trim sequence on transistors, and then the whole lane with the short preset's codes and the trim
 code so found, comparing 128 PRBS13 symbols (symbols 16 to 143 of the pattern); a short run proves
-no low error rate. The block decks' pulses are measured against the pads' idle level and cut where
-their leftover falls under 0.5% (model/README.md), which moved the line and COM figures and, through
-training, the short preset's codes at slow (0, 1, 6, 38, 5 against 0, 0, 5, 40, 5 before). With
-those codes slow's eye grew by 1.1 mV, its model error rose from 3.4 to 9.3% and rlm_pads fell from
-0.960 to 0.953, 0.003 above its limit. The far-end eye at
+no low error rate. d[] reaches the slice at the routed logic's own arrivals, d[63:0] from clk250's
+falling edge and d[127:64] from its rising edge (doc/logic.md). The trim sequence now takes a
+reference for each pass, which cancels an offset common to the four levels, and found code 8 at
+typical, slow and fast and 9 at slow_cold. With it rlm_pads rose from 0.953 to 0.965 at slow and
+from 0.959 to 0.972 at fast against the run of 9dbc9d0, where the one-reference sequence found 9.
+The far-end eye at
 typical, written by `make lane PLOT=doc/plots/eye_short_typical.png` from an earlier deck run
 standalone with the schematic selector (0 errors in 128 symbols, 66.1 mV and 0.543 UI), is
 doc/plots/eye_short_typical.png. The training trace of both presets (codes against handshake
@@ -104,34 +106,34 @@ Each command installs the Python packages it needs into `.venv` on first use.
 | `make codes` | training at typical on the block decks' model, into model/trained_codes.json |
 | `make test` | the tests only |
 | `make logic` | the logic's cocotb bench in Icarus |
+| `make flow` | the stock OpenROAD flow on tx_logic into build/flow, then its timing at the slow and fast Liberty corners (benches/flow.py, doc/flow.md) |
+| `make flow-plot` | draws doc/plots/tx_logic_layout.png from the last `make flow` |
 | `make check` | the tests, then `signoff run` on both configurations in signoff/ side by side, with `-j` shares that add up to the machine's cores (selector_main.toml 1, lane.toml the rest); each configuration's output is written to build/logs/ and printed when it ends |
 
-`.ci/run` installs the Debian packages it uses and then runs `make check`. On a clean clone of
-9dbc9d0 with an empty HOME it took 34.8 minutes of wall time on 8 cores, and 526 tests passed.
-signoff/lane.toml ended SIGNOFF OPEN, with every failure on the pending list, and
-signoff/selector_main.toml SIGNOFF PASS. The two configurations ran side by side with `-j 7` and
-`-j 1`. lane.toml's spec check took 30.9 minutes and its faults 3.0 minutes after it, and
-selector_main.toml ended after about 28 minutes (DRC 10.0, the selector bench 18.1). The benches print
-their CPU time:
+`.ci/run` installs the Debian packages it uses, checks that every tool below is on PATH and that
+$FLOW_HOME holds the OpenROAD flow, and then runs `make check`. On a clean clone of 38d8c69 with an
+empty HOME it took 37.2 minutes of wall time on 8 cores, and 592 tests passed.
+signoff/lane.toml ended SIGNOFF OPEN, with only the energy row open, which the pending list holds,
+and signoff/selector_main.toml SIGNOFF PASS. The two configurations ran side by side with `-j 7`
+and `-j 1`. lane.toml's spec check took 33.9 minutes and its faults 2.5 minutes after it, and
+selector_main.toml ended about 24 minutes after CI began (signoff reports 18.9 minutes for its DRC
+and 21.3 for its spec check, which overlap). Three other simulations ran on
+the machine beside this run, so the kernel's count of 261 CPU minutes is not CI's alone. The benches
+print their own CPU time:
 
 | Bench | CPU minutes | Share |
 |---|---|---|
-| lane, four corners | 111.6 | block decks 43.4 (580 to 712 s a corner), COM search 0.2, training 1.4, trim runs 4.9, lane decks 61.8 (833 to 1034 s a corner); 25.0 to 30.8 minutes a corner |
-| rlm, four corners and 20 mismatch samples | 32.6 | 64 to 80 s a run |
-| fir, four corners and 5 mismatch samples | 13.3 | 82 to 96 s a run |
-| selector, six corners | 17.7 | 144 to 198 s a corner |
-| rl, four corners | 1.7 | |
+| lane, four corners | 91.5 | block decks 34.7 (452 to 573 s a corner), COM search 0.2, training 1.3, trim runs 6.4, lane decks 48.9 (644 to 837 s a corner); 20.3 to 25.4 minutes a corner |
+| rlm, four corners and 20 mismatch samples | 38.3 | 82 to 119 s a run |
+| flow, routed logic | 25.7 | 11.0 minutes of wall time on 3 threads: synthesis, floorplan, placement, clock tree, global and detailed route, fill, and the timing at two corners |
+| selector, six corners | 14.3 | 126 to 148 s a corner |
+| fir, four corners and 5 mismatch samples | 9.2 | 58 to 64 s a run |
+| rl, four corners | 1.3 | |
 
-The faults (about 7 CPU minutes), DRC (10 minutes on one core), the tests, LVS, extraction and the
-package installs come on top, so the whole is near 200 CPU minutes, against 388 in the run of
-999ba72. The model bench, which repeated the lane's block decks at every corner, no longer runs
-under signoff, and the lane deck takes about a third fewer time points for the same figures
-(doc/failures.md). The figures
-of this run are 20 to 30% below those of the run before for the same decks, because that run had
-more simulations running at once. A second clean-clone `.ci/run`, of 8021dc9, which changed only
-documents and time-outs, gave every figure of both configurations to the digit in 38.0 minutes of
-wall time. The machine ran nothing else, and its kernel counters gave 199 CPU minutes for the
-whole run. The lane bench took 25.5 to 33.2 CPU minutes a corner there. CI's time is still above
+The faults (about 7 CPU minutes), DRC (about 19 minutes on one core in this run, 10 when the
+machine is quieter), the tests, LVS, extraction and the package installs come on top. The flow
+bench started about 23 minutes after CI began, once the short benches had freed a core token, and
+ended about 2 minutes after the last lane corner. CI's time is still above
 the specification's aim of 30 minutes (signoff/pending, ci_time).
 
 Each `make layout`, and so each `make build`, prints "Warning: Python package 'psutil' not found!"
@@ -142,8 +144,9 @@ holds "klayout", so those blocks go the same way with psutil or without it. Of t
 layout script draws, only ptap1 has such a block, and there it changes the parameter list, not
 the shapes.
 
-The project needs these tools on PATH: ngspice 45, Icarus Verilog, and `signoff`, the project's
-sign-off command. signoff runs the benches at the typical, slow, slow_cold and fast corners and
+The project needs these tools on PATH: ngspice 45, Icarus Verilog, Yosys with read_slang,
+OpenROAD and KLayout, with the OpenROAD flow scripts in $FLOW_HOME for the flow bench, and
+`signoff`, the project's sign-off command. signoff runs the benches at the typical, slow, slow_cold and fast corners and
 holds every figure to the specification's limits in signoff/lane.limits.toml and
 signoff/selector_main.limits.toml. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
@@ -159,7 +162,8 @@ PCells for the layout script. signoff's own DRC, LVS and extraction use KLayout,
 |---|---|
 | circuits/ | one SPICE subcircuit a leaf cell, and tx_slice.spice (generated by tx_slice.py) |
 | rtl/ | tx_logic and its modules (SystemVerilog) |
-| benches/ | the lane, fir, rlm, model and logic benches with their measurement code, block testbenches in benches/blocks/ |
+| flow/ | the stock OpenROAD flow's configuration for tx_logic, its SDC and the slice's d[] constraints |
+| benches/ | the lane, fir, rlm, model, logic and flow benches with their measurement code, block testbenches in benches/blocks/ |
 | model/ | the channel models and their ngspice fit, the link model and its block simulations |
 | layout/ | the main-tap selector's layout script and the layout plot script |
 | tables/ | the device tables (gm/ID, fT against current density) and their generator |

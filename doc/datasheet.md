@@ -99,22 +99,23 @@ is one loop: the block decks, training on their model, the trim sequence of tx_t
 transistor output stage, ladder and comparator (as the rlm bench runs it), and then the whole lane
 with the codes and the trim code so found, with the trim ladder and comparator in tx_slice held in
 mission mode. The figures come from the lane bench of the clean-clone `signoff run
-signoff/lane.toml`, with the extracted main-tap selector and every other block as a schematic. A
-short run proves no low error rate.
+signoff/lane.toml` of 38d8c69, with the extracted main-tap selector and every other block as a
+schematic. d[] reaches the slice at the routed logic's arrivals (doc/logic.md). A short run proves
+no low error rate.
 
 | Corner | Symbol errors | Smallest eye | Codes c(-3), c(-2), c(-1), c(0), c(1) | Trim code | rlm_pads | Model's eye, error |
 |---|---|---|---|---|---|---|
 | typical | 0 of 128 | 61.8 mV, 0.517 UI | 0, 1, 5, 39, 5 | 8 | 0.973 | 58.7 mV, 5.0% |
-| slow | 0 of 128 | 56.0 mV, 0.485 UI | 0, 1, 6, 38, 5 | 9 | 0.953 | 50.9 mV, 9.3% |
+| slow | 0 of 128 | 55.4 mV, 0.481 UI | 0, 1, 6, 38, 5 | 8 | 0.965 | 50.9 mV, 8.2% |
 | slow_cold | 0 of 128 | 63.5 mV, 0.532 UI | 0, 0, 3, 42, 5 | 9 | 0.960 | 59.7 mV, 6.1% |
-| fast | 0 of 128 | 66.7 mV, 0.558 UI | 0, 0, 2, 43, 5 | 9 | 0.959 | 63.6 mV, 4.7% |
+| fast | 0 of 128 | 66.0 mV, 0.556 UI | 0, 0, 2, 43, 5 | 8 | 0.972 | 63.6 mV, 3.7% |
 
 | Corner | Line margin | Largest output VCE | Windows w0 to w3 | Main-to-side window skew | D-line settling margin | CPU: block decks, training, trim, lane deck |
 |---|---|---|---|---|---|---|
-| typical | 21.6 ps | 1.223 V | 62.31 to 62.63 ps | 0.74 ps | 12.44 ps | 616 s, 21 s, 72 s, 872 s |
-| slow | 27.8 ps | 1.172 V | 62.35 to 62.58 ps | 0.49 ps | 0.48 ps | 580 s, 18 s, 67 s, 833 s |
-| slow_cold | 25.2 ps | 1.291 V | 62.18 to 62.65 ps | 0.46 ps | 4.22 ps | 695 s, 22 s, 79 s, 971 s |
-| fast | 16.9 ps | 1.242 V | 62.25 to 62.62 ps | 0.90 ps | 21.40 ps | 712 s, 23 s, 76 s, 1034 s |
+| typical | 21.6 ps | 1.223 V | 62.19 to 62.65 ps | 0.73 ps | 12.44 ps | 488 s, 19 s, 99 s, 677 s |
+| slow | 27.8 ps | 1.172 V | 62.35 to 62.59 ps | 0.49 ps | 0.48 ps | 452 s, 20 s, 96 s, 644 s |
+| slow_cold | 25.2 ps | 1.291 V | 62.18 to 62.64 ps | 0.46 ps | 4.09 ps | 568 s, 19 s, 96 s, 777 s |
+| fast | 16.9 ps | 1.242 V | 62.20 to 62.73 ps | 0.90 ps | 21.38 ps | 573 s, 20 s, 90 s, 837 s |
 
 The model's eye is the link model's smallest far-end eye for the same codes and the same 128
 symbols, built from the same run's block decks (model estimate), and the error is its distance
@@ -126,10 +127,9 @@ is the time from a D line coming within 5% of its step to the start of the c(-3)
 that value. rlm_pads is the IEEE Std 802.3 level mismatch ratio of the pads' four level means,
 after a least-squares fit that removes the interference of three symbols either side, sampled in
 the middle of the pads' error-free span, at the trim code that the run's own trim sequence found.
-At slow, slow_cold and fast that sequence settles on code 9, one above mid-scale, and rlm_pads
-reads 0.953 to 0.960 there against 0.971 to 0.973 at code 8 in the run before the loop. At slow
-the short preset trained to 0, 1, 6, 38, 5 on the block decks' new pulse plan, where it reached
-0, 0, 5, 40, 5 before, and rlm_pads fell from 0.960 to 0.953 with those codes. The trim
+The trim sequence with a reference for each pass settles on code 8 at typical, slow and fast and
+on code 9 at slow_cold, where the one-reference sequence found 9 at slow, slow_cold and fast, and
+rlm_pads rose from 0.953 to 0.965 at slow and from 0.959 to 0.972 at fast with it. The trim
 reads static levels of the main tap alone, while the pads carry every tap and the pattern's
 interference, so the two can disagree by a code.
 
@@ -207,12 +207,12 @@ jitter terms follow IEEE Std 802.3 Annex 93A (equations 93A-30 and 93A.1.7.2, mo
 
 | Corner | COM | Codes c(-3), c(-2), c(-1), c(0), c(1) | g_DC | Centre spread | Peak spread | msb/lsb | R, C (a leg) | Block decks CPU |
 |---|---|---|---|---|---|---|---|---|
-| typical | 10.21 dB | 0, 0, 3, 46, 1 | -20 dB | 0.025 UI | 0.11% | 1.967 to 2.001 | 101.0 Ω, 306 fF | 616 s |
-| slow | 9.75 dB | 0, 0, 4, 46, 0 | -19 dB | 0.029 UI | 0.44% | 1.932 to 2.007 | 123.3 Ω, 337 fF | 580 s |
-| slow_cold | 10.12 dB | 0, 0, 4, 46, 0 | -19 dB | 0.030 UI | 0.35% | 1.971 to 1.999 | 109.8 Ω, 329 fF | 695 s |
-| fast | 10.30 dB | 0, 0, 3, 47, 0 | -20 dB | 0.022 UI | 0.14% | 1.968 to 2.001 | 90.9 Ω, 279 fF | 712 s |
+| typical | 10.21 dB | 0, 0, 3, 46, 1 | -20 dB | 0.025 UI | 0.11% | 1.967 to 2.001 | 101.0 Ω, 306 fF | 488 s |
+| slow | 9.75 dB | 0, 0, 4, 46, 0 | -19 dB | 0.029 UI | 0.44% | 1.932 to 2.007 | 123.3 Ω, 337 fF | 452 s |
+| slow_cold | 10.12 dB | 0, 0, 4, 46, 0 | -19 dB | 0.030 UI | 0.35% | 1.971 to 1.999 | 109.8 Ω, 329 fF | 568 s |
+| fast | 10.30 dB | 0, 0, 3, 47, 0 | -20 dB | 0.022 UI | 0.14% | 1.968 to 2.001 | 90.9 Ω, 279 fF | 573 s |
 
-Each row comes from the lane bench of the clean-clone `signoff run` of 9dbc9d0, which runs the
+Each row comes from the lane bench of the clean-clone `signoff run` of 38d8c69, which runs the
 block decks with the extracted main-tap selector before training, and is an estimate with no
 crosstalk. The pulses are measured against the pads' idle level and cut where their leftover falls
 under 0.5% of the peak (6 UI after the cursor window for c(-3), 5 UI for c(-2) and 4 UI for the

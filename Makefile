@@ -2,7 +2,7 @@
 VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv build layout layout-plot tables lane model codes logic flow flow-plot test signoff check clean
+.PHONY: all venv build layout layout-plot tables lane model codes margin-vs-taps logic flow flow-plot test signoff check clean
 
 all: build
 
@@ -43,6 +43,14 @@ model: build
 # Training at typical on the block decks' model, into the committed record
 codes: build
 	python3 benches/lane.py --corner typical --write-codes
+
+# COM on the long channel at the four corners for 1 to 5 active taps, into doc/margin_vs_taps.md
+# and its plot. Each corner's block decks take 10 to 12 CPU minutes, and MARGIN_JOBS corners run
+# side by side.
+MARGIN_JOBS ?= 1
+
+margin-vs-taps: build
+	python3 benches/margin.py --jobs $(MARGIN_JOBS)
 
 logic: venv
 	python3 benches/logic.py

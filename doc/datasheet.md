@@ -225,6 +225,27 @@ brought to the annex's form, the same pulses gave COM about 1.7 dB higher (doc/f
 doc/plots/bathtub_long_typical.png shows the bathtub at typical, drawn from an earlier version of
 the block decks (before the supply-ramp start and the idle-level pulse plan).
 
+### Margin against active taps
+
+`make margin-vs-taps` runs each corner's block decks once and then repeats the model's grid search
+with c(0) alone and with c(-1), c(1), c(-2) and c(-3) added in that order. The inactive taps stay
+at code 0 and c(0) takes the codes they leave. The record with every step's codes is
+doc/margin_vs_taps.md, and doc/plots/margin_vs_taps.png draws it against the 3 dB limit. The
+figures below come from its run at 7fc3e25 (model estimate, block decks with the schematic
+main-tap selector, 29.8 CPU minutes on one core).
+
+| Active taps | typical | slow | slow_cold | fast |
+|---|---|---|---|---|
+| c(0) alone | 5.65 dB | 5.54 dB | 5.63 dB | 5.92 dB |
+| c(0) and c(-1) | 10.26 dB | 9.97 dB | 10.29 dB | 10.40 dB |
+| all five | 10.27 dB | 9.97 dB | 10.30 dB | 10.40 dB |
+
+c(0) alone clears the limit at every corner, and c(-1) at 3 or 4 codes brings 4.4 to 4.7 dB more.
+c(1) adds 0.01 dB at typical and slow_cold and nothing at slow and fast, and the search leaves
+c(-2) and c(-3) at code 0 at every corner. The five-tap row is the full search. It reads 0.06 to
+0.22 dB above the lane's figures in the table above, which came from the extracted selector in
+the signoff run of 9dbc9d0.
+
 ## Level-mismatch trim
 
 The far end does not track our rppd loads, so the trim measures the load ratio on the pad itself.

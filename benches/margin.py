@@ -9,7 +9,6 @@ import textwrap
 import time
 import tomllib
 from concurrent.futures import ProcessPoolExecutor
-from contextlib import contextmanager
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -46,24 +45,11 @@ def check_active(active):
     return active
 
 
-@contextmanager
-def held_inactive(active):
-    """link.CODE_RANGE with every inactive side tap's range set to code 0."""
-    active = check_active(active)
-    full = link.CODE_RANGE
-    link.CODE_RANGE = {tap: full[tap] if tap in active else 0 for tap in full}
-    try:
-        yield
-    finally:
-        link.CODE_RANGE = full
-
-
 def restricted_search(pulses, channel, active):
     """link.search over the active taps only, inactive taps at code 0 and c(0) at 50 less the others."""
-    # link.search walks link.code_grid, which reads CODE_RANGE when called, so a range of 0 on the
-    # inactive taps restricts the model's own search and no second search is written here
-    with held_inactive(active):
-        return link.search(pulses, channel)
+    active = check_active(active)
+    ranges = {tap: link.CODE_RANGE[tap] if tap in active else 0 for tap in link.CODE_RANGE}
+    return link.search(pulses, channel, ranges=ranges)
 
 
 def sweep(pulses, channel=CHANNEL, order=ORDER):

@@ -90,9 +90,14 @@ def check_codes(codes):
     return np.array([codes[tap] for tap in TAPS], dtype=float)
 
 
-def code_grid():
-    """Every side-code combination within range, as rows over TAPS with code(0) filled in."""
-    axes = [np.arange(CODE_RANGE[tap] + 1) for tap in SIDE_TAPS]
+def code_grid(ranges=None):
+    """Every side-code combination within range (CODE_RANGE unless given), as rows over TAPS with
+    code(0) filled in."""
+    ranges = CODE_RANGE if ranges is None else ranges
+    for tap in SIDE_TAPS:
+        if not 0 <= ranges[tap] <= CODE_RANGE[tap]:
+            raise ModelError(f"range of tap {tap} is outside 0..{CODE_RANGE[tap]}")
+    axes = [np.arange(ranges[tap] + 1) for tap in SIDE_TAPS]
     mesh = np.stack(np.meshgrid(*axes, indexing="ij"), axis=-1).reshape(-1, len(SIDE_TAPS))
     main = TOTAL_CODES - mesh.sum(axis=1)
     return np.column_stack([mesh[:, 0], mesh[:, 1], mesh[:, 2], main, mesh[:, 3]]).astype(float)
@@ -565,15 +570,16 @@ def evaluate(pulses, channel, codes):
     return _finish(best[2], row, best[1], rlm)
 
 
-def search(pulses, channel, chunk=1024):
-    """Full grid of the FIR codes and g_DC; the best worst-line figure of merit wins.
+def search(pulses, channel, chunk=1024, ranges=None):
+    """Full grid of the FIR codes (within ranges, CODE_RANGE unless given) and g_DC; the best
+    worst-line figure of merit wins.
 
     93A.1.6 sets the equaliser where FOM (93A-36) is largest. With four lines we take the
     largest of each combination's worst line.
     """
     transfer = _transfer(channel, pulses)
     rlm = level_mismatch(pulses.levels)
-    grid = code_grid()
+    grid = code_grid(ranges)
     best = None
     for g_dc_db in G_DC_DB:
         basis = tap_pulses(pulses, transfer, g_dc_db)

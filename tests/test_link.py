@@ -315,3 +315,15 @@ def test_bathtub_is_lowest_near_the_sampling_point():
     assert moments == pytest.approx([-0.5, 0.0, 0.5])
     assert probability[1] < 1e-4
     assert probability[1] < probability[0] and probability[1] < probability[2]
+
+
+def test_code_grid_takes_narrower_ranges_and_refuses_wider_ones():
+    ranges = {"m3": 0, "m2": 0, "m1": 2, "p1": 1}
+    grid = link.code_grid(ranges)
+    assert len(grid) == 3 * 2
+    assert grid[:, 0].max() == 0 and grid[:, 2].max() == 2 and grid[:, 4].max() == 1
+    assert np.all(grid.sum(axis=1) == link.TOTAL_CODES)
+    with pytest.raises(link.ModelError):
+        link.code_grid({**ranges, "m1": link.CODE_RANGE["m1"] + 1})
+    with pytest.raises(link.ModelError):
+        link.code_grid({**ranges, "p1": -1})

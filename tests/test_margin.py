@@ -93,7 +93,7 @@ def test_inactive_taps_stay_at_code_zero(monkeypatch):
         assert sum(step.codes.values()) == link.TOTAL_CODES
 
 
-def test_code_ranges_come_back_after_a_failed_search():
+def test_restricted_search_leaves_the_code_ranges_alone():
     full = link.CODE_RANGE
     with pytest.raises(link.ModelError):
         margin.restricted_search("pulses", "long", ["0", "m1"])

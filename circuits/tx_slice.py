@@ -9,6 +9,10 @@ BITS = {"m": 1, "l": 0}
 # Output pair size per tap, for its largest tail current
 TAP_NX = {"m3": 1, "m2": 1, "m1": 2, "0": 4, "p1": 1}
 
+# Output cell per tap: only the main tap's selector gains from tap_output's neutralising capacitors
+TAP_CELL = {"m3": "tap_output_pairs", "m2": "tap_output_pairs", "m1": "tap_output_pairs", "0": "tap_output",
+            "p1": "tap_output_pairs"}
+
 # MSB cascode width of each tail DAC (um), for its largest current
 CASCODE_W = {"m3": 40, "m2": 80, "m1": 200, "0": 600, "p1": 60}
 
@@ -111,7 +115,7 @@ def output_stage():
     lines = ["* taps and tail DACs"]
     for tap in TAPS:
         lines.append(f"xtap{tap} vcc gnd pp{tap}m pn{tap}m pp{tap}l pn{tap}l padp padn tm{tap} tl{tap} "
-                     f"tap_output nx={TAP_NX[tap]}")
+                     f"{TAP_CELL[tap]} nx={TAP_NX[tap]}")
     for tap in TAPS:
         code = " ".join(f"code_{tap}_{index}" for index in range(6))
         trim = " ".join(f"trim{index}" for index in range(5)) if tap == "0" else "gnd gnd gnd vdd gnd"

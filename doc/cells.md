@@ -58,7 +58,7 @@ the branch on the highest clock takes the tail.
 | latch_cml | vcc gnd vbt dp dn wt wa wb wc qp qn | transparent while wt is the highest window clock, holding otherwise. Line ℓ has wt = wlℓ+2 |
 | selector | vcc gnd vbt i0p i0n i1p i1n i2p i2n i3p i3n w0 w1 w2 w3 outp outn | input k is passed in window k. Loads: a common-mode rppd to vcc dropping 0.45 V, then one rppd each side, so the output is at P level. Polarity of a tap is set by swapping p and n at the instance |
 | selector_main | vcc gnd vbt ck0p ck0n ck90p ck90n mi0p mi0n mi1p mi1n mi2p mi2n mi3p mi3n li0p li0n li1p li1n li2p li2n li3p li3n moutp moutn loutp loutn | the main tap's msb (mi, mout) and lsb (li, lout) selectors with their own window-clock buffer, which copies the one in clock_buffer |
-| tap_output | vcc gnd mp mn lp ln padp padn tm tl | msb pair on mp/mn with tail tm, lsb pair on lp/ln with tail tl. Collectors to the pads. Parameter nx sets the device size for the tap's largest current |
+| tap_output | vcc gnd mp mn lp ln padp padn tm tl | msb pair on mp/mn with tail tm, lsb pair on lp/ln with tail tl. Collectors to the pads. Parameter nx sets the device size for the tap's largest current. A neutralising capacitor runs from each pair base to the pad opposite its collector. The side taps use tap_output_pairs from the same file (same ports), which leaves those capacitors out |
 | tail_dac | vcc vdd gnd vbd c0 c1 c2 c3 c4 c5 t0 t1 t2 t3 t4 tm tl (parameter wcas) | 6-bit code c (CMOS, static), trim t (offset binary, 8 = 0 %). tm sinks 2/3 and tl 1/3 of code × 0.32 mA at full swing; tl is scaled by 1 + (t - 8) %. |
 | output_network | vcc gnd padp padn | 50 Ω rppd loads to vcc, ESD diodes to vcc and gnd, pad capacitance: 200 fF a side in all |
 | bias | vcc vdd gnd iref swing vbt vbd | the reference mirror and the 60 % swing scaling |
@@ -219,6 +219,7 @@ follower, with and without the old operating point as a start), so hot_high has 
 | settling, 16% divider | 22.7 ps | 45.8 ps | 25.8 ps | 16.5 ps | 62.3 ps |
 | settling, 12% divider | 22.0 ps | 40.4 ps | 24.9 ps | 17.6 ps | 38.9 ps |
 | settling, 12% divider and tap_output's neutralising capacitors | 23.0 ps | 42.4 ps | 26.9 ps | 17.6 ps | 40.0 ps |
+| settling, 12% divider, tap_output_pairs as in tx_slice | 22.0 ps | 40.4 ps | not run | not run | not run |
 | window VCE while on, 12% | 0.576 V | 0.554 V | 0.649 V | 0.565 V | 0.526 V |
 | data VCE while on, 12% | 0.540 V | 0.468 V | 0.528 V | 0.599 V | 0.469 V |
 | symbol errors, 12% | 0 | 0 | 0 | 0 | 0 |

@@ -19,7 +19,7 @@ xcnln ln padn cap_cmim w={1.29e-6*sqrt(max(1, floor(nx/2)))} l={1.29e-6*sqrt(max
 
 * tap_output_pairs: the pairs and their collector run alone, which tx_slice uses for the side taps
 * The side selectors settled 1 to 2 ps sooner without neutralisation at typical and slow (sel_tb),
-* and the four side taps' 24.2 fF a pad cost about 1 dB of return loss.
+* and the four side taps' 24.2 fF a pad cost 0.5 to 0.6 dB of return loss (rl).
 .subckt tap_output_pairs vcc gnd mp mn lp ln padp padn tm tl nx=1
 
 * msb pair, mp high pulls padn down

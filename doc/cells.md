@@ -219,10 +219,13 @@ follower, with and without the old operating point as a start), so hot_high has 
 | settling, 16% divider | 22.7 ps | 45.8 ps | 25.8 ps | 16.5 ps | 62.3 ps |
 | settling, 12% divider | 22.0 ps | 40.4 ps | 24.9 ps | 17.6 ps | 38.9 ps |
 | settling, 12% divider and tap_output's neutralising capacitors | 23.0 ps | 42.4 ps | 26.9 ps | 17.6 ps | 40.0 ps |
-| settling, 12% divider, tap_output_pairs as in tx_slice | 22.0 ps | 40.4 ps | not run | not run | not run |
+| settling, 12% divider, tap_output_pairs as in tx_slice | 22.0 ps | 40.4 ps | 24.9 ps | 17.6 ps | 38.9 ps |
 | window VCE while on, 12% | 0.576 V | 0.554 V | 0.649 V | 0.565 V | 0.526 V |
 | data VCE while on, 12% | 0.540 V | 0.468 V | 0.528 V | 0.599 V | 0.469 V |
 | symbol errors, 12% | 0 | 0 | 0 | 0 | 0 |
+
+For the tap_output_pairs row the deck that benches/blocks/sel_tb.py writes was run with its side tap's
+call changed to tap_output_pairs, since the script still gives that tap the neutralising capacitors.
 
 | Lane with the 12% divider | hot_high | slow_hot_high | slow |
 |---|---|---|---|

@@ -76,12 +76,18 @@ buffer input, so the pads carry the ladder and the slice draws the comparator's 
 | Pre-driver (selector) output | 0.42 to 0.48 V below vcc, swing 0.28 to 0.32 V | all four corners | benches/blocks/sel_tb.py | schematic |
 | Side selector settling to 5% in its 62.5 ps window | 23.0 ps typical, 42.4 ps slow, 26.9 ps slow_cold, 17.6 ps fast, 40.0 ps at slow_hot_high (ss, 110 °C, vcc 2.625 V) | 12% input divider, real tap (with its neutralising capacitors) and far-end loads, 64 symbols | benches/blocks/sel_tb.py | schematic |
 | Main-tap selector settling to 5%, latest of msb and lsb | 19.9 ps typical, 37.9 ps slow, 21.7 ps slow_cold, 15.2 ps fast, 25.8 ps hot_high, 35.0 ps slow_hot_high (limit 50 ps) | selector_main fed by latch_cml cells, main tap with its tail DAC at code 50, 40 PRBS7 symbols a selector | `signoff run signoff/selector_main.toml`, bench selector | extracted layout |
-| Differential return loss, 10 MHz to 8 GHz | 8.82 dB typical, 7.72 dB slow, 7.98 dB slow_cold, 9.79 dB fast, lowest at 8 GHz (stretch goal 10 dB); 8.95, 7.84, 8.08 and 9.94 dB before the trim ladder and comparator were wired | long preset's recorded codes (0, 0, 4, 43, 3), symbol 0 held, 50 Ω ports, trim ladder and comparator in mission mode | `signoff run signoff/lane.toml`, bench rl | schematic, extracted selector |
+| Differential return loss, 10 MHz to 8 GHz | 9.37 dB typical, 8.22 dB slow, 8.50 dB slow_cold, 10.36 dB fast, lowest at 8 GHz (stretch goal 10 dB); 8.82, 7.72, 7.98 and 9.79 dB while every tap carried neutralising capacitors | long preset's recorded codes (0, 0, 4, 43, 3), symbol 0 held, 50 Ω ports, trim ladder and comparator in mission mode, neutralising capacitors on the main tap only | `signoff sim signoff/lane.toml rl --corner CORNER` at each corner | schematic, extracted selector |
 
 The out_tb rows were run again, at the four corners, after tail_dac's msb reference was doubled
 and tap_output gained its neutralising capacitors: the capacitors added 40 fF to each pad and
 about 1 ps to the output edges. The other out_tb rows read the same to the digits given, except
 the smallest full swing, 0.783 instead of 0.785 Vppd.
+
+Only the main tap carries neutralising capacitors now. Taking them off the four side taps took
+24.2 fF off each pad and raised the return loss by 0.50 to 0.57 dB at every corner, so fast meets
+the stretch goal while typical, slow and slow_cold stay 0.6 to 1.8 dB short of it. A shunt
+capacitance into 50 Ω, fitted to the earlier figures and reduced by 24.2 fF, gives the new ones
+within 0.16 dB.
 
 vbd carries about 16 pF of tail_dac reference gates, which sets the power-up time. The lane
 therefore holds its clocks and data for 360 ns after its 2 ns supply ramp, which covers the slow

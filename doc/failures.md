@@ -987,3 +987,30 @@ A denser floorplan (50% utilisation, placement density 0.65, a core 531 µm squa
 shorten the wires. Its detailed routing left 3,960 and 1,652 violations after the first two
 iterations against 3,161 and 1,313 at 35%, and each iteration took 2.6 minutes against 1.6 to
 1.9, so the run was stopped there and the 35% floorplan kept.
+
+## Neutralising capacitors on the side taps
+
+**The side taps carried neutralising capacitors that only the main tap needed.** The capacitors
+went into tap_output to mend the main selector at slow, so all five taps had them, and the four
+side taps put 24.2 of the 39.9 fF on each pad. sel_tb's side selector, driving a c(-1) tap at its
+largest code (Nx=2, 5.44 mA), settled in 23.0 ps at typical and 42.4 ps at slow with them and in
+22.0 and 40.4 ps without. On a copy of the deck with a tap the size of c(-2) at its largest code
+(Nx=1, 1.92 mA) it took 20.0 and 36.4 ps with them and 19.0 and 34.2 ps without. Without them the
+dip at each window hand-over grew by 0.5 to 0.8 points of the swing (14.5 to 15.3% at slow on
+c(-1)), and no symbol was wrong. The main tap does need them. The selector bench on the extracted
+selector_main (`signoff sim signoff/selector_main.toml selector`) settled in 19.9 ps at typical
+and 37.9 ps at slow with them, and in 21.9 and 62.0 ps without, which misses the 50 ps limit.
+
+The side taps now use tap_output_pairs, the pairs and their collector run alone, and tap_output
+wraps it with the capacitors for the main tap. Every bench that calls tap_output for the main tap
+sees the same devices, and the selector bench read 19.9 and 37.9 ps again. A first try switched
+the capacitors off with a parameter and `.if`, which ngspice honours, but signoff's netlist of a
+cell moves `.if` and `.endif` above the devices, so the capacitors stayed in. The rl bench
+(`signoff sim signoff/lane.toml rl`) gives 9.37 dB at typical, 8.22 dB at slow, 8.50 dB at
+slow_cold and 10.36 dB at fast, 0.50 to 0.57 dB more than before, and the block decks read 311 fF
+a leg at slow instead of 337 fF. The lane at slow (`signoff sim signoff/lane.toml lane --corner
+slow`) met every row. It trained 0, 0, 5, 40, 5 instead of 0, 1, 6, 38, 5, trimmed to code 8
+instead of 9, and gave 0 errors in 128 symbols, a far-end eye of 58.4 mV and 0.506 UI against
+56.0 mV and 0.485 UI, and rlm_pads 0.972 against 0.953. The deck launched d[] 1.33 ns after
+clk250's edges, from the flow bench's routed logic. How much of the gain comes from the new codes
+and trim code rather than from the pads was not separated.

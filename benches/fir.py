@@ -146,7 +146,7 @@ def deck(header, netlist, vdd, vcc, plateaus, stop):
         text += code_pins(tap, plateaus, stop, vdd)
         text += predriver(tap, plateaus, stop, high, low)
         text.append(f"xtap{tap} vcc 0 mp{tap} mn{tap} lp{tap} ln{tap} padp padn tm{tap} tl{tap} "
-                    f"tap_output nx={tx_slice.TAP_NX[tap]}")
+                    f"{tx_slice.TAP_CELL[tap]} nx={tx_slice.TAP_NX[tap]}")
         text.append(f"xdac{tap} vcc vdd 0 vbd {codes} 0 0 0 trim_mid 0 tm{tap} tl{tap} "
                     f"tail_dac wcas={tx_slice.CASCODE_W[tap]}")
     text += [

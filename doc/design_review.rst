@@ -351,8 +351,14 @@ emulated tx_trim's passes on the logic bench's pad model. Its findings are W1 to
        selector gains from them. The side selectors settle 0 to 2 ps later with them, and their
        24.2 fF a pad cost about 0.7 to 1 dB of return loss.
      - moderate
-     - Keep the capacitors where a run shows a gain.
-     - Open.
+     - Only the main tap keeps the capacitors. The side taps use tap_output_pairs, the same pairs
+       and collector run without them, and tap_output wraps it with the capacitors for the main
+       tap.
+     - sel_tb's side selector with and without them at typical and slow (c(-1): 23.0 and
+       42.4 ps with, 22.0 and 40.4 ps without), the selector bench on the extracted selector_main
+       (19.9 and 37.9 ps with the main tap's capacitors, 21.9 and 62.0 ps without), the rl bench
+       at the four corners (9.37, 8.22, 8.50 and 10.36 dB, 0.50 to 0.57 dB more than before), and
+       the lane at every corner in CI.
    * - W3
      - The D lines settle only 0.26 ps before their c(-3) read at slow, with nothing left for
        mismatch, the hot high-supply case or a later d[] launch.

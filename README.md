@@ -47,7 +47,7 @@ crosstalk. A short transistor run proves no low error rate, so the symbol counts
 | Energy, long preset | ≤ 14 pJ/bit | not measured, the power bench is not built | | |
 | Logic bench | 0 failures, time-out on an untrimmable part, no unknown output after reset | 0 failures, time-out raised, 0 unknown outputs; the 14 level-offset trim cases (±8.6 mV) all within a code of their best code; 4 runs of the ±8.5% sweep end at code 0 or 16 instead of the flag and stay as listed misses | `signoff run signoff/lane.toml`, bench logic | RTL in Icarus |
 | Routed logic: setup and hold slack at the slow and fast Liberty corners with a 5% derate, routing violations | ≥ 0 ns, 0 | setup 0.244 ns slow, 1.509 ns fast; hold 0.240 ns slow, 0.120 ns fast; derate 5%; 0 violations; 10,185 cells | `signoff run signoff/lane.toml`, bench flow (the stock OpenROAD flow, doc/flow.md) | routed logic |
-| Return loss to 8 GHz (stretch) | ≥ 10 dB | 8.82 dB typical, 7.72 dB slow, 7.98 dB slow_cold, 9.79 dB fast, lowest at 8 GHz, with the trim ladder and comparator on the pads in mission mode | `signoff run signoff/lane.toml`, bench rl | schematic, extracted selector |
+| Return loss to 8 GHz (stretch) | ≥ 10 dB | 9.37 dB typical, 8.22 dB slow, 8.50 dB slow_cold, 10.36 dB fast, lowest at 8 GHz, with neutralising capacitors on the main tap only and the trim ladder and comparator on the pads in mission mode (8.82, 7.72, 7.98 and 9.79 dB with them on all five taps) | `signoff run signoff/lane.toml`, bench rl | schematic, extracted selector |
 
 The figures come from the clean-clone `signoff run` of 38d8c69, the commit before this table
 was written. At every corner the lane bench runs the driver's block decks, computes COM and the

@@ -68,13 +68,13 @@ buffer input, so the pads carry the ladder and the slice draws the comparator's 
 | FIR code step | 1.85 to 2.22% of full swing, no reversal | every code in each tap's register range, all four corners (FIR code steps below) | `signoff run signoff/lane.toml`, bench fir | schematic |
 | Trim range | -7.9% to +7.9% (slow: -7.8% to +7.7%) | main-tap LSB tail, 17 codes | benches/blocks/out_tb.spice | schematic |
 | Output rise and fall, 10 to 90% | 30.6 / 28.9 ps (slow 36.1 / 34.3 ps) | at the pads, far end 200 fF and 100 Ω | benches/blocks/out_tb.spice | schematic |
-| Pad capacitance a side | 307 fF (slow 336 fF), of which 200 fF pad and ESD and 40 fF the output pairs' neutralising capacitors | 1 to 8 GHz | benches/blocks/out_tb.spice | schematic |
+| Pad capacitance a side | 307 fF (slow 336 fF) with the neutralising capacitors on all five taps, of which 200 fF pad and ESD and 40 fF those capacitors; with them on the main tap only (15.7 fF), as the slice now has them, the lane's block decks at slow fit 311 fF against 337 fF before | 1 to 8 GHz | benches/blocks/out_tb.spice | schematic |
 | Largest output-stage VCE | 1.33 V | PAM4 pattern, fast corner (limit 1.6 V) | benches/blocks/out_tb.spice | schematic |
 | Bias settling to 1% after power-up | vbd 242 ns (fast) to 350 ns (slow), 252 to 273 ns at typical and slow_cold; vbt 78 to 82 ns at typical and slow_cold | bias with the five tail DACs, supplies ramped over 0.5 ns | start-up runs of benches/blocks/bias_tb.spice carried past its 10 ns (typical, slow_cold); the fast and slow runs are not recorded | schematic |
 | Smallest D-line margin to its reading windows | 21.7 ps (typical), 27.8 ps (slow), 25.4 ps (slow_cold), 17.0 ps (fast) | plan budget 12 ps, real selector and latch loads, 6 ns runs | benches/blocks/cmlser_tb.py | schematic |
 | D-line settling to 5% before the c(-3) read starts | 13.6 ps (typical), 3.6 ps (slow), 6.3 ps (slow_cold), 22.3 ps (fast); c(-2) reads 66 ps or more | retiming slave 1.75 mA into 150 Ω, mux4_cml 4.21 mA at typical | benches/blocks/cmlser_tb.py | schematic |
 | Pre-driver (selector) output | 0.42 to 0.48 V below vcc, swing 0.28 to 0.32 V | all four corners | benches/blocks/sel_tb.py | schematic |
-| Side selector settling to 5% in its 62.5 ps window | 23.0 ps typical, 42.4 ps slow, 26.9 ps slow_cold, 17.6 ps fast, 40.0 ps at slow_hot_high (ss, 110 °C, vcc 2.625 V) | 12% input divider, real tap (with its neutralising capacitors) and far-end loads, 64 symbols | benches/blocks/sel_tb.py | schematic |
+| Side selector settling to 5% in its 62.5 ps window | 22.0 ps typical, 40.4 ps slow, 24.9 ps slow_cold, 17.6 ps fast, 38.9 ps at slow_hot_high (ss, 110 °C, vcc 2.625 V) | 12% input divider, real side tap (tap_output_pairs, no neutralising capacitors) and far-end loads, 64 symbols | benches/blocks/sel_tb.py | schematic |
 | Main-tap selector settling to 5%, latest of msb and lsb | 19.9 ps typical, 37.9 ps slow, 21.7 ps slow_cold, 15.2 ps fast, 25.8 ps hot_high, 35.0 ps slow_hot_high (limit 50 ps) | selector_main fed by latch_cml cells, main tap with its tail DAC at code 50, 40 PRBS7 symbols a selector | `signoff run signoff/selector_main.toml`, bench selector | extracted layout |
 | Differential return loss, 10 MHz to 8 GHz | 9.37 dB typical, 8.22 dB slow, 8.50 dB slow_cold, 10.36 dB fast, lowest at 8 GHz (stretch goal 10 dB); 8.82, 7.72, 7.98 and 9.79 dB while every tap carried neutralising capacitors | long preset's recorded codes (0, 0, 4, 43, 3), symbol 0 held, 50 Ω ports, trim ladder and comparator in mission mode, neutralising capacitors on the main tap only | `signoff sim signoff/lane.toml rl --corner CORNER` at each corner | schematic, extracted selector |
 

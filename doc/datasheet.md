@@ -5,36 +5,101 @@ pair. The word arrives at 125 MHz, the RTL 2:1 stage hands 128 bits (64 Gray-cod
 slice at 250 MHz, and the slice serialises them in a static CMOS 4:1 to 1 GHz, a CML 4:1 to 4 GHz
 and quarter-rate selectors that drive a five-tap current-mode FIR into 50 Ω loads. The taps take
 their delayed copies of the data by reading other lines in each window, plus one 4 GHz latch, so
-no tap needs a delay line.
+no tap needs a delay line. One design serves two presets: the short preset runs the tails at 60%
+into a short host channel, and the long preset runs full swing into a backplane.
 
-Every figure below names the run that made it and whether it comes from the transistor schematic,
-the model or an extracted layout. The main tap's selector (selector_main) is drawn, and every
-bench that lists it simulates its extraction. Every other block is a schematic with estimated wire
-loads.
+Every figure below names the run that made it and says whether it comes from the link model, the
+transistor schematic, an extracted layout or the routed logic. The main tap's selector
+(selector_main) is drawn. Benches under `signoff` simulate its extraction, and the lane and model
+benches run by hand read its schematic. Every other block is a schematic with estimated wire
+loads. A model figure is an estimate that assumes the specification's noise and jitter (SNR_TX
+33 dB, eta_0 8.2e-9 V²/GHz, sigma_RJ 0.01 UI, A_DD 0.02 UI) and no crosstalk. A transistor run
+proves no low error rate, so its symbol count is given. A figure that no run has made is written
+as not measured.
+
+## Summary
+
+The runs that the two summaries cite are these.
+
+| Run | What it ran | Source |
+|---|---|---|
+| lane | lane bench of the clean-clone `signoff run signoff/lane.toml` of 38d8c69, at typical, slow, slow_cold and fast: block decks, training of both presets on their model, trim run, then 128 PRBS13 symbols through the slice and the short channel | schematic with the extracted selector_main, model for COM and training |
+| lane, slow by hand | `python3 benches/lane.py --corner slow --plot doc/plots/eye_short_slow.png` on 35beb72, the same loop on one core, which stopped in its trim run after the block decks (380 CPU s) and training (see Plots) | model estimate on block decks with selector_main's schematic |
+| model, typical by hand | `python3 benches/model.py --corner typical --jobs 1 --bathtub doc/plots/bathtub_long_typical.png` on 35beb72, 436 s of ngspice CPU | model estimate on block decks with selector_main's schematic |
+| codes | `make codes` (benches/lane.py --corner typical --write-codes), recorded in model/trained_codes.json at 0d662f2 | model estimate on block decks with selector_main's schematic |
+| rlm | `signoff sim signoff/lane.toml rlm` at the four corners on 252cdc4, with five mismatch samples each | extracted selector_main muxes, other blocks schematic |
+| fir | fir bench of the clean-clone signoff run of 38d8c69 | schematic |
+| out_tb | benches/blocks/out_tb.spice at the four corners (Electrical characteristics) | schematic |
+
+Codes are given as c(-3), c(-2), c(-1), c(0), c(1), and corners in the order typical, slow,
+slow_cold, fast.
+
+### Short preset
+
+60% swing into the short channel (6.0 dB at 8 GHz, 200 fF of pad and ESD at each end), which ends
+in the 100 Ω bench receiver with no equaliser.
+
+| Parameter | Value | Specification | Run | Source |
+|---|---|---|---|---|
+| Swing | 0.610 of the full swing, 0.617 at slow | 60% | out_tb | schematic |
+| Starting codes | 0, 0, 2, 48, 0 | | tx_logic's reset values (doc/logic.md) | RTL |
+| Trained codes, committed record | 0, 0, 3, 42, 5, worst-case far-end eye 31.82 mV | | codes, typical | model estimate |
+| Trained codes of each corner | 0, 1, 5, 39, 5 (worst-case eye 28.4 mV); 0, 1, 6, 38, 5; 0, 0, 3, 42, 5; 0, 0, 2, 43, 5 | | lane | model estimate on that corner's block decks |
+| Trained codes, slow, selector_main's schematic | 0, 0, 5, 40, 5, worst-case far-end eye 28.93 mV | | lane, slow by hand | model estimate |
+| Four levels at 60% swing | not measured (the lane prints the pads' fitted levels, and none were written down) | | | |
+| Symbol errors | 0 of 128 at every corner | 0 errors in 127 symbols or more | lane | schematic, extracted selector |
+| Smallest far-end eye, height and width | 61.8 mV and 0.517 UI, 55.4 mV and 0.481 UI, 63.5 mV and 0.532 UI, 66.0 mV and 0.556 UI | ≥ 40 mV and ≥ 0.3 UI at slow | lane, 128 symbols | schematic, extracted selector |
+| Model's eye for the same codes and symbols | 58.7, 50.9, 59.7 and 63.6 mV, 5.0, 8.2, 6.1 and 3.7% from the transistor eye | ≤ 20% | lane | model estimate |
+| Level mismatch at the pads while PRBS13 runs | 0.973, 0.965, 0.960, 0.972 at trim codes 8, 8, 9, 8 | ≥ 0.95 after trim | lane | schematic, extracted selector |
+| Level mismatch of the trim run | the trim runs at full swing (long preset) | | | |
+| FIR code step | not measured at 60% swing (the fir bench runs at full swing) | | | |
+| Energy per bit | the power bench's figures are in their own section | | | |
+| Return loss | not measured with these codes (the rl bench holds the long preset's, see its section) | | | |
+
+### Long preset
+
+Full swing into the long channel (16.0 dB at 8 GHz) and the specification's reference receiver,
+a CTLE and a DFE, with COM at a detector error ratio of 1e-4.
+
+| Parameter | Value | Specification | Run | Source |
+|---|---|---|---|---|
+| Swing | 0.783 to 0.808 Vppd into 100 Ω, main tap at code 50 | 0.8 Vppd | out_tb | schematic |
+| Starting codes | 0, 1, 10, 35, 4 | | tx_logic's reset values (doc/logic.md) | RTL |
+| Trained codes, committed record | 0, 0, 4, 43, 3, COM 10.29 dB | | codes, typical | model estimate |
+| Trained codes | 0, 1, 5, 40, 4 at typical, COM 9.79 dB; not written down at the other corners | | lane | model estimate on the block decks |
+| Trained codes, slow, selector_main's schematic | 0, 1, 7, 40, 2, COM 9.26 dB | | lane, slow by hand | model estimate |
+| Four static levels at the bench receiver, main tap alone at code 50 | -399.4, -134.0, +131.8 and +397.0 mV at typical, -388.9, -132.4, +126.7 and +384.3 mV at slow | | model, typical by hand; lane, slow by hand | transistor block decks |
+| COM with the grid-searched codes | 10.21, 9.75, 10.12 and 10.30 dB (codes under Long channel, model estimate) | ≥ 3 dB | lane | model estimate on pulses with the extracted selector |
+| The same, selector_main's schematic | 10.27 dB at typical (0, 0, 4, 43, 3), 9.97 dB at slow (0, 0, 4, 46, 0) | ≥ 3 dB | model, typical by hand; lane, slow by hand | model estimate |
+| Level mismatch of the block decks' levels, untrimmed | 0.9975, 0.9905, 0.9986, 0.9985 | | lane bench of the clean-clone signoff run of 9dbc9d0 (model/README.md) | transistor block decks, extracted selector |
+| Level mismatch of the trim run, untrimmed and trimmed | 0.9999 and 0.9999, 0.9975 and 0.9975, 0.9999 and 0.9868, 1.0000 and 1.0000; 0.9909 to 0.9997 trimmed over 20 mismatch samples | ≥ 0.95 after trim | rlm | extracted selector_main muxes, other blocks schematic |
+| FIR code step | 1.85 to 2.22% of full swing at the four corners, 1.55 to 2.32% over five mismatch samples at typical, no reversal | 2% ±1%, monotonic | fir | schematic |
+| Energy per bit at typical | the power bench's figure is in its own section | ≤ 14 pJ/bit | | |
+| Return loss to 8 GHz | see its section (rl bench, recorded long codes 0, 0, 4, 43, 3) | ≥ 10 dB (stretch) | | |
+
+The lane bench prints the trained codes of both presets at every corner, and only those above were
+written down from the signoff run. The trim run reads static levels of the main tap alone at full
+swing, and the code it finds serves both presets.
 
 ## Presets
 
-Tap weights are shares of the full swing (0.8 Vppd into 100 Ω at 16 mA of tail current). A code
-step is 2% of the full swing. The main tap's code is 50 less the sum of the others, so the total tail
-current and the swing stay fixed while the taps move.
+Tap weights are shares of the full swing (0.8 Vppd into 100 Ω at 16 mA of tail current), and a
+code step is 2% of it. The main tap's code is 50 less the sum of the others, so the total tail
+current and the swing stay fixed while the taps move. The swing pin scales every tail to 60% for
+the short preset.
 
-| Preset | Swing | Starting codes (c(-3), c(-2), c(-1), c(0), c(1)) | Trained at typical, extracted selector | Training figure |
-|---|---|---|---|---|
-| short | 60% | 0, 0, 2, 48, 0 | 0, 1, 5, 39, 5 (far-end eye 28.4 mV, worst case of any pattern) | far-end eye height (worst case of any pattern) on the short channel |
-| long | 100% | 0, 1, 10, 35, 4 | 0, 1, 5, 40, 4 (COM 9.79 dB) | COM on the long channel |
-
-Training starts from the plan's codes and moves them through the tap handshake. At every corner
+Training starts from the preset's codes and moves them through the tap handshake. At every corner
 the lane bench first runs the driver's block decks, builds the link model from their pulses,
 levels and output impedance, and runs tx_logic's training cases on that model in Icarus with the
-logic bench's far-end partner (doc/logic.md), for both presets. The lane then runs with the short
-preset's codes, so every corner uses the codes trained on its own transistor pulses (the lane
-table below gives them). On the short channel, which ends in the bench receiver with no
-equaliser, the partner raises the far-end eye, and on the long channel COM. The trained column
-comes from the lane bench of the clean-clone `signoff run`. model/trained_codes.json records the
-codes that `make codes` reaches at typical on the schematic selector (short 0, 0, 3, 42, 5 and
-long 0, 0, 4, 43, 3), and the rl bench reads the long preset from it.
+logic bench's far-end partner (doc/logic.md), for both presets. On the short channel the partner
+raises the far-end eye (worst case of any pattern), and on the long channel COM. The lane then runs
+with the short preset's codes, so every corner uses codes trained on its own transistor pulses.
+model/trained_codes.json keeps the codes that `make codes` reaches at typical on the schematic
+selector, and the rl bench reads the long preset from it.
 
-## Ports of tx_slice
+## Pins
+
+### tx_slice
 
 | Port | Direction | Domain | Meaning |
 |---|---|---|---|
@@ -56,6 +121,87 @@ long 0, 0, 4, 43, 3), and the rl bench reads the long preset from it.
 Outside a trim run the logic holds trim_mode at 0, tap_select at 0 and cmp_clk low. The lane and rl
 benches tie the same values and cmp_offset 16 through kit tie cells, and load cmp_out with a kit
 buffer input, so the pads carry the ladder and the slice draws the comparator's current.
+
+### tx_logic
+
+Every output is reset asynchronously by rst_n. The code, trim and ladder outputs connect to the
+slice pins of the same names, bit for bit.
+
+| Port | Direction | Width | Clock | Meaning |
+|---|---|---|---|---|
+| clk125, clk250 | in | 1 | | word clock, and the 2:1 clock with rising edges aligned to it |
+| rst_n | in | 1 | | asynchronous reset, active low |
+| word | in | 256 | clk125 | 128 Gray-coded symbols, symbol 0 first |
+| addr, wdata, write | in | 5, 16, 1 | clk125 | register write while write is high |
+| rdata | out | 16 | | the register at addr, combinational |
+| request | in | 10 | asynchronous | two bits a tap (Handshake timing) |
+| status | out | 15 | clk125 | three bits a tap |
+| timeout | out | 1 | clk125 | an answered request was held past HANDSHAKE_LIMIT |
+| loopback | in | 256 | clk125 | looped-back PRBS13, in the order of word |
+| error_count | out | 16 | clk125 | PRBS13 checker count, saturating |
+| d | out | 128 | clk250 | d[63:0] on the falling edge, d[127:64] on the rising edge |
+| code_m3, code_m2, code_m1, code_0, code_p1 | out | 6 each | clk125 | tail codes of the active preset |
+| trim, swing | out | 5, 1 | clk125 | main-tap LSB trim, 60% swing for the short preset |
+| tap_select, trim_mode, cmp_offset, cmp_clk | out | 7, 2, 5, 1 | clk125 | trim ladder and comparator |
+| cmp_out | in | 1 | cmp_clk | comparator decision |
+
+## Registers
+
+The register file sits on a 5-bit address and 16-bit data bus clocked by clk125. doc/logic.md
+lists every field and reset value. Writes saturate at the top of each field.
+
+| Address | Registers | Use |
+|---|---|---|
+| 0x00, 0x01 | CONTROL, COMMAND | data source, preset select and checker enable; trim start and error clear |
+| 0x02 to 0x09 | SHORT_M3 to SHORT_P1, LONG_M3 to LONG_P1 | side-tap codes of each preset (c(0) follows from them) |
+| 0x0A to 0x0F | TRIM, SETTLE, TAP_WAIT, VOTES, TRIM_LIMIT, HANDSHAKE_LIMIT | trim code, trim waits and limits, handshake time-out |
+| 0x10 to 0x17 | TRIM_STATUS, TRIM_FLIPS, TRIM_LADDER, OFFSET, ERRORS, MAIN_CODE, TRIM_LADDER_B, TRIM_SHIFTS | read-only results of the trim run, the checker and c(0) |
+
+## Handshake timing
+
+Each tap has a two-bit request (hold, increment, decrement) and a three-bit status (updated, at
+maximum, at minimum), as doc/logic.md describes. The partner's requests are asynchronous to
+clk125. They pass two synchroniser flip-flops, and the handshake registers its answer on the next
+edge, so the status arrives on the third clk125 rising edge, counting the first edge that samples
+the request. The code register moves on the same edge and reaches the slice pins one edge later.
+The status holds until the request returns to hold, and clears three edges after that. A request
+that changes just before an edge may miss it, so a partner should allow one cycle more than the
+table gives.
+
+| Figure | clk125 edges | At 125 MHz |
+|---|---|---|
+| Synchroniser | 2 | 16 ns |
+| Request to status | 3 | 24 ns |
+| Request to code at the slice pins | 4 | 32 ns |
+| Release to status cleared | 3 | 24 ns |
+| Request held to timeout | HANDSHAKE_LIMIT + 4, so 4100 at the reset value | 32.8 µs at the reset value |
+| Release to timeout cleared | 3 | 24 ns |
+
+The counts follow from the RTL (rtl/tx_logic.sv and rtl/tx_handshake.sv), and a probe run
+confirmed them. That run drove tx_logic in Icarus through the logic bench's harness on 35beb72 and
+counted edges, with HANDSHAKE_LIMIT at 40 and at 100 (44 and 104 edges to timeout). The probe is
+not one of the logic bench's cases. The bench itself checks looser bounds in every signoff run:
+c(0)'s request is answered within 4 edges (main_tap_answer), and timeout rises between
+HANDSHAKE_LIMIT and HANDSHAKE_LIMIT + 5 edges (handshake_timeout_counts_cycles).
+
+## Plots
+
+| Plot | Shows | Drawn by | Run | Source |
+|---|---|---|---|---|
+| doc/plots/channel_loss.png | insertion loss of both channels and their vector fits | `python3 -m model.channel plot --out doc/plots/channel_loss.png` | committed at 1bdaa37 | model |
+| doc/plots/eye_short_typical.png | far-end eye, short preset, typical, 128 symbols | `make lane PLOT=doc/plots/eye_short_typical.png` | standalone lane committed at e4a5b8a (0 errors, 66.1 mV, 0.543 UI), before the trim ladder was wired and d[] took the routed arrivals | schematic, selector_main's schematic |
+| doc/plots/bathtub_long_typical.png | error probability of the worst line against the sampling offset, long channel, typical, grid-searched codes | benches/model.py --bathtub | model, typical by hand | model estimate |
+| doc/plots/training_trace.png | codes against handshake requests, both presets, typical | benches/plot_training.py | `signoff sim signoff/lane.toml lane --corner typical`, committed at 5667616 (eye -21.6 to 29.0 mV, COM 5.11 to 9.76 dB) | model, RTL in Icarus |
+| doc/plots/margin_vs_taps.png | COM against active taps at the four corners | `make margin-vs-taps` | run of 7fc3e25 | model estimate |
+| doc/plots/selector_main_layout.png | selector_main as drawn | `make layout-plot` | committed at 65bfbbb | drawn layout |
+| doc/plots/tx_logic_layout.png | tx_logic placed and routed | `make flow-plot` | flow bench run of 3ce412c | routed logic |
+
+There is no far-end eye at slow. The lane run by hand at slow stopped in its trim run, 16 ns into
+the trim deck, with "timestep too small" on a device of selector_main's msb mux
+(xselmain.xmsb.xu0p), so it never reached the lane deck. benches/rlm.py run by hand stops in the
+same place at slow and at typical. `make lane` runs the same standalone loop at typical and was
+not run. Both benches read selector_main's schematic when run by hand and its extraction under
+signoff, where the clean-clone run of 38d8c69 passed at every corner (doc/failures.md).
 
 ## Electrical characteristics
 

@@ -987,3 +987,15 @@ A denser floorplan (50% utilisation, placement density 0.65, a core 531 µm squa
 shorten the wires. Its detailed routing left 3,960 and 1,652 violations after the first two
 iterations against 3,161 and 1,313 at 35%, and each iteration took 2.6 minutes against 1.6 to
 1.9, so the run was stopped there and the 35% floorplan kept.
+
+
+## Trim deck run by hand
+
+`python3 benches/rlm.py --corner slow` on 35beb72, run by hand with selector_main's schematic,
+stopped 16 ns into its transient with "timestep too small" on xselmain.xmsb.xu0p, a device of the
+msb mux, before the first level was read, so the bench wrote no record and failed. The same
+command at typical stopped at the same time on the same device. The lane bench run by hand
+(`python3 benches/lane.py --corner slow`) calls the same trim sequence and stopped there too, after
+its block decks and training, so it drew no far-end eye. Under signoff both benches read the
+extraction, and the clean-clone run of 38d8c69 passed at every corner. The cause was not traced,
+and there is no fix yet.

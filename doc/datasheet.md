@@ -29,6 +29,7 @@ The runs that the two summaries cite are these.
 | codes | `make codes` (benches/lane.py --corner typical --write-codes), recorded in model/trained_codes.json at 0d662f2 | model estimate on block decks with selector_main's schematic |
 | rlm | `signoff sim signoff/lane.toml rlm` at the four corners on 252cdc4, with five mismatch samples each | extracted selector_main muxes, other blocks schematic |
 | fir | fir bench of the clean-clone signoff run of 38d8c69 | schematic |
+| rlm, typical on 35beb72 | `signoff sim signoff/lane.toml rlm --corner typical --samples 0`, 89 CPU s, the same trim code, flips, taps and figures as the rlm run's typical row | extracted selector_main muxes, other blocks schematic |
 | out_tb | benches/blocks/out_tb.spice at the four corners (Electrical characteristics) | schematic |
 
 Codes are given as c(-3), c(-2), c(-1), c(0), c(1), and corners in the order typical, slow,
@@ -68,7 +69,8 @@ a CTLE and a DFE, with COM at a detector error ratio of 1e-4.
 | Trained codes, committed record | 0, 0, 4, 43, 3, COM 10.29 dB | | codes, typical | model estimate |
 | Trained codes | 0, 1, 5, 40, 4 at typical, COM 9.79 dB; not written down at the other corners | | lane | model estimate on the block decks |
 | Trained codes, slow, selector_main's schematic | 0, 1, 7, 40, 2, COM 9.26 dB | | lane, slow by hand | model estimate |
-| Four static levels at the bench receiver, main tap alone at code 50 | -399.4, -134.0, +131.8 and +397.0 mV at typical, -388.9, -132.4, +126.7 and +384.3 mV at slow | | model, typical by hand; lane, slow by hand | transistor block decks |
+| Four levels at the bench receiver, block decks with the clocks running, main tap alone at code 50 | -399.4, -134.0, +131.8 and +397.0 mV at typical, -388.9, -132.4, +126.7 and +384.3 mV at slow | | model, typical by hand; lane, slow by hand | transistor block decks |
+| Four static levels at the bench receiver, trim deck, main tap alone at code 50 and trim 8 | -405.0, -135.0, +135.0 and +405.0 mV at typical | | rlm, typical on 35beb72 | extracted selector_main muxes, other blocks schematic |
 | COM with the grid-searched codes | 10.21, 9.75, 10.12 and 10.30 dB (codes under Long channel, model estimate) | ≥ 3 dB | lane | model estimate on pulses with the extracted selector |
 | The same, selector_main's schematic | 10.27 dB at typical (0, 0, 4, 43, 3), 9.97 dB at slow (0, 0, 4, 46, 0) | ≥ 3 dB | model, typical by hand; lane, slow by hand | model estimate |
 | Level mismatch of the block decks' levels, untrimmed | 0.9975, 0.9905, 0.9986, 0.9985 | | lane bench of the clean-clone signoff run of 9dbc9d0 (model/README.md) | transistor block decks, extracted selector |
@@ -199,9 +201,9 @@ HANDSHAKE_LIMIT and HANDSHAKE_LIMIT + 5 edges (handshake_timeout_counts_cycles).
 There is no far-end eye at slow. The lane run by hand at slow stopped in its trim run, 16 ns into
 the trim deck, with "timestep too small" on a device of selector_main's msb mux
 (xselmain.xmsb.xu0p), so it never reached the lane deck. benches/rlm.py run by hand stops in the
-same place at slow and at typical. `make lane` runs the same standalone loop at typical and was
-not run. Both benches read selector_main's schematic when run by hand and its extraction under
-signoff, where the clean-clone run of 38d8c69 passed at every corner (doc/failures.md).
+same place at slow and at typical, and so does `signoff sim` of the rlm bench with --schematic,
+while the same `signoff sim` on the extraction passed at typical on 35beb72 (doc/failures.md).
+`make lane` runs the standalone loop at typical and was not run.
 
 ## Electrical characteristics
 

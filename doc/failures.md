@@ -997,5 +997,8 @@ msb mux, before the first level was read, so the bench wrote no record and faile
 command at typical stopped at the same time on the same device. The lane bench run by hand
 (`python3 benches/lane.py --corner slow`) calls the same trim sequence and stopped there too, after
 its block decks and training, so it drew no far-end eye. Under signoff both benches read the
-extraction, and the clean-clone run of 38d8c69 passed at every corner. The cause was not traced,
-and there is no fix yet.
+extraction. `signoff sim signoff/lane.toml rlm --corner typical --samples 0 --schematic` stopped in
+the same place, and the same command on the extraction (without --schematic, after the layout
+script had drawn build/layout/selector_main.gds) gave 0.9999 untrimmed and trimmed at trim code 8,
+as the rlm table in doc/datasheet.md records. So the deck stops on selector_main's schematic only.
+The cause was not traced, and there is no fix yet.

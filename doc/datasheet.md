@@ -126,14 +126,14 @@ buffer input, so the pads carry the ladder and the slice draws the comparator's 
 
 ### tx_logic
 
-Every output is reset asynchronously by rst_n. The code, trim and ladder outputs connect to the
-slice pins of the same names, bit for bit.
+Every output is reset asynchronously by rst_n. The d, code, trim and ladder outputs drive the
+slice pins of the same names bit for bit (code_m3[0] drives code_m3_0, d[5] drives d5).
 
 | Port | Direction | Width | Clock | Meaning |
 |---|---|---|---|---|
 | clk125, clk250 | in | 1 | | word clock, and the 2:1 clock with rising edges aligned to it |
 | rst_n | in | 1 | | asynchronous reset, active low |
-| word | in | 256 | clk125 | 128 Gray-coded symbols, symbol 0 first |
+| word | in | 256 | clk125 | 128 Gray-coded symbols, word[2s + 1] = g1 and word[2s] = g0 of symbol s, symbol 0 first |
 | addr, wdata, write | in | 5, 16, 1 | clk125 | register write while write is high |
 | rdata | out | 16 | | the register at addr, combinational |
 | request | in | 10 | asynchronous | two bits a tap (Handshake timing) |

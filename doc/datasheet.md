@@ -29,6 +29,7 @@ The runs that the two summaries cite are these.
 | codes | `make codes` (benches/lane.py --corner typical --write-codes), recorded in model/trained_codes.json at 0d662f2 | model estimate on block decks with selector_main's schematic |
 | rlm | `signoff sim signoff/lane.toml rlm` at the four corners on 252cdc4, with five mismatch samples each | extracted selector_main muxes, other blocks schematic |
 | fir | fir bench of the clean-clone signoff run of 38d8c69 | schematic |
+| lane, slow on 35beb72 | `signoff sim signoff/lane.toml lane --corner slow --samples 0 -j 1`, the lane loop at slow: block decks 401 s, training 20 s, trim run 96 s, lane deck 668 s of CPU, 128 symbols | schematic with the extracted selector_main, model for COM and training |
 | rlm, typical on 35beb72 | `signoff sim signoff/lane.toml rlm --corner typical --samples 0`, 89 CPU s, the same trim code, flips, taps and figures as the rlm run's typical row | extracted selector_main muxes, other blocks schematic |
 | out_tb | benches/blocks/out_tb.spice at the four corners (Electrical characteristics) | schematic |
 
@@ -47,7 +48,8 @@ in the 100 Ω bench receiver with no equaliser.
 | Trained codes, committed record | 0, 0, 3, 42, 5, worst-case far-end eye 31.82 mV | | codes, typical | model estimate |
 | Trained codes of each corner | 0, 1, 5, 39, 5 (worst-case eye 28.4 mV); 0, 1, 6, 38, 5; 0, 0, 3, 42, 5; 0, 0, 2, 43, 5 | | lane | model estimate on that corner's block decks |
 | Trained codes, slow, selector_main's schematic | 0, 0, 5, 40, 5, worst-case far-end eye 28.93 mV | | lane, slow by hand | model estimate |
-| Four levels at 60% swing | not measured (the lane prints the pads' fitted levels, and none were written down) | | | |
+| The slow corner again on 35beb72 | codes 0, 1, 6, 38, 5 (worst-case eye 24.68 mV), 0 errors in 128, eye 55.43 mV and 0.481 UI, model's eye 50.86 mV, rlm_pads 0.965, as in the lane run | | lane, slow on 35beb72 | schematic, extracted selector |
+| Four levels at the pads while PRBS13 runs, interference removed by the fit | -170.3, -55.6, +54.1 and +169.3 mV at slow, trim code 8; not written down at the other corners | | lane, slow on 35beb72 | schematic, extracted selector |
 | Symbol errors | 0 of 128 at every corner | 0 errors in 127 symbols or more | lane | schematic, extracted selector |
 | Smallest far-end eye, height and width | 61.8 mV and 0.517 UI, 55.4 mV and 0.481 UI, 63.5 mV and 0.532 UI, 66.0 mV and 0.556 UI | ≥ 40 mV and ≥ 0.3 UI at slow | lane, 128 symbols | schematic, extracted selector |
 | Model's eye for the same codes and symbols | 58.7, 50.9, 59.7 and 63.6 mV, 5.0, 8.2, 6.1 and 3.7% from the transistor eye | ≤ 20% | lane | model estimate |
@@ -68,6 +70,7 @@ a CTLE and a DFE, with COM at a detector error ratio of 1e-4.
 | Starting codes | 0, 1, 10, 35, 4 | | tx_logic's reset values (doc/logic.md) | RTL |
 | Trained codes, committed record | 0, 0, 4, 43, 3, COM 10.29 dB | | codes, typical | model estimate |
 | Trained codes | 0, 1, 5, 40, 4 at typical, COM 9.79 dB; not written down at the other corners | | lane | model estimate on the block decks |
+| Trained codes, slow | 0, 1, 5, 40, 4, COM 9.60 dB | | lane, slow on 35beb72 | model estimate on the block decks, extracted selector |
 | Trained codes, slow, selector_main's schematic | 0, 1, 7, 40, 2, COM 9.26 dB | | lane, slow by hand | model estimate |
 | Four levels at the bench receiver, block decks with the clocks running, main tap alone at code 50 | -399.4, -134.0, +131.8 and +397.0 mV at typical, -388.9, -132.4, +126.7 and +384.3 mV at slow | | model, typical by hand; lane, slow by hand | transistor block decks |
 | Four static levels at the bench receiver, trim deck, main tap alone at code 50 and trim 8 | -405.0, -135.0, +135.0 and +405.0 mV at typical | | rlm, typical on 35beb72 | extracted selector_main muxes, other blocks schematic |
@@ -79,9 +82,9 @@ a CTLE and a DFE, with COM at a detector error ratio of 1e-4.
 | Energy per bit at typical | the power bench's figure is in its own section | ≤ 14 pJ/bit | | |
 | Return loss to 8 GHz | see its section (rl bench, recorded long codes 0, 0, 4, 43, 3) | ≥ 10 dB (stretch) | | |
 
-The lane bench prints the trained codes of both presets at every corner, and only those above were
-written down from the signoff run. The trim run reads static levels of the main tap alone at full
-swing, and the code it finds serves both presets.
+The lane bench prints the trained codes of both presets and the pads' fitted levels at every
+corner, and only those above were written down. The trim run reads static levels of the main tap
+alone at full swing, and the code it finds serves both presets.
 
 ## Presets
 
@@ -203,7 +206,8 @@ the trim deck, with "timestep too small" on a device of selector_main's msb mux
 (xselmain.xmsb.xu0p), so it never reached the lane deck. benches/rlm.py run by hand stops in the
 same place at slow and at typical, and so does `signoff sim` of the rlm bench with --schematic,
 while the same `signoff sim` on the extraction passed at typical on 35beb72 (doc/failures.md).
-`make lane` runs the standalone loop at typical and was not run.
+`make lane` runs the standalone loop at typical and was not run. The lane on the extraction at slow
+(lane, slow on 35beb72) passed, but the bench as signoff runs it draws no eye.
 
 ## Electrical characteristics
 

@@ -1014,3 +1014,18 @@ instead of 9, and gave 0 errors in 128 symbols, a far-end eye of 58.4 mV and 0.5
 56.0 mV and 0.485 UI, and rlm_pads 0.972 against 0.953. The deck launched d[] 1.33 ns after
 clk250's edges, from the flow bench's routed logic. How much of the gain comes from the new codes
 and trim code rather than from the pads was not separated.
+
+
+## Trim deck run by hand
+
+`python3 benches/rlm.py --corner slow` on 35beb72, run by hand with selector_main's schematic,
+stopped 16 ns into its transient with "timestep too small" on xselmain.xmsb.xu0p, a device of the
+msb mux, before the first level was read, so the bench wrote no record and failed. The same
+command at typical stopped at the same time on the same device. The lane bench run by hand
+(`python3 benches/lane.py --corner slow`) calls the same trim sequence and stopped there too, after
+its block decks and training, so it drew no far-end eye. Under signoff both benches read the
+extraction. `signoff sim signoff/lane.toml rlm --corner typical --samples 0 --schematic` stopped in
+the same place, and the same command on the extraction (without --schematic, after the layout
+script had drawn build/layout/selector_main.gds) gave 0.9999 untrimmed and trimmed at trim code 8,
+as the rlm table in doc/datasheet.md records. So the deck stops on selector_main's schematic only.
+The cause was not traced, and there is no fix yet.

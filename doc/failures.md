@@ -987,3 +987,55 @@ A denser floorplan (50% utilisation, placement density 0.65, a core 531 µm squa
 shorten the wires. Its detailed routing left 3,960 and 1,652 violations after the first two
 iterations against 3,161 and 1,313 at 35%, and each iteration took 2.6 minutes against 1.6 to
 1.9, so the run was stopped there and the 35% floorplan kept.
+
+## Pad levels and the channel's echo
+
+**rlm_pads read the far-end receiver's echo as level compression.** In the clean-clone run of
+38d8c69 (extracted main-tap selector, every other block a schematic) the lane's pad fit gave
+0.9655 at slow and 0.9715 at fast, while the same runs' trim levels gave 0.9975 and 1.0000. Part
+of that gap is the measure itself. The trim prints the smallest spacing over the mean spacing,
+and rlm_pads is the IEEE ratio, which moves twice as far for one level off its place. On the trim
+levels the IEEE ratio is 0.9950 at slow and 0.9999 at fast.
+
+We first looked for a dynamic cause in the slow lane record and in copies of the slow rlm deck
+of that run (selector_main's extracted output stage, the rest schematic). The copies were run
+once each by hand and are not kept.
+
+| Candidate | What was run or read | Result |
+|---|---|---|
+| Selector settling against the window | main tap's pre-drivers at the pads' sampling instant, against runs of five equal bits | msb 96.0%, lsb 95.9% of their level, so both pairs lose the same share |
+| Output pair at 60% swing | rlm deck at code 38 and 60% swing (the short preset's main tap), static levels | ratio 0.9988 (0.9944 at code 50 and full swing, 0.9974 at code 38 and full swing) |
+| Same, at speed | rlm deck with the lane's symbols on the L lines at 16 GBd, windows held, 100 Ω and 200 fF on the pads | 0.9973 at the top of the levels |
+| Pads' common mode | pad common mode at the sampling instant, by level | 2110.8, 2111.8, 2111.9 and 2111.9 mV, 1.1 mV apart |
+| Trim's static conditions | a fit with the msb and lsb interference apart, on the lane record | side taps' lsb over msb 0.494 and 0.507, worth 0.0014 in a synthetic record |
+
+None of these comes near 3%. The fit's residual did, at 6.1 mV rms against 0.5 mV in the rlm deck
+at speed. A scan of single extra interference terms on the slow record found the largest at 24
+symbols, and a fit of every offset from 21 to 28 gives -2.65 mV a unit of the PAM4 value at 24 and
++1.79 mV at 25 (-2.33 and +1.36 mV at fast). The short channel ends in a lossless line of 752.3 ps, so 24.1 UI is its
+round trip. The bench receiver's 200 fF a side reflects each edge, and the echo reaches the pads
+one round trip later. The fit removes only three symbols either side, and over 146 PRBS13 symbols
+the echo does not average out of the four level means.
+
+A synthetic record made the case. With equal levels, the slow record's near interference and its
+echo, the lane's fit reads 0.9703, and a fit that also takes one term for each offset from 21 to 28
+symbols gives 1.0000. The rlm deck at speed with the short channel and the bench receiver behind
+the pads read 0.9737 with the lane's fit and 0.9957 with the echo terms, and 0.9939 with the lane's
+fit when the receiver was a bare 100 Ω. With the echo terms both fits also agree on the main tap's
+lsb over msb (0.5010 at slow, against 0.5077 without).
+
+benches/level_echo.py refits a lane run's folder with the echo span taken from the channel deck.
+On the two records of that run it gives:
+
+| Corner | rlm_pads | Residual | With the echo | Residual | Symbols |
+|---|---|---|---|---|---|
+| slow | 0.9655 | 6.06 mV | 0.9932 | 2.39 mV | 134 |
+| fast | 0.9715 | 5.58 mV | 0.9948 | 2.11 mV | 139 |
+
+Fitting the echo in the lane's own pad fit (lane.pad_levels) is the mend we propose. It leaves the
+circuits and the trim sequence as they are. The typical and slow_cold records were not on this
+machine and have not been refitted, but the echo comes from the channel and the receiver, which are
+the same at every corner. Note that at slow the middle of the error-free span lies about 0.19 UI
+after the top of the pads' levels. There the lane's fit reads 0.9655 against 0.9705 at the top,
+while with the echo terms the ratio stays between 0.988 and 0.995 from 0.375 UI before the middle
+to the middle itself.

@@ -1032,6 +1032,10 @@ On the two records of that run it gives:
 | slow | 0.9655 | 6.06 mV | 0.9932 | 2.39 mV | 134 |
 | fast | 0.9715 | 5.58 mV | 0.9948 | 2.11 mV | 139 |
 
+The ratio is the smallest of four, so what is left in the residual still pulls it down. In the
+synthetic record with equal levels, 2.5 mV rms of random noise on the same symbols gave a mean of
+0.989 and a spread of 0.006 over 300 seeds, so the figure resolves about a hundredth.
+
 Fitting the echo in the lane's own pad fit (lane.pad_levels) is the mend we propose. It leaves the
 circuits and the trim sequence as they are. The typical and slow_cold records were not on this
 machine and have not been refitted, but the echo comes from the channel and the receiver, which are

@@ -1032,14 +1032,22 @@ On the two records of that run it gives:
 | slow | 0.9655 | 6.06 mV | 0.9932 | 2.39 mV | 134 |
 | fast | 0.9715 | 5.58 mV | 0.9948 | 2.11 mV | 139 |
 
+A standalone lane deck at typical (schematic selector_main, the run's typical codes 0, 1, 5, 39, 5
+and trim code 8 given, since the standalone trim run stopped on a time step at 16 ns) read 0.9699
+with the lane's fit and 0.9922 with the echo (5.29 and 1.99 mV rms, 139 symbols). The same at
+slow_cold (codes 0, 0, 3, 42, 5, trim code 9) read 0.9612 and 0.9792 (5.14 and 2.11 mV rms, 135
+symbols), so slow_cold stays just short of 0.98 with the echo fitted. Its trim levels print 0.9868
+on the spacing measure, and that run's record was not on this machine, so its IEEE ratio is not
+known here. It lies between about 0.974 (one level off) and 0.987 (both inner levels in), and a
+trim code is about 0.013.
+
 The ratio is the smallest of four, so what is left in the residual still pulls it down. In the
 synthetic record with equal levels, 2.5 mV rms of random noise on the same symbols gave a mean of
 0.989 and a spread of 0.006 over 300 seeds, so the figure resolves about a hundredth.
 
 Fitting the echo in the lane's own pad fit (lane.pad_levels) is the mend we propose. It leaves the
-circuits and the trim sequence as they are. The typical and slow_cold records were not on this
-machine and have not been refitted, but the echo comes from the channel and the receiver, which are
-the same at every corner. Note that at slow the middle of the error-free span lies about 0.19 UI
-after the top of the pads' levels. There the lane's fit reads 0.9655 against 0.9705 at the top,
-while with the echo terms the ratio stays between 0.988 and 0.995 from 0.375 UI before the middle
-to the middle itself.
+circuits and the trim sequence as they are. It lifts slow, fast and typical above 0.99, and
+slow_cold to 0.979, where the trim's own step is the next thing to look at. Note that at slow the
+middle of the error-free span lies about 0.19 UI after the top of the pads' levels. There the
+lane's fit reads 0.9655 against 0.9705 at the top, while with the echo terms the ratio stays
+between 0.988 and 0.995 from 0.375 UI before the middle to the middle itself.

@@ -422,9 +422,16 @@ emulated tx_trim's passes on the logic bench's pad model. Its findings are W1 to
        checker_loops_generator, and the flow bench's routed timing (no failing endpoint at slow
        or fast).
    * - W9
-     - rlm_data_path reads 0.9585 at fast and 0.960 at slow, 3 to 4% below the same runs' static
-       trim, with 0.0085 of margin at fast.
+     - rlm_data_path read 0.960 to 0.973 while the same runs' trim read 0.9868 to 0.9999. The
+       pads' level fit removes three symbols of interference either side, so the bench
+       receiver's echo, one round trip of the short channel (24 UI) later, stays in the four
+       level means (a synthetic record with equal levels and the slow lane's echo reads 0.9703).
+       The trim's figure is the spacing measure, which moves half as far as the IEEE ratio.
      - moderate
-     - Trace where the dynamic levels part from the static ones, then mend it or trim on the
-       dynamic level.
-     - Open.
+     - Traced, not yet applied: the pad fit takes one interference term for each offset from 21
+       to 28 symbols, from the channel deck's line delay (benches/level_echo.py,
+       fit_with_echo). Circuits and the trim sequence need no change.
+     - tests/test_level_echo.py, and benches/level_echo.py on the lane records of 38d8c69 (0.9932
+       at slow, 0.9948 at fast, against 0.9655 and 0.9715 with the lane's fit). Standalone lane
+       decks give 0.9922 at typical and 0.9792 at slow_cold. Open until the lane bench takes the
+       fit.

@@ -3,11 +3,11 @@
 * CML latch, transparent while ckp is above ckn
 * Tails carry 100 uA per um of W at L = 0.5 um (VGS 0.87 V in tables/nmos_gmid.csv), and
 * the loads give about 0.3 V of swing at that current.
-.subckt mux4_cml_latch vcc gnd vbt dp dn ckp ckn qp qn wt=1u rw=0.5u rl=5.1u
+.subckt mux4_cml_latch vcc gnd vbt dp dn ckp ckn qp qn wt=1u rw=0.5u rl=5.1u nd=1
 xrp vcc qp gnd rppd w={rw} l={rl}
 xrn vcc qn gnd rppd w={rw} l={rl}
-xqd1 qn dp sample gnd npn13G2 Nx=1
-xqd2 qp dn sample gnd npn13G2 Nx=1
+xqd1 qn dp sample gnd npn13G2 Nx={nd}
+xqd2 qp dn sample gnd npn13G2 Nx={nd}
 xqh1 qn qp hold gnd npn13G2 Nx=1
 xqh2 qp qn hold gnd npn13G2 Nx=1
 xqc1 sample ckp tail gnd npn13G2 Nx=1
@@ -40,10 +40,14 @@ xmt tail vbt gnd gnd sg13_lv_nmos w={wt} l=0.5u ng=1 as={wt*0.34e-6} ad={wt*0.34
 * master, 0.3 mA (188 GHz fT in tables/npn13g2_ft_vce05.csv, as its upper pairs run near VCE 0.5 V)
 xmaster vcc gnd vbt dp dn ckn ckp mp mn mux4_cml_latch wt=3u rw=1u rl=3.3u
 
-* slave, 1.75 mA (308 GHz fT at VCE 0.5 V) into 150 ohm for the same 0.26 V
-* D carries three selector inputs with their speed-up dividers, a latch and wire. From 437 ohm
-* and 0.6 mA it took 70 ps from 10 to 90%, and c(-3) read it 50 ps before it was within 5%.
-xslave vcc gnd vbt mp mn ckp ckn qp qn mux4_cml_latch wt=17.5u rw=4u rl=2.04u
+* slave, 2.2 mA into 118 ohm for the same 0.26 V
+* D carries three selector inputs with their speed-up dividers, a latch and wire, and its RC
+* sets the settling before the c(-3) read. At 1.75 mA into 150 ohm it settled only 3.6 ps ahead
+* of that read at slow. The data pair is Nx=2 so that each device runs 1.1 mA, below the fT peak
+* at every temperature (292 GHz, 235 GHz at 110 C, in tables/npn13g2_ft_vce05.csv), where fT
+* falls fast above 2 mA on Nx=1. The clock pair stays Nx=1 because eight flops share each kp
+* pair, and Nx=2 there gave 1.2 ps less margin at slow.
+xslave vcc gnd vbt mp mn ckp ckn qp qn mux4_cml_latch wt=22u rw=4u rl=1.55u nd=2
 
 xcw_outp qp gnd cap_cmim w=4.45u l=4.45u
 xcw_outn qn gnd cap_cmim w=4.45u l=4.45u

@@ -1,6 +1,6 @@
 * mux4_cml: CML 4:1 of one line, 1 GHz in, one value each 250 ps out
 
-* CML latch, transparent while ckp is above ckn
+* CML latch, transparent while ckp is above ckn, with its data pair at Nx=nd
 * Tails carry 100 uA per um of W at L = 0.5 um (VGS 0.87 V in tables/nmos_gmid.csv), and
 * the loads give about 0.3 V of swing at that current.
 .subckt mux4_cml_latch vcc gnd vbt dp dn ckp ckn qp qn wt=1u rw=0.5u rl=5.1u nd=1
@@ -45,8 +45,8 @@ xmaster vcc gnd vbt dp dn ckn ckp mp mn mux4_cml_latch wt=3u rw=1u rl=3.3u
 * sets the settling before the c(-3) read. At 1.75 mA into 150 ohm it settled only 3.6 ps ahead
 * of that read at slow. The data pair is Nx=2 so that each device runs 1.1 mA, below the fT peak
 * at every temperature (292 GHz, 235 GHz at 110 C, in tables/npn13g2_ft_vce05.csv), where fT
-* falls fast above 2 mA on Nx=1. The clock pair stays Nx=1 because eight flops share each kp
-* pair, and Nx=2 there gave 1.2 ps less margin at slow.
+* falls fast above 2 mA on Nx=1. The clock pair stays Nx=1 because each kp pair drives eight
+* of them, and Nx=2 there gave 1.2 ps less margin at slow.
 xslave vcc gnd vbt mp mn ckp ckn qp qn mux4_cml_latch wt=22u rw=4u rl=1.55u nd=2
 
 xcw_outp qp gnd cap_cmim w=4.45u l=4.45u

@@ -54,7 +54,7 @@ the branch on the highest clock takes the tail.
 | mux4_cmos | vdd gnd d0 d1 d2 d3 sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 ck1b ck1bb q | transmission gates, then a static flip-flop that samples on the ck1b rising edge at k + 1 ns, which closes window k |
 | level_shifter | vcc vdd gnd vbt in outp outn | CMOS in (0 to vdd), U-level pair out. One more instance carries ck1b as c1gp/c1gn |
 | clock_buffer | vcc gnd vbt ck0p ck0n ck90p ck90n c1gp c1gn w0 w1 w2 w3 kp0 kn0 kp90 kn90 f1p0 f1n0 f2p0 f2n0 f1p1 f1n1 f2p1 f2n1 f1p2 f1n2 f2p2 f2n2 f1p3 f1n3 f2p3 f2n3 wl0 wl1 wl2 wl3 | w0 to w3 for the eight side selectors and wl0 to wl3, the same windows from their own followers, for the eight latch_cml. kp/kn are E-level 4 GHz clocks for the mux4_cml retiming flip-flops. f1 and f2 of line ℓ are E-level 1 GHz framing selects, taken from c1g and retimed by φℓ-1 in a chain from line 0 to line 3 |
-| mux4_cml | vcc gnd vbt i0p i0n i1p i1n i2p i2n i3p i3n f1p f1n f2p f2n ckp ckn outp outn | reads i0 to i3 in that order, one each 250 ps, and retimes on the rising edge of ckp - ckn, which is φℓ-1 for line ℓ. Output D, U level |
+| mux4_cml | vcc gnd vbt i0p i0n i1p i1n i2p i2n i3p i3n f1p f1n f2p f2n ckp ckn outp outn | reads i0 to i3 in that order, one each 250 ps, and retimes on the rising edge of ckp - ckn, which is φℓ-1 for line ℓ. Output D, U level, 0.26 V from the retiming slave's 2.2 mA into 118 Ω |
 | latch_cml | vcc gnd vbt dp dn wt wa wb wc qp qn | transparent while wt is the highest window clock, holding otherwise. Line ℓ has wt = wlℓ+2 |
 | selector | vcc gnd vbt i0p i0n i1p i1n i2p i2n i3p i3n w0 w1 w2 w3 outp outn | input k is passed in window k. Loads: a common-mode rppd to vcc dropping 0.45 V, then one rppd each side, so the output is at P level. Polarity of a tap is set by swapping p and n at the instance |
 | selector_main | vcc gnd vbt ck0p ck0n ck90p ck90n mi0p mi0n mi1p mi1n mi2p mi2n mi3p mi3n li0p li0n li1p li1n li2p li2n li3p li3n moutp moutn loutp loutn | the main tap's msb (mi, mout) and lsb (li, lout) selectors with their own window-clock buffer, which copies the one in clock_buffer |

@@ -987,3 +987,44 @@ A denser floorplan (50% utilisation, placement density 0.65, a core 531 µm squa
 shorten the wires. Its detailed routing left 3,960 and 1,652 violations after the first two
 iterations against 3,161 and 1,313 at 35%, and each iteration took 2.6 minutes against 1.6 to
 1.9, so the run was stopped there and the 35% floorplan kept.
+
+## D-line settling at every corner
+
+**The D lines settled only 0.5 ps ahead of the c(-3) read at slow.** With mux4_cml's retiming slave
+at 1.75 mA into 150 Ω, lane.d_settle_margin_ps read 12.4 ps at typical, 0.48 ps at slow, 4.1 ps at
+slow_cold and 21.4 ps at fast, and 1.2 ps at slow_hot_high, which leaves nothing for mismatch or a
+later d[] launch. The line's RC sets the settling, since the slave's load resistor drives three
+selector inputs with their speed-up dividers, a latch and 30 fF of wire. The slave now runs 2.2 mA
+into 118 Ω for the same nominal 0.26 V, and its data pair is Nx=2, so each device carries 1.1 mA,
+below the fT peak at every temperature in tables/npn13g2_ft_vce05.csv. Three versions were run in
+cmlser_tb at slow (schematic, 8 ns runs judged from 4 ns on):
+
+| Retiming slave | c(-3) settling margin | mux4_cml current |
+|---|---|---|
+| 2.5 mA into 104 Ω, data and clock pairs Nx=2 | 12.7 ps | 4.97 mA |
+| 2.5 mA into 104 Ω, data pair Nx=2 | 13.9 ps | 4.90 mA |
+| 2.2 mA into 118 Ω, data pair Nx=2 (kept) | 10.6 ps | 4.54 mA |
+
+The clock pair stays Nx=1, because each kp pair drives eight such pairs and the larger pair slowed
+the line. We kept 2.2 mA because it meets the 5 ps aim with about 3 mA less for the slice than
+2.5 mA. In the same 8 ns runs cmlser_tb then gave 19.5 ps at typical, 10.6 ps at slow, 13.3 ps at
+slow_cold and 27.0 ps at fast (13.6, 3.6, 6.3 and 22.3 ps for the old slave in the datasheet), with
+c(-2) reading 73 ps or more after settling. mux4_cml draws 4.82 mA at typical instead of 4.21 mA,
+about 4.9 mA more for the slice's eight. The D lines sit 17 mV (high) and 334 mV (low) below vcc at
+typical and 17 and 358 mV at slow_cold, against 15 and 299 to 305 mV, and 14 and 318 to 325 mV, for
+latch_cml's outputs in the same runs. The old slave's levels were not run again. By its resistor and
+tail sizes its swing was about 1% larger.
+
+The lane (`signoff sim signoff/lane.toml lane --corner X`, extracted selector_main) then gave the
+figures below. slow_hot_high ran from a scratch copy of lane.toml that adds the corner as
+signoff/selector_main.toml defines it.
+
+| Corner | D settling margin | eye | rlm_pads | model error | windows | skew | line margin | CPU of the run |
+|---|---|---|---|---|---|---|---|---|
+| typical | 18.3 ps | 61.8 mV, 0.517 UI | 0.973 | 5.0% | 62.19 to 62.65 ps | 0.73 ps | 20.1 ps | 1409 s |
+| slow | 8.9 ps | 55.3 mV, 0.481 UI | 0.965 | 8.3% | 62.35 to 62.59 ps | 0.49 ps | 25.5 ps | 1248 s |
+| slow_cold | 11.2 ps | 63.5 mV, 0.532 UI | 0.960 | 6.1% | 62.18 to 62.63 ps | 0.46 ps | 23.5 ps | 1541 s |
+| fast | 26.1 ps | 66.0 mV, 0.556 UI | 0.971 | 3.7% | 62.20 to 62.73 ps | 0.90 ps | 15.7 ps | 1647 s |
+| slow_hot_high | 9.3 ps | 58.1 mV, 0.485 UI | 0.965 | 8.0% | 62.42 to 62.56 ps | 0.49 ps | 25.1 ps | 1256 s |
+
+Every run compared 128 symbols with no error. d_line_settle's minimum is now 8 ps.

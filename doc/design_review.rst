@@ -363,8 +363,13 @@ emulated tx_trim's passes on the logic bench's pad model. Its findings are W1 to
      - The D lines settle only 0.26 ps before their c(-3) read at slow, with nothing left for
        mismatch, the hot high-supply case or a later d[] launch.
      - serious
-     - At least 5 ps at the four corners in mux4_cml's output stage or retiming phase.
-     - Open.
+     - mux4_cml's retiming slave runs 2.2 mA into 118 Ω instead of 1.75 mA into 150 Ω, on an
+       Nx=2 data pair (0.61 mA more a mux4_cml at typical, 4.9 mA for the slice). The project row
+       d_line_settle rises from 0 to 8 ps.
+     - The lane at the four corners (lane.d_settle_margin_ps 18.3, 8.9, 11.2 and 26.1 ps at
+       typical, slow, slow_cold and fast, every other row met) and once at slow_hot_high from a
+       scratch configuration that adds that corner (9.3 ps, 58.1 mV, no error), and cmlser_tb at
+       the four corners (19.5, 10.6, 13.3 and 27.0 ps).
    * - W4
      - Both trim passes take their ladder tap from one ratio search at symbol 11, so an offset
        common to the four levels does not cancel. Slow sample 2 of the rlm bench trims from

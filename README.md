@@ -20,7 +20,8 @@ preset, full swing).
 
 ## Results
 
-Figures come from transistors, with the main tap's selector (selector_main) as extracted from its
+The table sums up doc/datasheet.md, which gives each preset's figures, the pins, registers,
+handshake timing and plots. Figures come from transistors, with the main tap's selector (selector_main) as extracted from its
 drawn layout and every other block as a schematic with estimated wire loads, or from the link model
 where the table says so. A model figure is an estimate, which assumes the noise and jitter of the
 specification (SNR_TX 33 dB, eta_0 8.2e-9 V²/GHz, sigma_RJ 0.01 UI, A_DD 0.02 UI) and no
@@ -30,15 +31,15 @@ crosstalk. A short transistor run proves no low error rate, so the symbol counts
 |---|---|---|---|---|
 | PRBS13 through pads and short channel, typical | 0 errors | 0 errors in 128 symbols | `signoff run signoff/lane.toml`, bench lane (block decks, training, trim and lane in one run a corner) | schematic, extracted selector |
 | PRBS13 with the extracted selector, every corner | 0 errors, 127 symbols or more | 0 in 128 at typical, slow, slow_cold and fast | as above | schematic, extracted selector |
-| Smallest far-end eye, short preset, slow | ≥ 40 mV, ≥ 0.3 UI | slow 55.4 mV, 0.481 UI; slow_cold 63.5 mV, 0.532 UI (typical 61.8 mV, 0.517 UI; fast 66.0 mV, 0.556 UI) | as above, with each corner's own trained codes | schematic, extracted selector |
-| Model against transistor eye | ≤ 20% | 5.0% typical, 8.2% slow, 6.1% slow_cold, 3.7% fast (model 58.7, 50.9, 59.7 and 63.6 mV) | as above | model estimate against schematic, extracted selector |
-| Level mismatch at the pads while PRBS13 runs, interference removed by a linear fit | ≥ 0.95 | 0.973 typical, 0.965 slow, 0.972 fast (trim code 8), 0.960 slow_cold (trim code 9), each at the code of the run's own trim sequence | as above | schematic, extracted selector |
-| Windows w0 to w3 (project row) | 61.5 to 63.5 ps | 62.19 to 62.65 ps typical, 62.35 to 62.59 slow, 62.18 to 62.64 slow_cold, 62.20 to 62.73 fast | as above | schematic |
+| Smallest far-end eye, short preset, slow | ≥ 40 mV, ≥ 0.3 UI | slow 58.2 mV, 0.507 UI; slow_cold 65.7 mV, 0.552 UI (typical 62.4 mV, 0.519 UI; fast 67.2 mV, 0.563 UI) | as above, with each corner's own trained codes | schematic, extracted selector |
+| Model against transistor eye | ≤ 20% | 5.3% typical, 7.8% slow, 7.6% slow_cold, 5.0% fast | as above | model estimate against schematic, extracted selector |
+| Level mismatch at the pads while PRBS13 runs, interference removed by a linear fit | ≥ 0.95 | 0.971 typical, 0.972 slow, 0.970 fast (trim code 8), 0.959 slow_cold (trim code 9), each at the code of the run's own trim sequence | as above | schematic, extracted selector |
+| Windows w0 to w3 (project row) | 61.5 to 63.5 ps | 62.19 to 62.65 ps typical, 62.35 to 62.59 slow, 62.18 to 62.63 slow_cold, 62.20 to 62.73 fast | as above | schematic |
 | selector_main's windows against the side taps' (project row) | ≤ 2 ps | 0.73 ps typical, 0.49 slow, 0.46 slow_cold, 0.90 fast | as above | extracted selector |
-| D lines settled to 5% before their c(-3) and c(-2) reads (project row) | ≥ 0 ps | 12.4 ps typical, 0.48 ps slow, 4.1 ps slow_cold, 21.4 ps fast | as above | schematic |
-| Line margin to the reading windows, c(0)'s reads included (plan budget 12 ps) | | 21.6 ps typical, 27.8 ps slow, 25.2 ps slow_cold, 16.9 ps fast | as above | schematic, extracted selector |
+| D lines settled to 5% before their c(-3) and c(-2) reads (project row) | ≥ 0 ps | 18.3 ps typical, 8.9 ps slow, 11.2 ps slow_cold, 26.1 ps fast (project row now at least 8 ps) | as above | schematic |
+| Line margin to the reading windows, c(0)'s reads included (plan budget 12 ps) | | 21.6 ps typical, 27.8 ps slow, 25.2 ps slow_cold, 16.9 ps fast | 20.1 ps typical, 25.5 ps slow, 23.5 ps slow_cold, 15.7 ps fast | schematic, extracted selector |
 | Largest output-stage VCE (kit limit 1.6 V) | | 1.223 V typical, 1.172 V slow, 1.291 V slow_cold, 1.242 V fast | as above | schematic, extracted selector |
-| COM, long channel, DER 1e-4 | ≥ 3 dB | 10.21 dB typical, 9.75 dB slow, 10.12 dB slow_cold, 10.30 dB fast | `signoff run signoff/lane.toml`, bench lane, from its block decks | model estimate on pulses with the extracted selector |
+| COM, long channel, DER 1e-4 | ≥ 3 dB | 10.29 dB typical, 9.83 dB slow, 10.21 dB slow_cold, 10.36 dB fast | `signoff run signoff/lane.toml`, bench lane, from its block decks | model estimate on pulses with the extracted selector |
 | Tap lines: pulse centres, peaks, msb over lsb | ≤ 0.25 UI, ≤ 5%, 1.7 to 2.3 | worst tap: 0.022 to 0.030 UI, 0.11 to 0.44%, 1.932 to 2.007 at the four corners | as above | transistor block decks, extracted selector |
 | Main-tap selector settling to 5% of final value | ≤ 50 ps | 19.9 ps typical, 37.9 ps slow, 21.7 ps slow_cold, 15.2 ps fast; 25.8 ps at hot_high and 35.0 ps at slow_hot_high (110 °C, vcc 2.625 V, project corners) | `signoff run signoff/selector_main.toml`, bench selector, fed by latch_cml cells | extracted layout |
 | Main-tap selector DRC and LVS | 0 errors, match | no violation; 132 devices and 27 ports match | as above | drawn layout |
@@ -49,20 +50,26 @@ crosstalk. A short transistor run proves no low error rate, so the symbol counts
 | Routed logic: setup and hold slack at the slow and fast Liberty corners with a 5% derate, routing violations | ≥ 0 ns, 0 | setup 0.244 ns slow, 1.509 ns fast; hold 0.240 ns slow, 0.120 ns fast; derate 5%; 0 violations; 10,185 cells | `signoff run signoff/lane.toml`, bench flow (the stock OpenROAD flow, doc/flow.md) | routed logic |
 | Return loss to 8 GHz (stretch) | ≥ 10 dB | 9.37 dB typical, 8.22 dB slow, 8.50 dB slow_cold, 10.36 dB fast, lowest at 8 GHz, with neutralising capacitors on the main tap only and the trim ladder and comparator on the pads in mission mode (8.82, 7.72, 7.98 and 9.79 dB with them on all five taps) | `signoff run signoff/lane.toml`, bench rl | schematic, extracted selector |
 
-The figures come from the clean-clone `signoff run` of 38d8c69, the commit before this table
-was written. At every corner the lane bench runs the driver's block decks, computes COM and the
+The figures come from the clean-clone `signoff run` of 5de234d, the commit before this table
+was written, which carries neutralising capacitors on the main tap only and mux4_cml's faster
+retiming slave. At every corner the lane bench runs the driver's block decks, computes COM and the
 line figures from them, trains tx_logic on the model built from them for both presets, runs the
 trim sequence on transistors, and then the whole lane with the short preset's codes and the trim
 code so found, comparing 128 PRBS13 symbols (symbols 16 to 143 of the pattern); a short run proves
 no low error rate. d[] reaches the slice at the routed logic's own arrivals, d[63:0] from clk250's
 falling edge and d[127:64] from its rising edge (doc/logic.md). The trim sequence now takes a
 reference for each pass, which cancels an offset common to the four levels, and found code 8 at
-typical, slow and fast and 9 at slow_cold. With it rlm_pads rose from 0.953 to 0.965 at slow and
-from 0.959 to 0.972 at fast against the run of 9dbc9d0, where the one-reference sequence found 9.
+typical, slow and fast and 9 at slow_cold. In the run of 38d8c69 rlm_pads rose with it from 0.953
+to 0.965 at slow and from 0.959 to 0.972 at fast against the run of 9dbc9d0, where the
+one-reference sequence found 9.
 The far-end eye at
 typical, written by `make lane PLOT=doc/plots/eye_short_typical.png` from an earlier deck run
 standalone with the schematic selector (0 errors in 128 symbols, 66.1 mV and 0.543 UI), is
-doc/plots/eye_short_typical.png. The training trace of both presets (codes against handshake
+doc/plots/eye_short_typical.png. The same command no longer runs through: standalone, the lane
+and rlm benches read selector_main's schematic, whose trim deck stops 16 ns in with a time step
+too small (signoff/pending, lane_standalone), so no far-end eye at slow is drawn. The bathtub on
+the long channel at typical (model estimate) is doc/plots/bathtub_long_typical.png, from
+`python3 benches/model.py --corner typical --jobs 1 --bathtub` on 35beb72. The training trace of both presets (codes against handshake
 requests) is doc/plots/training_trace.png, drawn by `python3 benches/plot_training.py` from the
 training folder of a `signoff sim signoff/lane.toml lane --corner typical` run of the same loop.
 COM against the number of active taps is recorded by `make margin-vs-taps` in
@@ -105,7 +112,7 @@ Each command installs the Python packages it needs into `.venv` on first use.
 |---|---|
 | `make layout` | draws the main-tap selector (layout/selector_main.py) into build/layout/selector_main.gds; `make build` does this too |
 | `make layout-plot` | draws doc/plots/selector_main_layout.png from that GDS |
-| `make lane` | the lane bench's loop at the typical corner: the driver's block decks, tx_logic's training on their model for both presets, the trim sequence on transistors, then PRBS13 through pads and the short channel with those codes and trim, printing every figure with the model's eye beside the transistors'; it writes the eye to build/lane/eye_short_typical.png and the training trace to build/lane/training_trace.png (`make lane PLOT=doc/plots/eye_short_typical.png` redraws the committed eye) |
+| `make lane` | (stops in its trim run on this tree, see signoff/pending) the lane bench's loop at the typical corner: the driver's block decks, tx_logic's training on their model for both presets, the trim sequence on transistors, then PRBS13 through pads and the short channel with those codes and trim, printing every figure with the model's eye beside the transistors'; it writes the eye to build/lane/eye_short_typical.png and the training trace to build/lane/training_trace.png (`make lane PLOT=doc/plots/eye_short_typical.png` redraws the committed eye) |
 | `make model` | the lane bench's block decks at typical with COM on the long channel and the line figures, stopping before training |
 | `make codes` | training at typical on the block decks' model, into model/trained_codes.json |
 | `make margin-vs-taps` | COM on the long channel at typical, slow, slow_cold and fast for 1 to 5 active taps (c(0) alone, then c(-1), c(1), c(-2) and c(-3) added), from the model's grid search over the active taps only, on each corner's block decks (schematic selector); writes doc/margin_vs_taps.md and doc/plots/margin_vs_taps.png in about 30 CPU minutes, and MARGIN_JOBS=3 runs three corners side by side |
@@ -116,14 +123,13 @@ Each command installs the Python packages it needs into `.venv` on first use.
 | `make check` | the tests, then `signoff run` on both configurations in signoff/ side by side, with `-j` shares that add up to the machine's cores (selector_main.toml 1, lane.toml the rest); each configuration's output is written to build/logs/ and printed when it ends |
 
 `.ci/run` installs the Debian packages it uses, checks that every tool below is on PATH and that
-$FLOW_HOME holds the OpenROAD flow, and then runs `make check`. On a clean clone of 38d8c69 with an
-empty HOME it took 37.2 minutes of wall time on 8 cores, and 592 tests passed.
-signoff/lane.toml ended SIGNOFF OPEN, with only the energy row open, which the pending list holds,
-and signoff/selector_main.toml SIGNOFF PASS. The two configurations ran side by side with `-j 7`
-and `-j 1`. lane.toml's spec check took 33.9 minutes and its faults 2.5 minutes after it, and
-selector_main.toml ended about 24 minutes after CI began (signoff reports 18.9 minutes for its DRC
-and 21.3 for its spec check, which overlap). Three other simulations ran on
-the machine beside this run, so the kernel's count of 261 CPU minutes is not CI's alone. The benches
+$FLOW_HOME holds the OpenROAD flow, and then runs `make check`. On a clean clone of 5de234d with an
+empty HOME it took 39.2 minutes of wall time on 8 cores, and 630 tests passed. signoff/lane.toml
+ended SIGNOFF OPEN with only the energy row open, which the pending list holds, and
+signoff/selector_main.toml SIGNOFF PASS. The run of 38d8c69 before it took 37.2 minutes, with
+lane.toml's spec check 33.9 minutes, its faults 2.5 and selector_main.toml done after about 24
+minutes side by side. Other simulations ran on the machine beside both runs, so the kernel's CPU
+counts are not CI's alone. In the run of 38d8c69 the benches
 print their own CPU time:
 
 | Bench | CPU minutes | Share |

@@ -34,7 +34,10 @@ The runs that the two summaries cite are these.
 | out_tb | benches/blocks/out_tb.spice at the four corners (Electrical characteristics) | schematic |
 
 Codes are given as c(-3), c(-2), c(-1), c(0), c(1), and corners in the order typical, slow,
-slow_cold, fast.
+slow_cold, fast. The summaries quote the lane run of 38d8c69. The clean-clone run of 5de234d, after
+the side taps lost their neutralising capacitors and mux4_cml's retiming slave was sped up, gives
+the lane figures in the sections below (for example 58.2 mV and 0.507 UI at slow, rlm_pads 0.959
+to 0.972, COM 9.83 to 10.36 dB).
 
 ### Short preset
 
@@ -257,23 +260,23 @@ is one loop: the block decks, training on their model, the trim sequence of tx_t
 transistor output stage, ladder and comparator (as the rlm bench runs it), and then the whole lane
 with the codes and the trim code so found, with the trim ladder and comparator in tx_slice held in
 mission mode. The figures come from the lane bench of the clean-clone `signoff run
-signoff/lane.toml` of 38d8c69, with the extracted main-tap selector and every other block as a
+signoff/lane.toml` of 5de234d, with the extracted main-tap selector and every other block as a
 schematic. d[] reaches the slice at the routed logic's arrivals (doc/logic.md). A short run proves
 no low error rate.
 
 | Corner | Symbol errors | Smallest eye | Codes c(-3), c(-2), c(-1), c(0), c(1) | Trim code | rlm_pads | Model's eye, error |
 |---|---|---|---|---|---|---|
-| typical | 0 of 128 | 61.8 mV, 0.517 UI | 0, 1, 5, 39, 5 | 8 | 0.973 | 58.7 mV, 5.0% |
-| slow | 0 of 128 | 55.4 mV, 0.481 UI | 0, 1, 6, 38, 5 | 8 | 0.965 | 50.9 mV, 8.2% |
-| slow_cold | 0 of 128 | 63.5 mV, 0.532 UI | 0, 0, 3, 42, 5 | 9 | 0.960 | 59.7 mV, 6.1% |
-| fast | 0 of 128 | 66.0 mV, 0.556 UI | 0, 0, 2, 43, 5 | 8 | 0.972 | 63.6 mV, 3.7% |
+| typical | 0 of 128 | 62.4 mV, 0.519 UI | 0, 0, 5, 40, 5 | 8 | 0.971 | 59.1 mV, 5.3% |
+| slow | 0 of 128 | 58.2 mV, 0.507 UI | 0, 0, 5, 40, 5 | 8 | 0.972 | 53.7 mV, 7.8% |
+| slow_cold | 0 of 128 | 65.7 mV, 0.552 UI | 0, 0, 3, 42, 5 | 9 | 0.959 | 60.7 mV, 7.6% |
+| fast | 0 of 128 | 67.2 mV, 0.563 UI | 0, 0, 2, 43, 5 | 8 | 0.970 | 63.8 mV, 5.0% |
 
 | Corner | Line margin | Largest output VCE | Windows w0 to w3 | Main-to-side window skew | D-line settling margin | CPU: block decks, training, trim, lane deck |
 |---|---|---|---|---|---|---|
-| typical | 21.6 ps | 1.223 V | 62.19 to 62.65 ps | 0.73 ps | 12.44 ps | 488 s, 19 s, 99 s, 677 s |
-| slow | 27.8 ps | 1.172 V | 62.35 to 62.59 ps | 0.49 ps | 0.48 ps | 452 s, 20 s, 96 s, 644 s |
-| slow_cold | 25.2 ps | 1.291 V | 62.18 to 62.64 ps | 0.46 ps | 4.09 ps | 568 s, 19 s, 96 s, 777 s |
-| fast | 16.9 ps | 1.242 V | 62.20 to 62.73 ps | 0.90 ps | 21.38 ps | 573 s, 20 s, 90 s, 837 s |
+| typical | 20.1 ps | 1.224 V | 62.19 to 62.65 ps | 0.73 ps | 18.30 ps | 517 s, 22 s, 106 s, 790 s |
+| slow | 25.5 ps | 1.176 V | 62.35 to 62.59 ps | 0.49 ps | 8.92 ps | 496 s, 21 s, 105 s, 737 s |
+| slow_cold | 23.5 ps | 1.289 V | 62.18 to 62.63 ps | 0.46 ps | 11.19 ps | 621 s, 24 s, 99 s, 932 s |
+| fast | 15.7 ps | 1.242 V | 62.20 to 62.73 ps | 0.90 ps | 26.10 ps | 637 s, 23 s, 91 s, 982 s |
 
 The model's eye is the link model's smallest far-end eye for the same codes and the same 128
 symbols, built from the same run's block decks (model estimate), and the error is its distance

@@ -444,8 +444,9 @@ from vcc.
 These come from benches/blocks/trim_tb.py at each corner (schematic, no mismatch), with both
 inputs fed from 40 kΩ at vcc - 0.2 V and at vcc - 0.6 V; the two common modes agree within
 0.4 mV. The delay is taken 1 mV either side of the trip point at cmp_offset 16, where both
-decisions come out right. The range spans codes 0 to 31 and is monotonic over the codes tried
-(0, 8, 16, 24, 31).
+decisions come out right. The range spans codes 0 to 31. It is not monotonic: where a carry
+reaches bit 3 or bit 4 the trip point moves back up, because the lower bits weigh more than
+their share.
 
 benches/blocks/trim_ladder_tb.py measures the tap fractions of both strings through the
 comparator input mux, with the pads at vcc - 0.2 V and vcc - 0.6 V behind 50 Ω. Each tap is read

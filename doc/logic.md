@@ -376,6 +376,9 @@ cmp_out is 1 when V(+) - V(-), plus the correction set by cmp_offset, is above z
 cmp_offset code must add a positive step to V(+) - V(-), monotonically over all 32 codes. The
 logic does not depend on the step size; it should be small against the 1.5 mV that one trim code
 moves the inner level (0.5 mV is a good choice) and the range must cover the comparator's own offset.
+trim_comparator does not meet this where a carry reaches bit 3 or bit 4, and its lower bits weigh
+more than their share, so the offset search can leave a residual offset of more than one mean
+step. The two passes cancel it as they cancel a level offset.
 
 cmp_clk is high for two clk125 cycles (16 ns) and low for at least two. The comparator decides on
 the rising edge and must hold cmp_out from 12 ns after it until cmp_clk falls. The logic samples
